@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# stage times of the build and sign-off, as CSV in $1
+set -euo pipefail
+out=$1
+cores=$(nproc)
+partial=$out.partial
+echo "stage,seconds,cores,date" > "$partial"
+
+stage() {
+  local name=$1
+  shift
+  local start=$(date +%s%N)
+  "$@" > build/bench-$name.txt 2>&1
+  local tenths=$(( ($(date +%s%N) - start) / 100000000 ))
+  echo "$name,$((tenths / 10)).$((tenths % 10)),$cores,$(date +%F)" >> "$partial"
+}
+
+rm -rf build
+mkdir -p build
+export CARGO_TARGET_DIR=build/target
+stage build cargo build --release --locked
+stage unit-tests cargo test --release --locked
+stage bridge-tests "${PYTHON:-python3}" -m pytest -q bridge/tests tests
+stage draw make GESLICE=build/target/release/geslice all
+stage extract signoff extract signoff/geslice.toml
+stage signoff-template signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
+stage signoff signoff run signoff/geslice.toml
+mv "$partial" "$out"

@@ -1,0 +1,255 @@
+Row template
+============
+
+A geslice cell is one CoreSite high and a whole number of site widths wide.
+Both supply rails, both well ties and the two gate bands run across the full
+cell width, which lets geslice cells abut each other and the kit's standard
+cells in any order. ``src/template.rs`` derives each value from
+``tech/rules.toml`` and fails when a rule cannot be met, and
+``geslice template`` prints the result. Heights are given as y from the centre
+of the VSS rail, and all shapes lie on the 0.005 um grid (SG13G2 Layout Rules
+Rev. 0.4, section 3.1 Grid Rules).
+
+Site, rails and ties
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Item
+     - Value
+     - Set by
+   * - Row height
+     - 3.78 um
+     - IHP SG13G2 standard cell LEF, SITE CoreSite
+   * - Cell width step
+     - 0.48 um
+     - IHP SG13G2 standard cell LEF, SITE CoreSite. IHP SG13G2 technology
+       LEF, LAYER Metal2 PITCH is the same, which places pins on the vertical
+       tracks.
+   * - VSS and VDD rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD),
+       full width
+     - The rails of the IHP SG13G2 standard cell LEF
+   * - Substrate tie Activ
+     - -0.15 to 0.15 um, full width
+     - One contact row. SG13G2 Layout Rules Rev. 0.4, section 5.14 Cont,
+       rule Cnt.a (0.16) for the contact and rule Cnt.c (0.07) for its Activ
+       enclosure
+   * - Substrate tie pSD
+     - -0.18 to 0.18 um, 0.03 um beyond each cell side
+     - SG13G2 Layout Rules Rev. 0.4, section 5.10 pSD, rule pSD.c1 (0.03)
+   * - NWell tie Activ
+     - 3.63 to 3.93 um, full width
+     - Cnt.a and Cnt.c as for the substrate tie. Its contacts start 0.10 um
+       above the pSD edge at 3.60 um, which meets SG13G2 Layout Rules Rev. 0.4,
+       section 5.14 Cont, rule Cnt.g1 (0.09).
+
+The tie contacts are placed one a site, centred on x = 0.24 um + k x 0.48 um.
+Because both ties run under the whole cell, rows need no tap cells.
+
+Wells and gate bands
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Item
+     - Value
+     - Set by
+   * - nMOS gate band
+     - 0.48 to 1.44 um
+     - Lower edge by SG13G2 Layout Rules Rev. 0.4, section 5.10 pSD, rule
+       pSD.j (0.30) from the substrate tie pSD at 0.18 um. Upper edge by
+       SG13G2 Layout Rules Rev. 0.4, section 5.1 NWell, rule NW.d (0.31) below
+       the NWell edge.
+   * - NWell
+     - 1.75 to 4.17 um, 0.24 um beyond each cell side
+     - Lower edge as in the kit's cell layouts. Upper edge and side overhang by
+       SG13G2 Layout Rules Rev. 0.4, section 5.1 NWell, rule NW.e (0.24) over
+       the NWell tie.
+   * - pSD over the pMOS
+     - 1.75 to 3.60 um, 0.03 um beyond each cell side
+     - Lower edge at the NWell edge. Upper edge by SG13G2 Layout Rules
+       Rev. 0.4, section 5.10 pSD, rule pSD.d1 (0.03) below the NWell tie at
+       3.63 um.
+   * - pMOS gate band
+     - 2.06 to 3.30 um
+     - Lower edge by SG13G2 Layout Rules Rev. 0.4, section 5.1 NWell, rule
+       NW.c (0.31) from the NWell edge, which also meets pSD.i from the pSD
+       edge at 1.75 um.
+       Upper edge by SG13G2 Layout Rules Rev. 0.4, section 5.10 pSD, rule
+       pSD.i (0.30) from the pSD edge at 3.60 um.
+   * - Largest single finger
+     - 0.96 um (nMOS), 1.24 um (pMOS)
+     - The band heights
+   * - Gate length
+     - 0.13 um
+     - SG13G2 Layout Rules Rev. 0.4, section 5.8 GatPoly, rule Gat.a (0.13)
+   * - Poly end caps
+     - 0.18 um, leaving 0.15 um to the tie Activ at each end
+     - SG13G2 Layout Rules Rev. 0.4, section 5.8 GatPoly, rule Gat.c (0.18),
+       and rule Gat.d (0.07) for the space to the tie Activ
+   * - Gap between the bands
+     - 0.62 um
+     - Holds a gate contact, which needs 0.44 um. That is Cnt.a plus SG13G2
+       Layout Rules Rev. 0.4, section 5.14 Cont, rule Cnt.e (0.14) on each
+       side.
+
+Metal1 tracks and pins
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Item
+     - Value
+     - Set by
+   * - Horizontal Metal1 tracks
+     - y = 0.84, 1.26, 1.68, 2.10, 2.52 and 2.94 um
+     - IHP SG13G2 technology LEF, LAYER Metal1 PITCH (0.42). A wire of
+       LAYER Metal1 WIDTH (0.16) on these rows keeps SG13G2 Layout Rules
+       Rev. 0.4, section 5.16 Metal1, rule M1.b (0.18) to both 0.44 um rails.
+   * - Vertical tracks
+     - x = k x 0.48 um, 0 < k < n for a cell of n sites
+     - IHP SG13G2 technology LEF, LAYER Metal2 PITCH (0.48)
+   * - Pin width
+     - 0.21 um, Metal1
+     - SG13G2 Layout Rules Rev. 0.4, section 5.19 Via1, rule V1.a (0.19) plus
+       rule V1.c (0.01) on each side
+   * - Pin length
+     - Two neighbouring horizontal tracks plus 0.145 um beyond each
+     - Half of V1.a plus SG13G2 Layout Rules Rev. 0.4, section 5.19 Via1, rule
+       V1.c1 (0.05)
+   * - Bit pitch
+     - 2.88 um
+     - Six site widths
+
+The Metal1 rows at 0.42 and 3.36 um are left out, because a 0.16 um wire there
+would sit 0.12 um from a rail (review finding R9).
+
+Single-column cells
+-------------------
+
+``gs_invhs_1``, ``gs_invls_1`` and the template test cell ``gs_tmplinv_1`` are
+drawn as one poly column in three sites, 1.44 um wide (``src/place.rs`` and
+``src/draw.rs``). Both transistors share the gate, which runs from 0.30 to
+3.48 um. The nMOS Activ is placed at the foot of its band and the pMOS Activ at
+the top of its band, which leaves the widest gap for the input pin. Contacts in
+each diffusion form one column at the Cnt.b spacing (0.18 um), centred in the
+Activ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 46
+
+   * - Feature
+     - x (um)
+     - Placement
+   * - Drain contacts
+     - 0.88 to 1.04
+     - Centred on vertical track 2 (0.96 um)
+   * - Output strap (pin Y)
+     - 0.855 to 1.065
+     - On track 2, over all six horizontal tracks and the drain contacts
+       with the M1.c1 end cap (0.05)
+   * - Gate
+     - 0.64 to 0.77
+     - Cnt.f (0.11) left of the drain contacts, Gat.a (0.13) long
+   * - Source contacts
+     - 0.37 to 0.53
+     - Cnt.f (0.11) left of the gate
+   * - Device Activ
+     - 0.30 to 1.11
+     - Cnt.c (0.07) around the contacts, giving a 0.34 um source extension
+       against Act.c (0.23)
+   * - Input pin (A)
+     - 0.375 to 0.585
+     - On track 1 (0.48 um), over a poly contact at 0.40 to 0.56 um
+   * - Source straps
+     - 0.35 to 0.55
+     - Centred on the source contacts, 0.20 um wide, from each rail to its
+       last kept source contact
+
+The input pin is placed on the pair of neighbouring horizontal tracks whose
+gate contact keeps Cnt.e from both Activ areas and M1.c1 inside the pin, and
+which keeps the most source contacts. A source contact is kept only when its
+strap, with the M1.c1 end cap, stays M1.b from the pin. When two pairs keep the
+same number, the pair nearer the centre of the gap between the devices is
+chosen. A cell in which either device would lose every source contact is
+rejected.
+
+The sizes come from ``build/CELL/sizes.json``, written by
+``geslice build gs_invhs_1 gs_invls_1 tests/cases/gs_tmplinv_1.toml``. The
+gate length is 0.13 um in all three cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 10 10 16 16
+
+   * - Cell
+     - Sizing rule
+     - nMOS W (um)
+     - pMOS W (um)
+     - Input pin tracks (um)
+     - Source contacts kept (nMOS, pMOS)
+   * - ``gs_invhs_1``
+     - HI-skew, unit pMOS, nMOS halved
+     - 0.33
+     - 1.24
+     - 1.26 and 1.68
+     - 1 of 1, 3 of 3
+   * - ``gs_invls_1``
+     - LO-skew, unit nMOS, pMOS halved
+     - 0.65
+     - 0.62
+     - 1.68 and 2.10
+     - 2 of 2, 1 of 1
+   * - ``gs_tmplinv_1``
+     - Fixed in ``tests/cases/gs_tmplinv_1.toml``
+     - 0.96
+     - 1.24
+     - 1.68 and 2.10
+     - 2 of 2, 2 of 3
+
+``gs_tmplinv_1`` fills both gate bands with single fingers, which puts the
+band edges of the template at their limiting rules. It is signed off for drc and
+lvs by ``signoff/template.toml``.
+
+Sign-off
+--------
+
+Results of ``signoff run signoff/template.toml --only drc,lvs`` and
+``signoff run signoff/geslice.toml`` of 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Check
+     - ``gs_tmplinv_1``
+     - ``gs_invhs_1``
+     - ``gs_invls_1``
+   * - drc
+     - no violation
+     - no violation
+     - no violation
+   * - lvs
+     - 2 devices and 4 ports match
+     - 2 devices and 4 ports match
+     - 2 devices and 4 ports match
+   * - lef, original, pex
+     - not run
+     - pass
+     - pass
+   * - abutment
+     - not run
+     - pass (34 side-by-side junctions in 6 rows with kit cells)
+     - pass (same array)
+   * - Area
+     - 5.4432 um2
+     - 5.4432 um2
+     - 5.4432 um2

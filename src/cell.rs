@@ -1,0 +1,291 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::tech::{um_to_nm, Devices, Nm, Rules};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Skew {
+    None,
+    Hi,
+    Lo,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FixedSizes {
+    pub nmos_w_um: f64,
+    pub pmos_w_um: f64,
+}
+
+/// One cell source, `cells/CELL.toml`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub name: String,
+    pub about: String,
+    pub function: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub pull_down: String,
+    pub skew: Skew,
+    pub nearest_kit_cell: String,
+    pub sizes: Option<FixedSizes>,
+    #[serde(skip)]
+    pub source: PathBuf,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Kind {
+    Nmos,
+    Pmos,
+}
+
+impl Kind {
+    pub fn model(self) -> &'static str {
+        match self {
+            Kind::Nmos => "sg13_lv_nmos",
+            Kind::Pmos => "sg13_lv_pmos",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub bulk: String,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+/// What `geslice size` writes to `build/CELL/sizes.json`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Sizes {
+    pub cell: String,
+    pub rule: String,
+    pub devices: Vec<Device>,
+}
+
+impl Sizes {
+    pub fn device(&self, kind: Kind) -> Result<&Device> {
+        self.devices
+            .iter()
+            .find(|device| device.kind == kind)
+            .with_context(|| format!("{}: no {kind:?} device in the sizes", self.cell))
+    }
+}
+
+fn is_name(text: &str) -> bool {
+    let mut chars = text.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+impl Cell {
+    /// Reads a cell by name from `cells/`, or from a path ending in `.toml`.
+    pub fn find(root: &Path, name_or_path: &str) -> Result<Cell> {
+        let relative = if name_or_path.ends_with(".toml") {
+            PathBuf::from(name_or_path)
+        } else {
+            Path::new("cells").join(format!("{name_or_path}.toml"))
+        };
+        let mut cell = Cell::load(&root.join(&relative))?;
+        cell.source = relative;
+        Ok(cell)
+    }
+
+    pub fn load(path: &Path) -> Result<Cell> {
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("cannot read cell file {}", path.display()))?;
+        let mut cell = Cell::parse(&text).with_context(|| format!("in cell file {}", path.display()))?;
+        let stem = path.file_stem().and_then(|stem| stem.to_str()).unwrap_or_default();
+        if stem != cell.name {
+            bail!("in cell file {}: key name = {:?} differs from the file name", path.display(), cell.name);
+        }
+        cell.source = path.to_path_buf();
+        Ok(cell)
+    }
+
+    pub fn parse(text: &str) -> Result<Cell> {
+        let cell: Cell = toml::from_str(text)?;
+        if !is_name(&cell.name) {
+            bail!("key name: {:?} is not a cell name", cell.name);
+        }
+        if cell.inputs.is_empty() {
+            bail!("key inputs: a cell needs at least one input");
+        }
+        for port in cell.inputs.iter().chain(std::iter::once(&cell.output)) {
+            if !is_name(port) || port == "VDD" || port == "VSS" {
+                bail!("key inputs or output: {port:?} is not a signal port name");
+            }
+        }
+        if cell.inputs.contains(&cell.output) {
+            bail!("key output: {:?} is also an input", cell.output);
+        }
+
+        // single-input networks only until the estimator reads series-parallel expressions
+        if cell.inputs.len() != 1 || cell.pull_down.trim() != cell.inputs[0] {
+            bail!(
+                "key pull_down: {:?} is not supported yet, only a single input named in inputs",
+                cell.pull_down
+            );
+        }
+        if cell.function.replace(' ', "") != format!("!{}", cell.inputs[0]) {
+            bail!("key function: {:?} does not match pull_down {:?}", cell.function, cell.pull_down);
+        }
+        if let Some(sizes) = &cell.sizes {
+            if !(sizes.nmos_w_um > 0.0 && sizes.pmos_w_um > 0.0) {
+                bail!("key sizes: widths must be positive");
+            }
+        }
+        Ok(cell)
+    }
+
+    pub fn input(&self) -> &str {
+        &self.inputs[0]
+    }
+
+    /// Ports in the schematic's order: inputs, output, supplies.
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports = self.inputs.clone();
+        ports.push(self.output.clone());
+        ports.push("VDD".into());
+        ports.push("VSS".into());
+        ports
+    }
+
+    /// Interim sizing: the skew rule of the lecture notes on the fitted SG13G2 unit inverter.
+    pub fn size(&self, devices: &Devices, rules: &Rules) -> Result<Sizes> {
+        let unit_n = um_to_nm(devices.unit.nmos_w_um);
+        let unit_p = um_to_nm(devices.unit.pmos_w_um);
+        let step = 2 * rules.grid;
+        let half = |width: Nm| ((width / 2 + step / 2) / step) * step;
+        let (n, p, rule) = match (&self.sizes, self.skew) {
+            (Some(fixed), _) => (um_to_nm(fixed.nmos_w_um), um_to_nm(fixed.pmos_w_um), "fixed in the cell file".to_string()),
+            (None, Skew::None) => (unit_n, unit_p, "unit inverter".to_string()),
+            (None, Skew::Hi) => (half(unit_n), unit_p, "HI-skew: unit pMOS, nMOS halved".to_string()),
+            (None, Skew::Lo) => (unit_n, half(unit_p), "LO-skew: unit nMOS, pMOS halved".to_string()),
+        };
+        let min_width = rules.nm("Act.a")?;
+        for (kind, width) in [("nMOS", n), ("pMOS", p)] {
+            if width < min_width || width % rules.grid != 0 {
+                bail!("{}: {kind} width {width} nm is below Act.a or off the grid", self.name);
+            }
+        }
+
+        let gate_length = rules.nm("Gat.a")?;
+        let input = self.input().to_string();
+        let output = self.output.clone();
+        Ok(Sizes {
+            cell: self.name.clone(),
+            rule,
+            devices: vec![
+                Device {
+                    name: "MN0".into(),
+                    kind: Kind::Nmos,
+                    drain: output.clone(),
+                    gate: input.clone(),
+                    source: "VSS".into(),
+                    bulk: "VSS".into(),
+                    w: n,
+                    l: gate_length,
+                },
+                Device {
+                    name: "MP0".into(),
+                    kind: Kind::Pmos,
+                    drain: output,
+                    gate: input,
+                    source: "VDD".into(),
+                    bulk: "VDD".into(),
+                    w: p,
+                    l: gate_length,
+                },
+            ],
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const HS: &str = include_str!("../cells/gs_invhs_1.toml");
+    const LS: &str = include_str!("../cells/gs_invls_1.toml");
+
+    fn devices(nmos: f64, pmos: f64) -> Devices {
+        let text = include_str!("../tests/cases/devices.toml")
+            .replace("nmos_w_um = 0.65", &format!("nmos_w_um = {nmos}"))
+            .replace("pmos_w_um = 1.24", &format!("pmos_w_um = {pmos}"));
+        toml::from_str(&text).unwrap()
+    }
+
+    fn rules() -> Rules {
+        Rules::parse(include_str!("../tech/rules.toml")).unwrap()
+    }
+
+    fn widths(source: &str, devices: &Devices) -> (Nm, Nm) {
+        let sizes = Cell::parse(source).unwrap().size(devices, &rules()).unwrap();
+        (sizes.device(Kind::Nmos).unwrap().w, sizes.device(Kind::Pmos).unwrap().w)
+    }
+
+    #[test]
+    fn skew_halves_the_other_network() {
+        let unit = devices(0.65, 1.24);
+        assert_eq!(widths(HS, &unit), (330, 1240));
+        assert_eq!(widths(LS, &unit), (650, 620));
+        let unit = devices(0.66, 1.24);
+        assert_eq!(widths(HS, &unit), (330, 1240));
+    }
+
+    #[test]
+    fn halving_below_act_a_is_refused() {
+        let rules = rules();
+        assert!(Cell::parse(HS).unwrap().size(&devices(0.30, 1.24), &rules).is_ok());
+        let error = format!("{:#}", Cell::parse(HS).unwrap().size(&devices(0.28, 1.24), &rules).unwrap_err());
+        assert!(error.contains("nMOS width 140 nm is below Act.a"), "{error}");
+    }
+
+    #[test]
+    fn ports_keep_the_schematic_order() {
+        assert_eq!(Cell::parse(HS).unwrap().ports(), vec!["A", "Y", "VDD", "VSS"]);
+    }
+
+    fn parse_error(text: &str) -> String {
+        format!("{:#}", Cell::parse(text).unwrap_err())
+    }
+
+    #[test]
+    fn malformed_sources_name_the_key() {
+        assert!(parse_error(&HS.replace("skew = \"hi\"", "skew = \"hi\"\ncolour = 1")).contains("colour"));
+        assert!(parse_error(&HS.replace("output = \"Y\"\n", "")).contains("output"));
+        assert!(parse_error(&HS.replace("skew = \"hi\"", "skew = \"high\"")).contains("skew"));
+        assert!(parse_error(&HS.replace("inputs = [\"A\"]", "inputs = \"A\"")).contains("inputs"));
+        assert!(parse_error(&HS.replace("inputs = [\"A\"]", "inputs = []")).contains("key inputs"));
+        assert!(parse_error(&HS.replace("output = \"Y\"", "output = \"A\"")).contains("key output"));
+        assert!(parse_error(&HS.replace("output = \"Y\"", "output = \"VDD\"")).contains("not a signal port"));
+        assert!(parse_error(&HS.replace("pull_down = \"A\"", "pull_down = \"A&B\"")).contains("key pull_down"));
+        assert!(parse_error(&HS.replace("function = \"!A\"", "function = \"A\"")).contains("key function"));
+        assert!(parse_error(&HS.replace("name = \"gs_invhs_1\"", "name = \"gs-invhs\"")).contains("key name"));
+        assert!(parse_error("name = ").contains("TOML") || parse_error("name = ").contains("expected"));
+    }
+
+    #[test]
+    fn file_name_must_match_the_cell() {
+        let folder = std::env::temp_dir().join(format!("geslice-cell-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("gs_other_1.toml");
+        std::fs::write(&path, HS).unwrap();
+        let error = format!("{:#}", Cell::load(&path).unwrap_err());
+        assert!(error.contains("gs_other_1.toml") && error.contains("key name"), "{error}");
+        let error = format!("{:#}", Cell::load(&folder.join("missing.toml")).unwrap_err());
+        assert!(error.contains("missing.toml"), "{error}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

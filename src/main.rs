@@ -1,0 +1,265 @@
+mod cell;
+mod draw;
+mod lef;
+mod place;
+mod tech;
+mod template;
+mod views;
+
+use std::io::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+
+use cell::{Cell, Sizes};
+use place::Placement;
+use tech::{nm_to_um, Devices, Rules};
+use template::Template;
+
+#[derive(Parser)]
+#[command(name = "geslice", about = "Sizes, places and draws timing cells for IHP SG13G2")]
+struct Args {
+    /// project root holding cells/, tech/ and build/
+    #[arg(long, default_value = ".")]
+    root: PathBuf,
+    /// folder for everything generated, relative to the root
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Step,
+}
+
+#[derive(Subcommand)]
+enum Step {
+    /// size a cell from its source and the device constants
+    Size { cell: String },
+    /// place a sized cell
+    Place { cell: String },
+    /// draw a placed cell: GDS through the bridge, and LEF
+    Draw { cell: String },
+    /// write the schematic and the Verilog model
+    Views { cell: String },
+    /// size, place, draw and write the views of each cell
+    Build { cells: Vec<String> },
+    /// print the row template derived from the rules
+    Template,
+    /// fit the unit inverter with ngspice and write tech/devices.toml
+    Devices,
+}
+
+struct Project {
+    root: PathBuf,
+    build: PathBuf,
+    rules: Rules,
+    template: Template,
+}
+
+impl Project {
+    fn open(root: &Path, build: &Path) -> Result<Project> {
+        let rules = Rules::load(&root.join("tech/rules.toml"))?;
+        let template = Template::derive(&rules).context("deriving the row template from tech/rules.toml")?;
+        Ok(Project { root: root.to_path_buf(), build: build.to_path_buf(), rules, template })
+    }
+
+    fn build(&self, path: &str) -> PathBuf {
+        self.root.join(&self.build).join(path)
+    }
+
+    fn cell(&self, name: &str) -> Result<Cell> {
+        Cell::find(&self.root, name)
+    }
+
+    fn size(&self, cell: &Cell) -> Result<()> {
+        let devices = Devices::load(&self.root.join("tech/devices.toml"))?;
+        let sizes = cell.size(&devices, &self.rules)?;
+        write_atomic(&self.build(&format!("{}/sizes.json", cell.name)), &serde_json::to_string_pretty(&sizes)?)
+    }
+
+    fn sizes(&self, cell: &Cell) -> Result<Sizes> {
+        read_json(&self.build(&format!("{}/sizes.json", cell.name)), "geslice size")
+    }
+
+    fn place(&self, cell: &Cell) -> Result<()> {
+        let sizes = self.sizes(cell)?;
+        let placement = place::place_single_column(cell, &sizes, &self.template, &self.rules)?;
+        write_atomic(
+            &self.build(&format!("{}/placement.json", cell.name)),
+            &serde_json::to_string_pretty(&placement)?,
+        )
+    }
+
+    fn draw(&self, cell: &Cell) -> Result<()> {
+        let sizes = self.sizes(cell)?;
+        let placement: Placement =
+            read_json(&self.build(&format!("{}/placement.json", cell.name)), "geslice place")?;
+        let drawing = draw::draw(cell, &sizes, &placement, &self.template, &self.rules)?;
+        let lef = lef::write_lef(cell, &sizes, &drawing, &self.rules, "geslice draw")?;
+
+        let gds = self.build.join(format!("gds/{}.gds", cell.name)).display().to_string();
+        let request = draw::gds_request(&drawing, &gds, &self.rules)?;
+        run_bridge(&self.root, "bridge/gds.py", &request)
+            .with_context(|| format!("{}: writing {gds}", cell.name))?;
+        write_atomic(&self.build(&format!("lef/{}.lef", cell.name)), &lef)
+    }
+
+    fn views(&self, cell: &Cell) -> Result<()> {
+        let sizes = self.sizes(cell)?;
+        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))?;
+        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &views::write_verilog(cell, "geslice views"))
+    }
+}
+
+fn read_json<T: serde::de::DeserializeOwned>(path: &Path, maker: &str) -> Result<T> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read {} (run {maker} first)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("malformed {}", path.display()))
+}
+
+/// Writes a whole file or nothing, so a failed step never leaves a partial view.
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let folder = path.parent().context("output path has no folder")?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let name = path.file_name().and_then(|name| name.to_str()).context("output path has no file name")?;
+    let temporary = folder.join(format!(".{name}.partial"));
+    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot replace {}", path.display()))
+}
+
+fn python() -> String {
+    std::env::var("GESLICE_PYTHON").unwrap_or_else(|_| "python3".to_string())
+}
+
+fn run_bridge(root: &Path, script: &str, request: &str) -> Result<String> {
+    let mut child = Command::new(python())
+        .arg(script)
+        .current_dir(root)
+        .stdin(Stdio::piped())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .with_context(|| format!("cannot start {} {script} (set GESLICE_PYTHON)", python()))?;
+    child.stdin.take().context("bridge has no standard input")?.write_all(request.as_bytes())?;
+    let output = child.wait_with_output()?;
+    if !output.status.success() {
+        bail!("{script} failed: {}", String::from_utf8_lossy(&output.stderr).trim());
+    }
+    Ok(String::from_utf8_lossy(&output.stdout).into_owned())
+}
+
+/// Runs the unit inverter deck in its own folder and writes tech/devices.toml from what it prints.
+fn fit_devices(root: &Path) -> Result<()> {
+    let deck = "benches/unit_pn.sp";
+    let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+    let folder = root.join("build/devices");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::copy(&spiceinit, folder.join(".spiceinit"))
+        .with_context(|| format!("cannot copy the kit's {}", spiceinit.display()))?;
+    let deck_path = std::fs::canonicalize(root.join(deck)).with_context(|| format!("cannot find {deck}"))?;
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(&deck_path)
+        .current_dir(&folder)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .context("cannot start ngspice")?;
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    let log = format!("{text}\n{}", String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("unit_pn.log"), log)?;
+    if !output.status.success() || text.lines().any(|line| line.trim_start().starts_with("error")) {
+        bail!("{deck} failed in {}; see unit_pn.log there", folder.display());
+    }
+    let value = |name: &str| -> Result<f64> {
+        text.lines()
+            .filter_map(|line| line.split_once('='))
+            .find(|(key, _)| key.trim() == name)
+            .and_then(|(_, value)| value.trim().parse::<f64>().ok())
+            .with_context(|| format!("{deck} printed no value for {name}"))
+    };
+    let version = Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .ok()
+        .and_then(|out| String::from_utf8_lossy(&out.stdout).lines().find(|l| l.contains("ngspice-")).map(str::to_string))
+        .map(|line| line.trim_matches(|c: char| c == '*' || c.is_whitespace()).split(" :").next().unwrap_or_default().to_string())
+        .unwrap_or_else(|| "ngspice".to_string());
+
+    let nmos = value("wn_um")?;
+    let text = format!(
+        "# Generated by geslice devices from {deck}; regenerate with make devices.\n\
+         \n\
+         # unit inverter: pMOS one full finger, nMOS for equal rise and fall delay\n\
+         # with a 30 ps (20 to 80 %) ramp into four copies of itself\n\
+         [unit]\n\
+         deck = \"{deck}\"\n\
+         run = \"geslice devices, {version}\"\n\
+         process = \"tt\"\n\
+         vdd = 1.2\n\
+         temp = 27\n\
+         pmos_w_um = 1.24\n\
+         nmos_w_um = {}\n\
+         pn_ratio = {:.4}\n\
+         rise_ps = {:.2}\n\
+         fall_ps = {:.2}\n",
+        nm_to_um(tech::um_to_nm(nmos)),
+        value("pn_ratio")?,
+        value("rise_ps")?,
+        value("fall_ps")?,
+    );
+    write_atomic(&root.join("tech/devices.toml"), &text)
+}
+
+fn run(args: Args) -> Result<()> {
+    let root = args.root;
+    if let Step::Devices = args.command {
+        return fit_devices(&root);
+    }
+    let project = Project::open(&root, &args.build)?;
+    match args.command {
+        Step::Size { cell } => project.size(&project.cell(&cell)?),
+        Step::Place { cell } => project.place(&project.cell(&cell)?),
+        Step::Draw { cell } => project.draw(&project.cell(&cell)?),
+        Step::Views { cell } => project.views(&project.cell(&cell)?),
+        Step::Build { cells } => {
+            if cells.is_empty() {
+                bail!("geslice build needs at least one cell");
+            }
+            for name in cells {
+                let cell = project.cell(&name)?;
+                project.size(&cell)?;
+                project.place(&cell)?;
+                project.draw(&cell)?;
+                project.views(&cell)?;
+            }
+            Ok(())
+        }
+        Step::Template => {
+            let t = &project.template;
+            let span = |s: template::Span| format!("{} to {} um", nm_to_um(s.lo), nm_to_um(s.hi));
+            println!("row height           {} um", nm_to_um(t.height));
+            println!("cell width step      {} um", nm_to_um(t.pitch_x));
+            println!("rails                {} um wide", nm_to_um(2 * t.rail_half));
+            println!("substrate tie        {}", span(t.substrate_tie));
+            println!("substrate tie pSD    {}", span(t.substrate_tie_psd));
+            println!("NWell tie            {}", span(t.nwell_tie));
+            println!("nMOS gate band       {}", span(t.nmos_band));
+            println!("NWell                {}", span(t.nwell));
+            println!("pSD over pMOS        {}", span(t.pmos_psd));
+            println!("pMOS gate band       {}", span(t.pmos_band));
+            let tracks: Vec<_> = t.tracks_y.iter().map(|y| nm_to_um(*y)).collect();
+            println!("Metal1 tracks        {} um", tracks.join(", "));
+            println!("bit pitch            {} um", nm_to_um(t.bit_pitch));
+            Ok(())
+        }
+        Step::Devices => unreachable!(),
+    }
+}
+
+fn main() {
+    if let Err(error) = run(Args::parse()) {
+        eprintln!("geslice: {error:#}");
+        std::process::exit(1);
+    }
+}

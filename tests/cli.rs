@@ -1,0 +1,104 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn project_copy(tag: &str) -> PathBuf {
+    let root = std::env::temp_dir().join(format!("geslice-cli-{tag}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&root);
+    let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for folder in ["tech", "cells", "bridge", "lef", "spice", "verilog"] {
+        std::fs::create_dir_all(root.join(folder)).unwrap();
+        for entry in std::fs::read_dir(source.join(folder)).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_file() {
+                std::fs::copy(&path, root.join(folder).join(path.file_name().unwrap())).unwrap();
+            }
+        }
+    }
+    root
+}
+
+fn geslice(root: &Path, args: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_geslice")).arg("--root").arg(root).args(args).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+fn snapshot(root: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    let mut files = Vec::new();
+    for folder in ["lef", "spice", "verilog", "build/lef", "build/spice", "build/verilog"] {
+        if let Ok(entries) = std::fs::read_dir(root.join(folder)) {
+            for entry in entries {
+                let path = entry.unwrap().path();
+                files.push((path.clone(), std::fs::read(&path).unwrap()));
+            }
+        }
+    }
+    files.sort();
+    files
+}
+
+#[test]
+fn malformed_cell_names_file_and_key_and_touches_no_view() {
+    let root = project_copy("malformed");
+    let (ok, _) = geslice(&root, &["build", "gs_invhs_1"]);
+    assert!(ok);
+    let before = snapshot(&root);
+
+    let cell = root.join("cells/gs_invhs_1.toml");
+    let text = std::fs::read_to_string(&cell).unwrap().replace("skew = \"hi\"", "skew = \"sideways\"");
+    std::fs::write(&cell, text).unwrap();
+    let (ok, error) = geslice(&root, &["build", "gs_invhs_1"]);
+    assert!(!ok);
+    assert!(error.contains("cells/gs_invhs_1.toml") && error.contains("skew"), "{error}");
+    assert_eq!(snapshot(&root), before);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn failed_bridge_leaves_no_partial_view() {
+    let root = project_copy("bridge");
+    let (ok, _) = geslice(&root, &["build", "gs_invls_1"]);
+    assert!(ok);
+    let before = snapshot(&root);
+    let gds = std::fs::read(root.join("build/gds/gs_invls_1.gds")).unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_geslice"))
+        .arg("--root")
+        .arg(&root)
+        .args(["draw", "gs_invls_1"])
+        .env("GESLICE_PYTHON", "no-such-python")
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(error.contains("no-such-python"), "{error}");
+    assert_eq!(snapshot(&root), before);
+    assert_eq!(std::fs::read(root.join("build/gds/gs_invls_1.gds")).unwrap(), gds);
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn missing_device_constants_are_named() {
+    let root = project_copy("devices");
+    std::fs::remove_file(root.join("tech/devices.toml")).unwrap();
+    let (ok, error) = geslice(&root, &["size", "gs_invhs_1"]);
+    assert!(!ok);
+    assert!(error.contains("tech/devices.toml"), "{error}");
+
+    std::fs::write(root.join("tech/devices.toml"), "[unit]\nnmos_w_um = \"wide\"\n").unwrap();
+    let (ok, error) = geslice(&root, &["size", "gs_invhs_1"]);
+    assert!(!ok);
+    assert!(error.contains("tech/devices.toml"), "{error}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn steps_out_of_order_name_the_missing_step() {
+    let root = project_copy("order");
+    let (ok, error) = geslice(&root, &["place", "gs_invhs_1"]);
+    assert!(!ok);
+    assert!(error.contains("sizes.json") && error.contains("geslice size"), "{error}");
+    let (ok, error) = geslice(&root, &["size", "gs_missing_1"]);
+    assert!(!ok);
+    assert!(error.contains("cells/gs_missing_1.toml"), "{error}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
