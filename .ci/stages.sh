@@ -4,15 +4,16 @@ set -euo pipefail
 out=$1
 cores=$(nproc)
 partial=$out.partial
-echo "stage,seconds,cores,date" > "$partial"
+echo "stage,seconds,peak_mb,cores,date" > "$partial"
 
 stage() {
   local name=$1
   shift
   local start=$(date +%s%N)
-  "$@" > build/bench-$name.txt 2>&1
+  /usr/bin/time -f "%M" -o build/bench-$name.rss "$@" > build/bench-$name.txt 2>&1
   local tenths=$(( ($(date +%s%N) - start) / 100000000 ))
-  echo "$name,$((tenths / 10)).$((tenths % 10)),$cores,$(date +%F)" >> "$partial"
+  local peak=$(( $(tail -n 1 build/bench-$name.rss) / 1024 ))
+  echo "$name,$((tenths / 10)).$((tenths % 10)),$peak,$cores,$(date +%F)" >> "$partial"
 }
 
 rm -rf build

@@ -48,7 +48,10 @@ the fix at this commit.
      - Covered. Generators write only under ``build/``, and ``make views``
        copies into ``lef/``, ``spice/`` and ``verilog/``. CI does not run it,
        and the rebuilt check of signoff pairs each committed folder with its
-       ``build/`` twin.
+       ``build/`` twin. In a clone whose ``cells/gs_invhs_1.toml`` was changed
+       without ``make views``, ``make`` and ``signoff run signoff/geslice.toml
+       --only rebuilt`` gave SIGNOFF FAIL on ``spice/gs_invhs_1.spice``
+       (run of 2026-12-20).
    * - R4
      - major (2 of 3)
      - The internal-node term moves an absolute stack delay by 1.3 to 13 %,

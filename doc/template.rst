@@ -216,14 +216,14 @@ gate length is 0.13 um in all three cells.
      - 2 of 2, 2 of 3
 
 ``gs_tmplinv_1`` fills both gate bands with single fingers, which puts the
-band edges of the template at their limiting rules. It is signed off for drc and
-lvs by ``signoff/template.toml``.
+band edges of the template at their limiting rules. It is signed off by
+``signoff/template.toml``.
 
 Sign-off
 --------
 
-Results of ``signoff run signoff/template.toml --only drc,lvs`` and
-``signoff run signoff/geslice.toml`` of 2026-12-20:
+Results of ``signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment``
+and ``signoff run signoff/geslice.toml`` of 2026-12-20, as CI runs them:
 
 .. list-table::
    :header-rows: 1
@@ -241,12 +241,16 @@ Results of ``signoff run signoff/template.toml --only drc,lvs`` and
      - 2 devices and 4 ports match
      - 2 devices and 4 ports match
      - 2 devices and 4 ports match
-   * - lef, original, pex
+   * - lef, pex
+     - pass
+     - pass
+     - pass
+   * - original
      - not run
      - pass
      - pass
    * - abutment
-     - not run
+     - pass, with kit cells
      - pass (34 side-by-side junctions in 6 rows with kit cells)
      - pass (same array)
    * - Area
