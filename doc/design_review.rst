@@ -38,7 +38,9 @@ the fix at this commit.
        of an arc in one ngspice process, and a 15 minute budget measured on the
        kit's flip-flop first.
      - Not landed. The flip-flop and its constraint tables come later (pending
-       row ``plan:cell:gs_dfrq_1``).
+       row ``plan:cell:gs_dfrq_1``). One trial of the kit's flip-flop over
+       3.5 ns with a 1 ps step took about 2.1 s at typ_1p20V_27C in
+       ``tests/cases/review_ff_settling.sp``, about twice the plan's figure.
    * - R3
      - major (3 of 3)
      - Generators wrote into the committed view folders, so the rebuilt check
@@ -127,38 +129,58 @@ Cases from the second review
 ----------------------------
 
 These cases were found by reading the plan. None of the parts they concern is
-built, and nothing was simulated for them.
+built, so each was checked by the shortest simulation that shows it, with kit
+cells or plain devices at schematic level (decks in ``tests/cases/``, runs of
+2026-12-20).
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 35 25
+   :widths: 5 30 35 30
 
    * - Case
      - Failing case
-     - Rule
-     - Status
+     - Simulation
+     - Rule and status
    * - 1
      - A setup or hold trial passes once Q reaches 90 % of its swing, however
        late. Bisection then ends at the edge of metastability and the
        constraint is optimistic.
-     - In the flip-flop's characterisation a trial passes only if clock-to-Q
-       stays within 10 % of its relaxed value and Q holds the right state to
-       the end of the trial.
-     - Not built (pending row ``plan:case:ff_trial_settling``).
+     - ``review_ff_settling.sp``, ``sg13g2_dfrbpq_1`` at typ_1p20V_27C, 4 fF,
+       setup swept from 200 to 85 ps. Clock-to-Q is 162 ps (rising Q) and
+       156 ps (falling Q) with relaxed setup, and stays within 10 % down to
+       130 and 120 ps. Capture fails below 91.75 and 94 ps, where clock-to-Q
+       has grown to 402 and 560 ps. Q never reached 90 % and fell back. The
+       case holds, with a push-out of hundreds of ps rather than tens.
+     - A trial passes only if clock-to-Q stays within 10 % of its relaxed
+       value and Q holds the right state to the end of the trial. Not built
+       yet (pending row ``plan:case:ff_trial_settling``).
    * - 2
      - The range starts at -40 C, but nothing below 27 C is signed off.
-       ``dco_drift`` against 27 C alone can pass a ring that drifts most when
+       ``dco_drift`` against 27 C alone could pass a ring that drifts most when
        cold.
-     - A -40 C corner for Liberty and the limits, ``dco_drift`` as the largest
-       deviation from 27 C over -40 and 125 C, and ``tap_spread`` and the loop
-       judged at both ends.
-     - Not built. The corners and rows are in the locked specification, which
-       the project cannot change (pending row ``plan:case:cold_corner``).
+     - ``review_cold_ring.sp``, an 11-stage ring of ``sg13g2_inv_1``. At tt and
+       1.20 V the frequency moves -2.89 % at 125 C and +1.82 % at -40 C. At ss
+       and 1.08 V it moves +0.81 % at 125 C and 0.00 % at -40 C. For this ring
+       the hot end deviates more, so the drift part of the case does not
+       hold. The missing -40 C Liberty corner remains.
+     - A -40 C corner for Liberty and the limits, and ``dco_drift`` as the
+       largest deviation from 27 C over -40 and 125 C. The corners and rows are
+       in the locked specification, which the project cannot change. Not
+       built yet (pending row ``plan:case:cold_corner``).
    * - 3
      - ``trim_step`` names no edge, and a switched MOS load delays the two
        edges unequally. A bench on one edge can pass while the period step is
        wrong.
-     - ``trim_step`` is the rising plus falling delay with TRIM = 1 minus the
-       same sum with TRIM = 0, in a periodic steady state.
-     - Not built (pending row ``plan:case:trim_step_edges``). The row
-       ``trim_step`` is not yet in the lock.
+     - ``review_trim_edges.sp``, an inverter of the kit's inv_1 sizes with a
+       0.74 um nMOS switch to a 2 um by 0.5 um MOS load, in a 7-stage ring.
+       TRIM = 1 adds 9.73 ps to the rising delay and -0.70 ps to the falling
+       delay, because the load node idles near 0.6 V and the switch barely
+       conducts on a falling Y. The ring period grows by 24.2 ps, 2.7 times
+       the stage's own rise plus fall step, because the slower edge also slows
+       the next stage. The case holds in its direction, though not by the
+       factor of three it gives.
+     - ``trim_step`` is taken from the rising and falling delays in a periodic
+       steady state with the next stage as load, and its bounds are set on the
+       period step of the ring. Not built yet (pending row
+       ``plan:case:trim_step_edges``). The row ``trim_step`` is not yet in the
+       lock.

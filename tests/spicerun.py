@@ -1,0 +1,51 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TROUBLE = re.compile(r"(?im)^.*(\bfailed\b|^\s*(error|fatal)\b).*$")
+
+
+def run_folder(tmp_path, name):
+    """A run folder holding the kit's .spiceinit, limited to one ngspice thread."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set")
+    kit_init = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not kit_init.is_file():
+        pytest.fail(f"the kit has no ngspice .spiceinit at {kit_init}")
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
+    return folder
+
+
+def simulate(folder, deck, names, timeout=60):
+    """Runs a deck in batch mode and returns the positive figures it prints as `name = value`."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    environment = os.environ | {"PDK": "ihp-sg13g2"}
+    done = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+
+    # ngspice exits 0 after some errors inside .control, so the log is read too
+    trouble = [match.group(0).strip() for match in TROUBLE.finditer(log)]
+    assert done.returncode == 0 and not trouble, \
+        f"ngspice failed on {deck} (exit {done.returncode}): {trouble[:4]}, see {folder / 'run.log'}"
+
+    pattern = re.compile(r"(?m)^\s*(" + "|".join(names) + r")\s*=\s*(\S+)")
+    figures = {}
+    for name, value in pattern.findall(log):
+        assert name not in figures, f"{name} was printed twice, see {folder / 'run.log'}"
+        figures[name] = float(value)
+    assert sorted(figures) == sorted(names), f"figures missing, see {folder / 'run.log'}"
+    assert all(math.isfinite(value) and value > 0 for value in figures.values()), figures
+    return figures
