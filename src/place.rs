@@ -131,3 +131,63 @@ pub fn source_contacts(activ: Span, kind: Kind, pin: Span, rules: &Rules) -> Res
         })
         .collect())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::draw::tests::{project, CELLS};
+
+    fn input_rows(source: &str) -> [usize; 2] {
+        let (rules, template, devices) = project();
+        let cell = Cell::parse(source).unwrap();
+        let sizes = cell.size(&devices, &rules).unwrap();
+        let placement = place_single_column(&cell, &sizes, &template, &rules).unwrap();
+        placement.wires.iter().find(|wire| wire.net == "A").unwrap().rows
+    }
+
+    #[test]
+    fn input_pin_takes_the_tracks_that_keep_most_source_contacts() {
+        // a narrow nMOS leaves the lower tracks free, a narrow pMOS the upper ones
+        assert_eq!(input_rows(CELLS[0]), [1, 2]);
+        assert_eq!(input_rows(CELLS[1]), [2, 3]);
+    }
+
+    #[test]
+    fn equal_counts_go_to_the_pair_nearest_the_gap() {
+        // the full-band cell keeps four source contacts on rows 1-2 and on rows 2-3
+        let (rules, template, _) = project();
+        let n_activ = template.nmos_band;
+        let p_activ = template.pmos_band;
+        let kept = |row| {
+            let pin = input_pin_span(row, &template);
+            source_contacts(n_activ, Kind::Nmos, pin, &rules).unwrap().len()
+                + source_contacts(p_activ, Kind::Pmos, pin, &rules).unwrap().len()
+        };
+        assert_eq!(kept(1), kept(2));
+        assert_eq!(input_rows(CELLS[2]), [2, 3]);
+    }
+
+    #[test]
+    fn same_request_gives_the_same_placement() {
+        let (rules, template, devices) = project();
+        let cell = Cell::parse(CELLS[0]).unwrap();
+        let sizes = cell.size(&devices, &rules).unwrap();
+        let first = place_single_column(&cell, &sizes, &template, &rules).unwrap();
+        let second = place_single_column(&cell, &sizes, &template, &rules).unwrap();
+        assert_eq!(first, second);
+    }
+
+    #[test]
+    fn devices_that_leave_no_room_for_the_pin_are_refused() {
+        let (rules, template, devices) = project();
+        let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.3");
+        let cell = Cell::parse(&source).unwrap();
+        let mut sizes = cell.size(&devices, &rules).unwrap();
+        assert!(place_single_column(&cell, &sizes, &template, &rules).is_ok());
+
+        // a contact that cannot fit in the nMOS leaves no source contact at all
+        sizes.devices[0].w = 290;
+        let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
+        assert!(error.contains("too narrow for a contact"), "{error}");
+    }
+}
