@@ -183,6 +183,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
     add("Metal1", input_pin_x, pin, Some(cell.input()));
 
     // source contacts and straps to the rails
+    // straps 0.20 um wide, 0.02 um past the contacts on each side
     let strap_x = around(column.source_x, cont / 2 + 20);
     let n_sources = source_contacts(n_activ, Kind::Nmos, pin, rules)?;
     let p_sources = source_contacts(p_activ, Kind::Pmos, pin, rules)?;

@@ -258,6 +258,13 @@ fn run(args: Args) -> Result<()> {
             let tracks: Vec<_> = t.tracks_y.iter().map(|y| nm_to_um(*y)).collect();
             println!("Metal1 tracks        {} um", tracks.join(", "));
             println!("bit pitch            {} um", nm_to_um(t.bit_pitch));
+
+            let rules = &project.rules;
+            println!("\nsite: {}", rules.site.source);
+            println!("tracks and rails: {}", rules.routing.source);
+            for rule in rules.rules() {
+                println!("{:8} {:>6} um  {}, section {} ({})", rule.name, rule.value, rules.document, rule.section, rule.text);
+            }
             Ok(())
         }
         Step::Devices => unreachable!(),

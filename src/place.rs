@@ -48,15 +48,13 @@ pub fn place_single_column(cell: &Cell, sizes: &Sizes, template: &Template, rule
         if gate_contact(pin, n_activ, p_activ, rules)?.is_none() {
             continue;
         }
-        let kept = source_contacts(n_activ, Kind::Nmos, pin, rules)?.len()
-            + source_contacts(p_activ, Kind::Pmos, pin, rules)?.len();
-        let gap_centre = (n_activ.hi + p_activ.lo) / 2;
-        let offset = ((pin.lo + pin.hi) / 2 - gap_centre).abs();
-        if source_contacts(n_activ, Kind::Nmos, pin, rules)?.is_empty()
-            || source_contacts(p_activ, Kind::Pmos, pin, rules)?.is_empty()
-        {
+        let n_kept = source_contacts(n_activ, Kind::Nmos, pin, rules)?.len();
+        let p_kept = source_contacts(p_activ, Kind::Pmos, pin, rules)?.len();
+        if n_kept == 0 || p_kept == 0 {
             continue;
         }
+        let kept = n_kept + p_kept;
+        let offset = ((pin.lo + pin.hi) / 2 - (n_activ.hi + p_activ.lo) / 2).abs();
         let better = match best {
             None => true,
             Some((_, best_kept, best_offset)) => kept > best_kept || (kept == best_kept && offset < best_offset),

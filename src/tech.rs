@@ -131,8 +131,13 @@ impl Rules {
         Ok(value)
     }
 
-    pub fn rule(&self, name: &str) -> Option<&Rule> {
-        self.rules.get(name)
+    /// A rule's value as written, for rules that are not lengths (areas in um2).
+    pub fn value(&self, name: &str) -> Result<f64> {
+        Ok(self.rules.get(name).with_context(|| format!("rule {name} is missing from the rules file"))?.value)
+    }
+
+    pub fn rules(&self) -> impl Iterator<Item = &Rule> {
+        self.rules.values()
     }
 
     pub fn layer(&self, name: &str) -> Result<(u16, u16)> {
@@ -140,6 +145,8 @@ impl Rules {
     }
 }
 
+// every field is required so that the file keeps the record of its run
+#[allow(dead_code)]
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct UnitInverter {

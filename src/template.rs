@@ -18,10 +18,8 @@ impl Span {
 /// The row template, every value derived from the rules file.
 #[derive(Debug, Clone)]
 pub struct Template {
-    pub grid: Nm,
     pub pitch_x: Nm,
     pub height: Nm,
-    pub metal1_pitch: Nm,
     pub rail_half: Nm,
     pub substrate_tie: Span,
     pub substrate_tie_psd: Span,
@@ -96,6 +94,15 @@ impl Template {
         if nwell_edge - nmos_band.hi < rules.nm("pSD.d")? {
             bail!("the pMOS pSD comes within pSD.d of the nMOS band");
         }
+        if nmos_band.lo - substrate_tie.hi < rules.nm("Act.b")? {
+            bail!("the nMOS band comes within Act.b of the substrate tie");
+        }
+        if substrate_tie_psd.hi - cont / 2 < rules.nm("Cnt.g2")? {
+            bail!("the substrate tie's pSD overlaps its contacts by less than Cnt.g2");
+        }
+        if nwell_tie.lo + cont_in_activ - pmos_psd.hi < rules.nm("Cnt.g1")? {
+            bail!("the NWell tie contacts come within Cnt.g1 of the pSD edge");
+        }
 
         // horizontal Metal1 tracks that keep M1.b to both rails
         let mut tracks_y = Vec::new();
@@ -112,13 +119,15 @@ impl Template {
 
         let via = rules.nm("V1.a")?;
         let via_room = via / 2 + rules.nm("V1.c1")?;
-        let pin_width = round_up(via + 2 * rules.nm("V1.c")?, 2 * grid);
+        let pin_width = round_up(via + 2 * rules.nm("V1.c")?, 2 * grid).max(rules.nm("M1.a")?);
+        let min_area = (rules.value("M1.d")? * 1.0e6).round() as Nm;
+        if pin_width * (metal1_pitch + 2 * via_room) < min_area {
+            bail!("a two-track pin is smaller than M1.d");
+        }
 
         Ok(Template {
-            grid,
             pitch_x,
             height,
-            metal1_pitch,
             rail_half,
             substrate_tie,
             substrate_tie_psd,
@@ -229,6 +238,24 @@ mod tests {
     fn pmos_implant_keeps_psd_d_from_the_nmos_band() {
         assert!(derive_with(&[("pSD.d", "0.31")]).is_ok());
         assert!(error_of(&[("pSD.d", "0.315")]).contains("pSD.d"));
+    }
+
+    #[test]
+    fn ties_keep_their_spacing_and_implant_overlap() {
+        assert!(derive_with(&[("Act.b", "0.33")]).is_ok());
+        assert!(error_of(&[("Act.b", "0.335")]).contains("Act.b"));
+        assert!(derive_with(&[("Cnt.g2", "0.10")]).is_ok());
+        assert!(error_of(&[("Cnt.g2", "0.105")]).contains("Cnt.g2"));
+        assert!(derive_with(&[("Cnt.g1", "0.10")]).is_ok());
+        assert!(error_of(&[("Cnt.g1", "0.105")]).contains("Cnt.g1"));
+    }
+
+    #[test]
+    fn pins_meet_metal1_width_and_area() {
+        // a 0.21 um pin over two tracks and the via room is 0.21 x 0.71 um
+        assert!(derive_with(&[("M1.d", "0.1491")]).is_ok());
+        assert!(error_of(&[("M1.d", "0.1492")]).contains("M1.d"));
+        assert_eq!(derive_with(&[("M1.a", "0.22")]).unwrap().pin_width, 220);
     }
 
     #[test]
