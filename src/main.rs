@@ -149,11 +149,11 @@ fn run_bridge(root: &Path, script: &str, request: &str) -> Result<String> {
 }
 
 /// Runs the unit inverter deck in its own folder and writes tech/devices.toml from what it prints.
-fn fit_devices(root: &Path) -> Result<()> {
+fn fit_devices(root: &Path, build: &Path) -> Result<()> {
     let deck = "benches/unit_pn.sp";
     let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
     let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-    let folder = root.join("build/devices");
+    let folder = root.join(build).join("devices");
     std::fs::create_dir_all(&folder)?;
     std::fs::copy(&spiceinit, folder.join(".spiceinit"))
         .with_context(|| format!("cannot copy the kit's {}", spiceinit.display()))?;
@@ -168,7 +168,9 @@ fn fit_devices(root: &Path) -> Result<()> {
     let text = String::from_utf8_lossy(&output.stdout).into_owned();
     let log = format!("{text}\n{}", String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join("unit_pn.log"), log)?;
-    if !output.status.success() || text.lines().any(|line| line.trim_start().starts_with("error")) {
+    // ngspice exits 0 after some errors inside .control, so its output is read too
+    let failed = text.lines().any(|line| line.trim_start().to_ascii_lowercase().starts_with("error"));
+    if !output.status.success() || failed {
         bail!("{deck} failed in {}; see unit_pn.log there", folder.display());
     }
     let value = |name: &str| -> Result<f64> {
@@ -221,7 +223,7 @@ fn fit_devices(root: &Path) -> Result<()> {
 fn run(args: Args) -> Result<()> {
     let root = args.root;
     if let Step::Devices = args.command {
-        return fit_devices(&root);
+        return fit_devices(&root, &args.build);
     }
     let project = Project::open(&root, &args.build)?;
     match args.command {

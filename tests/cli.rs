@@ -102,3 +102,27 @@ fn steps_out_of_order_name_the_missing_step() {
     assert!(error.contains("cells/gs_missing_1.toml"), "{error}");
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+fn fit_with_deck(tag: &str, deck: &str) -> (bool, String, bool) {
+    let root = project_copy(tag);
+    std::fs::create_dir_all(root.join("benches")).unwrap();
+    std::fs::write(root.join("benches/unit_pn.sp"), deck).unwrap();
+    let before = std::fs::read(root.join("tech/devices.toml")).unwrap();
+    let (ok, error) = geslice(&root, &["devices"]);
+    let unchanged = std::fs::read(root.join("tech/devices.toml")).unwrap() == before;
+    std::fs::remove_dir_all(&root).unwrap();
+    (ok, error, unchanged)
+}
+
+#[test]
+fn failed_fit_names_the_deck_and_keeps_the_constants() {
+    let deck = "* failing fit\n.control\necho \"error: unit_pn delay measure failed\"\n.endc\n.end\n";
+    let (ok, error, unchanged) = fit_with_deck("fit-error", deck);
+    assert!(!ok && unchanged);
+    assert!(error.contains("benches/unit_pn.sp failed"), "{error}");
+
+    let deck = "* silent fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"wn_um = 0.65\"\n.endc\n.end\n";
+    let (ok, error, unchanged) = fit_with_deck("fit-silent", deck);
+    assert!(!ok && unchanged);
+    assert!(error.contains("printed no value for pn_ratio"), "{error}");
+}
