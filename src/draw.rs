@@ -182,8 +182,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
     let input_pin_x = around(input_x, template.pin_width / 2);
     add("Metal1", input_pin_x, pin, Some(cell.input()));
 
-    // source contacts and straps to the rails
-    // straps 0.20 um wide, 0.02 um past the contacts on each side
+    // source contacts and straps to the rails, 0.20 um wide
     let strap_x = around(column.source_x, cont / 2 + 20);
     let n_sources = source_contacts(n_activ, Kind::Nmos, pin, rules)?;
     let p_sources = source_contacts(p_activ, Kind::Pmos, pin, rules)?;

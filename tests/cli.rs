@@ -116,7 +116,8 @@ fn fit_with_deck(tag: &str, deck: &str) -> (bool, String, bool) {
 
 #[test]
 fn failed_fit_names_the_deck_and_keeps_the_constants() {
-    let deck = "* failing fit\n.control\necho \"error: unit_pn delay measure failed\"\n.endc\n.end\n";
+    // a complete deck, so ngspice exits 0 and only the printed error line can fail the fit
+    let deck = "* failing fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"error: unit_pn delay measure failed\"\n.endc\n.end\n";
     let (ok, error, unchanged) = fit_with_deck("fit-error", deck);
     assert!(!ok && unchanged);
     assert!(error.contains("benches/unit_pn.sp failed"), "{error}");
