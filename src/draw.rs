@@ -4,7 +4,7 @@ use serde::Serialize;
 use crate::cell::{Cell, Kind, Sizes};
 use crate::place::{device_spans, gate_contact, input_pin_span, source_contacts, Placement};
 use crate::tech::{Nm, Rules};
-use crate::template::{Span, Template};
+use crate::template::{contact_column, Span, Template};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
 pub struct Rect {
@@ -71,20 +71,6 @@ impl Column {
         }
         Ok(Column { source_x, drain_x, gate, activ })
     }
-}
-
-/// Contacts in one column of a diffusion, spaced by Cnt.b and centred in the Activ.
-pub fn contact_column(activ: Span, rules: &Rules) -> Result<Vec<Span>> {
-    let cont = rules.nm("Cnt.a")?;
-    let pitch = cont + rules.nm("Cnt.b")?;
-    let usable = Span { lo: activ.lo + rules.nm("Cnt.c")?, hi: activ.hi - rules.nm("Cnt.c")? };
-    if usable.len() < cont {
-        bail!("a diffusion of {} nm is too narrow for a contact", activ.len());
-    }
-    let count = (usable.len() - cont) / pitch + 1;
-    let spread = cont + (count - 1) * pitch;
-    let start = (usable.lo + (usable.len() - spread) / 2).div_euclid(rules.grid) * rules.grid;
-    Ok((0..count).map(|i| Span { lo: start + i * pitch, hi: start + i * pitch + cont }).collect())
 }
 
 fn around(centre: Nm, half: Nm) -> Span {
@@ -301,15 +287,8 @@ pub fn gds_request(drawing: &Drawing, output: &str, rules: &Rules) -> Result<Str
 #[cfg(test)]
 pub mod tests {
     use super::*;
+    use crate::fixtures::{project, CELLS};
     use crate::place::place_single_column;
-    use crate::tech::Devices;
-
-    pub fn project() -> (Rules, Template, Devices) {
-        let rules = Rules::parse(include_str!("../tech/rules.toml")).unwrap();
-        let template = Template::derive(&rules).unwrap();
-        let devices: Devices = toml::from_str(include_str!("../tests/cases/devices.toml")).unwrap();
-        (rules, template, devices)
-    }
 
     pub fn drawn(source: &str) -> (Cell, Sizes, Drawing) {
         let (rules, template, devices) = project();
@@ -319,12 +298,6 @@ pub mod tests {
         let drawing = draw(&cell, &sizes, &placement, &template, &rules).unwrap();
         (cell, sizes, drawing)
     }
-
-    pub const CELLS: [&str; 3] = [
-        include_str!("../cells/gs_invhs_1.toml"),
-        include_str!("../cells/gs_invls_1.toml"),
-        include_str!("../tests/cases/gs_tmplinv_1.toml"),
-    ];
 
     fn inside(r: &Rect, x: Span, y: Span) -> bool {
         r.x0 >= x.lo && r.x1 <= x.hi && r.y0 >= y.lo && r.y1 <= y.hi

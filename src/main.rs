@@ -279,3 +279,22 @@ fn main() {
         std::process::exit(1);
     }
 }
+
+#[cfg(test)]
+mod fixtures {
+    use crate::tech::{Devices, Rules};
+    use crate::template::Template;
+
+    pub fn project() -> (Rules, Template, Devices) {
+        let rules = Rules::parse(include_str!("../tech/rules.toml")).unwrap();
+        let template = Template::derive(&rules).unwrap();
+        let devices: Devices = toml::from_str(include_str!("../tests/cases/devices.toml")).unwrap();
+        (rules, template, devices)
+    }
+
+    pub const CELLS: [&str; 3] = [
+        include_str!("../cells/gs_invhs_1.toml"),
+        include_str!("../cells/gs_invls_1.toml"),
+        include_str!("../tests/cases/gs_tmplinv_1.toml"),
+    ];
+}

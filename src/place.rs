@@ -2,9 +2,8 @@ use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cell::{Cell, Kind, Sizes};
-use crate::draw::contact_column;
 use crate::tech::{Nm, Rules};
-use crate::template::{Span, Template};
+use crate::template::{contact_column, Span, Template};
 
 /// A transistor's place: its poly column, orientation and finger count.
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
@@ -133,7 +132,7 @@ pub fn source_contacts(activ: Span, kind: Kind, pin: Span, rules: &Rules) -> Res
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::draw::tests::{project, CELLS};
+    use crate::fixtures::{project, CELLS};
 
     fn input_rows(source: &str) -> [usize; 2] {
         let (rules, template, devices) = project();

@@ -155,6 +155,20 @@ pub fn round_up(value: Nm, step: Nm) -> Nm {
     (value + step - 1).div_euclid(step) * step
 }
 
+/// Contacts in one column of a diffusion, spaced by Cnt.b and centred in the Activ.
+pub fn contact_column(activ: Span, rules: &Rules) -> Result<Vec<Span>> {
+    let cont = rules.nm("Cnt.a")?;
+    let pitch = cont + rules.nm("Cnt.b")?;
+    let usable = Span { lo: activ.lo + rules.nm("Cnt.c")?, hi: activ.hi - rules.nm("Cnt.c")? };
+    if usable.len() < cont {
+        bail!("a diffusion of {} nm is too narrow for a contact", activ.len());
+    }
+    let count = (usable.len() - cont) / pitch + 1;
+    let spread = cont + (count - 1) * pitch;
+    let start = (usable.lo + (usable.len() - spread) / 2).div_euclid(rules.grid) * rules.grid;
+    Ok((0..count).map(|i| Span { lo: start + i * pitch, hi: start + i * pitch + cont }).collect())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -266,6 +280,18 @@ mod tests {
         assert_eq!(t.pmos_band.lo, 2070);
         let t = derive_with(&[("pSD.i", "0.32")]).unwrap();
         assert_eq!(t.pmos_band, Span { lo: 2070, hi: 3280 });
+    }
+
+    #[test]
+    fn contact_column_fits_what_the_diffusion_allows() {
+        let rules = Rules::parse(RULES).unwrap();
+        let error = format!("{:#}", contact_column(Span { lo: 0, hi: 295 }, &rules).unwrap_err());
+        assert!(error.contains("too narrow for a contact"), "{error}");
+        assert_eq!(contact_column(Span { lo: 0, hi: 300 }, &rules).unwrap().len(), 1);
+
+        // 0.96 um less two 0.07 um enclosures leaves 0.82 um, and three contacts need 0.16 + 2 x 0.34 = 0.84 um
+        let contacts = contact_column(Span { lo: 0, hi: 960 }, &rules).unwrap();
+        assert_eq!(contacts, vec![Span { lo: 230, hi: 390 }, Span { lo: 570, hi: 730 }]);
     }
 
     #[test]

@@ -47,7 +47,8 @@ pub fn write_verilog(cell: &Cell, generator: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::draw::tests::{drawn, project, CELLS};
+    use crate::draw::tests::drawn;
+    use crate::fixtures::{project, CELLS};
     use crate::lef::write_lef;
 
     #[test]
