@@ -292,6 +292,8 @@ mod tests {
         // 0.96 um less two 0.07 um enclosures leaves 0.82 um, and three contacts need 0.16 + 2 x 0.34 = 0.84 um
         let contacts = contact_column(Span { lo: 0, hi: 960 }, &rules).unwrap();
         assert_eq!(contacts, vec![Span { lo: 230, hi: 390 }, Span { lo: 570, hi: 730 }]);
+        assert_eq!(contact_column(Span { lo: 0, hi: 975 }, &rules).unwrap().len(), 2);
+        assert_eq!(contact_column(Span { lo: 0, hi: 980 }, &rules).unwrap().len(), 3);
     }
 
     #[test]
