@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 Findings R1 to R9 were raised against the plan of geslice by three reviewers,
-and R10 and R11 were found when the specification rows were simulated. Each led
-to the change of the plan given as its fix. The last column names what covers
-the fix at this commit.
+and R10 and R11 were found when the specification rows were simulated. R12 to
+R19 come from a second review, given in its own section. Each finding led to
+the change of the plan given as its fix. The last column names what covers the
+fix at this commit.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +111,11 @@ the fix at this commit.
        both skews, because each favoured edge is driven by a slow edge.
      - The skew rows drive the cell with a 30 ps (20 to 80 %) ramp into four
        copies of itself.
-     - Covered. ``benches/skew.sp`` is run by signoff on the extracted
-       netlists and gave ``hs_edge`` 0.538 to 0.599 and ``ls_edge`` 0.641 to
-       0.647 over the two corners (run of 2026-12-20).
+     - Covered. ``benches/skew.sp`` is run by signoff on the netlists
+       extracted with wire resistance and gave ``hs_edge`` 0.537 to 0.604 and
+       ``ls_edge`` 0.641 to 0.703 over the three corners (run of 2026-12-20,
+       figures for each corner in the reference manual under Benches and
+       specification rows).
        ``tests/test_skew_bench.py`` compares the schematic-level figures with
        the hand estimate of about 0.5 and checks that exchanged sizes give
        ratios above 1.
@@ -124,63 +127,123 @@ the fix at this commit.
        by 0.3.
      - Not landed. The NAND bench comes with ``gs_nand2rst_1`` (pending rows
        ``geslice:spec:nand_cap_ratio`` and ``geslice:spec:nand_fast_input``).
+       The bound now holds at the fast corner too (R15).
 
-Cases from the second review
-----------------------------
+Second review
+-------------
 
-These cases were found by reading the plan. None of the parts they concern is
-built, so each was checked by the shortest simulation that shows it, with kit
-cells or plain devices at schematic level (decks in ``tests/cases/``, runs of
-2026-12-20).
+A second reading of the plan and the specification raised R12 to R14. Each was
+simulated on kit cells or plain devices at schematic level, by the decks in
+``tests/cases/`` (runs of 2026-12-20), and each changed the specification. A
+further reviewer worked the changed plan through with schematic-level ngspice
+runs and found R15 to R19. The figures given for R15 and R16 are that
+reviewer's and were not simulated again here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 35 30
+   :widths: 5 11 28 28 28
 
-   * - Case
+   * - Id
+     - Severity
      - Failing case
-     - Simulation
-     - Rule and status
-   * - 1
-     - A setup or hold trial passes once Q reaches 90 % of its swing, however
-       late. Bisection then ends at the edge of metastability and the
-       constraint is optimistic.
-     - ``review_ff_settling.sp``, ``sg13g2_dfrbpq_1`` at typ_1p20V_27C, 4 fF,
-       setup swept from 200 to 85 ps. Clock-to-Q is 162 ps (rising Q) and
-       156 ps (falling Q) with relaxed setup, and stays within 10 % down to
-       130 and 120 ps. Capture fails below 91.75 and 94 ps, where clock-to-Q
-       has grown to 402 and 560 ps. Q never reached 90 % and fell back. The
-       case holds, with a push-out of hundreds of ps rather than tens.
-     - A trial passes only if clock-to-Q stays within 10 % of its relaxed
-       value and Q holds the right state to the end of the trial. Not built
-       yet (pending row ``plan:case:ff_trial_settling``).
-   * - 2
-     - The range starts at -40 C, but nothing below 27 C is signed off.
-       ``dco_drift`` against 27 C alone could pass a ring that drifts most when
-       cold.
-     - ``review_cold_ring.sp``, an 11-stage ring of ``sg13g2_inv_1``. At tt and
-       1.20 V the frequency moves -2.89 % at 125 C and +1.82 % at -40 C. At ss
-       and 1.08 V it moves +0.81 % at 125 C and 0.00 % at -40 C. For this ring
-       the hot end deviates more, so the drift part of the case does not
-       hold. The missing -40 C Liberty corner remains.
-     - A -40 C corner for Liberty and the limits, and ``dco_drift`` as the
-       largest deviation from 27 C over -40 and 125 C. The corners and rows are
-       in the locked specification, which the project cannot change. Not
-       built yet (pending row ``plan:case:cold_corner``).
-   * - 3
-     - ``trim_step`` names no edge, and a switched MOS load delays the two
-       edges unequally. A bench on one edge can pass while the period step is
-       wrong.
-     - ``review_trim_edges.sp``, an inverter of the kit's inv_1 sizes with a
-       0.74 um nMOS switch to a 2 um by 0.5 um MOS load, in a 7-stage ring.
-       TRIM = 1 adds 9.73 ps to the rising delay and -0.70 ps to the falling
-       delay, because the load node idles near 0.6 V and the switch barely
-       conducts on a falling Y. The ring period grows by 24.2 ps, 2.7 times
-       the stage's own rise plus fall step, because the slower edge also slows
-       the next stage. The case holds in its direction, though not by the
-       factor of three it gives.
-     - ``trim_step`` is taken from the rising and falling delays in a periodic
-       steady state with the next stage as load, and its bounds are set on the
-       period step of the ring. Not built yet (pending row
-       ``plan:case:trim_step_edges``). The row ``trim_step`` is not yet in the
-       lock.
+     - Fix
+     - Covered by
+   * - R12
+     - major
+     - Nothing below 27 C was signed off or characterised, though the PLL runs
+       from -40 C. In ``review_cold_ring.sp``, an 11-stage ring of
+       ``sg13g2_inv_1`` at tt and 1.20 V moves -2.89 % at 125 C and +1.82 % at
+       -40 C, and at ss and 1.08 V +0.81 % at 125 C and 0.00 % at -40 C. A
+       drift judged at 125 C alone misses the cold side, and a block has no
+       Liberty file for hold at -40 C.
+     - The locked specification adds the kit's fast corner
+       ``fast_1p32V_m40C`` (ff, 1.32 V, -40 C). ``dco_drift`` is the larger
+       deviation from 27 C at -40 C and 125 C, ``tap_spread`` the larger of
+       its values at both, and the loop is judged at both.
+     - Partly covered. The lock holds the corner, and ``logic``, ``hs_edge``
+       and ``ls_edge`` pass at ``fast_1p32V_m40C`` on the rc netlists (run of
+       2026-12-20). A Liberty file at -40 C waits for characterisation
+       (``geslice:liberty``). ``dco_drift`` and ``tap_spread`` are release 3
+       rows (``plan:spec:dco_drift``, ``plan:spec:tap_spread``).
+   * - R13
+     - major
+     - ``trim_step`` named no edge. In ``review_trim_edges.sp`` a stage of the
+       kit's inv_1 sizes with a 0.74 um nMOS switch to a 2 um by 0.5 um MOS
+       load, in a 7-stage ring, adds 9.73 ps to its rising delay and -0.70 ps
+       to its falling delay when TRIM goes to 1, because the load node idles
+       near 0.6 V and the switch barely conducts on a falling Y. The ring
+       period grows by 24.2 ps, 2.7 times the stage's own rise plus fall step,
+       because the slower edge also slows the next stage.
+     - ``trim_step`` is the relative period step of a 7-stage ring of the cell
+       when one stage's TRIM goes from 0 to 1, in percent, from 0.5 to 2.0.
+     - Partly covered. The row is in the lock. ``gs_dcotrim_1`` and its ring
+       bench are not built (``geslice:spec:trim_step``,
+       ``plan:cell:gs_dcotrim_1``). The bench is to be compared once with a
+       second simulation of the stage's own edges.
+   * - R14
+     - major
+     - A constraint trial that passes once Q reaches 90 % of its swing ends the
+       bisection at the edge of capture failure. In
+       ``review_ff_settling.sp``, ``sg13g2_dfrbpq_1`` at typ_1p20V_27C with
+       4 fF has a clock-to-Q of 162 ps (rising Q) and 156 ps (falling Q) with
+       relaxed setup. Capture fails below a setup of 91.75 and 94 ps, where
+       clock-to-Q has grown to 402 and 560 ps, a push-out of 240 and 404 ps.
+     - A setup, hold or recovery trial passes only when clock-to-Q stays
+       within 10 % of its relaxed value and Q holds its new state to the end
+       of the trial.
+     - Not landed. The rule comes with the flip-flop's characterisation
+       (``plan:case:ff_trial_settling``).
+   * - R15
+     - major
+     - With the fast corner, ``nand_fast_input`` (max 1.0) read 1.029 for the
+       notes' 1:3 nMOS proportion at ``fast_1p32V_m40C`` (0.962 at tt, 0.926
+       at ss), and 1.002 in a second schematic run. At ff and 2 fF the delay
+       follows the 30 ps ramp and the inner input's head start is lost. A 1:2
+       proportion gave 0.984, but with equal pMOS the capacitance ratio then
+       drops to about 1.33, below 1.4.
+     - The row keeps its bound at every corner. The NAND is sized against
+       schematic trials at all three corners before it is drawn, with margin
+       at ff. If no sizing meets both rows, the row stays pending with the
+       records of three attempts and the miss is reported.
+     - Not landed. The trials come with ``gs_nand2rst_1``
+       (``plan:cell:gs_nand2rst_1``, ``geslice:spec:nand_fast_input``).
+   * - R16
+     - major
+     - Three corners make the constraint line 1.5 times longer. Six 4 x 4
+       tables need about 1,250 trials a corner at about 2 s, about 31 minutes
+       on four cores, past the 15 minute budget, and CI reaches 69 minutes.
+     - The relaxed clock-to-Q is simulated once for each clock slew, the
+       bisection's step count follows from its tolerance, each point starts
+       from its neighbour and each corner from the one before, and tables are
+       4 x 4 only where the budget measured on the kit's flip-flop at three
+       corners closes, else 3 x 3.
+     - Not landed. The budget is to be measured on the kit's flip-flop before
+       ``gs_dfrq_1`` is drawn (``plan:cell:gs_dfrq_1``). One trial over 3.5 ns
+       took about 2.1 s at typ_1p20V_27C here (R2).
+   * - R17
+     - major
+     - A met removal leaves Q at its reset level, so the push-out rule of R14
+       has no clock-to-Q to measure, and the missing value would stop the
+       cell.
+     - A removal trial passes when Q stays at its reset level, never moving
+       more than 10 % of the swing, to the end of the trial.
+     - Not landed (``plan:case:ff_trial_settling``).
+   * - R18
+     - minor
+     - Extraction with wire resistance for every cell includes the tap and
+       fill cells, which have no transistors and where Magic's resistance
+       extraction can fail.
+     - ``parasitics = "rc"`` for every cell with transistors, ``"c"`` for tap
+       and fill cells, with the reason written.
+     - Partly covered. ``signoff/geslice.toml`` and ``signoff/template.toml``
+       set ``"rc"`` for their cells, and signoff's pex finds nine wire
+       resistors in each (run of 2026-12-20). The tap and fill cells are not
+       built yet (release 2).
+   * - R19
+     - minor
+     - The plan called all three corners the kit's Liberty corners, but the
+       kit's typical Liberty is at 25 C and the typical corner of the
+       specification at 27 C.
+     - The plan says so.
+     - Nothing to build. Figures at ``typ_1p20V_27C`` are 2 C warmer than
+       the kit's typical Liberty, which matters when the two are compared.
