@@ -51,7 +51,7 @@ edge is driven by the slow edge of the stage before (review finding R10).
 
 Halving one network of a balanced inverter doubles the resistance of that
 edge, so the hand estimate of both ratios is 0.5. ``tests/test_skew_bench.py``
-runs the same deck on the schematics and checks both figures against that
+runs the same deck on the schematics at ``typ_1p20V_27C`` and checks both figures against that
 estimate within a factor of 1.5, and checks that both ratios exceed 1 when the
 sizes of the two cells are exchanged.
 

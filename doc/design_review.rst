@@ -219,7 +219,7 @@ reviewer's and were not simulated again here.
        corners closes, else 3 x 3.
      - Not landed. The budget is to be measured on the kit's flip-flop before
        ``gs_dfrq_1`` is drawn (``plan:cell:gs_dfrq_1``). One trial over 3.5 ns
-       took about 2.1 s at typ_1p20V_27C here (R2).
+       took about 2.1 s at typ_1p20V_27C in the project's review run (R2).
    * - R17
      - major
      - A met removal leaves Q at its reset level, so the push-out rule of R14
