@@ -1,6 +1,10 @@
 mod cell;
 mod draw;
+mod effort;
+mod elmore;
+mod estimate;
 mod lef;
+mod order;
 mod place;
 mod tech;
 mod template;
@@ -47,6 +51,78 @@ enum Step {
     Template,
     /// fit the unit inverter with ngspice and write tech/devices.toml
     Devices,
+    /// logical effort and parasitic delay of each input of a gate such as "!(A&B)"
+    Effort {
+        function: String,
+        #[command(flatten)]
+        gate: GateOptions,
+        #[command(flatten)]
+        tech: TechOptions,
+    },
+    /// path effort and least delay of one of the notes' paths
+    Path {
+        /// the path: mux
+        path: String,
+        /// nand or compound
+        #[arg(long)]
+        design: String,
+        /// input capacitance of the path
+        #[arg(long, default_value = "16")]
+        cin: String,
+        /// load capacitance of the path
+        #[arg(long, default_value = "160")]
+        load: String,
+        #[command(flatten)]
+        tech: TechOptions,
+    },
+    /// Elmore delay of a gate with one input arriving last, and its order penalty
+    Elmore {
+        function: String,
+        /// the input that arrives last
+        #[arg(long)]
+        last: String,
+        #[command(flatten)]
+        gate: GateOptions,
+        #[command(flatten)]
+        tech: TechOptions,
+    },
+}
+
+#[derive(clap::Args)]
+struct GateOptions {
+    /// hi halves the nMOS network, lo the pMOS network
+    #[arg(long, value_parser = ["hi", "lo"])]
+    skew: Option<String>,
+    /// downsized critical input and its width, such as A=4/3
+    #[arg(long)]
+    asym: Option<String>,
+    /// P/N width ratio of the unit inverter (default: the process's equal-delay ratio)
+    #[arg(long)]
+    pn: Option<String>,
+}
+
+impl GateOptions {
+    fn options(&self) -> estimate::Options {
+        let skew = match self.skew.as_deref() {
+            Some("hi") => cell::Skew::Hi,
+            Some("lo") => cell::Skew::Lo,
+            _ => cell::Skew::None,
+        };
+        estimate::Options { skew, asym: self.asym.clone(), pn: self.pn.clone() }
+    }
+}
+
+#[derive(clap::Args)]
+struct TechOptions {
+    /// print the figures of a fitted process beside the notes': sg13g2
+    #[arg(long)]
+    tech: Option<String>,
+    /// process of the fit
+    #[arg(long, default_value = "tt")]
+    process: String,
+    /// temperature of the fit in C
+    #[arg(long, default_value_t = 27.0)]
+    temp: f64,
 }
 
 struct Project {
@@ -220,10 +296,35 @@ fn fit_devices(root: &Path, build: &Path) -> Result<()> {
     write_atomic(&root.join("tech/devices.toml"), &text)
 }
 
+/// The fitted SG13G2 process that --tech names, with the unit inverter's nMOS as width unit.
+fn fitted_technology(root: &Path, options: &TechOptions) -> Result<Option<effort::Technology>> {
+    match options.tech.as_deref() {
+        None => Ok(None),
+        Some("sg13g2") => bail!("--tech sg13g2 needs the fitted device constants, which are not wired in yet"),
+        Some(other) => bail!("--tech {other:?} is not a fitted process; the estimator knows sg13g2"),
+    }
+}
+
 fn run(args: Args) -> Result<()> {
     let root = args.root;
-    if let Step::Devices = args.command {
-        return fit_devices(&root, &args.build);
+    match &args.command {
+        Step::Devices => return fit_devices(&root, &args.build),
+        Step::Effort { function, gate, tech } => {
+            let fitted = fitted_technology(&root, tech)?;
+            print!("{}", estimate::effort_table(function, &gate.options(), fitted.as_ref())?);
+            return Ok(());
+        }
+        Step::Path { path, design, cin, load, tech } => {
+            let fitted = fitted_technology(&root, tech)?;
+            print!("{}", estimate::path_table(path, design, cin, load, fitted.as_ref())?);
+            return Ok(());
+        }
+        Step::Elmore { function, last, gate, tech } => {
+            let fitted = fitted_technology(&root, tech)?;
+            print!("{}", estimate::elmore_table(function, last, &gate.options(), fitted.as_ref())?);
+            return Ok(());
+        }
+        _ => {}
     }
     let project = Project::open(&root, &args.build)?;
     match args.command {
@@ -269,7 +370,7 @@ fn run(args: Args) -> Result<()> {
             }
             Ok(())
         }
-        Step::Devices => unreachable!(),
+        Step::Devices | Step::Effort { .. } | Step::Path { .. } | Step::Elmore { .. } => unreachable!(),
     }
 }
 

@@ -1,0 +1,883 @@
+use std::collections::BTreeMap;
+use std::fmt;
+
+use anyhow::{bail, Context, Result};
+use num_rational::Ratio;
+use num_traits::{Signed, Zero};
+
+use crate::cell::{Kind, Skew};
+use crate::elmore;
+
+/// Exact rational. Fitted SG13G2 constants enter as their printed decimals.
+pub type Q = Ratio<i128>;
+
+pub fn q(numerator: i128, denominator: i128) -> Q {
+    Q::new(numerator, denominator)
+}
+
+pub fn int(value: i128) -> Q {
+    Q::from_integer(value)
+}
+
+/// Reads "4/3", "2", "1.414" or "-0.5" as an exact rational.
+pub fn parse_q(text: &str) -> Result<Q> {
+    let text = text.trim();
+    let number = |part: &str| -> Result<Q> {
+        let (whole, fraction) = part.split_once('.').unwrap_or((part, ""));
+        let negative = whole.starts_with('-');
+        let digits = whole.trim_start_matches(['-', '+']);
+        if (digits.is_empty() && fraction.is_empty())
+            || !digits.chars().chain(fraction.chars()).all(|c| c.is_ascii_digit())
+            || fraction.len() > 12
+            || digits.len() > 18
+        {
+            bail!("{text:?} is not a number such as 4/3 or 1.414");
+        }
+        let scale = 10i128.pow(fraction.len() as u32);
+        let value = format!("{digits}{fraction}").parse::<i128>().unwrap_or(0);
+        Ok(Q::new(if negative { -value } else { value }, scale))
+    };
+    match text.split_once('/') {
+        Some((top, bottom)) => {
+            let bottom = number(bottom)?;
+            if bottom.is_zero() {
+                bail!("{text:?} divides by zero");
+            }
+            Ok(number(top)? / bottom)
+        }
+        None => number(text),
+    }
+}
+
+/// Turns a fitted decimal into a rational of its first five significant digits.
+pub fn from_decimal(value: f64) -> Result<Q> {
+    if !value.is_finite() || value <= 0.0 {
+        bail!("device constant {value} is not a positive number");
+    }
+    let exponent = value.log10().floor() as i32;
+    let shift = 4 - exponent;
+    let scaled = (value * 10f64.powi(shift)).round() as i128;
+    Ok(if shift >= 0 { Q::new(scaled, 10i128.pow(shift as u32)) } else { Q::from_integer(scaled * 10i128.pow((-shift) as u32)) })
+}
+
+pub fn to_f64(value: &Q) -> f64 {
+    *value.numer() as f64 / *value.denom() as f64
+}
+
+pub fn decimal(value: &Q, places: usize) -> String {
+    format!("{:.*}", places, to_f64(value))
+}
+
+/// A pull-down network as a series-parallel expression of inputs.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Network {
+    Input(String),
+    /// listed from the output towards the rail
+    Series(Vec<Network>),
+    Parallel(Vec<Network>),
+}
+
+impl Network {
+    /// Reads a pull-down expression such as `A&(B|C)|D&E`.
+    pub fn parse(text: &str) -> Result<Network> {
+        let mut parser = Parser { text, chars: text.char_indices().collect(), at: 0 };
+        if text.trim().is_empty() {
+            bail!("the network is empty");
+        }
+        let network = parser.or()?;
+        parser.space();
+        if let Some(&(offset, c)) = parser.chars.get(parser.at) {
+            bail!("unexpected {c:?} at column {} of {text:?}", offset + 1);
+        }
+        let mut seen = Vec::new();
+        for name in network.inputs() {
+            if seen.contains(&name) {
+                bail!("input {name} appears twice in {text:?}; each input drives one transistor of each network");
+            }
+            seen.push(name);
+        }
+        Ok(network)
+    }
+
+    /// Inputs in the order of the expression.
+    pub fn inputs(&self) -> Vec<String> {
+        match self {
+            Network::Input(name) => vec![name.clone()],
+            Network::Series(items) | Network::Parallel(items) => items.iter().flat_map(Network::inputs).collect(),
+        }
+    }
+
+    /// The pull-up network: series and parallel exchanged, in the same order.
+    pub fn dual(&self) -> Network {
+        match self {
+            Network::Input(name) => Network::Input(name.clone()),
+            Network::Series(items) => Network::Parallel(items.iter().map(Network::dual).collect()),
+            Network::Parallel(items) => Network::Series(items.iter().map(Network::dual).collect()),
+        }
+    }
+
+    /// Transistors on the longest path from top to bottom.
+    pub fn depth(&self) -> i128 {
+        match self {
+            Network::Input(_) => 1,
+            Network::Series(items) => items.iter().map(Network::depth).sum(),
+            Network::Parallel(items) => items.iter().map(Network::depth).max().unwrap_or(0),
+        }
+    }
+
+    /// Whether the network conducts with the given inputs high.
+    pub fn conducts(&self, high: &dyn Fn(&str) -> bool) -> bool {
+        match self {
+            Network::Input(name) => high(name),
+            Network::Series(items) => items.iter().all(|item| item.conducts(high)),
+            Network::Parallel(items) => items.iter().any(|item| item.conducts(high)),
+        }
+    }
+
+    fn flattened(self) -> Network {
+        match self {
+            Network::Series(items) => {
+                let mut flat = Vec::new();
+                for item in items.into_iter().map(Network::flattened) {
+                    match item {
+                        Network::Series(inner) => flat.extend(inner),
+                        other => flat.push(other),
+                    }
+                }
+                if flat.len() == 1 { flat.pop().unwrap() } else { Network::Series(flat) }
+            }
+            Network::Parallel(items) => {
+                let mut flat = Vec::new();
+                for item in items.into_iter().map(Network::flattened) {
+                    match item {
+                        Network::Parallel(inner) => flat.extend(inner),
+                        other => flat.push(other),
+                    }
+                }
+                if flat.len() == 1 { flat.pop().unwrap() } else { Network::Parallel(flat) }
+            }
+            input => input,
+        }
+    }
+}
+
+impl fmt::Display for Network {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Network::Input(name) => write!(f, "{name}"),
+            Network::Series(items) => {
+                let parts: Vec<String> = items
+                    .iter()
+                    .map(|item| match item {
+                        Network::Parallel(_) => format!("({item})"),
+                        _ => item.to_string(),
+                    })
+                    .collect();
+                write!(f, "{}", parts.join("&"))
+            }
+            Network::Parallel(items) => {
+                let parts: Vec<String> = items.iter().map(Network::to_string).collect();
+                write!(f, "{}", parts.join("|"))
+            }
+        }
+    }
+}
+
+struct Parser<'a> {
+    text: &'a str,
+    chars: Vec<(usize, char)>,
+    at: usize,
+}
+
+impl Parser<'_> {
+    fn space(&mut self) {
+        while self.chars.get(self.at).is_some_and(|(_, c)| c.is_whitespace()) {
+            self.at += 1;
+        }
+    }
+
+    fn peek(&mut self) -> Option<char> {
+        self.space();
+        self.chars.get(self.at).map(|&(_, c)| c)
+    }
+
+    fn column(&self) -> usize {
+        self.chars.get(self.at).map_or(self.text.len(), |&(offset, _)| offset) + 1
+    }
+
+    fn or(&mut self) -> Result<Network> {
+        let mut items = vec![self.and()?];
+        while self.peek() == Some('|') {
+            self.at += 1;
+            items.push(self.and()?);
+        }
+        Ok(if items.len() == 1 { items.pop().unwrap() } else { Network::Parallel(items).flattened() })
+    }
+
+    fn and(&mut self) -> Result<Network> {
+        let mut items = vec![self.term()?];
+        while self.peek() == Some('&') {
+            self.at += 1;
+            items.push(self.term()?);
+        }
+        Ok(if items.len() == 1 { items.pop().unwrap() } else { Network::Series(items).flattened() })
+    }
+
+    fn term(&mut self) -> Result<Network> {
+        match self.peek() {
+            Some('(') => {
+                self.at += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(')') {
+                    bail!("missing ')' at column {} of {:?}", self.column(), self.text);
+                }
+                self.at += 1;
+                Ok(inner)
+            }
+            Some(c) if c.is_ascii_alphabetic() || c == '_' => {
+                let start = self.at;
+                while self.chars.get(self.at).is_some_and(|(_, c)| c.is_ascii_alphanumeric() || *c == '_') {
+                    self.at += 1;
+                }
+                Ok(Network::Input(self.chars[start..self.at].iter().map(|&(_, c)| c).collect()))
+            }
+            Some(c) => bail!("expected an input name or '(' at column {} of {:?}, found {c:?}", self.column(), self.text),
+            None => bail!("expression {:?} ends where an input name or '(' is expected", self.text),
+        }
+    }
+}
+
+/// Reads a gate function written as the inverse of its pull-down, `!(A&B)` or `!A`.
+pub fn parse_function(text: &str) -> Result<Network> {
+    let body = text.trim().strip_prefix('!').with_context(|| {
+        format!("gate {text:?} must be written as the inverse of its pull-down network, such as \"!(A&B)\"")
+    })?;
+    let body = body.trim();
+    let inner = match body.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+        Some(inner) if balanced(inner) => inner,
+        _ if body.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => body,
+        _ => bail!("gate {text:?}: put the pull-down network in parentheses after '!'"),
+    };
+    Network::parse(inner).with_context(|| format!("in gate {text:?}"))
+}
+
+fn balanced(text: &str) -> bool {
+    let mut level = 0i32;
+    for c in text.chars() {
+        match c {
+            '(' => level += 1,
+            ')' => level -= 1,
+            _ => {}
+        }
+        if level < 0 {
+            return false;
+        }
+    }
+    level == 0
+}
+
+/// Device constants per unit of width: resistance of one unit wide device, capacitances of one unit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Technology {
+    pub name: String,
+    pub r_n: Q,
+    pub r_p: Q,
+    pub c_g_n: Q,
+    pub c_g_p: Q,
+    pub c_d_n: Q,
+    pub c_d_p: Q,
+    /// length of one width unit (um for SG13G2, one for the notes)
+    pub unit: Q,
+}
+
+impl Technology {
+    /// The lecture notes' process: a pMOS twice as wide as an nMOS has its resistance, and
+    /// diffusion and gate capacitance are equal per unit of width.
+    pub fn notes() -> Technology {
+        Technology {
+            name: "notes".into(),
+            r_n: int(1),
+            r_p: int(2),
+            c_g_n: int(1),
+            c_g_p: int(1),
+            c_d_n: int(1),
+            c_d_p: int(1),
+            unit: int(1),
+        }
+    }
+
+    /// SG13G2 from fitted constants in ohm um and fF/um, r_n, r_p, c_g_n, c_g_p, c_d_n and
+    /// c_d_p in that order, with one width unit of `unit_um`.
+    pub fn fitted(name: &str, constants: [f64; 6], unit_um: Q) -> Result<Technology> {
+        let mut values = Vec::new();
+        for (number, key) in constants.into_iter().zip(["r_n", "r_p", "c_g_n", "c_g_p", "c_d_n", "c_d_p"]) {
+            values.push(from_decimal(number).with_context(|| format!("{key} of {name}"))?);
+        }
+        if !unit_um.is_positive() {
+            bail!("width unit {unit_um} um must be positive");
+        }
+        Ok(Technology {
+            name: name.to_string(),
+            r_n: values[0],
+            r_p: values[1],
+            c_g_n: values[2],
+            c_g_p: values[3],
+            c_d_n: values[4],
+            c_d_p: values[5],
+            unit: unit_um,
+        })
+    }
+
+    /// Equal-delay P/N width ratio m.
+    pub fn m(&self) -> Q {
+        self.r_p / self.r_n
+    }
+
+    pub fn resistance(&self, kind: Kind, width: Q) -> Q {
+        match kind {
+            Kind::Nmos => self.r_n / (width * self.unit),
+            Kind::Pmos => self.r_p / (width * self.unit),
+        }
+    }
+
+    pub fn gate_cap(&self, kind: Kind, width: Q) -> Q {
+        match kind {
+            Kind::Nmos => self.c_g_n * width * self.unit,
+            Kind::Pmos => self.c_g_p * width * self.unit,
+        }
+    }
+
+    pub fn diffusion_cap(&self, kind: Kind, width: Q) -> Q {
+        match kind {
+            Kind::Nmos => self.c_d_n * width * self.unit,
+            Kind::Pmos => self.c_d_p * width * self.unit,
+        }
+    }
+
+    /// Delay unit: the unskewed equal-delay inverter's resistance times its input capacitance.
+    pub fn tau(&self) -> Q {
+        self.r_n * (self.c_g_n + self.m() * self.c_g_p)
+    }
+
+    /// Least average delay of an inverter driving its copy, at P/N = sqrt(m).
+    pub fn best_pn(&self) -> f64 {
+        to_f64(&self.m()).sqrt()
+    }
+}
+
+/// How a gate is sized: the unit inverter's P/N, skew, and an asymmetric input.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sizing {
+    pub pn: Q,
+    pub skew: Skew,
+    pub asym: Option<(String, Q)>,
+}
+
+impl Sizing {
+    pub fn unskewed(pn: Q) -> Sizing {
+        Sizing { pn, skew: Skew::None, asym: None }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    pub kind: Kind,
+    pub input: String,
+    pub width: Q,
+    /// node towards the output in the pull-down, towards the supply in the pull-up
+    pub top: String,
+    pub bottom: String,
+}
+
+/// A sized static CMOS gate with its nodes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Gate {
+    pub pull_down: Network,
+    pub inputs: Vec<String>,
+    pub transistors: Vec<Transistor>,
+}
+
+pub const OUTPUT: &str = "Y";
+pub const GROUND: &str = "VSS";
+pub const SUPPLY: &str = "VDD";
+
+impl Gate {
+    /// Sizes the pull-down for the unit nMOS and its dual for the unit pMOS, so every
+    /// conducting path has the unit inverter's resistance, then applies skew and asymmetry.
+    pub fn size(pull_down: &Network, sizing: &Sizing) -> Result<Gate> {
+        if !sizing.pn.is_positive() {
+            bail!("P/N ratio {} must be positive", sizing.pn);
+        }
+        let inputs = pull_down.inputs();
+        let mut transistors = Vec::new();
+        let mut counter = 0;
+        build(pull_down, Kind::Nmos, OUTPUT, GROUND, int(1), &mut counter, &mut transistors);
+        build(&pull_down.dual(), Kind::Pmos, SUPPLY, OUTPUT, sizing.pn, &mut counter, &mut transistors);
+        let mut gate = Gate { pull_down: pull_down.clone(), inputs, transistors };
+
+        let halve = match sizing.skew {
+            Skew::None => None,
+            Skew::Hi => Some(Kind::Nmos),
+            Skew::Lo => Some(Kind::Pmos),
+        };
+        for transistor in gate.transistors.iter_mut().filter(|t| Some(t.kind) == halve) {
+            transistor.width /= int(2);
+        }
+
+        if let Some((input, width)) = &sizing.asym {
+            gate.make_asymmetric(input, *width)?;
+        }
+        Ok(gate)
+    }
+
+    pub fn check_input(&self, input: &str) -> Result<()> {
+        if !self.inputs.iter().any(|name| name == input) {
+            bail!("input {input} is not in the gate, whose inputs are {}", self.inputs.join(", "));
+        }
+        Ok(())
+    }
+
+    /// Downsizes the input's transistor in its series stack and grows the others of that
+    /// stack, keeping the stack's series resistance.
+    fn make_asymmetric(&mut self, input: &str, width: Q) -> Result<()> {
+        self.check_input(input)?;
+        if !width.is_positive() {
+            bail!("asymmetric width {input}={width} must be positive");
+        }
+        let (kind, stack) = series_stack(&self.pull_down, input)
+            .map(|stack| (Kind::Nmos, stack))
+            .or_else(|| series_stack(&self.pull_down.dual(), input).map(|stack| (Kind::Pmos, stack)))
+            .with_context(|| format!("input {input} is in no series stack, so it cannot be made asymmetric"))?;
+
+        // the stack's factors other than the input keep their share of what is left
+        let width_of = |name: &str| -> Q {
+            self.transistors.iter().find(|t| t.kind == kind && t.input == name).map(|t| t.width).unwrap_or_default()
+        };
+        let resistance = |network: &Network| -> Q { stack_resistance(network, &width_of) };
+        let total: Q = stack.iter().map(resistance).sum();
+        let own = stack.iter().find(|item| **item == Network::Input(input.to_string())).cloned();
+        let own = own.with_context(|| format!("input {input} is not a single transistor in its stack"))?;
+        let left = total - int(1) / width;
+        if !left.is_positive() {
+            bail!(
+                "asymmetric width {input}={width} leaves no resistance for the rest of its stack; it must exceed {}",
+                int(1) / total
+            );
+        }
+        let others: Q = total - resistance(&own);
+        let scale = others / left;
+        for item in stack.iter().filter(|item| **item != own) {
+            for name in item.inputs() {
+                if let Some(t) = self.transistors.iter_mut().find(|t| t.kind == kind && t.input == name) {
+                    t.width *= scale;
+                }
+            }
+        }
+        if let Some(t) = self.transistors.iter_mut().find(|t| t.kind == kind && t.input == input) {
+            t.width = width;
+        }
+        Ok(())
+    }
+
+    pub fn transistor(&self, kind: Kind, input: &str) -> Option<&Transistor> {
+        self.transistors.iter().find(|t| t.kind == kind && t.input == input)
+    }
+
+    pub fn input_cap(&self, technology: &Technology, input: &str) -> Q {
+        self.transistors.iter().filter(|t| t.input == input).map(|t| technology.gate_cap(t.kind, t.width)).sum()
+    }
+
+    /// Nodes with their diffusion capacitance. Two series transistors share one uncontacted
+    /// diffusion, which counts half of each width, as the notes' input ordering example has it.
+    pub fn node_caps(&self, technology: &Technology) -> BTreeMap<String, Q> {
+        let mut terminals: BTreeMap<String, Vec<&Transistor>> = BTreeMap::new();
+        for transistor in &self.transistors {
+            terminals.entry(transistor.top.clone()).or_default().push(transistor);
+            terminals.entry(transistor.bottom.clone()).or_default().push(transistor);
+        }
+        let mut caps = BTreeMap::new();
+        for (node, touching) in terminals {
+            if node == GROUND || node == SUPPLY {
+                continue;
+            }
+            let merged = node != OUTPUT && touching.len() == 2;
+            let share = if merged { q(1, 2) } else { int(1) };
+            let cap: Q = touching.iter().map(|t| technology.diffusion_cap(t.kind, t.width) * share).sum();
+            caps.insert(node, cap);
+        }
+        caps
+    }
+}
+
+fn build(
+    network: &Network,
+    kind: Kind,
+    top: &str,
+    bottom: &str,
+    unit: Q,
+    counter: &mut usize,
+    out: &mut Vec<Transistor>,
+) {
+    // every factor of a series stack gets a share of the resistance in proportion to its depth
+    fn place(network: &Network, kind: Kind, top: &str, bottom: &str, unit: Q, share: Q, counter: &mut usize, out: &mut Vec<Transistor>) {
+        match network {
+            Network::Input(name) => out.push(Transistor {
+                kind,
+                input: name.clone(),
+                width: unit / share,
+                top: top.to_string(),
+                bottom: bottom.to_string(),
+            }),
+            Network::Parallel(items) => {
+                for item in items {
+                    place(item, kind, top, bottom, unit, share, counter, out);
+                }
+            }
+            Network::Series(items) => {
+                let depth: i128 = items.iter().map(Network::depth).sum();
+                let mut upper = top.to_string();
+                for (index, item) in items.iter().enumerate() {
+                    let lower = if index + 1 == items.len() {
+                        bottom.to_string()
+                    } else {
+                        *counter += 1;
+                        format!("{}{}", if kind == Kind::Nmos { "n" } else { "p" }, counter)
+                    };
+                    let part = share * Q::new(item.depth(), depth);
+                    place(item, kind, &upper, &lower, unit, part, counter, out);
+                    upper = lower;
+                }
+            }
+        }
+    }
+    place(network, kind, top, bottom, unit, int(1), counter, out);
+}
+
+/// The series stack that holds the input as one of its own factors.
+fn series_stack(network: &Network, input: &str) -> Option<Vec<Network>> {
+    match network {
+        Network::Input(_) => None,
+        Network::Series(items) => {
+            if items.iter().any(|item| *item == Network::Input(input.to_string())) {
+                return Some(items.clone());
+            }
+            items.iter().find_map(|item| series_stack(item, input))
+        }
+        Network::Parallel(items) => items.iter().find_map(|item| series_stack(item, input)),
+    }
+}
+
+/// Worst-path resistance of a sub-network in units where a unit width has resistance one.
+fn stack_resistance(network: &Network, width: &dyn Fn(&str) -> Q) -> Q {
+    match network {
+        Network::Input(name) => int(1) / width(name),
+        Network::Series(items) => items.iter().map(|item| stack_resistance(item, width)).sum(),
+        Network::Parallel(items) => {
+            items.iter().map(|item| stack_resistance(item, width)).max().unwrap_or_else(Q::zero)
+        }
+    }
+}
+
+/// Logical effort and parasitic delay of one input, for the rising and falling output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Effort {
+    pub input: String,
+    pub g_up: Q,
+    pub g_down: Q,
+    pub p_up: Q,
+    pub p_down: Q,
+}
+
+impl Effort {
+    pub fn g_avg(&self) -> Q {
+        (self.g_up + self.g_down) / int(2)
+    }
+
+    pub fn p_avg(&self) -> Q {
+        (self.p_up + self.p_down) / int(2)
+    }
+}
+
+/// Effort of every input. g compares the input capacitance with the unskewed inverter that
+/// drives the same current on that edge; p is the output diffusion against that inverter.
+pub fn efforts(gate: &Gate, technology: &Technology) -> Result<Vec<Effort>> {
+    let output_cap = gate.node_caps(technology).get(OUTPUT).copied().unwrap_or_default();
+    let tau = technology.tau();
+    let mut result = Vec::new();
+    for input in &gate.inputs {
+        let c_in = gate.input_cap(technology, input);
+        let r_up = elmore::worst_resistance(gate, technology, input, elmore::Edge::Rise)?;
+        let r_down = elmore::worst_resistance(gate, technology, input, elmore::Edge::Fall)?;
+        result.push(Effort {
+            input: input.clone(),
+            g_up: c_in * r_up / tau,
+            g_down: c_in * r_down / tau,
+            p_up: output_cap * r_up / tau,
+            p_down: output_cap * r_down / tau,
+        });
+    }
+    Ok(result)
+}
+
+/// One stage of a path: a gate and the input the path enters by.
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub gate: Gate,
+    pub input: String,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathEffort {
+    pub stages: usize,
+    pub g: Q,
+    pub b: Q,
+    pub h: Q,
+    pub f: Q,
+    pub p: Q,
+}
+
+impl PathEffort {
+    /// Best stage effort F^(1/N).
+    pub fn stage_effort(&self) -> f64 {
+        to_f64(&self.f).powf(1.0 / self.stages as f64)
+    }
+
+    /// Least path delay D = N F^(1/N) + P, in units of tau.
+    pub fn delay(&self) -> f64 {
+        self.stages as f64 * self.stage_effort() + to_f64(&self.p)
+    }
+}
+
+/// Path effort with the average of both edges, as the notes' multiplexer example takes it.
+pub fn path_effort(stages: &[Stage], technology: &Technology, c_in: Q, c_load: Q, branching: Q) -> Result<PathEffort> {
+    if stages.is_empty() {
+        bail!("a path needs at least one stage");
+    }
+    if !c_in.is_positive() || !c_load.is_positive() || !branching.is_positive() {
+        bail!("input capacitance, load and branching effort must be positive");
+    }
+    let mut g = int(1);
+    let mut p = int(0);
+    for stage in stages {
+        stage.gate.check_input(&stage.input)?;
+        let effort = efforts(&stage.gate, technology)?
+            .into_iter()
+            .find(|effort| effort.input == stage.input)
+            .context("stage input has no effort")?;
+        g *= effort.g_avg();
+        p += effort.p_avg();
+    }
+    let h = c_load / c_in;
+    Ok(PathEffort { stages: stages.len(), g, b: branching, h, f: g * branching * h, p })
+}
+
+/// The notes' multiplexer: two NAND2 stages, or an AOI22 and an inverter.
+pub fn mux_path(design: &str, pn: Q) -> Result<Vec<Stage>> {
+    let gate = |text: &str| Gate::size(&parse_function(text)?, &Sizing::unskewed(pn));
+    Ok(match design {
+        "nand" => vec![
+            Stage { gate: gate("!(D0&S)")?, input: "D0".into() },
+            Stage { gate: gate("!(X0&X1)")?, input: "X0".into() },
+        ],
+        "compound" => vec![
+            Stage { gate: gate("!(D0&S|D1&S_B)")?, input: "D0".into() },
+            Stage { gate: gate("!X")?, input: "X".into() },
+        ],
+        other => bail!("path mux has designs nand and compound, not {other:?}"),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn notes_gate(text: &str, sizing: Sizing) -> Gate {
+        Gate::size(&parse_function(text).unwrap(), &sizing).unwrap()
+    }
+
+    fn unskewed() -> Sizing {
+        Sizing::unskewed(int(2))
+    }
+
+    fn effort_of(gate: &Gate, input: &str) -> Effort {
+        efforts(gate, &Technology::notes()).unwrap().into_iter().find(|e| e.input == input).unwrap()
+    }
+
+    fn width(gate: &Gate, kind: Kind, input: &str) -> Q {
+        gate.transistor(kind, input).unwrap().width
+    }
+
+    #[test]
+    fn hi_skew_inverter_has_the_notes_efforts() {
+        let gate = notes_gate("!A", Sizing { pn: int(2), skew: Skew::Hi, asym: None });
+        let a = effort_of(&gate, "A");
+        assert_eq!((a.g_up, a.g_down, a.g_avg()), (q(5, 6), q(5, 3), q(5, 4)));
+        assert_eq!((a.p_up, a.p_down), (q(5, 6), q(5, 3)));
+    }
+
+    #[test]
+    fn catalog_of_skewed_gates() {
+        let cases = [
+            ("!A", Skew::None, (int(1), int(1))),
+            ("!A", Skew::Lo, (q(4, 3), q(2, 3))),
+            ("!(A&B)", Skew::None, (q(4, 3), q(4, 3))),
+            ("!(A&B)", Skew::Hi, (int(1), int(2))),
+            ("!(A&B)", Skew::Lo, (int(2), int(1))),
+            ("!(A|B)", Skew::None, (q(5, 3), q(5, 3))),
+            ("!(A|B)", Skew::Hi, (q(3, 2), int(3))),
+            ("!(A|B)", Skew::Lo, (int(2), int(1))),
+        ];
+        for (text, skew, (up, down)) in cases {
+            let gate = notes_gate(text, Sizing { pn: int(2), skew, asym: None });
+            for input in gate.inputs.clone() {
+                let e = effort_of(&gate, &input);
+                assert_eq!((e.g_up, e.g_down), (up, down), "{text} {skew:?} input {input}");
+            }
+        }
+    }
+
+    #[test]
+    fn compound_gates_match_the_notes() {
+        let aoi21 = notes_gate("!(A&B|C)", unskewed());
+        assert_eq!(effort_of(&aoi21, "A").g_avg(), int(2));
+        assert_eq!(effort_of(&aoi21, "C").g_avg(), q(5, 3));
+        assert_eq!(effort_of(&aoi21, "A").p_avg(), q(7, 3));
+
+        let aoi22 = notes_gate("!(A&B|C&D)", unskewed());
+        for input in ["A", "B", "C", "D"] {
+            assert_eq!(effort_of(&aoi22, input).g_avg(), int(2), "{input}");
+        }
+        assert_eq!(effort_of(&aoi22, "A").p_avg(), int(4));
+
+        let complex = notes_gate("!(A&(B|C)|D&E)", unskewed());
+        assert_eq!(width(&complex, Kind::Pmos, "A"), int(3));
+        assert_eq!(width(&complex, Kind::Pmos, "B"), int(6));
+        assert_eq!(effort_of(&complex, "A").g_avg(), q(5, 3));
+        for input in ["B", "C", "D", "E"] {
+            assert_eq!(effort_of(&complex, input).g_avg(), q(8, 3), "{input}");
+        }
+        assert_eq!(effort_of(&complex, "A").p_avg(), q(16, 3));
+
+        let inverter = notes_gate("!A", unskewed());
+        assert_eq!(effort_of(&inverter, "A").p_avg(), int(1));
+    }
+
+    #[test]
+    fn asymmetric_reset_nand_matches_the_notes() {
+        let gate = notes_gate("!(A&reset)", Sizing { pn: int(2), skew: Skew::None, asym: Some(("A".into(), q(4, 3))) });
+        assert_eq!(width(&gate, Kind::Nmos, "A"), q(4, 3));
+        assert_eq!(width(&gate, Kind::Nmos, "reset"), int(4));
+        assert_eq!(width(&gate, Kind::Pmos, "A"), int(2));
+        let a = effort_of(&gate, "A");
+        let reset = effort_of(&gate, "reset");
+        assert_eq!((a.g_up, a.g_down), (q(10, 9), q(10, 9)));
+        assert_eq!((reset.g_up, reset.g_down), (int(2), int(2)));
+        assert_eq!(a.g_avg() + reset.g_avg(), q(28, 9));
+    }
+
+    #[test]
+    fn asymmetric_width_at_its_limit() {
+        // the stack's resistance is one unit, so a width of one leaves nothing for reset
+        let sizing = |width: Q| Sizing { pn: int(2), skew: Skew::None, asym: Some(("A".into(), width)) };
+        let error = format!("{:#}", Gate::size(&parse_function("!(A&reset)").unwrap(), &sizing(int(1))).unwrap_err());
+        assert!(error.contains("leaves no resistance") && error.contains("must exceed 1"), "{error}");
+        let gate = notes_gate("!(A&reset)", sizing(q(101, 100)));
+        assert_eq!(width(&gate, Kind::Nmos, "reset"), int(101));
+        let error = format!("{:#}", Gate::size(&parse_function("!A").unwrap(), &sizing(int(2))).unwrap_err());
+        assert!(error.contains("in no series stack"), "{error}");
+        let unknown = Sizing { pn: int(2), skew: Skew::None, asym: Some(("Q".into(), int(2))) };
+        let error = format!("{:#}", Gate::size(&parse_function("!(A&B)").unwrap(), &unknown).unwrap_err());
+        assert!(error.contains("input Q is not in the gate"), "{error}");
+    }
+
+    #[test]
+    fn asymmetric_three_high_stack_keeps_its_resistance() {
+        let gate = notes_gate("!(A&B&C)", Sizing { pn: int(2), skew: Skew::None, asym: Some(("A".into(), int(2))) });
+        let total: Q = ["A", "B", "C"].iter().map(|name| int(1) / width(&gate, Kind::Nmos, name)).sum();
+        assert_eq!(total, int(1));
+        assert_eq!(width(&gate, Kind::Nmos, "B"), int(4));
+    }
+
+    #[test]
+    fn multiplexer_delays_match_the_notes() {
+        let notes = Technology::notes();
+        let nand = path_effort(&mux_path("nand", int(2)).unwrap(), &notes, int(16), int(160), int(1)).unwrap();
+        assert_eq!((nand.g, nand.h, nand.f, nand.p), (q(16, 9), int(10), q(160, 9), int(4)));
+        assert_eq!(format!("{:.1}", nand.stage_effort()), "4.2");
+        assert_eq!(format!("{:.1}", nand.delay()), "12.4");
+
+        let compound = path_effort(&mux_path("compound", int(2)).unwrap(), &notes, int(16), int(160), int(1)).unwrap();
+        assert_eq!((compound.g, compound.f, compound.p), (int(2), int(20), int(5)));
+        assert_eq!(format!("{:.1}", compound.stage_effort()), "4.5");
+        assert_eq!(format!("{:.0}", compound.delay()), "14");
+        assert!(mux_path("domino", int(2)).is_err());
+    }
+
+    #[test]
+    fn path_refuses_an_empty_or_unloaded_path() {
+        let notes = Technology::notes();
+        assert!(path_effort(&[], &notes, int(16), int(160), int(1)).is_err());
+        let stages = mux_path("nand", int(2)).unwrap();
+        assert!(path_effort(&stages, &notes, int(0), int(160), int(1)).is_err());
+        assert!(path_effort(&stages, &notes, int(16), int(-1), int(1)).is_err());
+    }
+
+    #[test]
+    fn best_pn_is_the_root_of_the_equal_delay_ratio() {
+        // inverter driving its copy: average delay (P + 1)(1 + m/P) / 2 in the notes' units
+        let notes = Technology::notes();
+        let m = to_f64(&notes.m());
+        let delay = |p: f64| (p + 1.0) * (1.0 + m / p) / 2.0;
+        let best = notes.best_pn();
+        assert!((best - 2f64.sqrt()).abs() < 1e-12);
+        assert!(delay(best) < delay(best * 1.01) && delay(best) < delay(best * 0.99));
+    }
+
+    #[test]
+    fn pn_ratio_scales_the_pull_up() {
+        let gate = notes_gate("!(A&B)", Sizing::unskewed(q(3, 2)));
+        assert_eq!(width(&gate, Kind::Pmos, "A"), q(3, 2));
+        let gate = notes_gate("!(A|B)", Sizing::unskewed(q(3, 2)));
+        assert_eq!(width(&gate, Kind::Pmos, "A"), int(3));
+        assert!(Gate::size(&parse_function("!A").unwrap(), &Sizing::unskewed(int(0))).is_err());
+    }
+
+    #[test]
+    fn expressions_parse_with_precedence_and_order() {
+        let network = Network::parse("A&(B|C)|D&E").unwrap();
+        assert_eq!(network.to_string(), "A&(B|C)|D&E");
+        assert_eq!(network.inputs(), vec!["A", "B", "C", "D", "E"]);
+        assert_eq!(network.depth(), 2);
+        assert_eq!(Network::parse("(A&B)&C").unwrap(), Network::parse("A&B&C").unwrap());
+        assert_eq!(parse_function("!(A&B)").unwrap(), Network::parse("A&B").unwrap());
+        assert_eq!(parse_function(" ! A ").unwrap(), Network::Input("A".into()));
+    }
+
+    #[test]
+    fn malformed_expressions_fail_with_the_place() {
+        let error = |text: &str| format!("{:#}", parse_function(text).unwrap_err());
+        assert!(error("!(A&&B)").contains("column"), "{}", error("!(A&&B)"));
+        assert!(error("!(A&(B|C)").contains("parentheses") || error("!(A&(B|C)").contains("')'"));
+        assert!(error("!()").contains("empty"), "{}", error("!()"));
+        assert!(error("").contains("inverse of its pull-down"));
+        assert!(error("A&B").contains("inverse of its pull-down"));
+        assert!(error("!(A&B)|C").contains("parentheses"));
+        assert!(error("!(A&B+C)").contains("'+'"), "{}", error("!(A&B+C)"));
+        assert!(error("!(A&A)").contains("appears twice"));
+        assert!(error("!(A&B|)").contains("ends where an input"));
+    }
+
+    #[test]
+    fn numbers_parse_exactly() {
+        assert_eq!(parse_q("4/3").unwrap(), q(4, 3));
+        assert_eq!(parse_q("1.414").unwrap(), q(1414, 1000));
+        assert_eq!(parse_q("-0.5").unwrap(), q(-1, 2));
+        for bad in ["", "4/0", "x", "1/2/3", "1e3", "."] {
+            assert!(parse_q(bad).is_err(), "{bad}");
+        }
+        assert_eq!(from_decimal(4623.91).unwrap(), q(46239, 10));
+        assert_eq!(from_decimal(46239.1).unwrap(), int(46239));
+        assert_eq!(from_decimal(0.81234567).unwrap(), q(81235, 100000));
+        assert!(from_decimal(0.0).is_err() && from_decimal(f64::NAN).is_err());
+    }
+}
