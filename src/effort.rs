@@ -288,11 +288,14 @@ pub struct Technology {
     pub c_d_p: Q,
     /// length of one width unit (um for SG13G2, one for the notes)
     pub unit: Q,
+    /// share of a conducting transistor's gate capacitance on each internal node it touches
+    pub channel: Q,
 }
 
 impl Technology {
-    /// The lecture notes' process: a pMOS twice as wide as an nMOS has its resistance, and
-    /// diffusion and gate capacitance are equal per unit of width.
+    /// The lecture notes' process: a pMOS twice as wide as an nMOS has its resistance,
+    /// diffusion and gate capacitance are equal per unit of width, and internal nodes hold
+    /// diffusion alone.
     pub fn notes() -> Technology {
         Technology {
             name: "notes".into(),
@@ -303,6 +306,7 @@ impl Technology {
             c_d_n: int(1),
             c_d_p: int(1),
             unit: int(1),
+            channel: int(0),
         }
     }
 
@@ -325,6 +329,9 @@ impl Technology {
             c_d_n: values[4],
             c_d_p: values[5],
             unit: unit_um,
+            // Meyer's split of a linear-region channel, half to each side; a stack's internal
+            // node carries it, and without it a three-high stack reads 2.4 times faster than ngspice
+            channel: q(1, 2),
         })
     }
 
