@@ -171,13 +171,22 @@ pub fn elmore(gate: &Gate, technology: &Technology, input: &str, edge: Edge, hel
     unit[index[OUTPUT]] = Q::one();
     let transfer = solve(conductance, unit).context("conducting network has no path to the rail")?;
 
+    // an internal node also holds the channel of each transistor on it that conducts throughout
     let caps = gate.node_caps(technology);
+    let channel = |name: &str| -> Q {
+        gate.transistors
+            .iter()
+            .filter(|t| t.top == name || t.bottom == name)
+            .filter(|t| conducts(t.kind, level(before_level)(&t.input)) && conducts(t.kind, level(!before_level)(&t.input)))
+            .map(|t| technology.gate_cap(t.kind, t.width) * technology.channel)
+            .sum()
+    };
     let nodes = members
         .iter()
         .map(|name| Node {
             name: name.clone(),
             resistance: transfer[index[name.as_str()]],
-            cap: caps.get(name).copied().unwrap_or_default(),
+            cap: if name == OUTPUT { caps[OUTPUT] } else { caps.get(name).copied().unwrap_or_default() + channel(name) },
             swings: before[name] != before[rail],
         })
         .collect();
@@ -284,6 +293,21 @@ mod tests {
         assert_eq!(penalty.best.input, "B");
         assert_eq!(in_tau(penalty.value()), q(1, 3));
         assert_eq!(order_penalty(&swapped, &notes, "B", Edge::Fall).unwrap().value(), int(0));
+    }
+
+    #[test]
+    fn channel_share_counts_only_transistors_that_conduct_throughout() {
+        let technology = Technology { channel: q(1, 2), ..Technology::notes() };
+        let nand = gate("!(A&B)");
+        // n1 holds 2 of diffusion and half of A's gate; B turns on with the switch and adds nothing
+        let outer = worst(&nand, &technology, "B", Edge::Fall).unwrap();
+        assert_eq!(outer.parasitic(), int(6) + q(1, 2) * int(3));
+        assert_eq!(order_penalty(&nand, &technology, "B", Edge::Fall).unwrap().value(), q(3, 2));
+
+        // in a three-high stack n1 holds half of A's and of B's gate, n2 half of B's
+        let stack = gate("!(A&B&C)");
+        let penalty = order_penalty(&stack, &technology, "C", Edge::Fall).unwrap();
+        assert_eq!(penalty.value(), q(2, 3) * (int(3) + int(3)) + q(1, 3) * (int(3) + q(3, 2)));
     }
 
     #[test]
