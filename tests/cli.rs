@@ -127,3 +127,38 @@ fn failed_fit_names_the_deck_and_keeps_the_constants() {
     assert!(!ok && unchanged);
     assert!(error.contains("printed no value for pn_ratio"), "{error}");
 }
+
+fn estimator(args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_geslice")).args(args).output().unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+#[test]
+fn estimator_commands_print_the_notes_figures() {
+    let (ok, out, _) = estimator(&["effort", "!A", "--skew", "hi"]);
+    assert!(ok && out.lines().any(|line| line == "A 5/6 5/3 5/4 5/6 5/3 5/4"), "{out}");
+    let (ok, out, _) = estimator(&["path", "mux", "--design", "compound", "--cin", "16", "--load", "160"]);
+    assert!(ok && out.contains("\nG 2\n") && out.contains("\nP 5\n") && out.contains("\nD 13.944\n"), "{out}");
+    let (ok, out, _) = estimator(&["elmore", "!(A&B)", "--last", "B"]);
+    assert!(ok && out.lines().any(|line| line == "fall B 7/3 A 2 1/3"), "{out}");
+}
+
+#[test]
+fn estimator_commands_refuse_garbled_input() {
+    for (args, says) in [
+        (vec!["effort", "!(A&&B)"], "column"),
+        (vec!["effort", "!()"], "empty"),
+        (vec!["effort", "!(A&B)", "--asym", "C=2"], "input C is not in the gate"),
+        (vec!["effort", "!A", "--skew", "sideways"], "sideways"),
+        (vec!["effort", "!A", "--tech", "nokit"], "nokit"),
+        (vec!["elmore", "!(A&B)", "--last", "Q"], "input Q is not in the gate"),
+        (vec!["path", "mux", "--design", "domino"], "domino"),
+    ] {
+        let (ok, _, error) = estimator(&args);
+        assert!(!ok && error.contains(says), "{args:?}: {error}");
+    }
+}
