@@ -4,6 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::tech::{um_to_nm, Devices, Nm, Rules};
+use crate::template::Template;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
 #[serde(rename_all = "lowercase")]
@@ -161,11 +162,13 @@ impl Cell {
         ports
     }
 
-    /// Interim sizing: the skew rule of the lecture notes on the fitted SG13G2 unit inverter.
-    pub fn size(&self, devices: &Devices, rules: &Rules) -> Result<Sizes> {
-        let unit_n = um_to_nm(devices.unit.nmos_w_um);
-        let unit_p = um_to_nm(devices.unit.pmos_w_um);
+    /// Interim sizing: the skew rule of the lecture notes on the SG13G2 unit inverter, whose pMOS
+    /// is one full finger and whose nMOS is narrower by the fitted P/N ratio at tt, 27 C.
+    pub fn size(&self, devices: &Devices, template: &Template, rules: &Rules) -> Result<Sizes> {
         let step = 2 * rules.grid;
+        let pn_ratio = devices.at("tt", 27.0)?.pn_ratio();
+        let unit_p = template.pmos_band.len();
+        let unit_n = (unit_p as f64 / pn_ratio / step as f64).round() as Nm * step;
         let half = |width: Nm| ((width / 2 + step / 2) / step) * step;
         let (n, p, rule) = match (&self.sizes, self.skew) {
             (Some(fixed), _) => (um_to_nm(fixed.nmos_w_um), um_to_nm(fixed.pmos_w_um), "fixed in the cell file".to_string()),
@@ -219,37 +222,57 @@ mod tests {
     const HS: &str = include_str!("../cells/gs_invhs_1.toml");
     const LS: &str = include_str!("../cells/gs_invls_1.toml");
 
-    fn devices(nmos: f64, pmos: f64) -> Devices {
-        let text = include_str!("../tests/cases/devices.toml")
-            .replace("nmos_w_um = 0.65", &format!("nmos_w_um = {nmos}"))
-            .replace("pmos_w_um = 1.24", &format!("pmos_w_um = {pmos}"));
-        toml::from_str(&text).unwrap()
+    fn devices(pn_ratio: f64) -> Devices {
+        let mut devices = Devices::parse(include_str!("../tests/cases/devices.toml"), "devices.toml").unwrap();
+        let typical = devices.fit.iter_mut().find(|fit| fit.process == "tt" && fit.temp == 27.0).unwrap();
+        typical.r_p_ohm_um = typical.r_n_ohm_um * pn_ratio;
+        devices
     }
 
     fn rules() -> Rules {
         Rules::parse(include_str!("../tech/rules.toml")).unwrap()
     }
 
+    fn size(source: &str, devices: &Devices) -> Result<Sizes> {
+        let rules = rules();
+        Cell::parse(source).unwrap().size(devices, &Template::derive(&rules).unwrap(), &rules)
+    }
+
     fn widths(source: &str, devices: &Devices) -> (Nm, Nm) {
-        let sizes = Cell::parse(source).unwrap().size(devices, &rules()).unwrap();
+        let sizes = size(source, devices).unwrap();
         (sizes.device(Kind::Nmos).unwrap().w, sizes.device(Kind::Pmos).unwrap().w)
     }
 
     #[test]
+    fn unit_nmos_is_the_full_pmos_finger_over_the_ratio() {
+        let unit = HS.replace("skew = \"hi\"", "skew = \"none\"");
+        assert_eq!(widths(&unit, &devices(2.0)), (620, 1240));
+        assert_eq!(widths(&unit, &devices(1240.0 / 634.9)), (630, 1240));
+        assert_eq!(widths(&unit, &devices(1240.0 / 635.1)), (640, 1240));
+    }
+
+    #[test]
     fn skew_halves_the_other_network() {
-        let unit = devices(0.65, 1.24);
+        let unit = devices(1240.0 / 650.0);
         assert_eq!(widths(HS, &unit), (330, 1240));
         assert_eq!(widths(LS, &unit), (650, 620));
-        let unit = devices(0.66, 1.24);
+        let unit = devices(1240.0 / 660.0);
         assert_eq!(widths(HS, &unit), (330, 1240));
     }
 
     #[test]
     fn halving_below_act_a_is_refused() {
-        let rules = rules();
-        assert!(Cell::parse(HS).unwrap().size(&devices(0.30, 1.24), &rules).is_ok());
-        let error = format!("{:#}", Cell::parse(HS).unwrap().size(&devices(0.28, 1.24), &rules).unwrap_err());
+        assert!(size(HS, &devices(1240.0 / 300.0)).is_ok());
+        let error = format!("{:#}", size(HS, &devices(1240.0 / 280.0)).unwrap_err());
         assert!(error.contains("nMOS width 140 nm is below Act.a"), "{error}");
+    }
+
+    #[test]
+    fn sizing_needs_the_typical_fit() {
+        let mut devices = devices(2.0);
+        devices.fit.retain(|fit| !(fit.process == "tt" && fit.temp == 27.0));
+        let error = format!("{:#}", size(HS, &devices).unwrap_err());
+        assert!(error.contains("no fit for process tt at 27 C"), "{error}");
     }
 
     #[test]

@@ -293,7 +293,7 @@ pub mod tests {
     pub fn drawn(source: &str) -> (Cell, Sizes, Drawing) {
         let (rules, template, devices) = project();
         let cell = Cell::parse(source).unwrap();
-        let sizes = cell.size(&devices, &rules).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
         let placement = place_single_column(&cell, &sizes, &template, &rules).unwrap();
         let drawing = draw(&cell, &sizes, &placement, &template, &rules).unwrap();
         (cell, sizes, drawing)
@@ -389,12 +389,12 @@ pub mod tests {
         let (rules, template, devices) = project();
         let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.965");
         let cell = Cell::parse(&source).unwrap();
-        let sizes = cell.size(&devices, &rules).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
         let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
         assert!(error.contains("exceeds one finger"), "{error}");
         let source = CELLS[2].replace("pmos_w_um = 1.24", "pmos_w_um = 1.245");
         let cell = Cell::parse(&source).unwrap();
-        let sizes = cell.size(&devices, &rules).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
         let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
         assert!(error.contains("pMOS width 1245 nm exceeds one finger"), "{error}");
     }

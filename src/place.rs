@@ -137,7 +137,7 @@ mod tests {
     fn input_rows(source: &str) -> [usize; 2] {
         let (rules, template, devices) = project();
         let cell = Cell::parse(source).unwrap();
-        let sizes = cell.size(&devices, &rules).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
         let placement = place_single_column(&cell, &sizes, &template, &rules).unwrap();
         placement.wires.iter().find(|wire| wire.net == "A").unwrap().rows
     }
@@ -168,7 +168,7 @@ mod tests {
     fn same_request_gives_the_same_placement() {
         let (rules, template, devices) = project();
         let cell = Cell::parse(CELLS[0]).unwrap();
-        let sizes = cell.size(&devices, &rules).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
         let first = place_single_column(&cell, &sizes, &template, &rules).unwrap();
         let second = place_single_column(&cell, &sizes, &template, &rules).unwrap();
         assert_eq!(first, second);
@@ -179,7 +179,7 @@ mod tests {
         let (rules, template, devices) = project();
         let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.3");
         let cell = Cell::parse(&source).unwrap();
-        let mut sizes = cell.size(&devices, &rules).unwrap();
+        let mut sizes = cell.size(&devices, &template, &rules).unwrap();
         assert!(place_single_column(&cell, &sizes, &template, &rules).is_ok());
 
         // a contact that cannot fit in the nMOS leaves no source contact at all

@@ -145,40 +145,168 @@ impl Rules {
     }
 }
 
+/// Device constants of one process, supply and temperature, fitted by `benches/devices.sp`.
 // every field is required so that the file keeps the record of its run
-#[allow(dead_code)]
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct UnitInverter {
+pub struct Fit {
     pub deck: String,
     pub run: String,
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
-    pub pmos_w_um: f64,
-    pub nmos_w_um: f64,
-    pub pn_ratio: f64,
-    pub rise_ps: f64,
-    pub fall_ps: f64,
+    pub r_n_ohm_um: f64,
+    pub r_p_ohm_um: f64,
+    pub c_g_n_ff_um: f64,
+    pub c_g_p_ff_um: f64,
+    pub c_d_n_ff_um: f64,
+    pub c_d_p_ff_um: f64,
+}
+
+impl Fit {
+    /// The equal-delay P/N width ratio m.
+    pub fn pn_ratio(&self) -> f64 {
+        self.r_p_ohm_um / self.r_n_ohm_um
+    }
+
+    fn check(&self) -> Result<()> {
+        for (key, text) in [("deck", &self.deck), ("run", &self.run), ("process", &self.process)] {
+            if text.trim().is_empty() {
+                bail!("key {key} is empty");
+            }
+        }
+        if !self.temp.is_finite() {
+            bail!("key temp = {} is not finite", self.temp);
+        }
+        let values = [
+            ("vdd", self.vdd),
+            ("r_n_ohm_um", self.r_n_ohm_um),
+            ("r_p_ohm_um", self.r_p_ohm_um),
+            ("c_g_n_ff_um", self.c_g_n_ff_um),
+            ("c_g_p_ff_um", self.c_g_p_ff_um),
+            ("c_d_n_ff_um", self.c_d_n_ff_um),
+            ("c_d_p_ff_um", self.c_d_p_ff_um),
+        ];
+        for (key, value) in values {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("key {key} = {value} is not a finite positive value");
+            }
+        }
+        Ok(())
+    }
 }
 
 /// Device constants of `tech/devices.toml`, written by `geslice devices`.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Devices {
-    pub unit: UnitInverter,
+    pub fit: Vec<Fit>,
+    #[serde(skip)]
+    pub source: String,
 }
 
 impl Devices {
     pub fn load(path: &Path) -> Result<Devices> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read device constants {}", path.display()))?;
-        let devices: Devices =
-            toml::from_str(&text).with_context(|| format!("in device constants {}", path.display()))?;
-        let unit = &devices.unit;
-        if !(unit.nmos_w_um > 0.0 && unit.pmos_w_um > 0.0) {
-            bail!("{}: unit device widths must be positive", path.display());
+        Devices::parse(&text, &path.display().to_string())
+    }
+
+    /// Reads the constants of `text`, naming `source` in every error.
+    pub fn parse(text: &str, source: &str) -> Result<Devices> {
+        let mut devices: Devices =
+            toml::from_str(text).with_context(|| format!("in device constants {source}"))?;
+        devices.source = source.to_string();
+        for (index, fit) in devices.fit.iter().enumerate() {
+            fit.check().with_context(|| {
+                format!("in device constants {source}, fit {} ({} {} C)", index + 1, fit.process, fit.temp)
+            })?;
+            if devices.fit[..index].iter().any(|other| other.process == fit.process && other.temp == fit.temp) {
+                bail!("in device constants {source}: process {} at {} C is given twice", fit.process, fit.temp);
+            }
         }
         Ok(devices)
+    }
+
+    /// The fit of one process and temperature.
+    pub fn at(&self, process: &str, temp: f64) -> Result<&Fit> {
+        self.fit
+            .iter()
+            .find(|fit| fit.process == process && fit.temp == temp)
+            .with_context(|| format!("device constants {} hold no fit for process {process} at {temp} C", self.source))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FIXTURE: &str = include_str!("../tests/cases/devices.toml");
+
+    fn error_of(text: &str) -> String {
+        format!("{:#}", Devices::parse(text, "devices.toml").unwrap_err())
+    }
+
+    #[test]
+    fn fixture_holds_both_processes_at_four_temperatures() {
+        let devices = Devices::parse(FIXTURE, "devices.toml").unwrap();
+        assert_eq!(devices.fit.len(), 8);
+        for process in ["tt", "ss"] {
+            for temp in [-40.0, 27.0, 125.0, 150.0] {
+                assert_eq!(devices.at(process, temp).unwrap().temp, temp);
+            }
+        }
+        let typical = devices.at("tt", 27.0).unwrap();
+        assert_eq!(typical.pn_ratio(), typical.r_p_ohm_um / typical.r_n_ohm_um);
+    }
+
+    #[test]
+    fn missing_pair_names_process_temperature_and_file() {
+        let devices = Devices::parse(FIXTURE, "devices.toml").unwrap();
+        let error = format!("{:#}", devices.at("ff", -40.0).unwrap_err());
+        assert!(error.contains("process ff at -40 C") && error.contains("devices.toml"), "{error}");
+        let error = format!("{:#}", devices.at("tt", 85.0).unwrap_err());
+        assert!(error.contains("process tt at 85 C"), "{error}");
+    }
+
+    #[test]
+    fn duplicate_pair_is_refused() {
+        let first = FIXTURE.find("[[fit]]").unwrap();
+        let second = first + 1 + FIXTURE[first + 1..].find("[[fit]]").unwrap();
+        let text = format!("{FIXTURE}\n{}", &FIXTURE[first..second]);
+        let error = error_of(&text);
+        assert!(error.contains("process tt at -40 C is given twice"), "{error}");
+    }
+
+    #[test]
+    fn negative_and_non_finite_values_are_refused() {
+        let line = FIXTURE.lines().find(|line| line.starts_with("c_d_p_ff_um")).unwrap();
+        let error = error_of(&FIXTURE.replacen(line, "c_d_p_ff_um = -0.75", 1));
+        assert!(error.contains("c_d_p_ff_um = -0.75"), "{error}");
+
+        let line = FIXTURE.lines().find(|line| line.starts_with("r_n_ohm_um")).unwrap();
+        let error = error_of(&FIXTURE.replacen(line, "r_n_ohm_um = nan", 1));
+        assert!(error.contains("r_n_ohm_um = NaN"), "{error}");
+        let error = error_of(&FIXTURE.replacen(line, "r_n_ohm_um = inf", 1));
+        assert!(error.contains("r_n_ohm_um = inf"), "{error}");
+        let error = error_of(&FIXTURE.replacen(line, "r_n_ohm_um = 0.0", 1));
+        assert!(error.contains("r_n_ohm_um = 0"), "{error}");
+
+        let line = FIXTURE.lines().find(|line| line.starts_with("temp")).unwrap();
+        let error = error_of(&FIXTURE.replacen(line, "temp = -inf", 1));
+        assert!(error.contains("temp = -inf"), "{error}");
+    }
+
+    #[test]
+    fn missing_and_unknown_keys_are_named() {
+        let line = FIXTURE.lines().find(|line| line.starts_with("c_g_n_ff_um")).unwrap();
+        let error = error_of(&FIXTURE.replacen(&format!("{line}\n"), "", 1));
+        assert!(error.contains("c_g_n_ff_um") && error.contains("devices.toml"), "{error}");
+
+        let error = error_of(&FIXTURE.replacen(line, &format!("{line}\nc_g_x_ff_um = 1.0"), 1));
+        assert!(error.contains("c_g_x_ff_um"), "{error}");
+
+        let error = error_of(&FIXTURE.replacen("[[fit]]", "[[fits]]", 1));
+        assert!(error.contains("fits"), "{error}");
     }
 }

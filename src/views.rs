@@ -93,9 +93,9 @@ mod tests {
         assert!(text.contains("RECT 0 -0.22 1.44 0.22 ;"));
         assert!(text.contains("RECT 0 3.56 1.44 4 ;"));
         assert!(!text.contains("  OBS\n"), "an inverter has no metal outside its pins");
-        // gate area (0.33 + 1.24) x 0.13 and drain area (0.33 + 1.24) x 0.34 um2
-        assert!(text.contains("ANTENNAGATEAREA 0.2041 LAYER Metal1"));
-        assert!(text.contains("ANTENNADIFFAREA 0.5338 LAYER Metal1"));
+        // gate area (0.32 + 1.24) x 0.13 and drain area (0.32 + 1.24) x 0.34 um2
+        assert!(text.contains("ANTENNAGATEAREA 0.2028 LAYER Metal1"));
+        assert!(text.contains("ANTENNADIFFAREA 0.5304 LAYER Metal1"));
         assert!(text.trim_end().ends_with("END LIBRARY"));
     }
 }

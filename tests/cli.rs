@@ -84,10 +84,19 @@ fn missing_device_constants_are_named() {
     assert!(!ok);
     assert!(error.contains("tech/devices.toml"), "{error}");
 
-    std::fs::write(root.join("tech/devices.toml"), "[unit]\nnmos_w_um = \"wide\"\n").unwrap();
+    std::fs::write(root.join("tech/devices.toml"), "[[fit]]\nr_n_ohm_um = \"wide\"\n").unwrap();
     let (ok, error) = geslice(&root, &["size", "gs_invhs_1"]);
     assert!(!ok);
-    assert!(error.contains("tech/devices.toml"), "{error}");
+    assert!(error.contains("tech/devices.toml") && error.contains("r_n_ohm_um"), "{error}");
+
+    // every fit but tt at 27 C
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/devices.toml")).unwrap();
+    let fits: Vec<&str> = text.split("[[fit]]").skip(1).filter(|fit| !fit.contains("process = \"tt\"\nvdd = 1.2\ntemp = 27\n")).collect();
+    assert_eq!(fits.len(), 7);
+    std::fs::write(root.join("tech/devices.toml"), format!("[[fit]]{}", fits.join("[[fit]]"))).unwrap();
+    let (ok, error) = geslice(&root, &["size", "gs_invhs_1"]);
+    assert!(!ok);
+    assert!(error.contains("tech/devices.toml") && error.contains("no fit for process tt at 27 C"), "{error}");
     std::fs::remove_dir_all(&root).unwrap();
 }
 
@@ -103,27 +112,50 @@ fn steps_out_of_order_name_the_missing_step() {
     std::fs::remove_dir_all(&root).unwrap();
 }
 
-fn fit_with_deck(tag: &str, deck: &str) -> (bool, String, bool) {
+fn fit_with(tag: &str, deck: &str, setup: impl FnOnce(&mut Command)) -> (bool, String, bool) {
     let root = project_copy(tag);
     std::fs::create_dir_all(root.join("benches")).unwrap();
-    std::fs::write(root.join("benches/unit_pn.sp"), deck).unwrap();
+    std::fs::write(root.join("benches/devices.sp"), deck).unwrap();
     let before = std::fs::read(root.join("tech/devices.toml")).unwrap();
-    let (ok, error) = geslice(&root, &["devices"]);
+    let mut command = Command::new(env!("CARGO_BIN_EXE_geslice"));
+    command.arg("--root").arg(&root).arg("devices").env("GESLICE_JOBS", "2");
+    setup(&mut command);
+    let output = command.output().unwrap();
     let unchanged = std::fs::read(root.join("tech/devices.toml")).unwrap() == before;
     std::fs::remove_dir_all(&root).unwrap();
-    (ok, error, unchanged)
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).into_owned(), unchanged)
+}
+
+// complete decks, so ngspice exits 0 and only what they print can fail the fit
+const FAILING_DECK: &str = "* failing fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"error: devices delay measure failed\"\n.endc\n.end\n";
+const SILENT_DECK: &str = "* silent fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"r_n_ohm_um = 1643.5\"\n.endc\n.end\n";
+
+#[test]
+fn failed_fit_names_the_deck_and_run_and_keeps_the_constants() {
+    let (ok, error, unchanged) = fit_with("fit-error", FAILING_DECK, |_| {});
+    assert!(!ok && unchanged);
+    assert!(error.contains("8 of 8 device fits failed"), "{error}");
+    assert!(error.contains("benches/devices.sp, run ss 1.08 V 150 C"), "{error}");
+    assert!(error.contains("error: devices delay measure failed"), "{error}");
+    assert!(error.contains("ss_150/ngspice.log"), "{error}");
+
+    let (ok, error, unchanged) = fit_with("fit-silent", SILENT_DECK, |_| {});
+    assert!(!ok && unchanged);
+    assert!(error.contains("benches/devices.sp, run tt 1.2 V -40 C"), "{error}");
+    assert!(error.contains("printed no value for r_p_ohm_um"), "{error}");
 }
 
 #[test]
-fn failed_fit_names_the_deck_and_keeps_the_constants() {
-    // a complete deck, so ngspice exits 0 and only the printed error line can fail the fit
-    let deck = "* failing fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"error: unit_pn delay measure failed\"\n.endc\n.end\n";
-    let (ok, error, unchanged) = fit_with_deck("fit-error", deck);
+fn fit_without_kit_or_ngspice_keeps_the_constants() {
+    let (ok, error, unchanged) = fit_with("fit-kit", SILENT_DECK, |command| {
+        command.env_remove("PDK_ROOT");
+    });
     assert!(!ok && unchanged);
-    assert!(error.contains("benches/unit_pn.sp failed"), "{error}");
+    assert!(error.contains("benches/devices.sp cannot run") && error.contains("PDK_ROOT is not set"), "{error}");
 
-    let deck = "* silent fit\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"wn_um = 0.65\"\n.endc\n.end\n";
-    let (ok, error, unchanged) = fit_with_deck("fit-silent", deck);
+    let (ok, error, unchanged) = fit_with("fit-ngspice", SILENT_DECK, |command| {
+        command.env("PATH", "");
+    });
     assert!(!ok && unchanged);
-    assert!(error.contains("printed no value for pn_ratio"), "{error}");
+    assert!(error.contains("benches/devices.sp cannot run") && error.contains("ngspice is missing"), "{error}");
 }
