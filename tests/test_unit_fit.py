@@ -5,32 +5,73 @@ import pytest
 
 from spicerun import ROOT, run_folder, simulate
 
-DECK = ROOT / "tests" / "cases" / "unit_ieff.sp"
 DEVICES = ROOT / "tech" / "devices.toml"
-NAMES = ["ieff_n_ua_um", "ieff_p_ua_um", "ieff_ratio"]
+FO4_DECK = ROOT / "tests" / "cases" / "unit_fo4.sp"
+BISECTION_DECK = ROOT / "tests" / "cases" / "unit_pn.sp"
+CONSTANTS = ["r_n_ohm_um", "r_p_ohm_um", "c_g_n_ff_um", "c_g_p_ff_um", "c_d_n_ff_um", "c_d_p_ff_um"]
 
-# a factor of two, or n and p swapped (1/m), lands well outside this band
-FACTOR = 1.35
+# unit pMOS, one full finger of the pMOS gate band
+UNIT_PMOS_UM = 1.24
+
+# Both bands allow 1.33 either way, so a factor of two in a figure falls outside, and so
+# do n and p swapped, which would put m at 0.27 of the bisection instead of the 1.03 of
+# the run of 2026-12-20. In that run the FO4 prediction read 0.673 (fall) and 0.684 (rise)
+# of the simulation and fails, because R x C leaves out the 15 to 16 ps that the 30 ps
+# ramp adds.
+FO4_FACTOR = 1.33
+PN_FACTOR = 1.33
 
 
-def fitted_pn_ratio():
+def typical_fit():
     if not DEVICES.is_file():
         pytest.fail(f"{DEVICES.relative_to(ROOT)} is missing")
     with DEVICES.open("rb") as source:
-        unit = tomllib.load(source).get("unit", {})
-    if "pn_ratio" not in unit:
-        pytest.fail(f"{DEVICES.relative_to(ROOT)} has no [unit] pn_ratio")
-    ratio = float(unit["pn_ratio"])
-    assert math.isfinite(ratio) and ratio > 0, f"pn_ratio = {ratio}"
-    return ratio
+        fits = tomllib.load(source).get("fit", [])
+    typical = [fit for fit in fits if fit.get("process") == "tt" and fit.get("temp") == 27]
+    if len(typical) != 1:
+        pytest.fail(f"{DEVICES.relative_to(ROOT)} holds {len(typical)} fits for tt at 27 C, not one")
+    fit = typical[0]
+    for name in CONSTANTS:
+        if name not in fit:
+            pytest.fail(f"{DEVICES.relative_to(ROOT)} has no {name} for tt at 27 C")
+        assert math.isfinite(fit[name]) and fit[name] > 0, f"{name} = {fit[name]}"
+    return fit
 
 
-def test_pn_ratio_matches_effective_current_ratio(tmp_path):
-    pn_ratio = fitted_pn_ratio()
-    figures = simulate(run_folder(tmp_path, "ieff"), DECK, NAMES, timeout=15)
-    ieff_ratio = figures["ieff_ratio"]
-    assert math.isclose(ieff_ratio, figures["ieff_n_ua_um"] / figures["ieff_p_ua_um"], rel_tol=1e-3), figures
+def unit_widths(fit):
+    pn_ratio = fit["r_p_ohm_um"] / fit["r_n_ohm_um"]
+    return round(UNIT_PMOS_UM / pn_ratio, 2), UNIT_PMOS_UM
 
-    # equal delay needs equal current, which makes Wp / Wn equal to Ieff(n) / Ieff(p)
-    assert pn_ratio / FACTOR <= ieff_ratio <= pn_ratio * FACTOR, \
-        f"ieff_ratio = {ieff_ratio:.4g} against pn_ratio = {pn_ratio:.4g} in tech/devices.toml"
+
+def predicted_fo4_ps(fit, wn, wp):
+    c_in = fit["c_g_n_ff_um"] * wn + fit["c_g_p_ff_um"] * wp
+    c_par = fit["c_d_n_ff_um"] * wn + fit["c_d_p_ff_um"] * wp
+    load_ff = 4 * c_in + c_par
+    return {"fo4_fall_ps": fit["r_n_ohm_um"] / wn * load_ff * 1e-3,
+            "fo4_rise_ps": fit["r_p_ohm_um"] / wp * load_ff * 1e-3}
+
+
+def test_fo4_delay_matches_the_constants(tmp_path):
+    fit = typical_fit()
+    wn, wp = unit_widths(fit)
+    folder = run_folder(tmp_path, "fo4")
+    deck = folder / "unit_fo4_run.sp"
+    deck.write_text(f"* FO4 of the unit inverter, wn = {wn} um, wp = {wp} um\n"
+                    f".param wn={wn}u wp={wp}u\n.include {FO4_DECK}\n.end\n")
+    simulated = simulate(folder, deck, ["fo4_fall_ps", "fo4_rise_ps"])
+    predicted = predicted_fo4_ps(fit, wn, wp)
+    misses = [f"{name}: predicted {predicted[name]:.4g}, simulated {simulated[name]:.4g}, "
+              f"ratio {predicted[name] / simulated[name]:.3f}"
+              for name in simulated
+              if not 1 / FO4_FACTOR <= predicted[name] / simulated[name] <= FO4_FACTOR]
+    assert not misses, f"wn = {wn} um, wp = {wp} um: " + "; ".join(misses)
+
+
+def test_pn_ratio_matches_the_bisection(tmp_path):
+    fit = typical_fit()
+    pn_ratio = fit["r_p_ohm_um"] / fit["r_n_ohm_um"]
+    figures = simulate(run_folder(tmp_path, "bisection"), BISECTION_DECK,
+                       ["wn_um", "pn_ratio", "rise_ps", "fall_ps"])
+    bisected = figures["pn_ratio"]
+    assert 1 / PN_FACTOR <= pn_ratio / bisected <= PN_FACTOR, \
+        f"m = {pn_ratio:.4g} in tech/devices.toml against {bisected:.4g} by bisection"

@@ -1,4 +1,4 @@
-* unit inverter equal-delay nMOS width, 30 ps (20 to 80 %) ramp into four copies of itself, typ_1p20V_27C
+* equal-delay nMOS width of the unit inverter by bisection, 30 ps (20 to 80 %) ramp into four copies of itself, tt, 1.20 V, 27 C
 
 .lib cornerMOSlv.lib mos_tt
 .temp 27
@@ -6,8 +6,8 @@
 
 * unit inverter, pMOS one full finger
 .subckt gs_unit A Y VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w={wn} l=130.00n ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)} m=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.24u l=130.00n ng=1 ad=4.216e-13 as=4.216e-13 pd=3.16e-06 ps=3.16e-06 m=1
+XN0 Y A VSS VSS sg13_lv_nmos w={wn} l=130n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.24u l=130n ng=1
 .ends
 
 Vdd vdd 0 {vdd}
