@@ -140,7 +140,7 @@ pub fn run_ngspice(folder: &Path, deck_name: &str, deck: &str, spiceinit: &Path)
     // ngspice exits 0 after some errors inside .control, so the log is read too
     let trouble = text.lines().map(str::trim).find(|line| {
         let lower = line.to_ascii_lowercase();
-        lower.starts_with("error") || lower.contains(" failed")
+        lower.starts_with("error") || lower.contains("failed")
     });
     if !status.success() || trouble.is_some() {
         bail!("ngspice {}, {}", exit_text(status), trouble.unwrap_or("no error line in the log"));
