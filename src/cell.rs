@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::tech::{um_to_nm, Devices, Nm, Rules};
+use crate::effort::{decimal, int, Gate, Network, Sizing, Technology, OUTPUT, Q};
+use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
@@ -162,56 +163,79 @@ impl Cell {
         ports
     }
 
-    /// Interim sizing: the skew rule of the lecture notes on the SG13G2 unit inverter, whose pMOS
-    /// is one full finger and whose nMOS is narrower by the fitted P/N ratio at tt, 27 C.
+    /// Sizes the cell with the estimator on the SG13G2 fit at tt, 27 C. The unit inverter's pMOS
+    /// is one full finger of the pMOS band and its nMOS is narrower by the equal-delay ratio m.
     pub fn size(&self, devices: &Devices, template: &Template, rules: &Rules) -> Result<Sizes> {
-        let step = 2 * rules.grid;
-        let pn_ratio = devices.at("tt", 27.0)?.pn_ratio();
-        let unit_p = template.pmos_band.len();
-        let unit_n = (unit_p as f64 / pn_ratio / step as f64).round() as Nm * step;
-        let half = |width: Nm| ((width / 2 + step / 2) / step) * step;
-        let (n, p, rule) = match (&self.sizes, self.skew) {
-            (Some(fixed), _) => (um_to_nm(fixed.nmos_w_um), um_to_nm(fixed.pmos_w_um), "fixed in the cell file".to_string()),
-            (None, Skew::None) => (unit_n, unit_p, "unit inverter".to_string()),
-            (None, Skew::Hi) => (half(unit_n), unit_p, "HI-skew: unit pMOS, nMOS halved".to_string()),
-            (None, Skew::Lo) => (unit_n, half(unit_p), "LO-skew: unit nMOS, pMOS halved".to_string()),
-        };
-        let min_width = rules.nm("Act.a")?;
-        for (kind, width) in [("nMOS", n), ("pMOS", p)] {
-            if width < min_width || width % rules.grid != 0 {
-                bail!("{}: {kind} width {width} nm is below Act.a or off the grid", self.name);
-            }
-        }
+        let fit = devices.at("tt", 27.0)?;
+        let constants = [fit.r_n_ohm_um, fit.r_p_ohm_um, fit.c_g_n_ff_um, fit.c_g_p_ff_um, fit.c_d_n_ff_um, fit.c_d_p_ff_um];
+        let technology = Technology::fitted("sg13g2_tt_27C", constants, int(1))?;
+        let m = technology.m();
+        let network = Network::parse(&self.pull_down).context("key pull_down")?;
+        let gate = Gate::size(&network, &Sizing { pn: m, skew: self.skew, asym: None })?;
 
+        // widths on the 10 nm step, half up
+        let step = 2 * rules.grid;
+        let unit = Q::from_integer(template.pmos_band.len() as i128) / m;
+        let on_step = |width: Q| -> Nm {
+            let steps = (width * unit / Q::from_integer(step as i128) + Q::new(1, 2)).floor();
+            *steps.numer() as Nm * step
+        };
+        let skew = match self.skew {
+            Skew::None => "unskewed",
+            Skew::Hi => "HI-skew, nMOS network halved",
+            Skew::Lo => "LO-skew, pMOS network halved",
+        };
+        let rule = match &self.sizes {
+            Some(_) if gate.transistors.len() > 2 => {
+                bail!("{}: fixed sizes give one width for each device kind, and the cell has more devices", self.name)
+            }
+            Some(_) => "fixed in the cell file".to_string(),
+            None => format!(
+                "estimator: {skew}, unit inverter of a {} um pMOS and m = {} at {}",
+                nm_to_um(template.pmos_band.len()),
+                decimal(&m, 4),
+                technology.name
+            ),
+        };
+
+        let min_width = rules.nm("Act.a")?;
         let gate_length = rules.nm("Gat.a")?;
-        let input = self.input().to_string();
-        let output = self.output.clone();
-        Ok(Sizes {
-            cell: self.name.clone(),
-            rule,
-            devices: vec![
-                Device {
-                    name: "MN0".into(),
-                    kind: Kind::Nmos,
-                    drain: output.clone(),
-                    gate: input.clone(),
-                    source: "VSS".into(),
-                    bulk: "VSS".into(),
-                    w: n,
-                    l: gate_length,
-                },
-                Device {
-                    name: "MP0".into(),
-                    kind: Kind::Pmos,
-                    drain: output,
-                    gate: input,
-                    source: "VDD".into(),
-                    bulk: "VDD".into(),
-                    w: p,
-                    l: gate_length,
-                },
-            ],
-        })
+        let node = |name: &str| -> String {
+            match name {
+                OUTPUT => self.output.clone(),
+                other => other.to_string(),
+            }
+        };
+        let mut devices_out = Vec::new();
+        let mut counts = [0, 0];
+        for transistor in &gate.transistors {
+            let (prefix, index, fixed_width) = match transistor.kind {
+                Kind::Nmos => ("MN", 0, self.sizes.as_ref().map(|fixed| fixed.nmos_w_um)),
+                Kind::Pmos => ("MP", 1, self.sizes.as_ref().map(|fixed| fixed.pmos_w_um)),
+            };
+            let width = fixed_width.map(um_to_nm).unwrap_or_else(|| on_step(transistor.width));
+            let kind_name = if transistor.kind == Kind::Nmos { "nMOS" } else { "pMOS" };
+            if width < min_width || width % rules.grid != 0 {
+                bail!("{}: {kind_name} width {width} nm is below Act.a or off the grid", self.name);
+            }
+            // the pull-down's top is its drain, the pull-up's top its source
+            let (drain, source) = match transistor.kind {
+                Kind::Nmos => (node(&transistor.top), node(&transistor.bottom)),
+                Kind::Pmos => (node(&transistor.bottom), node(&transistor.top)),
+            };
+            devices_out.push(Device {
+                name: format!("{prefix}{}", counts[index]),
+                kind: transistor.kind,
+                drain,
+                gate: transistor.input.clone(),
+                source,
+                bulk: if transistor.kind == Kind::Nmos { "VSS".into() } else { "VDD".into() },
+                w: width,
+                l: gate_length,
+            });
+            counts[index] += 1;
+        }
+        Ok(Sizes { cell: self.name.clone(), rule, devices: devices_out })
     }
 }
 
@@ -253,11 +277,20 @@ mod tests {
 
     #[test]
     fn skew_halves_the_other_network() {
-        let unit = devices(1240.0 / 650.0);
-        assert_eq!(widths(HS, &unit), (330, 1240));
-        assert_eq!(widths(LS, &unit), (650, 620));
-        let unit = devices(1240.0 / 660.0);
-        assert_eq!(widths(HS, &unit), (330, 1240));
+        assert_eq!(widths(LS, &devices(1240.0 / 650.0)), (650, 620));
+        // the halved nMOS is 325.2 and 324.8 nm, either side of the rounding step
+        assert_eq!(widths(HS, &devices(1240.0 / 650.4)), (330, 1240));
+        assert_eq!(widths(HS, &devices(1240.0 / 649.6)), (320, 1240));
+    }
+
+    #[test]
+    fn sizes_name_the_estimator_rule_and_the_nodes() {
+        let sizes = size(HS, &devices(2.0)).unwrap();
+        assert!(sizes.rule.starts_with("estimator: HI-skew, nMOS network halved"), "{}", sizes.rule);
+        let nmos = sizes.device(Kind::Nmos).unwrap();
+        assert_eq!((nmos.name.as_str(), nmos.drain.as_str(), nmos.source.as_str()), ("MN0", "Y", "VSS"));
+        let pmos = sizes.device(Kind::Pmos).unwrap();
+        assert_eq!((pmos.name.as_str(), pmos.drain.as_str(), pmos.source.as_str()), ("MP0", "Y", "VDD"));
     }
 
     #[test]

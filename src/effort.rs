@@ -365,11 +365,6 @@ impl Technology {
     pub fn tau(&self) -> Q {
         self.r_n * (self.c_g_n + self.m() * self.c_g_p)
     }
-
-    /// Least average delay of an inverter driving its copy, at P/N = sqrt(m).
-    pub fn best_pn(&self) -> f64 {
-        to_f64(&self.m()).sqrt()
-    }
 }
 
 /// How a gate is sized: the unit inverter's P/N, skew, and an asymmetric input.
@@ -486,6 +481,7 @@ impl Gate {
         Ok(())
     }
 
+    #[cfg(test)]
     pub fn transistor(&self, kind: Kind, input: &str) -> Option<&Transistor> {
         self.transistors.iter().find(|t| t.kind == kind && t.input == input)
     }
@@ -835,7 +831,7 @@ mod tests {
         let notes = Technology::notes();
         let m = to_f64(&notes.m());
         let delay = |p: f64| (p + 1.0) * (1.0 + m / p) / 2.0;
-        let best = notes.best_pn();
+        let best = m.sqrt();
         assert!((best - 2f64.sqrt()).abs() < 1e-12);
         assert!(delay(best) < delay(best * 1.01) && delay(best) < delay(best * 0.99));
     }

@@ -61,6 +61,7 @@ impl Elmore {
         self.nodes.iter().filter(|node| node.swings).map(|node| node.resistance * node.cap).sum()
     }
 
+    #[cfg(test)]
     pub fn with_load(&self, load: Q) -> Q {
         self.parasitic() + self.resistance() * load
     }

@@ -5,6 +5,7 @@ use anyhow::{bail, Context, Result};
 use crate::cell::Skew;
 use crate::effort::{self, decimal, int, parse_function, parse_q, Gate, Sizing, Technology, Q};
 use crate::elmore::{self, Edge};
+use crate::order;
 
 /// Options shared by the estimator's commands.
 #[derive(Debug, Clone)]
@@ -12,6 +13,8 @@ pub struct Options {
     pub skew: Skew,
     pub asym: Option<String>,
     pub pn: Option<String>,
+    /// inputs from the earliest to the latest, which orders the stacks
+    pub arrival: Option<String>,
 }
 
 impl Options {
@@ -34,7 +37,12 @@ impl Options {
     }
 
     fn gate(&self, function: &str, technology: &Technology) -> Result<Gate> {
-        Gate::size(&parse_function(function)?, &self.sizing(technology)?)
+        let mut network = parse_function(function)?;
+        if let Some(arrival) = &self.arrival {
+            let names: Vec<String> = arrival.split(',').map(|name| name.trim().to_string()).collect();
+            network = order::order(&network, &names).context("--arrival")?;
+        }
+        Gate::size(&network, &self.sizing(technology)?)
     }
 }
 
@@ -162,7 +170,7 @@ mod tests {
     use super::*;
 
     fn plain() -> Options {
-        Options { skew: Skew::None, asym: None, pn: None }
+        Options { skew: Skew::None, asym: None, pn: None, arrival: None }
     }
 
     #[test]
@@ -210,5 +218,13 @@ mod tests {
         assert_eq!(fields[3], "A");
         assert_eq!(effort::parse_q(fields[5]).unwrap(), effort::parse_q(fields[2]).unwrap() - effort::parse_q(fields[4]).unwrap());
         assert!(elmore_table("!(A&B)", "C", &plain(), None).is_err());
+
+        // arriving last, B is moved next to the output and pays no penalty
+        let ordered = Options { arrival: Some("A,B".into()), ..plain() };
+        let text = elmore_table("!(A&B)", "B", &ordered, None).unwrap();
+        assert!(text.lines().any(|l| l == "fall B 2 B 2 0"), "{text}");
+        let text = elmore_table("!(A&B)", "B", &Options { arrival: Some("B,A".into()), ..plain() }, None).unwrap();
+        assert!(text.lines().any(|l| l == "fall B 7/3 A 2 1/3"), "{text}");
+        assert!(elmore_table("!(A&B)", "B", &Options { arrival: Some("A".into()), ..plain() }, None).is_err());
     }
 }

@@ -100,6 +100,9 @@ struct GateOptions {
     /// P/N width ratio of the unit inverter (default: the process's equal-delay ratio)
     #[arg(long)]
     pn: Option<String>,
+    /// inputs from the earliest to the latest, such as B,A; the latest goes next to the output
+    #[arg(long)]
+    arrival: Option<String>,
 }
 
 impl GateOptions {
@@ -109,7 +112,7 @@ impl GateOptions {
             Some("lo") => cell::Skew::Lo,
             _ => cell::Skew::None,
         };
-        estimate::Options { skew, asym: self.asym.clone(), pn: self.pn.clone() }
+        estimate::Options { skew, asym: self.asym.clone(), pn: self.pn.clone(), arrival: self.arrival.clone() }
     }
 }
 

@@ -164,10 +164,6 @@ pub struct Fit {
 }
 
 impl Fit {
-    /// The equal-delay P/N width ratio m.
-    pub fn pn_ratio(&self) -> f64 {
-        self.r_p_ohm_um / self.r_n_ohm_um
-    }
 
     fn check(&self) -> Result<()> {
         for (key, text) in [("deck", &self.deck), ("run", &self.run), ("process", &self.process)] {
@@ -256,8 +252,6 @@ mod tests {
                 assert_eq!(devices.at(process, temp).unwrap().temp, temp);
             }
         }
-        let typical = devices.at("tt", 27.0).unwrap();
-        assert_eq!(typical.pn_ratio(), typical.r_p_ohm_um / typical.r_n_ohm_um);
     }
 
     #[test]

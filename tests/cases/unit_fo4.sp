@@ -1,10 +1,11 @@
-* FO4 delay of the unit inverter, 30 ps (20 to 80 %) ramp into four copies of itself, tt, 1.20 V, 27 C
+* FO4 delay of the unit inverter, a straight ramp (30 ps from 20 to 80 % unless set) into four copies of itself, tt, 1.20 V, 27 C
 
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 .param vdd=1.2
 
-* the including deck sets the widths wn and wp
+* the including deck sets the widths wn and wp, and may set the ramp
+.param ramp=50p
 .subckt gs_unit A Y VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w={wn} l=130n ng=1
 XP0 Y A VDD VDD sg13_lv_pmos w={wp} l=130n ng=1
@@ -14,7 +15,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * 50 ps rail to rail is 30 ps from 20 to 80 %
-Va a 0 pwl(0 0 100p 0 150p {vdd} 700p {vdd} 750p 0)
+Va a 0 pwl(0 0 100p 0 {100p + ramp} {vdd} 700p {vdd} {700p + ramp} 0)
 
 xdut a y vdd vss gs_unit
 xload1 y yl1 vdd vss gs_unit
