@@ -63,7 +63,9 @@ The cells are extracted with wire resistance (``parasitics = "rc"`` in
 netlist. The table gives both skew rows with capacitance only and with wire
 resistance, from two runs of ``signoff run signoff/geslice.toml`` (signoff
 1.6c) of 2026-12-20 on the same layouts, which differed only in
-``parasitics``.
+``parasitics``. Those layouts had the interim sizes (nMOS 0.33 um in
+``gs_invhs_1``, nMOS 0.65 um in ``gs_invls_1``), before the estimator sized
+the stages.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +97,28 @@ sites, and Magic finds nine wire resistors in it. The largest in a signal path
 is 18 ohm on Y, which is small against the on-resistance of the devices.
 Cells with longer inner wiring, such as the flip-flop, are expected to show a
 larger difference.
+
+Figures of the estimator's sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the estimator's sizes (nMOS 0.32 um in ``gs_invhs_1``, nMOS 0.63 um and
+pMOS 0.62 um in ``gs_invls_1``) the run of ``signoff run
+signoff/geslice.toml`` (signoff 1.6c) of 2026-12-20 on the netlists extracted
+with wire resistance gave the figures below. Both rows pass at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - ``hs_edge``
+     - ``ls_edge``
+   * - ``typ_1p20V_27C``
+     - 0.5853
+     - 0.6645
+   * - ``slow_1p08V_125C``
+     - 0.5247
+     - 0.6594
+   * - ``fast_1p32V_m40C``
+     - 0.5924
+     - 0.7207

@@ -63,8 +63,14 @@ fix at this commit.
      - The Elmore test compares the order penalty with R_outer x C_internal,
        sign and value within a factor of two, for two-high and three-high
        stacks.
-     - Not landed. The test and its fault come with the estimator (pending row
-       ``plan:fault:elmore_no_internal_cap``).
+     - Covered. ``tests/test_elmore_order.py`` compares the penalty of
+       ``geslice elmore --tech sg13g2`` with ngspice for the reset NAND's
+       two-high stack (1.01 ps against 1.46 ps) and a three-high stack
+       (11.16 ps against 11.42 ps), pytest run of 2026-12-20. The fault
+       ``elmore_no_internal_cap`` makes the estimate 0, and signoff's faults
+       check shows it caught. The two-high case holds for the schematic's
+       unmerged diffusion (reference manual, Estimator, Elmore model against
+       ngspice).
    * - R5
      - major (1 of 3)
      - Locking the rows of all releases from the start holds release 1 at
@@ -88,9 +94,10 @@ fix at this commit.
        figure against a maximum passes by its sign.
      - ``dco_drift`` is an absolute value at one process and supply, and the
        device constants are fitted at -40, 27, 125 and 150 C for tt and ss.
-     - Not landed. The constants in ``tech/devices.toml`` are fitted only for
-       the unit inverter at ``typ_1p20V_27C``. The fit at four temperatures
-       comes with the estimator (pending row ``plan:devices:temperatures``).
+     - Partly covered. ``tech/devices.toml`` holds constants fitted by
+       ``benches/devices.sp`` for tt at 1.20 V and ss at 1.08 V, each at -40,
+       27, 125 and 150 C (run of 2026-12-20). The drift bench and its bound
+       come with the ring in release 3 (pending row ``plan:spec:dco_drift``).
    * - R8
      - minor, release 3 (1 of 3)
      - The loop's best sizes did not reach the rebuilt library, and CI signed
@@ -112,10 +119,10 @@ fix at this commit.
      - The skew rows drive the cell with a 30 ps (20 to 80 %) ramp into four
        copies of itself.
      - Covered. ``benches/skew.sp`` is run by signoff on the netlists
-       extracted with wire resistance and gave ``hs_edge`` 0.537 to 0.604 and
-       ``ls_edge`` 0.641 to 0.703 over the three corners (run of 2026-12-20,
-       figures for each corner in the reference manual under Benches and
-       specification rows).
+       extracted with wire resistance and gave ``hs_edge`` 0.525 to 0.592 and
+       ``ls_edge`` 0.659 to 0.721 over the three corners with the
+       estimator's sizes (run of 2026-12-20, figures for each corner in the
+       reference manual under Benches and specification rows).
        ``tests/test_skew_bench.py`` compares the schematic-level figures with
        the hand estimate of about 0.5 and checks that exchanged sizes give
        ratios above 1.

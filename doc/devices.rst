@@ -187,9 +187,8 @@ ngspice-45 on 2026-12-20 (``geslice devices, ngspice-45, 2026-12-20``).
 P/N ratio
 ---------
 
-The equal-delay P/N width ratio is m = r_p / r_n (``Fit::pn_ratio``). The
-table gives m from the values above, with the nMOS width that matches a
-1.24 um pMOS.
+The equal-delay P/N width ratio is m = r_p / r_n. The table gives m from the
+values above, with the nMOS width that matches a 1.24 um pMOS.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +233,12 @@ table gives m from the values above, with the nMOS width that matches a
 
 Note that m is largest at 27 C for both processes.
 
-``geslice size`` takes the unit inverter from the tt, 27 C fit. The unit
-pMOS is one full finger of the pMOS gate band (1.24 um), and the unit nMOS is
-1.24 um / m rounded to 10 nm, which is 0.63 um. The interim skew rule then
-gives ``gs_invhs_1`` an nMOS of 0.32 um with the unit pMOS, and
-``gs_invls_1`` a pMOS of 0.62 um with the unit nMOS.
+``geslice size`` sizes each cell with the estimator on the tt, 27 C fit. The
+unit pMOS is one full finger of the pMOS gate band (1.24 um), and the unit
+nMOS is 1.24 um / m. Each width is rounded to 10 nm after sizing. The
+HI-skew rule gives ``gs_invhs_1`` an nMOS of 0.32 um with the unit pMOS, and
+the LO-skew rule gives ``gs_invls_1`` a pMOS of 0.62 um with an nMOS of
+0.63 um.
 
 Comparison with simulation
 --------------------------
@@ -252,32 +252,41 @@ the test.
 The first comparison predicts the FO4 delay of the unit inverter
 (wn = 0.63 um, wp = 1.24 um) from the constants. The falling delay is
 r_n / wn x (4 C_in + C_par) with C_in = c_g_n wn + c_g_p wp and
-C_par = c_d_n wn + c_d_p wp, and the rising delay uses r_p / wp.
-``tests/cases/unit_fo4.sp`` simulates the same inverter driving four copies
-of itself from the 30 ps ramp. The figures are from the pytest run of
+C_par = c_d_n wn + c_d_p wp, and the rising delay uses r_p / wp. This is
+tau (4 + p) of the estimator. ``tests/cases/unit_fo4.sp`` simulates the same
+inverter driving four copies of itself, once from a 2 ps input step and once
+from the 30 ps ramp of the benches. The figures are from the pytest runs of
 2026-12-20 with ngspice-45.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 16 16 16 16 16
 
    * - Edge
      - Predicted (ps)
-     - Simulated (ps)
+     - Step (ps)
+     - Ratio
+     - Ramp (ps)
      - Ratio
    * - Falling output
      - 33.47
+     - 37.49
+     - 0.893
      - 49.72
      - 0.673
    * - Rising output
      - 33.28
+     - 36.76
+     - 0.905
      - 48.66
      - 0.684
 
-Both ratios are outside the band, and the test fails. The slope fit gives
-the delay that each added femtofarad of load costs, but not the delay that
-the input ramp adds at any load, which is the 15 to 16 ps between the two
-columns.
+The step comparison passes. The ramp comparison fails and is kept as a listed
+miss (``plan:case:fo4_ramp`` in ``signoff/pending``, an expected failure in
+pytest). The slope fit gives the delay that each added femtofarad of load
+costs, but not the delay that the input ramp adds at any load, which is the
+about 12 ps between the step and ramp columns. The estimator has no term for
+the input ramp, so its delays in ps are those of a step input.
 
 The second comparison bisects the nMOS width of the unit inverter for equal
 rise and fall delay in the same FO4 arrangement (``tests/cases/unit_pn.sp``,

@@ -51,6 +51,10 @@ which gives the notes' pMOS widths of 3 and 6 in the complex AOI.
    * - ``--pn 2``
      - P/N ratio of the unit inverter. Without it each process uses its
        equal-delay ratio m.
+   * - ``--arrival B,A``
+     - The inputs from the earliest to the latest. The stacks are ordered as
+       described under Elmore delay and input ordering before the gate is
+       sized.
 
 Logical effort and parasitic delay
 ----------------------------------
@@ -68,7 +72,11 @@ output, and where several such levels exist, at the greatest resistance.
 Diffusion capacitance is counted as in the notes' input ordering example, one
 unit of capacitance per unit of width for each transistor terminal on a node,
 and half of that on a node that only two series transistors share, because
-such a node is one uncontacted diffusion between two gates.
+such a node is one uncontacted diffusion between two gates. In the fitted
+SG13G2 process an internal node also carries half the gate capacitance of
+each transistor on it that conducts before and after the switch. This is the
+channel charge that moves with the node's level, split evenly between source
+and drain as in the linear region. The notes' process counts diffusion alone.
 
 Path effort
 -----------
@@ -141,3 +149,174 @@ With ``--tech sg13g2`` each command adds the figures of the fitted SG13G2
 constants of ``tech/devices.toml`` (``--process`` and ``--temp`` choose the
 fit, tt and 27 C by default). The widths are then given in um as well, and the
 Elmore delays in ps.
+
+The notes' figures
+------------------
+
+The unit tests in ``src/effort.rs`` and ``src/elmore.rs`` reproduce these
+figures of the notes exactly (``cargo test``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Notes' slide
+     - Figures
+   * - Skewed Gates, Catalog of Skewed Gates
+     - HI-skew inverter g_u = 5/6, g_d = 5/3, g_avg = 5/4. LO-skew inverter
+       4/3, 2/3 and 1. Unskewed, HI-skew and LO-skew NAND2 and NOR2.
+   * - Asymmetric Gates
+     - Reset NAND with A = 4/3 and reset = 4, g_A = 10/9, g_reset = 2,
+       total 28/9.
+   * - Compound Gates
+     - g and p of the inverter, AOI21, AOI22 and complex AOI, with the pMOS
+       widths 3 and 6 of the complex AOI.
+   * - MUX Example, NAND Solution, Compound Solution
+     - G = 16/9, F = 160/9, P = 4, f = 4.2 and D = 12.4 for the NAND design.
+       G = 2, F = 20, P = 5, f = 4.5 and D = 14 for the compound design.
+       D is computed as 12.433 and 13.944 and compared to the printed
+       precision.
+   * - Input Order
+     - Parasitic delay of the falling NAND2 output 2 with the inner input
+       last and 7/3 with the outer input last.
+   * - Best P/N Ratio
+     - The average delay of an inverter driving its copy is least at
+       P/N = sqrt(m).
+
+The P/N Ratios slide gives g_u = 1.15, g_d = 0.81 and g_avg = 0.98 for an
+inverter with P/N = 1.414. ``geslice effort "!A" --pn 1.414`` gives
+g_u = 2414/2121 (1.138), g_d = 1207/1500 (0.805) and g_avg = 0.971, which is
+(2 + sqrt 2) / 3 for g_u. The slide's g_u and g_avg are not reproduced and
+are not tested.
+
+SG13G2 figures
+--------------
+
+The SG13G2 figures below were printed by ``geslice effort``, ``path`` and
+``elmore`` with ``--tech sg13g2`` on 2026-12-20, from the tt, 27 C fit of
+``tech/devices.toml`` (run ``geslice devices, ngspice-45, 2026-12-20``). The
+notes' figures are no pass marks on SG13G2. They stand beside the SG13G2
+figures for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure
+     - Notes
+     - SG13G2, tt, 27 C
+   * - Equal-delay P/N ratio m
+     - 2
+     - 1.957
+   * - P/N for least average delay, sqrt(m)
+     - 1.414
+     - 1.399
+   * - Parasitic delay of the inverter
+     - 1
+     - 0.531
+   * - tau
+     - 3 RC
+     - 7.36 ps
+   * - HI-skew inverter g_u, g_d
+     - 5/6, 5/3
+     - 0.812, 1.623
+   * - LO-skew inverter g_u, g_d
+     - 4/3, 2/3
+     - 1.377, 0.688
+   * - NAND2 and NOR2 g
+     - 4/3, 5/3
+     - 1.377, 1.623
+   * - Reset NAND g_A, g_reset, total
+     - 10/9, 2, 28/9
+     - 1.126, 2.130, 3.256
+   * - Multiplexer, NAND design, G, P, D
+     - 16/9, 4, 12.4
+     - 1.895, 2.125, 10.83 (79.7 ps)
+   * - Multiplexer, compound design, G, P, D
+     - 2, 5, 14
+     - 2.000, 2.656, 11.60 (85.4 ps)
+
+SG13G2 gates are close to the notes in logical effort, because m is close
+to 2 and the gate capacitance per um of the pMOS is 0.85 of the nMOS's. The
+parasitic delay is about half of the notes', because a um of drain holds
+about half the capacitance of a um of gate. The compound multiplexer is still
+slower than the NAND design, by 7 % against the notes' 12 %.
+
+The delays in ps are those of a step input. The FO4 delay of the unit
+inverter, tau (4 + p), is 33.5 ps, against 37.5 ps simulated with a step and
+49.7 ps with the 30 ps ramp of the benches (Device constants, Comparison with
+simulation).
+
+Cells sized by the estimator
+----------------------------
+
+``geslice size`` sizes every cell with the estimator on the tt, 27 C fit. The
+unit pMOS is one full finger of the pMOS gate band (1.24 um), one width unit
+is the unit nMOS of 1.24 um / m, and each width is rounded to 10 nm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Rule
+     - nMOS
+     - pMOS
+   * - ``gs_invhs_1``
+     - ``--skew hi``
+     - 1/2 unit, 0.32 um
+     - m units, 1.24 um
+   * - ``gs_invls_1``
+     - ``--skew lo``
+     - 1 unit, 0.63 um
+     - m/2 units, 0.62 um
+
+Both cells pass ``hs_edge`` and ``ls_edge`` at the three corners with these
+sizes (Benches and specification rows).
+
+Elmore model against ngspice
+----------------------------
+
+The design review found the Elmore model's absolute delay 17 to 44 % off
+ngspice, more than the internal-node term moves it, so the model is checked on
+the order penalty instead, t(outer input last) minus t(inner input last).
+``tests/test_elmore_order.py`` runs ``geslice elmore ... --tech sg13g2``,
+sizes the decks ``tests/cases/elmore_nand2.sp`` and ``elmore_nand3.sp`` from
+the widths it prints, and simulates both orders at tt, 1.20 V and 27 C with
+30 ps ramps into 2 fF. The inputs held high rise 1 ns before the last input.
+The penalties must have the same sign and agree within a factor of two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Stack
+     - ngspice
+     - Estimator
+     - Ratio
+   * - Reset NAND, A 0.845 um inner, B 2.534 um outer
+     - 1.01 ps
+     - 1.46 ps
+     - 0.69
+   * - NAND3, 1.901 um each
+     - 11.16 ps
+     - 11.42 ps
+     - 0.98
+
+The figures are from the pytest run of 2026-12-20. With diffusion alone on the
+internal nodes the estimator gives 1.00 ps and 4.49 ps, and the three-high
+stack reads 2.48 times the estimate, outside the factor of two. The charge
+that the conducting transistors' channels draw from the internal nodes is
+therefore part of the SG13G2 model.
+
+The schematic decks give each device a full drain and source, as the
+committed schematics do, where a drawn stack merges the diffusion between two
+gates. In a one-off trial with a 0.65 um unit nMOS and half the diffusion on
+each internal side, the NAND2 penalty was 0.32 ps, below half of the present
+estimate. The two-high comparison therefore holds for the schematic's
+diffusion and was not shown for a merged stack.
+
+The fault ``tests/faults/elmore_no_internal_cap.patch`` drops the capacitance
+of every internal node. The estimator then prints a penalty of 0, and the test
+fails with "not within a factor of two". signoff's faults check plants it and
+shows it caught.

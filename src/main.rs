@@ -125,7 +125,7 @@ struct TechOptions {
     #[arg(long, default_value = "tt")]
     process: String,
     /// temperature of the fit in C
-    #[arg(long, default_value_t = 27.0)]
+    #[arg(long, default_value_t = 27.0, allow_negative_numbers = true)]
     temp: f64,
 }
 

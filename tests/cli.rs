@@ -194,3 +194,13 @@ fn estimator_commands_refuse_garbled_input() {
         assert!(!ok && error.contains(says), "{args:?}: {error}");
     }
 }
+
+#[test]
+fn fitted_process_is_chosen_by_process_and_temperature() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let root = root.to_str().unwrap();
+    let (ok, out, error) = estimator(&["--root", root, "effort", "!A", "--tech", "sg13g2", "--temp", "-40"]);
+    assert!(ok && out.contains("sg13g2_tt_-40C"), "{out}{error}");
+    let (ok, _, error) = estimator(&["--root", root, "effort", "!A", "--tech", "sg13g2", "--process", "ss", "--temp", "85"]);
+    assert!(!ok && error.contains("ss at 85 C"), "{error}");
+}

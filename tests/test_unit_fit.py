@@ -74,7 +74,7 @@ def test_fo4_delay_with_a_step_input_matches_the_constants(tmp_path):
 @pytest.mark.xfail(strict=True, reason="listed miss plan:case:fo4_ramp in signoff/pending")
 def test_fo4_delay_with_the_bench_ramp_matches_the_constants(tmp_path):
     # The run of 2026-12-20 read 0.673 (fall) and 0.684 (rise), because R x C leaves out
-    # the 12 to 16 ps that the 30 ps input ramp adds.
+    # the 12 ps that the 30 ps input ramp adds over a step.
     misses = fo4_misses(tmp_path, "50p")
     assert not misses, misses
 
