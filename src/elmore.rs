@@ -79,7 +79,7 @@ pub fn sensitising(gate: &Gate, input: &str) -> Result<Vec<BTreeMap<String, bool
     gate.check_input(input)?;
     let others: Vec<&String> = gate.inputs.iter().filter(|name| *name != input).collect();
     if others.len() > 16 {
-        bail!("gate has {} inputs, more than the 17 the estimator enumerates", gate.inputs.len());
+        bail!("gate has {} inputs, and the estimator takes at most 17", gate.inputs.len());
     }
     let mut found = Vec::new();
     for pattern in 0u32..(1 << others.len()) {
@@ -387,6 +387,17 @@ mod tests {
         let transfer = solve(matrix, vec![one, Q::zero(), Q::zero(), Q::zero()]).unwrap();
         assert_eq!(transfer, vec![int(2), q(3, 2), q(3, 2), int(1)], "{nodes:?}");
         assert!(solve(vec![vec![Q::zero()]], vec![one]).is_err());
+    }
+
+    #[test]
+    fn input_count_at_its_limit() {
+        let names: Vec<String> = (0..18).map(|i| format!("I{i}")).collect();
+        let notes = Technology::notes();
+        let seventeen = gate(&format!("!({})", names[..17].join("&")));
+        assert_eq!(sensitising(&seventeen, "I0").unwrap().len(), 1);
+        let eighteen = gate(&format!("!({})", names.join("&")));
+        let error = format!("{:#}", worst(&eighteen, &notes, "I0", Edge::Fall).unwrap_err());
+        assert!(error.contains("18 inputs"), "{error}");
     }
 
     #[test]
