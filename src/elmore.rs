@@ -363,6 +363,21 @@ mod tests {
     }
 
     #[test]
+    fn greatest_resistance_is_found_first_or_last() {
+        // held levels are tried from all low up, so for OAI21 the single conducting branch
+        // comes before both, and for AOI22 rising both pMOS of C and D conduct first
+        let notes = Technology::notes();
+        let oai = gate("!((A|B)&C)");
+        assert_eq!(worst_resistance(&oai, &notes, "C", Edge::Fall).unwrap(), int(1));
+        let both: BTreeMap<String, bool> = [("A", true), ("B", true)].map(|(k, v)| (k.to_string(), v)).into();
+        assert_eq!(elmore(&oai, &notes, "C", Edge::Fall, &both).unwrap().resistance(), q(3, 4));
+        let aoi = gate("!(A&B|C&D)");
+        assert_eq!(worst_resistance(&aoi, &notes, "A", Edge::Rise).unwrap(), int(1));
+        let held: BTreeMap<String, bool> = [("B", true), ("C", false), ("D", false)].map(|(k, v)| (k.to_string(), v)).into();
+        assert_eq!(elmore(&aoi, &notes, "A", Edge::Rise, &held).unwrap().resistance(), q(3, 4));
+    }
+
+    #[test]
     fn skewed_nand_resistance_doubles_on_the_halved_edge() {
         let notes = Technology::notes();
         let hi = Gate::size(&parse_function("!(A&B)").unwrap(), &Sizing { pn: int(2), skew: Skew::Hi, asym: None }).unwrap();

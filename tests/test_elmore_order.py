@@ -3,12 +3,15 @@ import os
 import re
 import subprocess
 from fractions import Fraction
+from pathlib import Path
 
 import pytest
 
 from spicerun import ROOT, run_folder, simulate
 
-GESLICE = ROOT / "target" / "release" / "geslice"
+# the benchmark builds into its own target folder
+TARGET = Path(os.environ.get("CARGO_TARGET_DIR", "target"))
+GESLICE = (TARGET if TARGET.is_absolute() else ROOT / TARGET) / "release" / "geslice"
 CASES = ROOT / "tests" / "cases"
 HEADER = ["edge", "last", "delay", "best", "best_delay", "penalty", "delay_ps", "best_delay_ps", "penalty_ps"]
 KINDS = {"nmos": "wn", "pmos": "wp"}
@@ -95,7 +98,7 @@ def sized_deck(template, widths, inputs):
 
 def estimator_output(arguments):
     if not (GESLICE.is_file() and os.access(GESLICE, os.X_OK)):
-        pytest.fail(f"{GESLICE.relative_to(ROOT)} is missing, build it with make")
+        pytest.fail(f"{GESLICE} is missing, build it with make")
     command = " ".join([GESLICE.name, *arguments])
     try:
         done = subprocess.run([str(GESLICE), *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
