@@ -126,9 +126,9 @@ Commands
 ``geslice effort`` prints a header and one line per input with g_u, g_d,
 g_avg, p_u, p_d and p_avg as fractions. ``geslice path`` prints G, B, H, F,
 P, N, the stage effort f and D. ``geslice elmore`` lists each transistor with
-its width, then one line for each output edge with the parasitic delay of the
-input arriving last, the input with the least delay, its delay and the
-penalty, all in units of tau.
+its drain, source and width, then one line for each output edge with the
+parasitic delay of the input arriving last, the input with the least delay,
+its delay and the penalty, all in units of tau.
 
 .. code-block:: text
 
@@ -137,10 +137,10 @@ penalty, all in units of tau.
    A 5/6 5/3 5/4 5/6 5/3 5/4
 
    $ geslice elmore "!(A&B)" --asym A=4/3 --last B
-   device A nmos 4/3
-   device B nmos 4
-   device A pmos 2
-   device B pmos 2
+   device A nmos Y n1 4/3
+   device B nmos n1 VSS 4
+   device A pmos Y VDD 2
+   device B pmos Y VDD 2
    edge last delay best best_delay penalty
    fall B 2 A 16/9 2/9
    rise B 8/3 A 16/9 8/9
@@ -281,8 +281,9 @@ The design review found the Elmore model's absolute delay 17 to 44 % off
 ngspice, more than the internal-node term moves it, so the model is checked on
 the order penalty instead, t(outer input last) minus t(inner input last).
 ``tests/test_elmore_order.py`` runs ``geslice elmore ... --tech sg13g2``,
-sizes the decks ``tests/cases/elmore_nand2.sp`` and ``elmore_nand3.sp`` from
-the widths it prints, and simulates both orders at tt, 1.20 V and 27 C with
+checks that the decks ``tests/cases/elmore_nand2.sp`` and ``elmore_nand3.sp``
+connect their stacks as the printed devices do, sizes them from the printed
+widths, and simulates both orders at tt, 1.20 V and 27 C with
 30 ps ramps into 2 fF. The inputs held high rise 1 ns before the last input.
 The penalties must have the same sign and agree within a factor of two.
 

@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 
 use anyhow::{bail, Context, Result};
 
-use crate::cell::Skew;
+use crate::cell::{Kind, Skew};
 use crate::effort::{self, decimal, int, parse_function, parse_q, Gate, Sizing, Technology, Q};
 use crate::elmore::{self, Edge};
 use crate::order;
@@ -116,7 +116,7 @@ pub fn path_table(path: &str, design: &str, c_in: &str, load: &str, fitted: Opti
     Ok(out)
 }
 
-/// Each transistor, then for each output edge the parasitic delay with `last` arriving last,
+/// Each transistor with its drain, source and width, then for each output edge the parasitic delay with `last` arriving last,
 /// the input that arrives last at least cost, and the difference. Delays are in units of tau,
 /// and in ps for the fitted process.
 pub fn elmore_table(function: &str, last: &str, options: &Options, fitted: Option<&Technology>) -> Result<String> {
@@ -130,7 +130,12 @@ pub fn elmore_table(function: &str, last: &str, options: &Options, fitted: Optio
         None => (gate.clone(), None),
     };
     for t in &listed.0.transistors {
-        let mut items = vec!["device".to_string(), t.input.clone(), format!("{:?}", t.kind).to_lowercase(), t.width.to_string()];
+        let (drain, source) = match t.kind {
+            Kind::Nmos => (&t.top, &t.bottom),
+            Kind::Pmos => (&t.bottom, &t.top),
+        };
+        let kind = format!("{:?}", t.kind).to_lowercase();
+        let mut items = vec!["device".into(), t.input.clone(), kind, drain.clone(), source.clone(), t.width.to_string()];
         if let Some(technology) = listed.1 {
             items.push(decimal(&(t.width * technology.unit), 4));
         }
@@ -211,7 +216,8 @@ mod tests {
     fn elmore_prints_devices_and_both_edges() {
         let asym = Options { asym: Some("A=4/3".into()), ..plain() };
         let text = elmore_table("!(A&B)", "B", &asym, None).unwrap();
-        assert!(text.contains("device A nmos 4/3\n") && text.contains("device B nmos 4\n"), "{text}");
+        assert!(text.contains("device A nmos Y n1 4/3\n") && text.contains("device B nmos n1 VSS 4\n"), "{text}");
+        assert!(text.contains("device A pmos Y VDD 2\n"), "{text}");
         let fall = text.lines().find(|l| l.starts_with("fall ")).unwrap();
         let fields: Vec<&str> = fall.split(' ').collect();
         assert_eq!(fields[1], "B");

@@ -18,7 +18,8 @@ KINDS = {"nmos": "wn", "pmos": "wp"}
 NAMES = ["inner_last_ps", "outer_last_ps"]
 FACTOR = 2.0
 
-# the device lines carry no stack position, so the decks fix it: A inner, the last input outer
+# the decks put A next to the output and the last input next to VSS, and the test
+# checks that the estimator's devices connect the same way
 STACKS = {
     "nand2": (["elmore", "!(A&B)", "--asym", "A=4/3", "--last", "B", "--tech", "sg13g2"], "elmore_nand2.sp", "AB"),
     "nand3": (["elmore", "!(A&B&C)", "--last", "C", "--tech", "sg13g2"], "elmore_nand3.sp", "ABC"),
@@ -29,6 +30,7 @@ WIDTHS = re.compile(r"(?m)^\.param\s+wn.*$")
 def parse_elmore(text):
     """Device widths in um by (input, kind) and the fall edge's penalty_ps from `geslice elmore`."""
     widths = {}
+    nodes = {}
     header = None
     edges = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -38,9 +40,9 @@ def parse_elmore(text):
         where = f"line {number} '{line.strip()}'"
 
         if fields[0] == "device":
-            if len(fields) != 5 or fields[2] not in KINDS:
-                raise ValueError(f"{where} is not 'device INPUT nmos|pmos WIDTH_UNITS WIDTH_UM'")
-            name, kind, units, width = fields[1:]
+            if len(fields) != 7 or fields[2] not in KINDS:
+                raise ValueError(f"{where} is not 'device INPUT nmos|pmos DRAIN SOURCE WIDTH_UNITS WIDTH_UM'")
+            name, kind, drain, source, units, width = fields[1:]
             try:
                 units = Fraction(units)
                 width = float(width)
@@ -51,6 +53,7 @@ def parse_elmore(text):
             if (name, kind) in widths:
                 raise ValueError(f"{where} repeats the {kind} of {name}")
             widths[name, kind] = width
+            nodes[name, kind] = (drain, source)
 
         elif fields[0] == "edge":
             if fields != HEADER or header is not None:
@@ -74,7 +77,23 @@ def parse_elmore(text):
         raise ValueError(f"fall penalty_ps '{edges['fall']['penalty_ps']}' is not a number") from None
     if not math.isfinite(penalty):
         raise ValueError(f"fall penalty_ps is {penalty}")
-    return widths, penalty
+    return widths, nodes, penalty
+
+
+def check_connections(template, nodes):
+    """The deck's stack must connect as the estimator's devices do."""
+    def node(name):
+        return {"0": "VSS"}.get(name, name).upper()
+
+    for (name, kind), (drain, source) in sorted(nodes.items()):
+        prefix = "XN" if kind == "nmos" else "XP"
+        lines = re.findall(rf"(?mi)^{prefix}{name}\s+(\S+)\s+\S+\s+(\S+)\s", template)
+        if len(lines) != 1:
+            raise ValueError(f"the deck has no single {kind} of input {name}")
+        deck = tuple(node(name) for name in lines[0])
+        if deck != (node(drain), node(source)):
+            raise ValueError(f"the {kind} of {name} connects {deck[0]} to {deck[1]} in the deck, "
+                             f"{drain} to {source} in the estimator")
 
 
 def sized_deck(template, widths, inputs):
@@ -114,8 +133,10 @@ def test_order_penalty_within_a_factor_of_two(tmp_path, stack):
     arguments, deck, inputs = STACKS[stack]
     command, output = estimator_output(arguments)
     try:
-        widths, estimator = parse_elmore(output)
-        text = sized_deck((CASES / deck).read_text(), widths, inputs)
+        widths, nodes, estimator = parse_elmore(output)
+        template = (CASES / deck).read_text()
+        check_connections(template, nodes)
+        text = sized_deck(template, widths, inputs)
     except ValueError as error:
         pytest.fail(f"{command}: {error}")
 
@@ -130,10 +151,10 @@ def test_order_penalty_within_a_factor_of_two(tmp_path, stack):
 
 
 ELMORE_NAND2 = """\
-device A nmos 4/3 0.8667
-device B nmos 4 2.6
-device A pmos 1 1.24
-device B pmos 1 1.24
+device A nmos Y n1 4/3 0.8667
+device B nmos n1 VSS 4 2.6
+device A pmos Y VDD 1 1.24
+device B pmos Y VDD 1 1.24
 edge last delay best best_delay penalty delay_ps best_delay_ps penalty_ps
 fall B 5.12 A 4.97 0.15 30.1 29.1 1.03
 rise B 4.0 B 4.0 0 25.2 25.2 0
@@ -141,15 +162,16 @@ rise B 4.0 B 4.0 0 25.2 25.2 0
 
 
 def test_parser_reads_widths_and_the_fall_penalty():
-    widths, penalty = parse_elmore(ELMORE_NAND2)
+    widths, nodes, penalty = parse_elmore(ELMORE_NAND2)
     assert widths == {("A", "nmos"): 0.8667, ("B", "nmos"): 2.6, ("A", "pmos"): 1.24, ("B", "pmos"): 1.24}
     assert penalty == 1.03
+    assert nodes[("B", "nmos")] == ("n1", "VSS")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("device B nmos 4 2.6", "device B nmos four 2.6", "not a number"),
-    ("device B nmos 4 2.6", "device B nmos 4", "is not 'device"),
-    ("device B nmos 4 2.6", "device B pnp 4 2.6", "is not 'device"),
+    ("device B nmos n1 VSS 4 2.6", "device B nmos n1 VSS four 2.6", "not a number"),
+    ("device B nmos n1 VSS 4 2.6", "device B nmos n1 VSS 4", "is not 'device"),
+    ("device B nmos n1 VSS 4 2.6", "device B pnp n1 VSS 4 2.6", "is not 'device"),
     ("fall B 5.12 A 4.97 0.15 30.1 29.1 1.03", "fall B 5.12 A 4.97 0.15 30.1 29.1", "does not match the header"),
     ("penalty_ps\n", "penalty\n", "is not the single header"),
     ("29.1 1.03", "29.1 n/a", "is not a number"),
@@ -172,12 +194,25 @@ def test_parser_rejects_a_missing_line(dropped, message):
 
 
 def test_sized_deck_takes_the_estimator_widths():
-    widths, _ = parse_elmore(ELMORE_NAND2)
+    widths, _, _ = parse_elmore(ELMORE_NAND2)
     text = sized_deck((CASES / "elmore_nand2.sp").read_text(), widths, "AB")
     assert ".param wna=0.8667u wnb=2.6u wpa=1.24u wpb=1.24u" in text.splitlines()
 
 
 def test_sized_deck_rejects_a_missing_device():
-    widths, _ = parse_elmore(ELMORE_NAND2.replace("device B pmos 1 1.24\n", ""))
+    widths, _, _ = parse_elmore(ELMORE_NAND2.replace("device B pmos Y VDD 1 1.24\n", ""))
     with pytest.raises(ValueError, match="missing: pmos B"):
         sized_deck((CASES / "elmore_nand2.sp").read_text(), widths, "AB")
+
+
+def test_deck_connections_match_the_estimator():
+    _, nodes, _ = parse_elmore(ELMORE_NAND2)
+    check_connections((CASES / "elmore_nand2.sp").read_text(), nodes)
+
+
+def test_reversed_stack_is_refused():
+    # the estimator putting B next to the output does not match the deck
+    text = ELMORE_NAND2.replace("device A nmos Y n1", "device A nmos n1 VSS").replace("device B nmos n1 VSS", "device B nmos Y n1")
+    _, nodes, _ = parse_elmore(text)
+    with pytest.raises(ValueError, match="the nmos of A connects Y to N1 in the deck, n1 to VSS in the estimator"):
+        check_connections((CASES / "elmore_nand2.sp").read_text(), nodes)
