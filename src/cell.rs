@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::effort::{decimal, int, Gate, Network, Sizing, Technology, OUTPUT, Q};
+use crate::effort::{decimal, Gate, Network, Sizing, Technology, OUTPUT, Q};
 use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;
 
@@ -166,18 +166,16 @@ impl Cell {
     /// Sizes the cell with the estimator on the SG13G2 fit at tt, 27 C. The unit inverter's pMOS
     /// is one full finger of the pMOS band and its nMOS is narrower by the equal-delay ratio m.
     pub fn size(&self, devices: &Devices, template: &Template, rules: &Rules) -> Result<Sizes> {
-        let fit = devices.at("tt", 27.0)?;
-        let constants = [fit.r_n_ohm_um, fit.r_p_ohm_um, fit.c_g_n_ff_um, fit.c_g_p_ff_um, fit.c_d_n_ff_um, fit.c_d_p_ff_um];
-        let technology = Technology::fitted("sg13g2_tt_27C", constants, int(1))?;
+        let technology = Technology::from_fit(devices.at("tt", 27.0)?, template.pmos_band.len())?;
         let m = technology.m();
         let network = Network::parse(&self.pull_down).context("key pull_down")?;
         let gate = Gate::size(&network, &Sizing { pn: m, skew: self.skew, asym: None })?;
 
         // widths on the 10 nm step, half up
         let step = 2 * rules.grid;
-        let unit = Q::from_integer(template.pmos_band.len() as i128) / m;
+        let unit_nm = technology.unit * Q::from_integer(1000);
         let on_step = |width: Q| -> Nm {
-            let steps = (width * unit / Q::from_integer(step as i128) + Q::new(1, 2)).floor();
+            let steps = (width * unit_nm / Q::from_integer(step as i128) + Q::new(1, 2)).floor();
             *steps.numer() as Nm * step
         };
         let skew = match self.skew {

@@ -7,6 +7,7 @@ use num_traits::{Signed, Zero};
 
 use crate::cell::{Kind, Skew};
 use crate::elmore;
+use crate::tech::Fit;
 
 /// Exact rational. Fitted SG13G2 constants enter as their printed decimals.
 pub type Q = Ratio<i128>;
@@ -310,25 +311,28 @@ impl Technology {
         }
     }
 
-    /// SG13G2 from fitted constants in ohm um and fF/um, r_n, r_p, c_g_n, c_g_p, c_d_n and
-    /// c_d_p in that order, with one width unit of `unit_um`.
-    pub fn fitted(name: &str, constants: [f64; 6], unit_um: Q) -> Result<Technology> {
+    /// SG13G2 from one fit of `tech/devices.toml`. One width unit is the unit inverter's nMOS,
+    /// a full pMOS finger of `pmos_finger_nm` over the fit's equal-delay ratio m.
+    pub fn from_fit(fit: &Fit, pmos_finger_nm: i64) -> Result<Technology> {
+        let name = format!("sg13g2_{}_{}C", fit.process, fit.temp);
+        let constants = [fit.r_n_ohm_um, fit.r_p_ohm_um, fit.c_g_n_ff_um, fit.c_g_p_ff_um, fit.c_d_n_ff_um, fit.c_d_p_ff_um];
         let mut values = Vec::new();
-        for (number, key) in constants.into_iter().zip(["r_n", "r_p", "c_g_n", "c_g_p", "c_d_n", "c_d_p"]) {
+        for (number, key) in constants.into_iter().zip(["r_n_ohm_um", "r_p_ohm_um", "c_g_n_ff_um", "c_g_p_ff_um", "c_d_n_ff_um", "c_d_p_ff_um"]) {
             values.push(from_decimal(number).with_context(|| format!("{key} of {name}"))?);
         }
-        if !unit_um.is_positive() {
-            bail!("width unit {unit_um} um must be positive");
+        if pmos_finger_nm <= 0 {
+            bail!("pMOS finger {pmos_finger_nm} nm must be positive");
         }
+        let m = values[1] / values[0];
         Ok(Technology {
-            name: name.to_string(),
+            name,
             r_n: values[0],
             r_p: values[1],
             c_g_n: values[2],
             c_g_p: values[3],
             c_d_n: values[4],
             c_d_p: values[5],
-            unit: unit_um,
+            unit: Q::new(pmos_finger_nm as i128, 1000) / m,
             // Meyer's split of a linear-region channel, half to each side; a stack's internal
             // node carries it, and without it a three-high stack reads 2.4 times faster than ngspice
             channel: q(1, 2),

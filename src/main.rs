@@ -236,17 +236,11 @@ fn fitted_technology(root: &Path, options: &TechOptions) -> Result<Option<effort
             let path = root.join("tech/devices.toml");
             let devices = Devices::load(&path)?;
             let fit = devices.at(&options.process, options.temp)?;
-            let name = format!("sg13g2_{}_{}C", fit.process, fit.temp);
-            let constants =
-                [fit.r_n_ohm_um, fit.r_p_ohm_um, fit.c_g_n_ff_um, fit.c_g_p_ff_um, fit.c_d_n_ff_um, fit.c_d_p_ff_um];
-            let technology = effort::Technology::fitted(&name, constants, effort::int(1))
-                .with_context(|| format!("in device constants {}", path.display()))?;
-
-            // one width unit is the unit inverter's nMOS, a full pMOS finger over m
             let rules = Rules::load(&root.join("tech/rules.toml"))?;
             let template = Template::derive(&rules).context("deriving the row template from tech/rules.toml")?;
-            let unit = effort::Q::new(template.pmos_band.len() as i128, 1000) / technology.m();
-            Ok(Some(effort::Technology { unit, ..technology }))
+            let technology = effort::Technology::from_fit(fit, template.pmos_band.len())
+                .with_context(|| format!("in device constants {}", path.display()))?;
+            Ok(Some(technology))
         }
         Some(other) => bail!("--tech {other:?} is not a fitted process; the estimator knows sg13g2"),
     }
