@@ -1,8 +1,10 @@
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
 
-use crate::cell::{Cell, Kind, Sizes};
-use crate::place::{device_spans, gate_contact, input_pin_span, source_contacts, Placement};
+use std::collections::BTreeMap;
+
+use crate::cell::{Cell, Device, Kind, Sizes};
+use crate::place::{Grid, Placement};
 use crate::tech::{Nm, Rules};
 use crate::template::{contact_column, Span, Template};
 
@@ -46,83 +48,51 @@ pub struct Drawing {
     pub drain_area: Nm,
 }
 
-/// x positions of one poly column: the source contact left of the gate, the drain contact right of it
-/// on the next vertical track but one.
-#[derive(Debug, Clone, Copy)]
-pub struct Column {
-    pub source_x: Nm,
-    pub drain_x: Nm,
-    pub gate: Span,
-    pub activ: Span,
-}
-
-impl Column {
-    pub fn new(index: u32, template: &Template, rules: &Rules) -> Result<Column> {
-        let cont = rules.nm("Cnt.a")?;
-        let to_gate = rules.nm("Cnt.f")?;
-        let in_activ = rules.nm("Cnt.c")?;
-        let drain_x = template.pitch_x * (index as Nm + 2);
-        let gate_hi = drain_x - cont / 2 - to_gate;
-        let gate = Span { lo: gate_hi - template.gate_length, hi: gate_hi };
-        let source_x = gate.lo - to_gate - cont / 2;
-        let activ = Span { lo: source_x - cont / 2 - in_activ, hi: drain_x + cont / 2 + in_activ };
-        if gate.lo - activ.lo < rules.nm("Act.c")? {
-            bail!("the source extension is shorter than Act.c");
-        }
-        Ok(Column { source_x, drain_x, gate, activ })
-    }
-}
-
 fn around(centre: Nm, half: Nm) -> Span {
     Span { lo: centre - half, hi: centre + half }
 }
 
-/// Every rectangle of a one-column cell, from its placement and the template.
+fn union(a: Span, b: Span) -> Span {
+    Span { lo: a.lo.min(b.lo), hi: a.hi.max(b.hi) }
+}
+
+/// One finger as drawn: its device and place.
+struct Placed<'a> {
+    device: &'a Device,
+    column: usize,
+    w: Nm,
+}
+
+/// Every rectangle of a placed cell, from its placement, sizes and the template.
 pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Template, rules: &Rules) -> Result<Drawing> {
     if placement.cell != cell.name || sizes.cell != cell.name {
         bail!("{}: placement or sizes belong to another cell", cell.name);
     }
-    if placement.slots.len() != 2 || placement.slots.iter().any(|slot| slot.column != 0 || slot.fingers != 1 || slot.flip) {
-        bail!("{}: only one unflipped single-finger column is drawn so far", cell.name);
-    }
-    let input_wire = placement
-        .wires
-        .iter()
-        .find(|wire| wire.net == cell.input())
-        .with_context(|| format!("{}: placement has no wire for input {}", cell.name, cell.input()))?;
-    let output_wire = placement
-        .wires
-        .iter()
-        .find(|wire| wire.net == cell.output)
-        .with_context(|| format!("{}: placement has no wire for output {}", cell.name, cell.output))?;
+    let grid = Grid::derive(template, rules)?;
     let rows = template.tracks_y.len();
-    for wire in [input_wire, output_wire] {
-        if wire.layer != "Metal1" || wire.rows[0] > wire.rows[1] || wire.rows[1] >= rows {
-            bail!("{}: wire of net {} has a bad layer or rows {:?}", cell.name, wire.net, wire.rows);
-        }
-        if wire.x_track == 0 || wire.x_track >= placement.width_tracks {
-            bail!("{}: wire of net {} is off the cell's vertical tracks", cell.name, wire.net);
-        }
-    }
-    if input_wire.rows[1] != input_wire.rows[0] + 1 {
-        bail!("{}: the input pin must cover two neighbouring tracks", cell.name);
-    }
-
-    let width = template.width(placement.width_tracks as Nm);
+    let width = template.width(placement.width_tracks);
     let height = template.height;
     let full = Span { lo: 0, hi: width };
     let cont = rules.nm("Cnt.a")?;
     let endcap = rules.nm("M1.c1")?;
-    let column = Column::new(0, template, rules)?;
-    let nmos = sizes.device(Kind::Nmos)?;
-    let pmos = sizes.device(Kind::Pmos)?;
-    let (n_activ, p_activ) = device_spans(&cell.name, nmos.w, pmos.w, template)?;
-    let pin = input_pin_span(input_wire.rows[0], template);
-    let input_x = template.pitch_x * input_wire.x_track as Nm;
-    let output_x = template.pitch_x * output_wire.x_track as Nm;
-    if output_x != column.drain_x {
-        bail!("{}: the output wire must lie on the drain contacts' track", cell.name);
+    let lanes = placement.columns + 1;
+    if grid.width_tracks(placement.columns, template) > placement.width_tracks {
+        bail!("{}: {} columns do not fit in {} tracks", cell.name, placement.columns, placement.width_tracks);
     }
+
+    let mut fingers: Vec<Placed> = Vec::new();
+    for finger in &placement.fingers {
+        let device = sizes
+            .devices
+            .iter()
+            .find(|d| d.name == finger.device)
+            .with_context(|| format!("{}: placement holds unknown device {}", cell.name, finger.device))?;
+        if finger.column >= placement.columns {
+            bail!("{}: finger {} of {} lies outside the columns", cell.name, finger.index, device.name);
+        }
+        fingers.push(Placed { device, column: finger.column, w: finger.w });
+    }
+    let at = |kind: Kind, column: usize| fingers.iter().find(|f| f.device.kind == kind && f.column == column);
 
     let mut shapes = Vec::new();
     let mut add = |layer: &'static str, x: Span, y: Span, net: Option<&str>| {
@@ -150,76 +120,192 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
     add("Metal1", full, vss_rail, Some("VSS"));
     add("Metal1", full, vdd_rail, Some("VDD"));
 
-    // devices and gate
-    add("Activ", column.activ, n_activ, None);
-    add("Activ", column.activ, p_activ, None);
+    // fingers: a taller diffusion steps in beside a shorter neighbour's gate
+    for finger in &fingers {
+        let kind = finger.device.kind;
+        let shorter = |column: Option<usize>| {
+            column.and_then(|c| at(kind, c)).map_or(false, |other| other.w < finger.w)
+        };
+        let left = grid.station(finger.column)
+            - if shorter(finger.column.checked_sub(1)) { grid.step_in } else { grid.activ_half };
+        let right = grid.station(finger.column + 1)
+            + if shorter(Some(finger.column + 1)) { grid.step_in } else { grid.activ_half };
+        add("Activ", Span { lo: left, hi: right }, grid.activ(kind, finger.w, template), None);
+    }
+
+    // gate poly: a straight column through both bands, or from one band to the gate row
     let gate_endcap = rules.nm("Gat.c")?;
-    add("GatPoly", column.gate, Span { lo: n_activ.lo - gate_endcap, hi: p_activ.hi + gate_endcap }, Some(cell.input()));
+    for column in 0..placement.columns {
+        let n = at(Kind::Nmos, column);
+        let p = at(Kind::Pmos, column);
+        if n.is_none() && p.is_none() {
+            continue;
+        }
+        let gates: Vec<&str> = n.iter().chain(p.iter()).map(|f| f.device.gate.as_str()).collect();
+        if gates.iter().any(|g| *g != gates[0]) {
+            bail!("{}: column {column} holds gates {} and {}", cell.name, gates[0], gates[gates.len() - 1]);
+        }
+        let lo = if n.is_some() { template.nmos_band.lo - gate_endcap } else { grid.gate_pad.lo };
+        let hi = if p.is_some() { template.pmos_band.hi + gate_endcap } else { grid.gate_pad.hi };
+        add("GatPoly", grid.gate(column), Span { lo, hi }, Some(gates[0]));
+    }
 
-    // gate contact under the input pin
-    let gate_cont_y = gate_contact(pin, n_activ, p_activ, rules)?
-        .with_context(|| format!("{}: the gate contact does not fit under the input pin", cell.name))?;
-    let gate_cont_x = around(input_x, cont / 2);
-    let poly_enclosure = rules.nm("Cnt.d")?;
-    let pad_x = Span { lo: gate_cont_x.lo - poly_enclosure, hi: (gate_cont_x.hi + poly_enclosure).max(column.gate.hi) };
-    let pad_y = Span { lo: gate_cont_y.lo - poly_enclosure, hi: gate_cont_y.hi + poly_enclosure };
-    add("GatPoly", pad_x, pad_y, Some(cell.input()));
-    add("Cont", gate_cont_x, gate_cont_y, Some(cell.input()));
-    let input_pin_x = around(input_x, template.pin_width / 2);
-    add("Metal1", input_pin_x, pin, Some(cell.input()));
+    // each input's columns joined by a bar on the gate row, and its contact
+    for input in &cell.inputs {
+        let columns: Vec<usize> = fingers.iter().filter(|f| f.device.gate == *input).map(|f| f.column).collect();
+        let (Some(first), Some(last)) = (columns.iter().min(), columns.iter().max()) else {
+            bail!("{}: input {input} has no finger in the placement", cell.name);
+        };
+        let contact = placement
+            .gate_contacts
+            .iter()
+            .find(|c| c.net == *input)
+            .with_context(|| format!("{}: placement has no gate contact for {input}", cell.name))?;
+        let bar = Span { lo: grid.gate(*first).lo, hi: grid.gate(*last).hi };
+        let x = if contact.on_column {
+            let gate = grid.gate(contact.position);
+            (gate.lo + gate.hi) / 2
+        } else {
+            grid.track(contact.position, template)
+        };
+        let pad_half = cont / 2 + rules.nm("Cnt.d")?;
+        add("GatPoly", union(bar, around(x, pad_half)), grid.gate_pad, Some(input));
+        add("Cont", around(x, cont / 2), grid.gate_contact, Some(input));
+    }
 
-    // source contacts and straps to the rails, 0.20 um wide
-    let strap_x = around(column.source_x, cont / 2 + 20);
-    let n_sources = source_contacts(n_activ, Kind::Nmos, pin, rules)?;
-    let p_sources = source_contacts(p_activ, Kind::Pmos, pin, rules)?;
-    if n_sources.is_empty() || p_sources.is_empty() {
-        bail!("{}: the input pin leaves no room for a source contact", cell.name);
+    // diffusion contacts and their straps
+    let mut features: BTreeMap<String, Vec<Span>> = BTreeMap::new();
+    let mut metal2_runs = Vec::new();
+    let mut drain_area = 0;
+    for station in &placement.stations {
+        let kind = station.kind;
+        let left = station.lane.checked_sub(1).and_then(|c| at(kind, c));
+        let right = at(kind, station.lane);
+        let common = match (left, right) {
+            (Some(l), Some(r)) => l.w.min(r.w),
+            (Some(one), None) | (None, Some(one)) => one.w,
+            (None, None) => bail!("{}: station {} of the {kind:?} row touches no finger", cell.name, station.lane),
+        };
+        if station.net == cell.output {
+            let across = if left.is_some() && right.is_some() { 2 * grid.gate_offset } else { grid.gate_offset + grid.activ_half };
+            drain_area += across * common;
+        }
+        if !station.contacted {
+            continue;
+        }
+        let x = grid.station(station.lane);
+        let strap_x = around(x, grid.strap_half);
+        let supply = match kind {
+            Kind::Nmos => "VSS",
+            Kind::Pmos => "VDD",
+        };
+        let contacts = if station.net == supply {
+            let reach = station.reach.with_context(|| format!("{}: supply station {} has no reach", cell.name, station.lane))?;
+            grid.kept(kind, common, reach, template, rules)?
+        } else {
+            contact_column(grid.activ(kind, common, template), rules)?
+        };
+        if contacts.is_empty() {
+            bail!("{}: station {} of the {kind:?} row keeps no contact", cell.name, station.lane);
+        }
+        for contact in &contacts {
+            add("Cont", around(x, cont / 2), *contact, Some(&station.net));
+        }
+        let mut strap = Span { lo: contacts[0].lo - endcap, hi: contacts[contacts.len() - 1].hi + endcap };
+        if station.net == supply {
+            strap = match kind {
+                Kind::Nmos => Span { lo: 0, hi: strap.hi },
+                Kind::Pmos => Span { lo: strap.lo, hi: height },
+            };
+        } else {
+            let trunk = placement
+                .trunks
+                .iter()
+                .find(|t| t.net == station.net)
+                .with_context(|| format!("{}: net {} has no trunk", cell.name, station.net))?;
+            if trunk.row >= rows || station.lane < trunk.lanes[0] || station.lane > trunk.lanes[1] {
+                bail!("{}: the trunk of {} misses station {}", cell.name, station.net, station.lane);
+            }
+            let y = template.tracks_y[trunk.row];
+            if station.metal2 {
+                let deep = match kind {
+                    Kind::Nmos => 0,
+                    Kind::Pmos => rows - 1,
+                };
+                metal2_runs.push((station.net.clone(), station.lane, template.tracks_y[deep], y));
+                features.entry(station.net.clone()).or_default().push(around(grid.track(station.lane, template), grid.via_landing.0));
+            } else {
+                strap = union(strap, around(y, grid.wire_half));
+            }
+        }
+        add("Metal1", strap_x, strap, Some(&station.net));
+        features.entry(station.net.clone()).or_default().push(strap_x);
     }
-    for contact in &n_sources {
-        add("Cont", around(column.source_x, cont / 2), *contact, Some("VSS"));
-    }
-    for contact in &p_sources {
-        add("Cont", around(column.source_x, cont / 2), *contact, Some("VDD"));
-    }
-    let n_top = n_sources.iter().map(|c| c.hi).max().unwrap_or(0) + endcap;
-    let p_bottom = p_sources.iter().map(|c| c.lo).min().unwrap_or(height) - endcap;
-    let vss_strap = Span { lo: 0, hi: n_top };
-    let vdd_strap = Span { lo: p_bottom, hi: height };
-    add("Metal1", strap_x, vss_strap, Some("VSS"));
-    add("Metal1", strap_x, vdd_strap, Some("VDD"));
 
-    // drain contacts and the output strap
-    let n_drains = contact_column(n_activ, rules)?;
-    let p_drains = contact_column(p_activ, rules)?;
-    for contact in n_drains.iter().chain(p_drains.iter()) {
-        add("Cont", around(column.drain_x, cont / 2), *contact, Some(&cell.output));
+    // Metal2 runs on the lane's track, with a Via1 and a Metal1 landing at each end
+    for (net, lane, from, to) in &metal2_runs {
+        let x = grid.track(*lane, template);
+        for y in [*from, *to] {
+            add("Via1", around(x, grid.via_half), around(y, grid.via_half), Some(net));
+            add("Metal1", around(x, grid.via_landing.0), around(y, grid.via_landing.1), Some(net));
+        }
+        let span = Span { lo: (*from).min(*to) - grid.metal2_end, hi: (*from).max(*to) + grid.metal2_end };
+        add("Metal2", around(x, grid.metal2_half), span, Some(net));
     }
-    let output_pin_x = around(output_x, template.pin_width / 2);
-    let first = template.tracks_y[output_wire.rows[0]] - template.via_room;
-    let last = template.tracks_y[output_wire.rows[1]] + template.via_room;
-    let output_y = Span {
-        lo: first.min(n_drains[0].lo - endcap),
-        hi: last.max(p_drains[p_drains.len() - 1].hi + endcap),
-    };
-    add("Metal1", output_pin_x, output_y, Some(&cell.output));
+
+    // pins
+    let mut pins = Vec::new();
+    let mut labels = Vec::new();
+    for port in cell.inputs.iter().chain(std::iter::once(&cell.output)) {
+        let pin = placement
+            .pins
+            .iter()
+            .find(|p| p.net == *port)
+            .with_context(|| format!("{}: placement has no pin for {port}", cell.name))?;
+        if pin.rows[1] != pin.rows[0] + 1 || pin.rows[1] >= rows || pin.lane + 2 > placement.width_tracks as usize {
+            bail!("{}: the pin of {port} has rows {:?} on lane {}", cell.name, pin.rows, pin.lane);
+        }
+        let x = grid.track(pin.lane, template);
+        let pin_x = around(x, template.pin_width / 2);
+        let pin_y = Span {
+            lo: template.tracks_y[pin.rows[0]] - template.via_room,
+            hi: template.tracks_y[pin.rows[1]] + template.via_room,
+        };
+        add("Metal1", pin_x, pin_y, Some(port));
+        features.entry(port.clone()).or_default().push(pin_x);
+        pins.push((port.clone(), Rect::new(pin_x, pin_y)));
+        labels.push(Label { text: port.clone(), x, y: (pin_y.lo + pin_y.hi) / 2 / rules.grid * rules.grid });
+    }
+    for contact in &placement.gate_contacts {
+        let x = if contact.on_column {
+            let gate = grid.gate(contact.position);
+            (gate.lo + gate.hi) / 2
+        } else {
+            grid.track(contact.position, template)
+        };
+        features.entry(contact.net.clone()).or_default().push(around(x, grid.contact_end));
+    }
+
+    // trunks over every feature of their net
+    for trunk in &placement.trunks {
+        if trunk.row >= rows || trunk.lanes[0] > trunk.lanes[1] || trunk.lanes[1] >= lanes.max(placement.width_tracks as usize) {
+            bail!("{}: the trunk of {} has row {} and lanes {:?}", cell.name, trunk.net, trunk.row, trunk.lanes);
+        }
+        let Some(spans) = features.get(&trunk.net) else {
+            bail!("{}: net {} has a trunk and nothing on it", cell.name, trunk.net);
+        };
+        let x = spans.iter().skip(1).fold(spans[0], |all, span| union(all, *span));
+        add("Metal1", x, around(template.tracks_y[trunk.row], grid.wire_half), Some(&trunk.net));
+    }
 
     // outline
     add("prBoundary", full, Span { lo: 0, hi: height }, None);
 
-    let pins = vec![
-        (cell.input().to_string(), Rect::new(input_pin_x, pin)),
-        (cell.output.clone(), Rect::new(output_pin_x, output_y)),
-        ("VDD".to_string(), Rect::new(full, vdd_rail)),
-        ("VSS".to_string(), Rect::new(full, vss_rail)),
-    ];
-    let labels = vec![
-        Label { text: cell.input().to_string(), x: input_x, y: (pin.lo + pin.hi) / 2 / rules.grid * rules.grid },
-        Label { text: cell.output.clone(), x: output_x, y: template.tracks_y[rows / 2] },
-        Label { text: "VDD".into(), x: width / 2 / rules.grid * rules.grid, y: height },
-        Label { text: "VSS".into(), x: width / 2 / rules.grid * rules.grid, y: 0 },
-    ];
+    pins.push(("VDD".to_string(), Rect::new(full, vdd_rail)));
+    pins.push(("VSS".to_string(), Rect::new(full, vss_rail)));
+    labels.push(Label { text: "VDD".into(), x: width / 2 / rules.grid * rules.grid, y: height });
+    labels.push(Label { text: "VSS".into(), x: width / 2 / rules.grid * rules.grid, y: 0 });
 
-    let drain_area = (column.activ.hi - column.gate.hi) * (nmos.w + pmos.w);
     let drawing = Drawing { cell: cell.name.clone(), width, height, shapes, pins, labels, drain_area };
     check_grid(&drawing, rules.grid)?;
     Ok(drawing)
@@ -287,14 +373,13 @@ pub fn gds_request(drawing: &Drawing, output: &str, rules: &Rules) -> Result<Str
 #[cfg(test)]
 pub mod tests {
     use super::*;
-    use crate::fixtures::{project, CELLS};
-    use crate::place::place_single_column;
+    use crate::fixtures::{placed, project, CELLS};
 
     pub fn drawn(source: &str) -> (Cell, Sizes, Drawing) {
         let (rules, template, devices) = project();
         let cell = Cell::parse(source).unwrap();
         let sizes = cell.size(&devices, &template, &rules).unwrap();
-        let placement = place_single_column(&cell, &sizes, &template, &rules).unwrap();
+        let placement = placed(&cell, &sizes).unwrap();
         let drawing = draw(&cell, &sizes, &placement, &template, &rules).unwrap();
         (cell, sizes, drawing)
     }
@@ -385,18 +470,26 @@ pub mod tests {
     }
 
     #[test]
-    fn too_wide_a_device_is_refused() {
+    fn a_wide_device_is_drawn_in_fingers() {
         let (rules, template, devices) = project();
-        let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.965");
+        let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.97");
         let cell = Cell::parse(&source).unwrap();
         let sizes = cell.size(&devices, &template, &rules).unwrap();
-        let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
-        assert!(error.contains("exceeds one finger"), "{error}");
-        let source = CELLS[2].replace("pmos_w_um = 1.24", "pmos_w_um = 1.245");
+        let placement = placed(&cell, &sizes).unwrap();
+        let nmos: Vec<_> = placement.fingers.iter().filter(|f| f.device == "MN0").map(|f| f.w).collect();
+        assert_eq!(nmos, vec![485, 485]);
+        let drawing = draw(&cell, &sizes, &placement, &template, &rules).unwrap();
+        assert_eq!(drawing.width, template.width(placement.width_tracks));
+    }
+
+    #[test]
+    fn a_finger_too_narrow_for_a_contact_is_refused() {
+        let (rules, template, devices) = project();
+        let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.29");
         let cell = Cell::parse(&source).unwrap();
         let sizes = cell.size(&devices, &template, &rules).unwrap();
-        let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
-        assert!(error.contains("pMOS width 1245 nm exceeds one finger"), "{error}");
+        let error = format!("{:#}", crate::place::request(&cell, &sizes, &template, &rules).unwrap_err());
+        assert!(error.contains("MN0 is 290 nm wide") && error.contains("contact"), "{error}");
     }
 
     #[test]

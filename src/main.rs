@@ -163,7 +163,9 @@ impl Project {
 
     fn place(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
-        let placement = place::place_single_column(cell, &sizes, &self.template, &self.rules)?;
+        let request = place::request(cell, &sizes, &self.template, &self.rules)?;
+        let reply = run_bridge(&self.root, "bridge/place.py", &request).with_context(|| format!("{}: placing", cell.name))?;
+        let placement = place::read_reply(cell, &sizes, &reply)?;
         write_atomic(
             &self.build(&format!("{}/placement.json", cell.name)),
             &serde_json::to_string_pretty(&placement)?,
@@ -327,8 +329,21 @@ fn main() {
 
 #[cfg(test)]
 mod fixtures {
+    use anyhow::Result;
+
+    use crate::cell::{Cell, Sizes};
+    use crate::place::{self, Placement};
     use crate::tech::{Devices, Rules};
     use crate::template::Template;
+
+    /// A placement from the bridge, as geslice place makes it.
+    pub fn placed(cell: &Cell, sizes: &Sizes) -> Result<Placement> {
+        let (rules, template, _) = project();
+        let request = place::request(cell, sizes, &template, &rules)?;
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let reply = super::run_bridge(root, "bridge/place.py", &request)?;
+        place::read_reply(cell, sizes, &reply)
+    }
 
     pub fn project() -> (Rules, Template, Devices) {
         let rules = Rules::parse(include_str!("../tech/rules.toml")).unwrap();

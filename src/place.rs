@@ -1,190 +1,467 @@
-use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cell::{Cell, Kind, Sizes};
 use crate::tech::{Nm, Rules};
-use crate::template::{contact_column, Span, Template};
+use crate::template::{contact_column, round_up, Span, Template};
 
-/// A transistor's place: its poly column, orientation and finger count.
-#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
-pub struct Slot {
-    pub device: String,
-    pub column: u32,
-    pub flip: bool,
-    pub fingers: u32,
+/// z3's seed and resource limit: a count of solver steps, so a run places the same on any machine.
+pub const SEED: u32 = 1;
+pub const RLIMIT: u64 = 2_000_000_000;
+
+/// x positions shared by the placement request and the drawing. Gate columns sit at one pitch, with
+/// a diffusion station (a contact column) between neighbours; station j and vertical track j + 1
+/// lie close enough to form one lane of the model.
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub first_station: Nm,
+    pub pitch: Nm,
+    pub activ_half: Nm,
+    pub step_in: Nm,
+    pub gate_offset: Nm,
+    pub gate_length: Nm,
+    pub strap_half: Nm,
+    pub wire_half: Nm,
+    pub contact_end: Nm,
+    pub gate_row: usize,
+    pub gate_contact: Span,
+    pub gate_pad: Span,
+    pub edge_room: Nm,
+    pub min_finger: Nm,
+    pub via_half: Nm,
+    /// Metal1 around a Via1: endcap across the track, side enclosure along it
+    pub via_landing: (Nm, Nm),
+    pub metal2_half: Nm,
+    pub metal2_end: Nm,
 }
 
-/// A Metal1 segment of a net on one vertical track, covering horizontal tracks `rows[0]..=rows[1]`.
+impl Grid {
+    pub fn derive(template: &Template, rules: &Rules) -> Result<Grid> {
+        let cont = rules.nm("Cnt.a")?;
+        let to_gate = rules.nm("Cnt.f")?;
+        let in_activ = rules.nm("Cnt.c")?;
+        let gate_length = template.gate_length;
+        let gate_offset = cont / 2 + to_gate;
+        let pitch = 2 * gate_offset + gate_length;
+        let activ_half = cont / 2 + in_activ;
+
+        // the first station is the source contact of the one-column inverter, left of track 2
+        let first_station = 2 * template.pitch_x - gate_offset - gate_length - gate_offset;
+        if first_station - activ_half < rules.nm("Act.b")? / 2 {
+            bail!("the first diffusion comes within half of Act.b of the cell edge");
+        }
+        if gate_offset + gate_offset - rules.nm("Gat.d")? < rules.nm("Act.c")? {
+            bail!("the diffusion beyond a gate is shorter than Act.c");
+        }
+        if pitch - 2 * activ_half < rules.nm("Act.b")? {
+            bail!("an empty column leaves less than Act.b between diffusions");
+        }
+
+        // gate contacts sit on the middle horizontal track, between the bands
+        let gate_row = template.tracks_y.len() / 2 - 1;
+        let y = template.tracks_y[gate_row];
+        let gate_contact = Span { lo: y - cont / 2, hi: y + cont / 2 };
+        let enclosure = rules.nm("Cnt.d")?;
+        let gate_pad = Span { lo: gate_contact.lo - enclosure, hi: gate_contact.hi + enclosure };
+        let to_activ = rules.nm("Cnt.e")?;
+        if gate_contact.lo - template.nmos_band.hi < to_activ || template.pmos_band.lo - gate_contact.hi < to_activ {
+            bail!("the gate contact row comes within Cnt.e of a device band");
+        }
+        if gate_pad.lo - template.nmos_band.hi < rules.nm("Gat.d")? || template.pmos_band.lo - gate_pad.hi < rules.nm("Gat.d")? {
+            bail!("the gate contact pad comes within Gat.d of a device band");
+        }
+        let wire_half = um_to_half(rules.routing.metal1_wire_um);
+        if template.tracks_y[gate_row + 1] - template.via_room - (gate_contact.hi) < rules.nm("M1.b")? {
+            bail!("a pin on the row above the gate contacts comes within M1.b of them");
+        }
+
+        // Metal2 runs cover at least one row pitch, and the width meets Mn.d on the shortest
+        let via_half = rules.nm("V1.a")? / 2;
+        let metal2_end = via_half + rules.nm("Mn.c1")?;
+        let shortest = template.tracks_y[1] - template.tracks_y[0] + 2 * metal2_end;
+        let area = (rules.value("Mn.d")? * 1.0e6).round() as Nm;
+        let metal2_width = round_up((area + shortest - 1) / shortest, 2 * rules.grid)
+            .max(rules.nm("Mn.a")?)
+            .max(2 * (via_half + rules.nm("Mn.c")?));
+
+        Ok(Grid {
+            first_station,
+            pitch,
+            activ_half,
+            // a taller diffusion steps in beside a shorter neighbour's gate to keep Gat.d
+            step_in: gate_offset - rules.nm("Gat.d")?,
+            gate_offset,
+            gate_length,
+            strap_half: cont / 2 + 20,
+            wire_half,
+            contact_end: cont / 2 + rules.nm("M1.c1")?,
+            gate_row,
+            gate_contact,
+            gate_pad,
+            edge_room: rules.nm("Act.b")? / 2,
+            min_finger: cont + 2 * in_activ,
+            via_half,
+            via_landing: (via_half + rules.nm("V1.c1")?, via_half + rules.nm("V1.c")?),
+            metal2_half: metal2_width / 2,
+            metal2_end,
+        })
+    }
+
+    pub fn station(&self, j: usize) -> Nm {
+        self.first_station + self.pitch * j as Nm
+    }
+
+    pub fn track(&self, lane: usize, template: &Template) -> Nm {
+        template.pitch_x * (lane as Nm + 1)
+    }
+
+    pub fn gate(&self, column: usize) -> Span {
+        let lo = self.station(column) + self.gate_offset;
+        Span { lo, hi: lo + self.gate_length }
+    }
+
+    /// Cell width in tracks for a number of gate columns.
+    pub fn width_tracks(&self, columns: usize, template: &Template) -> Nm {
+        let right = self.station(columns) + self.activ_half + self.edge_room;
+        (round_up(right, template.pitch_x) / template.pitch_x).max(columns as Nm + 2)
+    }
+
+    /// Diffusion of a finger of this height, against its band's outer edge.
+    pub fn activ(&self, kind: Kind, height: Nm, template: &Template) -> Span {
+        match kind {
+            Kind::Nmos => Span { lo: template.nmos_band.lo, hi: template.nmos_band.lo + height },
+            Kind::Pmos => Span { lo: template.pmos_band.hi - height, hi: template.pmos_band.hi },
+        }
+    }
+
+    pub fn band_rows(&self, kind: Kind, template: &Template) -> Vec<usize> {
+        let rows = template.tracks_y.len();
+        match kind {
+            Kind::Nmos => (0..self.gate_row).collect(),
+            Kind::Pmos => (self.gate_row + 1..rows).collect(),
+        }
+    }
+
+    /// Contacts a supply strap keeps when it reaches `reach`: those clear of a pin on the next row.
+    pub fn kept(&self, kind: Kind, height: Nm, reach: usize, template: &Template, rules: &Rules) -> Result<Vec<Span>> {
+        let contacts = contact_column(self.activ(kind, height, template), rules)?;
+        let clearance = rules.nm("M1.c1")? + rules.nm("M1.b")? + template.via_room;
+        let rows = &template.tracks_y;
+        Ok(contacts
+            .into_iter()
+            .filter(|c| match kind {
+                Kind::Nmos => reach + 1 >= rows.len() || c.hi + clearance <= rows[reach + 1],
+                Kind::Pmos => reach == 0 || c.lo - clearance >= rows[reach - 1],
+            })
+            .collect())
+    }
+
+    /// Rows where a pin would come within M1.b of a strap over every contact of a diffusion this high.
+    pub fn signal_rows(&self, kind: Kind, height: Nm, template: &Template, rules: &Rules) -> Result<Vec<usize>> {
+        let contacts = contact_column(self.activ(kind, height, template), rules)?;
+        let end = rules.nm("M1.c1")?;
+        let strap = Span { lo: contacts[0].lo - end, hi: contacts[contacts.len() - 1].hi + end };
+        let space = rules.nm("M1.b")?;
+        Ok(self
+            .band_rows(kind, template)
+            .into_iter()
+            .filter(|row| {
+                let y = template.tracks_y[*row];
+                strap.lo < y + template.via_room + space && strap.hi > y - template.via_room - space
+            })
+            .collect())
+    }
+}
+
+fn um_to_half(value: f64) -> Nm {
+    crate::tech::um_to_nm(value) / 2
+}
+
+/// One finger of a device: its gate column, orientation (unflipped has the source on the left) and width.
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
-pub struct Wire {
+#[serde(deny_unknown_fields)]
+pub struct Finger {
+    pub device: String,
+    pub index: u32,
+    pub column: usize,
+    pub flip: bool,
+    pub w: Nm,
+}
+
+/// The diffusion between two gate columns in one row, with the net it carries.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Station {
+    pub kind: Kind,
+    pub lane: usize,
     pub net: String,
-    pub layer: String,
-    pub x_track: u32,
+    pub contacted: bool,
+    /// the last band row a supply strap covers
+    pub reach: Option<usize>,
+    /// the strap reaches its trunk through Metal2 on the lane's track
+    pub metal2: bool,
+}
+
+/// A net's horizontal Metal1 segment on one track row, over a run of lanes.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Trunk {
+    pub net: String,
+    pub row: usize,
+    pub lanes: [usize; 2],
+}
+
+/// An input's gate contact on the gate row: on a lane's track, or on the middle of a gate column.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GateContact {
+    pub net: String,
+    pub on_column: bool,
+    pub position: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Pin {
+    pub net: String,
+    pub lane: usize,
     pub rows: [usize; 2],
 }
 
-/// What `geslice place` writes to `build/CELL/placement.json`.
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Objective {
+    pub width_tracks: Nm,
+    pub metal2: u32,
+    pub wire: u32,
+    pub contacts: u32,
+}
+
+/// What `geslice place` writes to `build/CELL/placement.json`, as `bridge/place.py` returns it.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Placement {
     pub cell: String,
-    pub width_tracks: u32,
-    pub slots: Vec<Slot>,
-    pub wires: Vec<Wire>,
+    pub width_tracks: Nm,
+    pub columns: usize,
+    pub fingers: Vec<Finger>,
+    pub stations: Vec<Station>,
+    pub trunks: Vec<Trunk>,
+    pub gate_contacts: Vec<GateContact>,
+    pub pins: Vec<Pin>,
+    pub objective: Objective,
 }
 
-pub const INVERTER_TRACKS: u32 = 3;
+#[derive(Serialize)]
+struct DeviceRequest {
+    name: String,
+    kind: Kind,
+    gate: String,
+    drain: String,
+    source: String,
+    options: Vec<Vec<Nm>>,
+}
 
-/// Places a one-column cell: both devices share the gate column, the input pin is on
-/// vertical track 1 and the output strap on track 2.
-pub fn place_single_column(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -> Result<Placement> {
-    let nmos = sizes.device(Kind::Nmos)?;
-    let pmos = sizes.device(Kind::Pmos)?;
-    let (n_activ, p_activ) = device_spans(&cell.name, nmos.w, pmos.w, template)?;
+#[derive(Serialize)]
+struct HeightEntry {
+    signal: Vec<usize>,
+    kept: BTreeMap<String, usize>,
+}
 
-    let mut best: Option<(usize, usize, Nm)> = None;
-    for row in 0..template.tracks_y.len() - 1 {
-        let pin = input_pin_span(row, template);
-        if gate_contact(pin, n_activ, p_activ, rules)?.is_none() {
-            continue;
-        }
-        let n_kept = source_contacts(n_activ, Kind::Nmos, pin, rules)?.len();
-        let p_kept = source_contacts(p_activ, Kind::Pmos, pin, rules)?.len();
-        if n_kept == 0 || p_kept == 0 {
-            continue;
-        }
-        let kept = n_kept + p_kept;
-        let offset = ((pin.lo + pin.hi) / 2 - (n_activ.hi + p_activ.lo) / 2).abs();
-        let better = match best {
-            None => true,
-            Some((_, best_kept, best_offset)) => kept > best_kept || (kept == best_kept && offset < best_offset),
-        };
-        if better {
-            best = Some((row, kept, offset));
-        }
+#[derive(Serialize)]
+struct Request {
+    cell: String,
+    seed: u32,
+    rlimit: u64,
+    rows: usize,
+    gate_row: usize,
+    band_rows: BTreeMap<&'static str, Vec<usize>>,
+    supplies: BTreeMap<&'static str, &'static str>,
+    inputs: Vec<String>,
+    output: String,
+    columns: usize,
+    width_tracks: Vec<Nm>,
+    devices: Vec<DeviceRequest>,
+    heights: BTreeMap<&'static str, BTreeMap<String, HeightEntry>>,
+}
+
+fn kind_key(kind: Kind) -> &'static str {
+    match kind {
+        Kind::Nmos => "nmos",
+        Kind::Pmos => "pmos",
     }
-    let Some((row, _, _)) = best else {
-        bail!("{}: no pair of Metal1 tracks leaves room for the input pin between the devices", cell.name);
-    };
+}
 
-    Ok(Placement {
+/// A width split into fingers on the grid, the wider fingers first.
+pub fn split(width: Nm, fingers: Nm, grid: Nm) -> Vec<Nm> {
+    let base = width / fingers / grid * grid;
+    let extra = (width - base * fingers) / grid;
+    (0..fingers).map(|i| if i < extra { base + grid } else { base }).collect()
+}
+
+fn most_finger(kind: Kind, template: &Template) -> Nm {
+    match kind {
+        Kind::Nmos => template.nmos_band.len(),
+        Kind::Pmos => template.pmos_band.len(),
+    }
+}
+
+/// The JSON request that `bridge/place.py` turns into a placement.
+pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -> Result<String> {
+    let grid = Grid::derive(template, rules)?;
+    let mut devices = Vec::new();
+    let mut heights: BTreeMap<&'static str, BTreeMap<String, HeightEntry>> = BTreeMap::new();
+    let mut most = [0usize, 0usize];
+    for device in &sizes.devices {
+        let widest = most_finger(device.kind, template);
+        let fewest = (device.w + widest - 1) / widest;
+        let mut options = Vec::new();
+        for count in fewest..=fewest + 1 {
+            let fingers = split(device.w, count, rules.grid);
+            if fingers.iter().all(|w| *w >= grid.min_finger && *w <= widest) {
+                options.push(fingers);
+            }
+        }
+        if options.is_empty() {
+            bail!(
+                "{}: {} is {} nm wide, and no split into {} or {} fingers gives each a contact",
+                cell.name, device.name, device.w, fewest, fewest + 1
+            );
+        }
+        let index = if device.kind == Kind::Nmos { 0 } else { 1 };
+        most[index] += options.iter().map(Vec::len).max().unwrap_or(0);
+        for option in &options {
+            for height in option {
+                let table = heights.entry(kind_key(device.kind)).or_default();
+                if table.contains_key(&height.to_string()) {
+                    continue;
+                }
+                let mut kept = BTreeMap::new();
+                for reach in grid.band_rows(device.kind, template) {
+                    kept.insert(reach.to_string(), grid.kept(device.kind, *height, reach, template, rules)?.len());
+                }
+                let signal = grid.signal_rows(device.kind, *height, template, rules)?;
+                table.insert(height.to_string(), HeightEntry { signal, kept });
+            }
+        }
+        devices.push(DeviceRequest {
+            name: device.name.clone(),
+            kind: device.kind,
+            gate: device.gate.clone(),
+            drain: device.drain.clone(),
+            source: device.source.clone(),
+            options,
+        });
+    }
+    for kind in ["nmos", "pmos"] {
+        heights.entry(kind).or_default();
+    }
+
+    // room for every finger of the fuller row and two empty columns
+    let columns = most[0].max(most[1]) + 2;
+    let request = Request {
         cell: cell.name.clone(),
-        width_tracks: INVERTER_TRACKS,
-        slots: vec![
-            Slot { device: nmos.name.clone(), column: 0, flip: false, fingers: 1 },
-            Slot { device: pmos.name.clone(), column: 0, flip: false, fingers: 1 },
-        ],
-        wires: vec![
-            Wire { net: cell.input().to_string(), layer: "Metal1".into(), x_track: 1, rows: [row, row + 1] },
-            Wire {
-                net: cell.output.clone(),
-                layer: "Metal1".into(),
-                x_track: 2,
-                rows: [0, template.tracks_y.len() - 1],
-            },
-        ],
-    })
+        seed: SEED,
+        rlimit: RLIMIT,
+        rows: template.tracks_y.len(),
+        gate_row: grid.gate_row,
+        band_rows: BTreeMap::from([
+            ("nmos", grid.band_rows(Kind::Nmos, template)),
+            ("pmos", grid.band_rows(Kind::Pmos, template)),
+        ]),
+        supplies: BTreeMap::from([("nmos", "VSS"), ("pmos", "VDD")]),
+        inputs: cell.inputs.clone(),
+        output: cell.output.clone(),
+        columns,
+        width_tracks: (1..=columns).map(|c| grid.width_tracks(c, template)).collect(),
+        devices,
+        heights,
+    };
+    Ok(serde_json::to_string_pretty(&request)?)
 }
 
-/// Activ spans of single-finger devices: nMOS at the foot of its band, pMOS at the top of its band,
-/// which leaves the widest gap for the input pin.
-pub fn device_spans(cell: &str, n: Nm, p: Nm, template: &Template) -> Result<(Span, Span)> {
-    if n > template.nmos_band.len() {
-        bail!("{cell}: nMOS width {n} nm exceeds one finger ({} nm); fingers are not supported yet", template.nmos_band.len());
+/// Reads the bridge's reply and checks it against the sizes: every device's fingers add up to its
+/// width, and no row holds two fingers in one column.
+pub fn read_reply(cell: &Cell, sizes: &Sizes, text: &str) -> Result<Placement> {
+    let placement: Placement =
+        serde_json::from_str(text).with_context(|| format!("{}: malformed reply from bridge/place.py", cell.name))?;
+    if placement.cell != cell.name {
+        bail!("{}: the placement reply names cell {}", cell.name, placement.cell);
     }
-    if p > template.pmos_band.len() {
-        bail!("{cell}: pMOS width {p} nm exceeds one finger ({} nm); fingers are not supported yet", template.pmos_band.len());
+    for device in &sizes.devices {
+        let total: Nm = placement.fingers.iter().filter(|f| f.device == device.name).map(|f| f.w).sum();
+        if total != device.w {
+            bail!("{}: the fingers of {} add up to {total} nm, not {} nm", cell.name, device.name, device.w);
+        }
     }
-    let n_activ = Span { lo: template.nmos_band.lo, hi: template.nmos_band.lo + n };
-    let p_activ = Span { lo: template.pmos_band.hi - p, hi: template.pmos_band.hi };
-    Ok((n_activ, p_activ))
-}
-
-pub fn input_pin_span(row: usize, template: &Template) -> Span {
-    Span { lo: template.tracks_y[row] - template.via_room, hi: template.tracks_y[row + 1] + template.via_room }
-}
-
-/// The gate contact's y span inside the input pin, if one fits between the devices.
-pub fn gate_contact(pin: Span, n_activ: Span, p_activ: Span, rules: &Rules) -> Result<Option<Span>> {
-    let cont = rules.nm("Cnt.a")?;
-    let lo = (n_activ.hi + rules.nm("Cnt.e")?).max(pin.lo + rules.nm("M1.c1")?);
-    let hi = (p_activ.lo - rules.nm("Cnt.e")? - cont).min(pin.hi - rules.nm("M1.c1")? - cont);
-    if lo > hi {
-        return Ok(None);
+    for finger in &placement.fingers {
+        let device = sizes
+            .devices
+            .iter()
+            .find(|d| d.name == finger.device)
+            .with_context(|| format!("{}: the placement holds unknown device {}", cell.name, finger.device))?;
+        let clash = placement.fingers.iter().filter(|other| {
+            other.column == finger.column
+                && sizes.devices.iter().any(|d| d.name == other.device && d.kind == device.kind)
+        });
+        if clash.count() != 1 || finger.column >= placement.columns {
+            bail!("{}: column {} of the {:?} row is taken twice or lies outside the cell", cell.name, finger.column, device.kind);
+        }
     }
-    let grid = rules.grid;
-    let centred = ((pin.lo + pin.hi) / 2 - cont / 2).div_euclid(grid) * grid;
-    let bottom = centred.clamp(lo, hi);
-    Ok(Some(Span { lo: bottom, hi: bottom + cont }))
-}
-
-/// Source contacts that keep M1.b between the source strap and the input pin.
-pub fn source_contacts(activ: Span, kind: Kind, pin: Span, rules: &Rules) -> Result<Vec<Span>> {
-    let clearance = rules.nm("M1.c1")? + rules.nm("M1.b")?;
-    Ok(contact_column(activ, rules)?
-        .into_iter()
-        .filter(|contact| match kind {
-            Kind::Nmos => contact.hi + clearance <= pin.lo,
-            Kind::Pmos => contact.lo - clearance >= pin.hi,
-        })
-        .collect())
+    Ok(placement)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::fixtures::{project, CELLS};
-
-    fn input_rows(source: &str) -> [usize; 2] {
-        let (rules, template, devices) = project();
-        let cell = Cell::parse(source).unwrap();
-        let sizes = cell.size(&devices, &template, &rules).unwrap();
-        let placement = place_single_column(&cell, &sizes, &template, &rules).unwrap();
-        placement.wires.iter().find(|wire| wire.net == "A").unwrap().rows
-    }
+    use crate::fixtures::project;
 
     #[test]
-    fn input_pin_takes_the_tracks_that_keep_most_source_contacts() {
-        // a narrow nMOS leaves the lower tracks free, a narrow pMOS the upper ones
-        assert_eq!(input_rows(CELLS[0]), [1, 2]);
-        assert_eq!(input_rows(CELLS[1]), [2, 3]);
-    }
-
-    #[test]
-    fn equal_counts_go_to_the_pair_nearest_the_gap() {
-        // the full-band cell keeps four source contacts on rows 1-2 and on rows 2-3
+    fn stations_and_tracks_share_lanes() {
         let (rules, template, _) = project();
-        let n_activ = template.nmos_band;
-        let p_activ = template.pmos_band;
-        let kept = |row| {
-            let pin = input_pin_span(row, &template);
-            source_contacts(n_activ, Kind::Nmos, pin, &rules).unwrap().len()
-                + source_contacts(p_activ, Kind::Pmos, pin, &rules).unwrap().len()
-        };
-        assert_eq!(kept(1), kept(2));
-        assert_eq!(input_rows(CELLS[2]), [2, 3]);
+        let grid = Grid::derive(&template, &rules).unwrap();
+        assert_eq!((grid.first_station, grid.pitch), (450, 510));
+        assert_eq!(grid.gate(0), Span { lo: 640, hi: 770 });
+        assert_eq!(grid.station(1), 960);
+        assert_eq!(grid.track(1, &template), 960);
+        assert_eq!(grid.gate_row, 2);
+        assert_eq!(grid.gate_contact, Span { lo: 1600, hi: 1760 });
     }
 
     #[test]
-    fn same_request_gives_the_same_placement() {
-        let (rules, template, devices) = project();
-        let cell = Cell::parse(CELLS[0]).unwrap();
-        let sizes = cell.size(&devices, &template, &rules).unwrap();
-        let first = place_single_column(&cell, &sizes, &template, &rules).unwrap();
-        let second = place_single_column(&cell, &sizes, &template, &rules).unwrap();
-        assert_eq!(first, second);
+    fn width_follows_a_count_of_columns() {
+        // last station + 0.15 um of diffusion + half of Act.b, rounded up to the 0.48 um site
+        let (rules, template, _) = project();
+        let grid = Grid::derive(&template, &rules).unwrap();
+        let widths: Vec<_> = (1..=5).map(|c| grid.width_tracks(c, &template)).collect();
+        assert_eq!(widths, vec![3, 4, 5, 6, 7]);
     }
 
     #[test]
-    fn devices_that_leave_no_room_for_the_pin_are_refused() {
-        let (rules, template, devices) = project();
-        let source = CELLS[2].replace("nmos_w_um = 0.96", "nmos_w_um = 0.3");
-        let cell = Cell::parse(&source).unwrap();
-        let mut sizes = cell.size(&devices, &template, &rules).unwrap();
-        assert!(place_single_column(&cell, &sizes, &template, &rules).is_ok());
+    fn supply_straps_keep_the_contacts_clear_of_the_next_row() {
+        let (rules, template, _) = project();
+        let grid = Grid::derive(&template, &rules).unwrap();
+        // a full 0.96 um nMOS holds contacts at 0.71 to 0.87 and 1.05 to 1.21 um; a pin on row 1
+        // reaches down to 1.115 um, which leaves room for contacts below 0.885 um
+        let count = |kind, height, reach| grid.kept(kind, height, reach, &template, &rules).unwrap().len();
+        assert_eq!(count(Kind::Nmos, 960, 1), 2);
+        assert_eq!(count(Kind::Nmos, 960, 0), 1);
+        assert_eq!(count(Kind::Pmos, 1240, 3), 3);
+        assert_eq!(count(Kind::Pmos, 1240, 4), 2);
+        assert_eq!(count(Kind::Pmos, 1240, 5), 1);
+        assert_eq!(grid.signal_rows(Kind::Nmos, 320, &template, &rules).unwrap(), vec![0]);
+        assert_eq!(grid.signal_rows(Kind::Nmos, 960, &template, &rules).unwrap(), vec![0, 1]);
+        assert_eq!(grid.signal_rows(Kind::Pmos, 620, &template, &rules).unwrap(), vec![5]);
+        assert_eq!(grid.signal_rows(Kind::Pmos, 1240, &template, &rules).unwrap(), vec![3, 4, 5]);
+    }
 
-        // a contact that cannot fit in the nMOS leaves no source contact at all
-        sizes.devices[0].w = 290;
-        let error = format!("{:#}", place_single_column(&cell, &sizes, &template, &rules).unwrap_err());
-        assert!(error.contains("too narrow for a contact"), "{error}");
+    #[test]
+    fn splits_stay_on_the_grid_and_add_up() {
+        assert_eq!(split(1240, 3, 5), vec![415, 415, 410]);
+        assert_eq!(split(1900, 2, 5), vec![950, 950]);
+        assert_eq!(split(2540, 3, 5), vec![850, 845, 845]);
+        assert_eq!(split(2540, 3, 5).iter().sum::<Nm>(), 2540);
     }
 }

@@ -1,0 +1,606 @@
+#!/usr/bin/env python3
+import json
+import sys
+
+try:
+    import z3
+except ImportError as error:
+    z3 = None
+    IMPORT_ERROR = error
+
+NONE = -1
+KINDS = ("nmos", "pmos")
+REQUEST_KEYS = (
+    "cell", "seed", "rlimit", "rows", "gate_row", "band_rows", "supplies", "inputs", "output",
+    "columns", "width_tracks", "devices", "heights",
+)
+DEVICE_KEYS = ("name", "kind", "gate", "drain", "source", "options")
+HEIGHT_KEYS = ("signal", "kept")
+
+
+class RequestError(Exception):
+    pass
+
+
+def reject_duplicates(pairs):
+    result = {}
+    for key, value in pairs:
+        if key in result:
+            raise RequestError(f"duplicate key {key!r}")
+        result[key] = value
+    return result
+
+
+def check_keys(item, keys, where):
+    if not isinstance(item, dict):
+        raise RequestError(f"{where}: expected an object")
+    for key in item:
+        if key not in keys:
+            raise RequestError(f"unknown key {key!r} in {where}")
+    for key in keys:
+        if key not in item:
+            raise RequestError(f"missing key {key!r} in {where}")
+
+
+def check_integer(value, where, low, high):
+    # bool is a subclass of int, so the type is compared exactly
+    if type(value) is not int:
+        raise RequestError(f"{where}: expected an integer, got {json.dumps(value)}")
+    if not low <= value <= high:
+        raise RequestError(f"{where}: {value} is outside {low} to {high}")
+    return value
+
+
+def check_name(value, where):
+    if not isinstance(value, str) or not value or not (value[0].isalpha() or value[0] == "_") \
+            or not all(c.isalnum() or c == "_" for c in value):
+        raise RequestError(f"{where}: {json.dumps(value)} is not a net or cell name")
+    return value
+
+
+def check_rows(value, where, rows):
+    if not isinstance(value, list) or not value:
+        raise RequestError(f"{where}: expected a non-empty array of rows")
+    for i, row in enumerate(value):
+        check_integer(row, f"{where}[{i}]", 0, rows - 1)
+    if sorted(value) != list(range(min(value), max(value) + 1)):
+        raise RequestError(f"{where}: rows {value} are not one run of neighbours")
+    return sorted(value)
+
+
+def check_request(request):
+    check_keys(request, REQUEST_KEYS, "request")
+    check_name(request["cell"], "cell")
+    check_integer(request["seed"], "seed", 0, 2**32 - 1)
+    check_integer(request["rlimit"], "rlimit", 1, 2**32 - 1)
+    rows = check_integer(request["rows"], "rows", 3, 32)
+    gate_row = check_integer(request["gate_row"], "gate_row", 1, rows - 2)
+    columns = check_integer(request["columns"], "columns", 1, 32)
+
+    bands = request["band_rows"]
+    check_keys(bands, KINDS, "band_rows")
+    for kind in KINDS:
+        bands[kind] = check_rows(bands[kind], f"band_rows.{kind}", rows)
+    if max(bands["nmos"]) >= gate_row or min(bands["pmos"]) <= gate_row:
+        raise RequestError("band_rows: the nMOS rows must lie below gate_row and the pMOS rows above it")
+    if min(bands["nmos"]) != 0 or max(bands["pmos"]) != rows - 1:
+        raise RequestError("band_rows: the bands must reach the first and the last row")
+
+    supplies = request["supplies"]
+    check_keys(supplies, KINDS, "supplies")
+    for kind in KINDS:
+        check_name(supplies[kind], f"supplies.{kind}")
+    inputs = request["inputs"]
+    if not isinstance(inputs, list) or not inputs:
+        raise RequestError("inputs: expected a non-empty array of names")
+    for i, name in enumerate(inputs):
+        check_name(name, f"inputs[{i}]")
+    output = check_name(request["output"], "output")
+    ports = inputs + [output]
+    if len(set(ports)) != len(ports) or set(ports) & set(supplies.values()):
+        raise RequestError("inputs and output must be distinct names other than the supplies")
+
+    widths = request["width_tracks"]
+    if not isinstance(widths, list) or len(widths) != columns:
+        raise RequestError(f"width_tracks: expected one width for each of 1 to {columns} columns")
+    for i, width in enumerate(widths):
+        check_integer(width, f"width_tracks[{i}]", i + 3, 10 * columns + 10)
+    if widths != sorted(widths):
+        raise RequestError("width_tracks: widths must not shrink as columns are added")
+
+    heights = request["heights"]
+    check_keys(heights, KINDS, "heights")
+    for kind in KINDS:
+        if not isinstance(heights[kind], dict):
+            raise RequestError(f"heights.{kind}: expected an object")
+        for key, entry in heights[kind].items():
+            where = f"heights.{kind}.{key}"
+            if not key.isdigit() or int(key) <= 0:
+                raise RequestError(f"{where}: the key must be a height in nm")
+            check_keys(entry, HEIGHT_KEYS, where)
+            signal = check_rows(entry["signal"], f"{where}.signal", rows)
+            if not set(signal) <= set(bands[kind]):
+                raise RequestError(f"{where}.signal: rows {signal} leave the {kind} band")
+            kept = entry["kept"]
+            if not isinstance(kept, dict) or sorted(kept, key=int) != [str(row) for row in bands[kind]]:
+                raise RequestError(f"{where}.kept: expected a count for each row of the {kind} band")
+            for row, count in kept.items():
+                check_integer(count, f"{where}.kept.{row}", 0, 64)
+
+    devices = request["devices"]
+    if not isinstance(devices, list) or not devices:
+        raise RequestError("devices: expected a non-empty array")
+    names = set()
+    for i, device in enumerate(devices):
+        where = f"devices[{i}]"
+        check_keys(device, DEVICE_KEYS, where)
+        check_name(device["name"], f"{where}.name")
+        if device["name"] in names:
+            raise RequestError(f"{where}: device {device['name']} is named twice")
+        names.add(device["name"])
+        if device["kind"] not in KINDS:
+            raise RequestError(f"{where}.kind: {json.dumps(device['kind'])} is neither nmos nor pmos")
+        for key in ("gate", "drain", "source"):
+            check_name(device[key], f"{where}.{key}")
+        if device["gate"] not in inputs:
+            raise RequestError(f"{where}.gate: {device['gate']} is not an input")
+        options = device["options"]
+        if not isinstance(options, list) or not options:
+            raise RequestError(f"{where}.options: expected a non-empty array of finger splits")
+        for o, option in enumerate(options):
+            if not isinstance(option, list) or not option:
+                raise RequestError(f"{where}.options[{o}]: expected a non-empty array of finger heights")
+            for f, height in enumerate(option):
+                check_integer(height, f"{where}.options[{o}][{f}]", 1, 10**6)
+                if str(height) not in heights[device["kind"]]:
+                    raise RequestError(f"{where}.options[{o}][{f}]: height {height} is not in heights.{device['kind']}")
+    for name in inputs:
+        if not any(device["gate"] == name for device in devices):
+            raise RequestError(f"inputs: {name} drives no device")
+    return request
+
+
+def parse_request(data):
+    try:
+        request = json.loads(data, object_pairs_hook=reject_duplicates)
+    except RequestError as error:
+        raise RequestError(f"request has {error}") from None
+    except (ValueError, RecursionError) as error:
+        raise RequestError(f"request is not JSON: {error}") from None
+    return check_request(request)
+
+
+def pick(value, table, default):
+    """z3 term: table[value] for an integer term over the table's keys."""
+    term = default
+    for key, entry in sorted(table.items(), reverse=True):
+        term = z3.If(value == key, entry, term)
+    return term
+
+
+class Model:
+    def __init__(self, request):
+        self.request = request
+        self.rows = request["rows"]
+        self.gate_row = request["gate_row"]
+        self.columns = request["columns"]
+        self.lanes = self.columns + 1
+        self.bands = request["band_rows"]
+        self.supplies = request["supplies"]
+        self.inputs = request["inputs"]
+        self.output = request["output"]
+        self.devices = request["devices"]
+
+        nets = [self.supplies["nmos"], self.supplies["pmos"], *self.inputs, self.output]
+        for device in self.devices:
+            for key in ("drain", "source"):
+                if device[key] not in nets:
+                    nets.append(device[key])
+        self.nets = nets
+        self.id = {net: i for i, net in enumerate(nets)}
+        self.signals = [net for net in nets if net not in self.supplies.values()]
+        self.internal = [net for net in self.signals if net not in self.inputs and net != self.output]
+        for device in self.devices:
+            if device["drain"] in self.inputs or device["source"] in self.inputs:
+                raise RequestError(f"device {device['name']}: an input net is on a drain or source")
+            other = self.supplies["pmos" if device["kind"] == "nmos" else "nmos"]
+            if other in (device["drain"], device["source"]):
+                raise RequestError(f"device {device['name']}: a {device['kind']} device touches {other}")
+
+        # a context of its own, so a second model in one process starts from the same state
+        self.context = z3.Context()
+        self.true = z3.BoolVal(True, self.context)
+        self.false = z3.BoolVal(False, self.context)
+        self.optimizer = z3.Optimize(ctx=self.context)
+        self.optimizer.set("random_seed", request["seed"])
+        self.optimizer.set("rlimit", request["rlimit"])
+        self.add = self.optimizer.add
+        self.build()
+
+    def Int(self, name):
+        return z3.Int(name, self.context)
+
+    def Bool(self, name):
+        return z3.Bool(name, self.context)
+
+    def any(self, terms):
+        return z3.Or(terms) if terms else self.false
+
+    def sum(self, terms):
+        return z3.Sum(terms) if terms else z3.IntVal(0, self.context)
+
+    def heights(self, kind):
+        return {int(key): value for key, value in self.request["heights"][kind].items()}
+
+    def build(self):
+        self.place_fingers()
+        self.stations()
+        self.gates()
+        self.routes()
+        self.objectives()
+
+    def place_fingers(self):
+        self.fingers = []
+        for device in self.devices:
+            options = device["options"]
+            choose = [self.Bool(f"{device['name']}_option{o}") for o in range(len(options))]
+            self.add(z3.PbEq([(c, 1) for c in choose], 1))
+            device["choose"] = choose
+            most = max(len(option) for option in options)
+            previous = None
+            for i in range(most):
+                active = self.any([choose[o] for o, option in enumerate(options) if len(option) > i])
+                height = self.Int(f"{device['name']}_{i}_height")
+                for o, option in enumerate(options):
+                    if len(option) > i:
+                        self.add(z3.Implies(choose[o], height == option[i]))
+                finger = {
+                    "device": device,
+                    "index": i,
+                    "kind": device["kind"],
+                    "active": active,
+                    "height": height,
+                    "column": self.Int(f"{device['name']}_{i}_column"),
+                    "flip": self.Bool(f"{device['name']}_{i}_flip"),
+                }
+                self.add(z3.And(finger["column"] >= 0, finger["column"] < self.columns))
+                # fingers of one device with equal heights are interchangeable, so they keep their order
+                if previous is not None:
+                    self.add(z3.Implies(active, previous["column"] < finger["column"]))
+                self.fingers.append(finger)
+                previous = finger
+
+        for a in range(len(self.fingers)):
+            for b in range(a + 1, len(self.fingers)):
+                f, g = self.fingers[a], self.fingers[b]
+                if f["kind"] == g["kind"]:
+                    self.add(z3.Implies(z3.And(f["active"], g["active"]), f["column"] != g["column"]))
+
+        self.used = self.Int("used_columns")
+        self.add(self.used >= 1, self.used <= self.columns)
+        for finger in self.fingers:
+            self.add(z3.Implies(finger["active"], finger["column"] < self.used))
+        self.add(self.any([z3.And(f["active"], f["column"] == self.used - 1) for f in self.fingers]))
+        self.width = pick(self.used, {c + 1: w for c, w in enumerate(self.request["width_tracks"])}, 0)
+
+    def at(self, finger, column):
+        return z3.And(finger["active"], finger["column"] == column)
+
+    def stations(self):
+        self.net_at = {}
+        self.height_at = {}
+        self.contacted = {}
+        count = {net: [] for net in self.nets}
+        for kind in KINDS:
+            fingers = [f for f in self.fingers if f["kind"] == kind]
+            for j in range(self.lanes):
+                net = self.Int(f"{kind}_station{j}_net")
+                left = self.any([self.at(f, j - 1) for f in fingers]) if j > 0 else self.false
+                right = self.any([self.at(f, j) for f in fingers]) if j < self.columns else self.false
+                left_height = self.Int(f"{kind}_station{j}_left_height")
+                right_height = self.Int(f"{kind}_station{j}_right_height")
+                for f in fingers:
+                    device = f["device"]
+                    drain, source = self.id[device["drain"]], self.id[device["source"]]
+                    # an unflipped finger has its source on the left
+                    if j > 0:
+                        self.add(z3.Implies(self.at(f, j - 1), z3.And(
+                            net == z3.If(f["flip"], source, drain), left_height == f["height"])))
+                    if j < self.columns:
+                        self.add(z3.Implies(self.at(f, j), z3.And(
+                            net == z3.If(f["flip"], drain, source), right_height == f["height"])))
+                self.add(z3.Implies(z3.Not(z3.Or(left, right)), net == NONE))
+                self.net_at[kind, j] = net
+                self.height_at[kind, j] = z3.If(
+                    z3.And(left, right),
+                    z3.If(left_height < right_height, left_height, right_height),
+                    z3.If(left, left_height, right_height),
+                )
+                for name, i in self.id.items():
+                    count[name].append(z3.If(net == i, 1, 0))
+
+        # an internal node on one shared diffusion needs no contact
+        for (kind, j), net in self.net_at.items():
+            single = self.any([z3.And(net == self.id[name], self.sum(count[name]) == 1) for name in self.internal])
+            self.contacted[kind, j] = z3.And(net != NONE, z3.Not(single))
+
+    def gates(self):
+        self.gate_at = [self.Int(f"column{c}_gate") for c in range(self.columns)]
+        for c in range(self.columns):
+            holders = [f for f in self.fingers]
+            for f in holders:
+                self.add(z3.Implies(self.at(f, c), self.gate_at[c] == self.id[f["device"]["gate"]]))
+            self.add(z3.Implies(z3.Not(self.any([self.at(f, c) for f in holders])), self.gate_at[c] == NONE))
+
+        # the columns of one input form one run, joined by a poly bar on the gate row
+        self.first, self.last = {}, {}
+        for name in self.inputs:
+            first, last = self.Int(f"{name}_first_column"), self.Int(f"{name}_last_column")
+            self.add(0 <= first, first <= last, last < self.columns)
+            for c in range(self.columns):
+                self.add((self.gate_at[c] == self.id[name]) == z3.And(first <= c, c <= last))
+            self.first[name], self.last[name] = first, last
+
+    def empty_column(self, column):
+        """True where a column index holds no gate, or lies outside the columns."""
+        return z3.Or(
+            [z3.And(column == c, self.gate_at[c] == NONE) for c in range(self.columns)]
+            + [column < 0, column >= self.columns]
+        )
+
+    def occupy(self, condition, lane, row, net):
+        self.add(z3.Implies(condition, self.owner[lane][row] == self.id[net]))
+
+    def routes(self):
+        rows = range(self.rows)
+        self.owner = [[self.Int(f"metal1_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
+        self.metal2_owner = [[self.Int(f"metal2_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
+        self.trunk = {}
+        self.wired = {}
+        for name in self.signals:
+            row, low, high = self.Int(f"{name}_row"), self.Int(f"{name}_low"), self.Int(f"{name}_high")
+            self.add(0 <= row, row < self.rows, 0 <= low, low <= high, high < self.lanes)
+            if name in self.inputs:
+                self.add(row == self.gate_row)
+            # an internal node on one shared diffusion has no metal
+            if name in self.internal:
+                wired = self.any([z3.And(self.contacted[key], net == self.id[name]) for key, net in self.net_at.items()])
+            else:
+                wired = self.true
+            self.add(z3.Implies(z3.Not(wired), high == low))
+            for l in range(self.lanes):
+                for r in rows:
+                    self.occupy(z3.And(wired, row == r, low <= l, l <= high), l, r, name)
+            self.trunk[name] = (row, low, high)
+            self.wired[name] = wired
+
+        def on_trunk(name, lane):
+            _, low, high = self.trunk[name]
+            return z3.And(low <= lane, lane <= high)
+
+        # station straps
+        self.reach = {}
+        self.metal2 = {}
+        self.kept = []
+        self.rises = []
+        self.vias = []
+        for (kind, j), net in self.net_at.items():
+            contacted = self.contacted[kind, j]
+            heights = self.heights(kind)
+            height = self.height_at[kind, j]
+            band = self.bands[kind]
+            supply = self.supplies[kind]
+
+            reach = self.Int(f"{kind}_station{j}_reach")
+            self.add(self.any([reach == r for r in band]))
+            self.reach[kind, j] = reach
+            is_supply = z3.And(contacted, net == self.id[supply])
+            kept = self.Int(f"{kind}_station{j}_kept")
+            for h, entry in heights.items():
+                self.add(z3.Implies(height == h, kept == pick(reach, {int(r): n for r, n in entry["kept"].items()}, 0)))
+            self.add(z3.Implies(is_supply, kept >= 1))
+            self.kept.append(z3.If(is_supply, kept, 0))
+            for r in band:
+                covered = reach >= r if kind == "nmos" else reach <= r
+                self.occupy(z3.And(is_supply, covered), j, r, supply)
+            for other in KINDS:
+                if other != kind:
+                    self.add(z3.Implies(contacted, net != self.id[self.supplies[other]]))
+
+            metal2 = self.Bool(f"{kind}_station{j}_metal2")
+            self.metal2[kind, j] = metal2
+            self.add(z3.Implies(z3.Not(contacted), z3.Not(metal2)))
+            for name in self.signals:
+                if name in self.inputs:
+                    continue
+                mine = z3.And(contacted, net == self.id[name])
+                row = self.trunk[name][0]
+                self.add(z3.Implies(mine, on_trunk(name, j)))
+                for h, entry in heights.items():
+                    signal = entry["signal"]
+                    # a Metal2 run starts on the contact row deepest in the band
+                    if kind == "nmos":
+                        edge, deep = max(signal), min(signal)
+                        beyond = lambda r: z3.And(row >= r, r > edge)
+                        rise = z3.If(row > edge, row - edge, 0)
+                        run = lambda r: row >= r
+                    else:
+                        edge, deep = min(signal), max(signal)
+                        beyond = lambda r: z3.And(row <= r, r < edge)
+                        rise = z3.If(row < edge, edge - row, 0)
+                        run = lambda r: row <= r
+                    here = z3.And(mine, height == h)
+                    self.rises.append(z3.If(here, rise, 0))
+                    for r in signal:
+                        self.occupy(here, j, r, name)
+                    for r in rows:
+                        if r not in signal:
+                            self.occupy(z3.And(here, z3.Not(metal2), beyond(r)), j, r, name)
+                        self.add(z3.Implies(z3.And(here, metal2, run(r)), self.metal2_owner[j][r] == self.id[name]))
+                    self.add(z3.Implies(z3.And(here, metal2), row > edge if kind == "nmos" else row < edge))
+                    self.vias.append((z3.And(here, metal2), j, name, [deep, row]))
+            self.add(z3.Implies(z3.And(contacted, net == self.id[supply]), z3.Not(metal2)))
+
+        # gate contacts on the gate row: on a lane beside or inside the input's run of columns, or
+        # on the middle of one of its columns, where the contact's metal reaches both neighbouring lanes
+        self.contact = {}
+        for name in self.inputs:
+            first, last = self.first[name], self.last[name]
+            on_column = self.Bool(f"{name}_contact_on_column")
+            position = self.Int(f"{name}_contact")
+            self.add(z3.If(
+                on_column,
+                z3.And(first <= position, position <= last),
+                z3.Or(
+                    z3.And(position == first, self.empty_column(first - 1)),
+                    z3.And(position == last + 1, self.empty_column(last + 1)),
+                    z3.And(first < position, position <= last),
+                ),
+            ))
+            self.add(0 <= position, position < self.lanes, position <= self.used)
+            for l in range(self.lanes):
+                self.occupy(position == l, l, self.gate_row, name)
+                if l > 0:
+                    self.occupy(z3.And(on_column, position == l - 1), l, self.gate_row, name)
+            self.add(on_trunk(name, position))
+            self.add(z3.Implies(on_column, on_trunk(name, position + 1)))
+            self.contact[name] = (on_column, position)
+
+        # pins cover two rows on one vertical track inside the cell and touch their trunk
+        self.pins = {}
+        for name in self.inputs + [self.output]:
+            lane, row = self.Int(f"{name}_pin_lane"), self.Int(f"{name}_pin_row")
+            trunk_row = self.trunk[name][0]
+            self.add(0 <= lane, lane < self.lanes, lane + 2 <= self.width)
+            self.add(0 <= row, row < self.rows - 1, z3.Or(trunk_row == row, trunk_row == row + 1))
+            self.add(on_trunk(name, lane))
+            for l in range(self.lanes):
+                for r in range(self.rows - 1):
+                    self.occupy(z3.And(lane == l, row == r), l, r, name)
+                    self.occupy(z3.And(lane == l, row == r), l, r + 1, name)
+            self.pins[name] = (lane, row)
+
+        # pins reach further than wires, so pins of two nets on one lane keep a free row between them
+        names = list(self.pins)
+        for a in range(len(names)):
+            for b in range(a + 1, len(names)):
+                lane_a, row_a = self.pins[names[a]]
+                lane_b, row_b = self.pins[names[b]]
+                self.add(z3.Implies(lane_a == lane_b, z3.Or(row_b >= row_a + 3, row_a >= row_b + 3)))
+
+        # a Via1 landing is wider than a wire, so another net's pin keeps off the rows beside it
+        for condition, j, name, via_rows in self.vias:
+            for other, (lane, row) in self.pins.items():
+                if other == name:
+                    continue
+                for via_row in via_rows:
+                    near = z3.And(row >= via_row - 2, row <= via_row + 1)
+                    self.add(z3.Not(z3.And(condition, lane == j, near)))
+
+    def objectives(self):
+        self.metal2_count = self.sum([z3.If(m, 1, 0) for m in self.metal2.values()])
+        spans = [high - low for _, low, high in self.trunk.values()]
+        self.wire = self.sum(spans + self.rises)
+        self.contacts = self.sum(self.kept)
+        self.optimizer.minimize(self.width)
+        self.optimizer.minimize(self.metal2_count)
+        self.optimizer.minimize(self.wire)
+        self.optimizer.maximize(self.contacts)
+
+    def solve(self):
+        cell = self.request["cell"]
+        verdict = self.optimizer.check()
+        if verdict == z3.unsat:
+            raise RequestError(f"{cell}: the placement model is unsat; no placement meets the constraints")
+        if verdict != z3.sat:
+            reason = self.optimizer.reason_unknown()
+            raise RequestError(f"{cell}: the placement model is unknown ({reason}) within rlimit {self.request['rlimit']}")
+        return self.reply(self.optimizer.model())
+
+    def reply(self, model):
+        value = lambda term: model.eval(term, model_completion=True).as_long()
+        true = lambda term: z3.is_true(model.eval(term, model_completion=True))
+        name_of = {i: net for net, i in self.id.items()}
+
+        fingers = []
+        for f in self.fingers:
+            if true(f["active"]):
+                fingers.append({
+                    "device": f["device"]["name"],
+                    "index": f["index"],
+                    "column": value(f["column"]),
+                    "flip": true(f["flip"]),
+                    "w": value(f["height"]),
+                })
+        fingers.sort(key=lambda f: (f["column"], f["device"]))
+
+        stations = []
+        for (kind, j), net in sorted(self.net_at.items()):
+            if value(net) == NONE:
+                continue
+            name = name_of[value(net)]
+            contacted = true(self.contacted[kind, j])
+            stations.append({
+                "kind": kind,
+                "lane": j,
+                "net": name,
+                "contacted": contacted,
+                "reach": value(self.reach[kind, j]) if contacted and name == self.supplies[kind] else None,
+                "metal2": true(self.metal2[kind, j]),
+            })
+
+        trunks = [
+            {"net": name, "row": value(row), "lanes": [value(low), value(high)]}
+            for name, (row, low, high) in self.trunk.items()
+            if true(self.wired[name])
+        ]
+        contacts = [
+            {"net": name, "on_column": true(on_column), "position": value(position)}
+            for name, (on_column, position) in self.contact.items()
+        ]
+        pins = [
+            {"net": name, "lane": value(lane), "rows": [value(row), value(row) + 1]}
+            for name, (lane, row) in self.pins.items()
+        ]
+        return {
+            "cell": self.request["cell"],
+            "width_tracks": value(self.width),
+            "columns": value(self.used),
+            "fingers": fingers,
+            "stations": stations,
+            "trunks": trunks,
+            "gate_contacts": contacts,
+            "pins": pins,
+            "objective": {
+                "width_tracks": value(self.width),
+                "metal2": value(self.metal2_count),
+                "wire": value(self.wire),
+                "contacts": value(self.contacts),
+            },
+        }
+
+
+def place(request):
+    if z3 is None:
+        raise RequestError(f"module z3 is not available ({IMPORT_ERROR}); install it with pip install -r bridge/requirements.txt")
+    return Model(request).solve()
+
+
+def main(argv=None, data=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv:
+            raise RequestError("takes no arguments; the request is read from standard input")
+        if data is None:
+            data = sys.stdin.buffer.read()
+        reply = place(parse_request(data))
+    except RequestError as error:
+        print(f"place.py: {error}", file=sys.stderr)
+        return 1
+
+    print(json.dumps(reply, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
