@@ -1,0 +1,11 @@
+* NAND bench at schematic level, typ_1p20V_27C
+
+.lib cornerMOSlv.lib mos_tt
+.param vdd=1.2
+.temp 27
+
+* the trial schematic until ../../spice/gs_nand2rst_1.spice is generated
+.include gs_nand2rst_1_trial.spice
+.include ../../benches/nand.sp
+
+.end
