@@ -24,12 +24,14 @@ figures that the deck prints as ``name = value``.
      - Passes at all three corners.
    * - ``nand_cap_ratio``
      - ``nand.cap_ratio``
-     - none yet
-     - Waits for ``gs_nand2rst_1``.
+     - ``benches/nand.sp``
+     - Passes at all three corners on a trial schematic. Waits for
+       ``gs_nand2rst_1``.
    * - ``nand_fast_input``
      - ``nand.fast_ratio``
-     - none yet
-     - Waits for ``gs_nand2rst_1``.
+     - ``benches/nand.sp``
+     - Passes at all three corners on a trial schematic. Waits for
+       ``gs_nand2rst_1``.
    * - ``trim_step``
      - ``trim.step_pct``
      - none yet
@@ -122,3 +124,73 @@ with wire resistance gave the figures below. Both rows pass at every corner.
    * - ``fast_1p32V_m40C``
      - 0.5924
      - 0.7207
+
+NAND bench
+----------
+
+``benches/nand.sp`` drives two copies of ``gs_nand2rst_1``, each loaded with
+2 fF, by straight ramps of 50 ps rail to rail. In the first, RESET_B is tied
+high and A rises last. In the second, A is tied high and RESET_B rises last.
+The tied input holds its level in the operating point, so the internal node
+of the stack starts settled, and the ramps begin 200 ps later.
+``fast_ratio`` is the falling output delay with A last over that with RESET_B
+last, between 50 % points. ``cap_ratio`` is the charge drawn by the RESET_B
+source over that drawn by the A source. Each charge is the mean over the
+rising and the falling edge of the input, integrated in 1 ns windows, because
+the two edges of RESET_B differ by about 3 %.
+
+``tests/test_nand_bench.py`` runs the deck on the trial schematic at the three
+corners (sizes and trials in the NAND sizing trials page) and checks each
+figure against a second estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Figure
+     - Second estimate
+     - Check
+   * - ``cap_ratio``
+     - Gate capacitance per um of ``tech/devices.toml`` (tt, 27 C) times the
+       widths of each input, 2.00 for the trial sizes
+     - Within a factor of 1.3 at ``typ_1p20V_27C`` (ngspice reads 1.742,
+       because the devices of A carry more Miller charge), and outside it with
+       A and RESET_B swapped (0.574)
+   * - ``fast_ratio``
+     - The same cell with RESET_B next to the output and A next to VSS
+     - Below 1.0 as sized and above 1.0 reversed, at all three corners
+   * - ``fast_ratio``
+     - The estimator's order penalty, ``geslice elmore "!(A&RESET_B)"
+       --asym A=3/2 --tech sg13g2 --last RESET_B`` (1.82 ps)
+     - t(RESET_B last) - t(A last) within a factor of two at
+       ``typ_1p20V_27C`` (2.72 ps), on the estimator's own sizes
+
+The order penalty has no pMOS term, and the wider pMOS of RESET_B in the
+trial sizes fights the stack through the RESET_B ramp. On those sizes the
+difference reads 3.95 ps, so the penalty is compared on the estimator's
+sizes with both pMOS at 1.24 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - ``fast_ratio``
+     - ``cap_ratio``
+     - ``fast_ratio``, reversed
+     - A last, fall (ps)
+   * - ``typ_1p20V_27C``
+     - 0.885
+     - 1.742
+     - 1.234
+     - 30.5
+   * - ``slow_1p08V_125C``
+     - 0.844
+     - 1.725
+     - 1.227
+     - 42.7
+   * - ``fast_1p32V_m40C``
+     - 0.949
+     - 1.759
+     - 1.207
+     - 24.0
