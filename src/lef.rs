@@ -57,9 +57,16 @@ pub fn write_lef(cell: &Cell, sizes: &Sizes, drawing: &Drawing, rules: &Rules, g
         if port == cell.output {
             let _ = writeln!(out, "    ANTENNADIFFAREA {} LAYER Metal1 ;", area_um2(drawing.drain_area));
         }
-        out.push_str("    PORT\n      LAYER Metal1 ;\n");
-        for shape in drawing.shapes.iter().filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(port.as_str())) {
-            rect_line(&mut out, &shape.rect);
+        out.push_str("    PORT\n");
+        for layer in ["Metal1", "Metal2"] {
+            let shapes: Vec<_> =
+                drawing.shapes.iter().filter(|s| s.layer == layer && s.net.as_deref() == Some(port.as_str())).collect();
+            if !shapes.is_empty() {
+                let _ = writeln!(out, "      LAYER {layer} ;");
+                for shape in shapes {
+                    rect_line(&mut out, &shape.rect);
+                }
+            }
         }
         out.push_str("    END\n");
         let _ = writeln!(out, "  END {port}");
