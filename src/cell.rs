@@ -3,7 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use crate::effort::{decimal, Gate, Network, Sizing, Technology, OUTPUT, Q};
+use crate::effort::{decimal, parse_function, parse_q, Gate, Network, Sizing, Technology, OUTPUT, Q};
+use crate::order;
 use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;
 
@@ -32,6 +33,10 @@ pub struct Cell {
     pub inputs: Vec<String>,
     pub output: String,
     pub pull_down: String,
+    /// inputs from the earliest to the latest; the latest goes next to the output
+    pub arrival: Option<Vec<String>>,
+    /// downsized critical input and its width in unit nMOS widths, such as "A=3/2"
+    pub asym: Option<String>,
     pub skew: Skew,
     pub nearest_kit_cell: String,
     pub sizes: Option<FixedSizes>,
@@ -90,6 +95,14 @@ fn is_name(text: &str) -> bool {
         && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
+/// Whether a name has the form of the estimator's internal stack nodes, n1 or p2.
+fn is_internal_node(text: &str) -> bool {
+    text.strip_prefix(['n', 'p']).is_some_and(|digits| !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
+}
+
+/// The elmore module's sensitising search takes at most this many inputs.
+const MAX_INPUTS: usize = 17;
+
 impl Cell {
     /// Reads a cell by name from `cells/`, or from a path ending in `.toml`.
     pub fn find(root: &Path, name_or_path: &str) -> Result<Cell> {
@@ -127,31 +140,110 @@ impl Cell {
             if !is_name(port) || port == "VDD" || port == "VSS" {
                 bail!("key inputs or output: {port:?} is not a signal port name");
             }
+            if is_internal_node(port) {
+                bail!("key inputs or output: {port:?} has the form of an internal stack node such as n1");
+            }
         }
         if cell.inputs.contains(&cell.output) {
             bail!("key output: {:?} is also an input", cell.output);
         }
+        for (index, name) in cell.inputs.iter().enumerate() {
+            if cell.inputs[..index].contains(name) {
+                bail!("key inputs: {name} is listed twice");
+            }
+        }
+        if cell.inputs.len() > MAX_INPUTS {
+            bail!("key inputs: {} inputs, and the estimator takes at most {MAX_INPUTS}", cell.inputs.len());
+        }
 
-        // single-input networks only until the estimator reads series-parallel expressions
-        if cell.inputs.len() != 1 || cell.pull_down.trim() != cell.inputs[0] {
-            bail!(
-                "key pull_down: {:?} is not supported yet, only a single input named in inputs",
-                cell.pull_down
-            );
+        // inputs against the pull-down
+        let network = Network::parse(&cell.pull_down).context("key pull_down")?;
+        let used = network.inputs();
+        for name in &used {
+            if !cell.inputs.contains(name) {
+                bail!("key inputs does not list {name}, which key pull_down {:?} uses", cell.pull_down);
+            }
         }
-        if cell.function.replace(' ', "") != format!("!{}", cell.inputs[0]) {
-            bail!("key function: {:?} does not match pull_down {:?}", cell.function, cell.pull_down);
+        for name in &cell.inputs {
+            if !used.contains(name) {
+                bail!("key inputs lists {name}, which key pull_down {:?} does not use", cell.pull_down);
+            }
         }
+
+        // function against the pull-down, row by row of the truth table
+        let function = parse_function(&cell.function).context("key function")?;
+        for name in function.inputs() {
+            if !cell.inputs.contains(&name) {
+                bail!("key function: {:?} reads {name}, which is not in inputs", cell.function);
+            }
+        }
+        for row in 0u32..(1 << cell.inputs.len()) {
+            let high = |name: &str| cell.inputs.iter().position(|input| input == name).is_some_and(|bit| row >> bit & 1 == 1);
+            if function.conducts(&high) != network.conducts(&high) {
+                let levels: Vec<String> =
+                    cell.inputs.iter().enumerate().map(|(bit, name)| format!("{name}={}", row >> bit & 1)).collect();
+                bail!(
+                    "key function: {:?} differs from pull_down {:?} at {}",
+                    cell.function,
+                    cell.pull_down,
+                    levels.join(" ")
+                );
+            }
+        }
+
+        if let Some(arrival) = &cell.arrival {
+            order::order(&network, arrival).context("key arrival")?;
+        }
+        cell.asymmetry()?;
         if let Some(sizes) = &cell.sizes {
-            if !(sizes.nmos_w_um > 0.0 && sizes.pmos_w_um > 0.0) {
+            if cell.inputs.len() != 1 {
+                bail!("key sizes: fixed widths are for single-input cells, and {} has {} inputs", cell.name, cell.inputs.len());
+            }
+            if !(sizes.nmos_w_um > 0.0 && sizes.nmos_w_um.is_finite() && sizes.pmos_w_um > 0.0 && sizes.pmos_w_um.is_finite()) {
                 bail!("key sizes: widths must be positive");
             }
         }
         Ok(cell)
     }
 
+    /// The input of a single-input cell. Placing and drawing still take one gate column, so a
+    /// cell with several inputs stops here with its name rather than being placed as an inverter.
     pub fn input(&self) -> &str {
-        &self.inputs[0]
+        match self.inputs.as_slice() {
+            [only] => only,
+            inputs => panic!(
+                "{} has inputs {}, and this step places and draws single-input cells only",
+                self.name,
+                inputs.join(", ")
+            ),
+        }
+    }
+
+    /// The pull-down network with its stacks in arrival order, or as written without an arrival list.
+    pub fn network(&self) -> Result<Network> {
+        let network = Network::parse(&self.pull_down).context("key pull_down")?;
+        match &self.arrival {
+            Some(arrival) => order::order(&network, arrival).context("key arrival"),
+            None => Ok(network),
+        }
+    }
+
+    /// The asymmetric input and its width, read from key asym.
+    pub fn asymmetry(&self) -> Result<Option<(String, Q)>> {
+        let Some(text) = &self.asym else {
+            return Ok(None);
+        };
+        let (input, width) =
+            text.split_once('=').with_context(|| format!("key asym: {text:?} must read INPUT=WIDTH, such as A=3/2"))?;
+        let input = input.trim();
+        if !self.inputs.iter().any(|name| name == input) {
+            bail!("key asym: {text:?} names {input:?}, which is not in inputs");
+        }
+        let width = parse_q(width).with_context(|| format!("key asym: {text:?}"))?;
+        if width <= Q::from_integer(0) {
+            bail!("key asym: width in {text:?} must be positive");
+        }
+        Ok(Some((input.to_string(), width)))
     }
 
     /// Ports in the schematic's order: inputs, output, supplies.
@@ -168,8 +260,13 @@ impl Cell {
     pub fn size(&self, devices: &Devices, template: &Template, rules: &Rules) -> Result<Sizes> {
         let technology = Technology::from_fit(devices.at("tt", 27.0)?, template.pmos_band.len())?;
         let m = technology.m();
-        let network = Network::parse(&self.pull_down).context("key pull_down")?;
-        let gate = Gate::size(&network, &Sizing { pn: m, skew: self.skew, asym: None })?;
+        let network = self.network()?;
+        let asym = self.asymmetry()?;
+        let sizing = Sizing { pn: m, skew: self.skew, asym: asym.clone() };
+        let gate = match &self.asym {
+            Some(text) => Gate::size(&network, &sizing).with_context(|| format!("{}: key asym = {text:?}", self.name))?,
+            None => Gate::size(&network, &sizing)?,
+        };
 
         // widths on the 10 nm step, half up
         let step = 2 * rules.grid;
@@ -188,12 +285,22 @@ impl Cell {
                 bail!("{}: fixed sizes give one width for each device kind, and the cell has more devices", self.name)
             }
             Some(_) => "fixed in the cell file".to_string(),
-            None => format!(
-                "estimator: {skew}, unit inverter of a {} um pMOS and m = {} at {}",
-                nm_to_um(template.pmos_band.len()),
-                decimal(&m, 4),
-                technology.name
-            ),
+            None => {
+                let mut parts = vec![format!("estimator: {skew}")];
+                if let Some((input, width)) = &asym {
+                    parts.push(format!("{input} asymmetric at {width} unit widths with its stack's resistance kept"));
+                }
+                if let Some(arrival) = &self.arrival {
+                    parts.push(format!("stacks in arrival order {} (latest next to {})", arrival.join(", "), self.output));
+                }
+                parts.push(format!(
+                    "unit inverter of a {} um pMOS and m = {} at {}",
+                    nm_to_um(template.pmos_band.len()),
+                    decimal(&m, 4),
+                    technology.name
+                ));
+                parts.join(", ")
+            }
         };
 
         let min_width = rules.nm("Act.a")?;
@@ -243,6 +350,7 @@ mod tests {
 
     const HS: &str = include_str!("../cells/gs_invhs_1.toml");
     const LS: &str = include_str!("../cells/gs_invls_1.toml");
+    const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
 
     fn devices(pn_ratio: f64) -> Devices {
         let mut devices = Devices::parse(include_str!("../tests/cases/devices.toml"), "devices.toml").unwrap();
@@ -328,6 +436,178 @@ mod tests {
         assert!(parse_error(&HS.replace("function = \"!A\"", "function = \"A\"")).contains("key function"));
         assert!(parse_error(&HS.replace("name = \"gs_invhs_1\"", "name = \"gs-invhs\"")).contains("key name"));
         assert!(parse_error("name = ").contains("TOML") || parse_error("name = ").contains("expected"));
+    }
+
+    fn device<'a>(sizes: &'a Sizes, name: &str) -> &'a Device {
+        sizes.devices.iter().find(|device| device.name == name).unwrap()
+    }
+
+    fn terminals(sizes: &Sizes) -> Vec<(String, String, String, String)> {
+        sizes
+            .devices
+            .iter()
+            .map(|d| (d.name.clone(), d.drain.clone(), d.gate.clone(), d.source.clone()))
+            .collect()
+    }
+
+    fn owned(rows: &[(&str, &str, &str, &str)]) -> Vec<(String, String, String, String)> {
+        rows.iter().map(|(a, b, c, d)| (a.to_string(), b.to_string(), c.to_string(), d.to_string())).collect()
+    }
+
+    #[test]
+    fn nand_puts_the_latest_input_next_to_the_output() {
+        let sizes = size(NAND, &devices(2.0)).unwrap();
+        assert_eq!(
+            terminals(&sizes),
+            owned(&[
+                ("MN0", "Y", "A", "n1"),
+                ("MN1", "n1", "RESET_B", "VSS"),
+                ("MP0", "Y", "A", "VDD"),
+                ("MP1", "Y", "RESET_B", "VDD"),
+            ])
+        );
+
+        let reversed = NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"A\", \"RESET_B\"]");
+        let sizes = size(&reversed, &devices(2.0)).unwrap();
+        assert_eq!(
+            terminals(&sizes),
+            owned(&[
+                ("MN0", "Y", "RESET_B", "n1"),
+                ("MN1", "n1", "A", "VSS"),
+                ("MP0", "Y", "RESET_B", "VDD"),
+                ("MP1", "Y", "A", "VDD"),
+            ])
+        );
+        // the asymmetric widths follow the input, not the place in the stack
+        assert_eq!((device(&sizes, "MN1").w, device(&sizes, "MN0").w), (930, 1860));
+
+        // without an arrival list the written RESET_B&A stands
+        let written = NAND.replace("arrival = [\"RESET_B\", \"A\"]\n", "");
+        let sizes = size(&written, &devices(2.0)).unwrap();
+        assert_eq!((device(&sizes, "MN0").gate.as_str(), device(&sizes, "MN0").source.as_str()), ("RESET_B", "n1"));
+        assert!(!sizes.rule.contains("arrival"), "{}", sizes.rule);
+    }
+
+    #[test]
+    fn nand_rule_names_the_asymmetry_and_the_arrival_order() {
+        let sizes = size(NAND, &devices(2.0)).unwrap();
+        assert!(sizes.rule.starts_with("estimator: unskewed, A asymmetric at 3/2 unit widths"), "{}", sizes.rule);
+        assert!(sizes.rule.contains("arrival order RESET_B, A (latest next to Y)"), "{}", sizes.rule);
+    }
+
+    #[test]
+    fn asymmetric_nand_keeps_the_series_resistance_of_the_unit_nand() {
+        // unit nMOS 620 nm at P/N 2: A is 3/2 of it, and 1/wA + 1/wR = 1/620 leaves RESET_B three units
+        let sizes = size(NAND, &devices(2.0)).unwrap();
+        assert_eq!((device(&sizes, "MN0").w, device(&sizes, "MN1").w), (930, 1860));
+        assert_eq!((device(&sizes, "MP0").w, device(&sizes, "MP1").w), (1240, 1240));
+
+        let unit_nand = NAND.replace("asym = \"A=3/2\"\n", "");
+        for ratio in [2.0, 1240.0 / 633.6, 1240.0 / 611.0, 1240.0 / 655.0] {
+            let devices = devices(ratio);
+            let sizes = size(NAND, &devices).unwrap();
+            let (a, reset) = (device(&sizes, "MN0").w as f64, device(&sizes, "MN1").w as f64);
+            let unit = size(&unit_nand, &devices).unwrap();
+            let (n0, n1) = (device(&unit, "MN0").w as f64, device(&unit, "MN1").w as f64);
+            assert_eq!(n0, n1);
+
+            // each width is within 5 nm of its exact value, which bounds each 1/w by 5/w^2
+            let slack = 5.0 / (a * a) + 5.0 / (reset * reset) + 2.0 * 5.0 / (n0 * n0);
+            let difference = (1.0 / a + 1.0 / reset - 2.0 / n0).abs();
+            assert!(difference <= slack, "P/N {ratio}: A {a} nm, RESET_B {reset} nm, unit NAND2 {n0} nm");
+            // RESET_B is twice A before rounding, so 2 x 5 nm and 5 nm apart at most after it
+            assert!((reset - 2.0 * a).abs() <= 15.0, "P/N {ratio}: A {a} nm, RESET_B {reset} nm");
+        }
+    }
+
+    #[test]
+    fn asymmetry_the_estimator_refuses_names_the_key() {
+        // a width of one unit leaves nothing for RESET_B
+        let error = format!("{:#}", size(&NAND.replace("A=3/2", "A=1"), &devices(2.0)).unwrap_err());
+        assert!(error.contains("key asym") && error.contains("leaves no resistance"), "{error}");
+        let inverter = HS.replace("skew = \"hi\"", "asym = \"A=3/2\"\nskew = \"hi\"");
+        let error = format!("{:#}", size(&inverter, &devices(2.0)).unwrap_err());
+        assert!(error.contains("key asym") && error.contains("in no series stack"), "{error}");
+    }
+
+    #[test]
+    fn garbled_asymmetry_is_refused() {
+        for (asym, says) in [
+            ("A", "INPUT=WIDTH"),
+            ("A=", "not a number"),
+            ("A=wide", "not a number"),
+            ("A=3/0", "divides by zero"),
+            ("A=0", "must be positive"),
+            ("A=-3/2", "must be positive"),
+            ("B=3/2", "not in inputs"),
+        ] {
+            let error = parse_error(&NAND.replace("A=3/2", asym));
+            assert!(error.contains("key asym") && error.contains(says), "{asym}: {error}");
+        }
+        assert!(parse_error(&NAND.replace("asym = \"A=3/2\"", "asym = 1.5")).contains("asym"));
+    }
+
+    #[test]
+    fn function_must_equal_the_pull_down() {
+        assert!(Cell::parse(&NAND.replace("!(A&RESET_B)", "!(RESET_B&A)")).is_ok());
+        let error = parse_error(&NAND.replace("!(A&RESET_B)", "!(A|RESET_B)"));
+        assert!(error.contains("key function") && error.contains("differs from pull_down"), "{error}");
+        assert!(error.contains("A=1 RESET_B=0"), "{error}");
+        let error = parse_error(&NAND.replace("!(A&RESET_B)", "!(A&B)"));
+        assert!(error.contains("key function") && error.contains("reads B"), "{error}");
+        assert!(parse_error(&NAND.replace("!(A&RESET_B)", "A&RESET_B")).contains("key function"));
+
+        // a compound gate written in another order and grouping
+        let compound = NAND
+            .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
+            .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
+            .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
+            .replace("arrival = [\"RESET_B\", \"A\"]\n", "")
+            .replace("asym = \"A=3/2\"\n", "");
+        assert!(Cell::parse(&compound).is_ok(), "{}", parse_error(&compound));
+        let error = parse_error(&compound.replace("!((C|B)&A|D)", "!((C|B)&A&D)"));
+        assert!(error.contains("key function"), "{error}");
+    }
+
+    #[test]
+    fn inputs_must_name_the_pull_down_inputs() {
+        let error = parse_error(&NAND.replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\"]"));
+        assert!(error.contains("key inputs does not list RESET_B"), "{error}");
+        let error = parse_error(&NAND.replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"RESET_B\", \"C\"]"));
+        assert!(error.contains("key inputs lists C"), "{error}");
+        let error = parse_error(&NAND.replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"RESET_B\", \"A\"]"));
+        assert!(error.contains("key inputs: A is listed twice"), "{error}");
+        let error = parse_error(&NAND.replace("\"RESET_B\"", "\"n1\"").replace("RESET_B", "n1"));
+        assert!(error.contains("internal stack node"), "{error}");
+    }
+
+    #[test]
+    fn arrival_must_name_every_input_once() {
+        let error = parse_error(&NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"RESET_B\", \"A\", \"C\"]"));
+        assert!(error.contains("key arrival") && error.contains("names C"), "{error}");
+        let error = parse_error(&NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"A\"]"));
+        assert!(error.contains("key arrival") && error.contains("input RESET_B once"), "{error}");
+        let error = parse_error(&NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = \"A\""));
+        assert!(error.contains("arrival"), "{error}");
+        assert!(Cell::parse(&HS.replace("skew = \"hi\"", "arrival = [\"A\"]\nskew = \"hi\"")).is_ok());
+    }
+
+    #[test]
+    fn fixed_sizes_are_for_single_input_cells() {
+        let fixed = format!("{NAND}\n[sizes]\nnmos_w_um = 0.96\npmos_w_um = 1.24\n");
+        let error = parse_error(&fixed);
+        assert!(error.contains("key sizes") && error.contains("2 inputs"), "{error}");
+    }
+
+    #[test]
+    fn nand_ports_keep_the_schematic_order() {
+        assert_eq!(Cell::parse(NAND).unwrap().ports(), vec!["A", "RESET_B", "Y", "VDD", "VSS"]);
+    }
+
+    #[test]
+    #[should_panic(expected = "gs_nand2rst_1 has inputs A, RESET_B, and this step places and draws single-input cells only")]
+    fn single_input_callers_stop_on_a_nand() {
+        Cell::parse(NAND).unwrap().input();
     }
 
     #[test]
