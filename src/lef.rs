@@ -33,7 +33,6 @@ pub fn write_lef(cell: &Cell, sizes: &Sizes, drawing: &Drawing, rules: &Rules, g
     out.push_str("  SYMMETRY X Y ;\n");
     let _ = writeln!(out, "  SITE {} ;", rules.site.name);
 
-    let gate_area: Nm = sizes.devices.iter().map(|device| device.w * device.l).sum();
     for port in cell.ports() {
         let _ = writeln!(out, "  PIN {port}");
         let (direction, usage) = if cell.inputs.contains(&port) {
@@ -51,6 +50,8 @@ pub fn write_lef(cell: &Cell, sizes: &Sizes, drawing: &Drawing, rules: &Rules, g
             out.push_str("    SHAPE ABUTMENT ;\n");
         }
         if cell.inputs.contains(&port) {
+            let gate_area: Nm =
+                sizes.devices.iter().filter(|device| device.gate == port).map(|device| device.w * device.l).sum();
             out.push_str("    ANTENNAMODEL OXIDE1 ;\n");
             let _ = writeln!(out, "      ANTENNAGATEAREA {} LAYER Metal1 ;", area_um2(gate_area));
         }
