@@ -187,7 +187,7 @@ impl Project {
     fn views(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
         write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))?;
-        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &views::write_verilog(cell, "geslice views"))
+        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &views::write_verilog(cell, "geslice views")?)
     }
 }
 
