@@ -112,6 +112,63 @@ fn steps_out_of_order_name_the_missing_step() {
     std::fs::remove_dir_all(&root).unwrap();
 }
 
+#[test]
+fn nand_sizes_put_a_next_to_the_output_and_its_views_hold_the_function() {
+    let root = project_copy("nand");
+    let (ok, error) = geslice(&root, &["size", "gs_nand2rst_1"]);
+    assert!(ok, "{error}");
+    let text = std::fs::read_to_string(root.join("build/gs_nand2rst_1/sizes.json")).unwrap();
+    let sizes: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let devices: Vec<(String, String, String, String, String)> = sizes["devices"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|device| {
+            let field = |key: &str| device[key].as_str().unwrap().to_string();
+            (field("name"), field("kind"), field("drain"), field("gate"), field("source"))
+        })
+        .collect();
+    let expected = [
+        ("MN0", "nmos", "Y", "A", "n1"),
+        ("MN1", "nmos", "n1", "RESET_B", "VSS"),
+        ("MP0", "pmos", "Y", "A", "VDD"),
+        ("MP1", "pmos", "Y", "RESET_B", "VDD"),
+    ];
+    let expected: Vec<_> = expected
+        .iter()
+        .map(|(a, b, c, d, e)| (a.to_string(), b.to_string(), c.to_string(), d.to_string(), e.to_string()))
+        .collect();
+    assert_eq!(devices, expected, "{text}");
+
+    let (ok, error) = geslice(&root, &["views", "gs_nand2rst_1"]);
+    assert!(ok, "{error}");
+    let verilog = std::fs::read_to_string(root.join("build/verilog/gs_nand2rst_1.v")).unwrap();
+    assert!(verilog.contains("module gs_nand2rst_1 (Y, A, RESET_B);") && verilog.contains("assign Y = ~(A & RESET_B);"), "{verilog}");
+    let spice = std::fs::read_to_string(root.join("build/spice/gs_nand2rst_1.spice")).unwrap();
+    assert!(spice.contains("\n.subckt gs_nand2rst_1 A RESET_B Y VDD VSS\n"), "{spice}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn nand_source_errors_name_the_file_and_key() {
+    let root = project_copy("nand-keys");
+    let cell = root.join("cells/gs_nand2rst_1.toml");
+    let original = std::fs::read_to_string(&cell).unwrap();
+    for (from, to, says) in [
+        ("!(A&RESET_B)", "!(A|RESET_B)", "key function"),
+        ("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\"]", "key inputs"),
+        ("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"RESET_B\"]", "key arrival"),
+        ("A=3/2", "A=3/", "key asym"),
+        ("A=3/2", "A=1/2", "key asym"),
+    ] {
+        std::fs::write(&cell, original.replace(from, to)).unwrap();
+        let (ok, error) = geslice(&root, &["size", "gs_nand2rst_1"]);
+        assert!(!ok && error.contains("gs_nand2rst_1") && error.contains(says), "{to}: {error}");
+        assert!(!root.join("build/gs_nand2rst_1/sizes.json").exists(), "{to}");
+    }
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
 fn fit_with(tag: &str, deck: &str, setup: impl FnOnce(&mut Command)) -> (bool, String, bool) {
     let root = project_copy(tag);
     std::fs::create_dir_all(root.join("benches")).unwrap();
