@@ -1,4 +1,4 @@
-CELLS := gs_invhs_1 gs_invls_1
+CELLS := gs_invhs_1 gs_invls_1 gs_nand2rst_1
 TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml
 VIEWS := lef spice verilog
 

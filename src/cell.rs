@@ -40,8 +40,21 @@ pub struct Cell {
     pub skew: Skew,
     pub nearest_kit_cell: String,
     pub sizes: Option<FixedSizes>,
+    /// devices grown past the estimator's width, each with the reason
+    #[serde(default)]
+    pub widen: Vec<Widen>,
     #[serde(skip)]
     pub source: PathBuf,
+}
+
+/// One input's devices of one kind, grown by a factor after the estimator has sized the gate.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Widen {
+    pub input: String,
+    pub kind: Kind,
+    pub factor: String,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
@@ -81,6 +94,7 @@ pub struct Sizes {
 }
 
 impl Sizes {
+    #[cfg(test)]
     pub fn device(&self, kind: Kind) -> Result<&Device> {
         self.devices
             .iter()
@@ -195,6 +209,7 @@ impl Cell {
             order::order(&network, arrival).context("key arrival")?;
         }
         cell.asymmetry()?;
+        cell.widening()?;
         if let Some(sizes) = &cell.sizes {
             if cell.inputs.len() != 1 {
                 bail!("key sizes: fixed widths are for single-input cells, and {} has {} inputs", cell.name, cell.inputs.len());
@@ -208,17 +223,6 @@ impl Cell {
 
     /// The input of a single-input cell. Placing and drawing still take one gate column, so a
     /// cell with several inputs stops here with its name rather than being placed as an inverter.
-    pub fn input(&self) -> &str {
-        match self.inputs.as_slice() {
-            [only] => only,
-            inputs => panic!(
-                "{} has inputs {}, and this step places and draws single-input cells only",
-                self.name,
-                inputs.join(", ")
-            ),
-        }
-    }
-
     /// The pull-down network with its stacks in arrival order, or as written without an arrival list.
     pub fn network(&self) -> Result<Network> {
         let network = Network::parse(&self.pull_down).context("key pull_down")?;
@@ -246,6 +250,28 @@ impl Cell {
         Ok(Some((input.to_string(), width)))
     }
 
+    /// The widen entries with their factors, each naming an input once for each kind.
+    pub fn widening(&self) -> Result<Vec<(String, Kind, Q)>> {
+        let mut out: Vec<(String, Kind, Q)> = Vec::new();
+        for entry in &self.widen {
+            if !self.inputs.contains(&entry.input) {
+                bail!("key widen: {:?} is not in inputs", entry.input);
+            }
+            if out.iter().any(|(input, kind, _)| *input == entry.input && *kind == entry.kind) {
+                bail!("key widen: the {:?} devices of {} are widened twice", entry.kind, entry.input);
+            }
+            let factor = parse_q(&entry.factor).with_context(|| format!("key widen: factor {:?}", entry.factor))?;
+            if factor <= Q::from_integer(1) {
+                bail!("key widen: factor {:?} of {} must exceed 1", entry.factor, entry.input);
+            }
+            if entry.reason.trim().is_empty() {
+                bail!("key widen: the widening of {} needs a reason", entry.input);
+            }
+            out.push((entry.input.clone(), entry.kind, factor));
+        }
+        Ok(out)
+    }
+
     /// Ports in the schematic's order: inputs, output, supplies.
     pub fn ports(&self) -> Vec<String> {
         let mut ports = self.inputs.clone();
@@ -263,10 +289,16 @@ impl Cell {
         let network = self.network()?;
         let asym = self.asymmetry()?;
         let sizing = Sizing { pn: m, skew: self.skew, asym: asym.clone() };
-        let gate = match &self.asym {
+        let mut gate = match &self.asym {
             Some(text) => Gate::size(&network, &sizing).with_context(|| format!("{}: key asym = {text:?}", self.name))?,
             None => Gate::size(&network, &sizing)?,
         };
+        let widening = self.widening().with_context(|| format!("in cell {}", self.name))?;
+        for (input, kind, factor) in &widening {
+            for transistor in gate.transistors.iter_mut().filter(|t| t.input == *input && t.kind == *kind) {
+                transistor.width *= *factor;
+            }
+        }
 
         // widths on the 10 nm step, half up
         let step = 2 * rules.grid;
@@ -289,6 +321,10 @@ impl Cell {
                 let mut parts = vec![format!("estimator: {skew}")];
                 if let Some((input, width)) = &asym {
                     parts.push(format!("{input} asymmetric at {width} unit widths with its stack's resistance kept"));
+                }
+                for (input, kind, factor) in &widening {
+                    let kind = if *kind == Kind::Nmos { "nMOS" } else { "pMOS" };
+                    parts.push(format!("{input} {kind} widened {factor} times"));
                 }
                 if let Some(arrival) = &self.arrival {
                     parts.push(format!("stacks in arrival order {} (latest next to {})", arrival.join(", "), self.output));
@@ -500,7 +536,8 @@ mod tests {
         // unit nMOS 620 nm at P/N 2: A is 3/2 of it, and 1/wA + 1/wR = 1/620 leaves RESET_B three units
         let sizes = size(NAND, &devices(2.0)).unwrap();
         assert_eq!((device(&sizes, "MN0").w, device(&sizes, "MN1").w), (930, 1860));
-        assert_eq!((device(&sizes, "MP0").w, device(&sizes, "MP1").w), (1240, 1240));
+        // the cell widens the pMOS of RESET_B two times
+        assert_eq!((device(&sizes, "MP0").w, device(&sizes, "MP1").w), (1240, 2480));
 
         let unit_nand = NAND.replace("asym = \"A=3/2\"\n", "");
         for ratio in [2.0, 1240.0 / 633.6, 1240.0 / 611.0, 1240.0 / 655.0] {
@@ -528,6 +565,33 @@ mod tests {
         let inverter = HS.replace("skew = \"hi\"", "asym = \"A=3/2\"\nskew = \"hi\"");
         let error = format!("{:#}", size(&inverter, &devices(2.0)).unwrap_err());
         assert!(error.contains("key asym") && error.contains("in no series stack"), "{error}");
+    }
+
+    #[test]
+    fn widening_grows_one_input_of_one_kind() {
+        let sizes = size(NAND, &devices(2.0)).unwrap();
+        assert_eq!(device(&sizes, "MP1").w, 2 * device(&sizes, "MP0").w);
+        assert!(sizes.rule.contains("RESET_B pMOS widened 2 times"), "{}", sizes.rule);
+        let plain = NAND.replace("factor = \"2\"", "factor = \"3/2\"");
+        let sizes = size(&plain, &devices(2.0)).unwrap();
+        assert_eq!(2 * device(&sizes, "MP1").w, 3 * device(&sizes, "MP0").w);
+    }
+
+    #[test]
+    fn garbled_widening_is_refused() {
+        for (from, to, says) in [
+            ("input = \"RESET_B\"", "input = \"B\"", "\"B\" is not in inputs"),
+            ("factor = \"2\"", "factor = \"1\"", "must exceed 1"),
+            ("factor = \"2\"", "factor = \"two\"", "key widen: factor"),
+            ("kind = \"pmos\"", "kind = \"pnp\"", "kind"),
+        ] {
+            let error = parse_error(&NAND.replace(from, to));
+            assert!(error.contains(says), "{from} -> {to}: {error}");
+        }
+        let twice = format!("{NAND}\n[[widen]]\ninput = \"RESET_B\"\nkind = \"pmos\"\nfactor = \"3\"\nreason = \"again\"\n");
+        assert!(parse_error(&twice).contains("widened twice"));
+        let silent = NAND.replace("reason = \"", "reason = \" \"\nsaid = \"");
+        assert!(parse_error(&silent).contains("said"));
     }
 
     #[test]
@@ -559,6 +623,9 @@ mod tests {
 
         // a compound gate written in another order and grouping
         let compound = NAND
+            .split("\n[[widen]]")
+            .next()
+            .unwrap()
             .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
             .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
             .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
@@ -602,12 +669,6 @@ mod tests {
     #[test]
     fn nand_ports_keep_the_schematic_order() {
         assert_eq!(Cell::parse(NAND).unwrap().ports(), vec!["A", "RESET_B", "Y", "VDD", "VSS"]);
-    }
-
-    #[test]
-    #[should_panic(expected = "gs_nand2rst_1 has inputs A, RESET_B, and this step places and draws single-input cells only")]
-    fn single_input_callers_stop_on_a_nand() {
-        Cell::parse(NAND).unwrap().input();
     }
 
     #[test]

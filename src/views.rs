@@ -154,7 +154,7 @@ mod tests {
         assert!(lines.contains(&"XMN0 Y A n1 VSS sg13_lv_nmos w=0.95u l=0.13u ng=1 m=1"), "{text}");
         assert!(lines.contains(&"XMN1 n1 RESET_B VSS VSS sg13_lv_nmos w=1.9u l=0.13u ng=1 m=1"), "{text}");
         assert!(lines.contains(&"XMP0 Y A VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1"), "{text}");
-        assert!(lines.contains(&"XMP1 Y RESET_B VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1"), "{text}");
+        assert!(lines.contains(&"XMP1 Y RESET_B VDD VDD sg13_lv_pmos w=2.48u l=0.13u ng=1 m=1"), "{text}");
     }
 
     #[test]
@@ -170,6 +170,9 @@ mod tests {
     #[test]
     fn verilog_of_a_compound_gate_keeps_its_grouping() {
         let source = NAND
+            .split("\n[[widen]]")
+            .next()
+            .unwrap()
             .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
             .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
             .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
@@ -207,7 +210,7 @@ mod tests {
         assert_eq!(text.matches("DIRECTION INPUT ;").count(), 2);
 
         // each input's antenna gate area is that of its own two devices
-        for (pin, area) in [("A", (950 + 1240) * 130), ("RESET_B", (1900 + 1240) * 130)] {
+        for (pin, area) in [("A", (950 + 1240) * 130), ("RESET_B", (1900 + 2480) * 130)] {
             let own: Nm = sizes.devices.iter().filter(|d| d.gate == pin).map(|d| d.w * d.l).sum();
             assert_eq!(own, area);
             let line = format!("ANTENNAGATEAREA {:.4} LAYER Metal1", area as f64 / 1.0e6);
