@@ -6,7 +6,7 @@ GESLICE := target/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library template views check test signoff devices bench clean
+.PHONY: all library template views check test signoff devices bench clean print-cells
 
 all: library template
 
@@ -45,6 +45,9 @@ devices: $(GESLICE)
 
 bench:
 	bash .ci/stages.sh runs/ci-times.csv
+
+print-cells:
+	@echo $(CELLS)
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ stage build cargo build --release --locked
 stage unit-tests cargo test --release --locked
 stage bridge-tests "${PYTHON:-python3}" -m pytest -q bridge/tests tests
 stage draw make GESLICE=build/target/release/geslice all
+for cell in $(make -s print-cells); do
+  stage place-$cell build/target/release/geslice place $cell
+done
 stage extract signoff extract signoff/geslice.toml
 stage signoff-template signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
 stage signoff signoff run signoff/geslice.toml

@@ -124,5 +124,6 @@ it does not choose the proportion by itself. A narrower pMOS on A was not
 taken, because it slows the rising output of the fast input.
 
 The estimator sizes both pMOS at 1.24 um, so the wider pMOS of RESET_B is a
-size of the cell and not of ``--asym``. ``tests/cases/gs_nand2rst_1_trial.spice``
-holds these sizes for the bench tests until the cell's netlist is generated.
+size of the cell and not of ``--asym``. The cell source states it in a
+``[[widen]]`` entry with its reason, and ``geslice size`` applies it after the
+estimator, so the generated schematic carries the chosen sizes.

@@ -418,11 +418,19 @@ pub mod tests {
 
     #[test]
     fn width_matches_a_count_of_columns() {
-        // source contact, gate, drain contact: one column in three vertical tracks
+        // one gate column: contacts at 0.45 and 0.96 um, diffusion to 1.11 um and half of Act.b
+        // to 1.215 um, which rounds up to three sites
         for source in CELLS {
             let (_, _, drawing) = drawn(source);
             assert_eq!(drawing.width, 1440);
         }
+
+        // the NAND has three columns (A, and RESET_B in two fingers of 0.95 um): the last contact
+        // at 0.45 + 3 x 0.51 = 1.98 um, diffusion to 2.13 um and 2.235 um with half of Act.b, five sites
+        let (_, sizes, drawing) = drawn(include_str!("../cells/gs_nand2rst_1.toml"));
+        let fingers: usize = sizes.devices.iter().filter(|d| d.kind == Kind::Nmos).map(|d| (d.w as usize + 959) / 960).sum();
+        assert_eq!(fingers, 3);
+        assert_eq!(drawing.width, 2400);
     }
 
     #[test]

@@ -5,7 +5,7 @@
 .temp 27
 
 * the trial schematic until ../../spice/gs_nand2rst_1.spice is generated
-.include gs_nand2rst_1_trial.spice
+.include ../../spice/gs_nand2rst_1.spice
 .include ../../benches/nand.sp
 
 .end
