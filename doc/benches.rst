@@ -25,13 +25,11 @@ figures that the deck prints as ``name = value``.
    * - ``nand_cap_ratio``
      - ``nand.cap_ratio``
      - ``benches/nand.sp``
-     - Passes at all three corners on a trial schematic. Waits for
-       ``gs_nand2rst_1``.
+     - Passes at all three corners.
    * - ``nand_fast_input``
      - ``nand.fast_ratio``
      - ``benches/nand.sp``
-     - Passes at all three corners on a trial schematic. Waits for
-       ``gs_nand2rst_1``.
+     - Passes at all three corners.
    * - ``trim_step``
      - ``trim.step_pct``
      - none yet
@@ -139,9 +137,33 @@ source over that drawn by the A source. Each charge is the mean over the
 rising and the falling edge of the input, integrated in 1 ns windows, because
 the two edges of RESET_B differ by about 3 %.
 
-``tests/test_nand_bench.py`` runs the deck on the trial schematic at the three
+signoff runs the deck on the netlist of ``gs_nand2rst_1`` extracted with wire
+resistance. The signoff run of 2026-12-20 gave
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - ``fast_ratio``
+     - ``cap_ratio``
+   * - ``typ_1p20V_27C``
+     - 0.8868
+     - 1.7807
+   * - ``slow_1p08V_125C``
+     - 0.8494
+     - 1.7683
+   * - ``fast_1p32V_m40C``
+     - 0.9480
+     - 1.7936
+
+and the planted faults read 1.174 to 1.194 for ``fast_ratio`` with the stack
+reversed and 0.571 to 0.580 for ``cap_ratio`` with the inputs swapped.
+
+``tests/test_nand_bench.py`` runs the deck on the cell's schematic at the three
 corners (sizes and trials in the NAND sizing trials page) and checks each
-figure against a second estimate.
+figure against a second estimate. The figures below were taken on the trial
+schematic, which held the same widths with the RESET_B devices in two fingers.
 
 .. list-table::
    :header-rows: 1

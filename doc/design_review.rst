@@ -111,7 +111,11 @@ fix at this commit.
        0.44 um rail, where M1.b needs 0.18.
      - Horizontal Metal1 tracks inside a cell are 0.84 to 2.94 um.
      - Covered. ``src/template.rs`` derives the tracks from M1.b and the rails,
-       with a unit test, and signoff's drc passes on the drawn cells.
+       with a unit test. The placement model routes on those six rows alone,
+       and its strap and pin rows keep M1.b to the next row
+       (``bridge/tests/test_place.py`` and the unit tests of
+       ``src/place.rs``). Signoff's drc passes on all three drawn cells (run
+       of 2026-12-20).
    * - R10
      - major
      - In a chain of identical stages the skew ratio reads 0.92 to 0.99 for
@@ -132,9 +136,12 @@ fix at this commit.
        gives 0.95 to 0.96 at tt.
      - The bound is 1.0, which still fails the reversed stack (1.30 to 1.36)
        by 0.3.
-     - Not landed. The NAND bench comes with ``gs_nand2rst_1`` (pending rows
-       ``geslice:spec:nand_cap_ratio`` and ``geslice:spec:nand_fast_input``).
-       The bound now holds at the fast corner too (R15).
+     - Covered. ``benches/nand.sp`` on the netlist of ``gs_nand2rst_1``
+       extracted with wire resistance gave ``nand_fast_input`` 0.887, 0.849
+       and 0.948 at the typical, slow and fast corners, and the planted
+       reversed stack gave 1.174 to 1.194 (signoff run of 2026-12-20).
+       ``tests/test_nand_bench.py`` repeats the bench on the schematic and
+       checks that the reversed stack reads above 1.0 at every corner.
 
 Second review
 -------------
@@ -212,8 +219,12 @@ reviewer's and were not simulated again here.
        schematic trials at all three corners before it is drawn, with margin
        at ff. If no sizing meets both rows, the row stays pending with the
        records of three attempts and the miss is reported.
-     - Not landed. The trials come with ``gs_nand2rst_1``
-       (``plan:cell:gs_nand2rst_1``, ``geslice:spec:nand_fast_input``).
+     - Covered. The trials of the reference manual's NAND sizing trials page
+       ran 17 sizings at the three corners. With both pMOS at 1.24 um,
+       ``A=4/3``, ``7/5``, ``10/7`` and ``3/2`` each miss a row at the fast
+       corner. ``A=3/2`` with the RESET_B pMOS widened to 2.48 um gave 0.949
+       and 1.759 there on the schematic, and 0.948 and 1.794 after extraction
+       (signoff run of 2026-12-20).
    * - R16
      - major
      - Three corners make the constraint line 1.5 times longer. Six 4 x 4
