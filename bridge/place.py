@@ -2,6 +2,8 @@
 import json
 import sys
 
+from request import RequestError, check_integer, check_keys, load
+
 try:
     import z3
 except ImportError as error:
@@ -16,39 +18,6 @@ REQUEST_KEYS = (
 )
 DEVICE_KEYS = ("name", "kind", "gate", "drain", "source", "options")
 HEIGHT_KEYS = ("signal", "kept")
-
-
-class RequestError(Exception):
-    pass
-
-
-def reject_duplicates(pairs):
-    result = {}
-    for key, value in pairs:
-        if key in result:
-            raise RequestError(f"duplicate key {key!r}")
-        result[key] = value
-    return result
-
-
-def check_keys(item, keys, where):
-    if not isinstance(item, dict):
-        raise RequestError(f"{where}: expected an object")
-    for key in item:
-        if key not in keys:
-            raise RequestError(f"unknown key {key!r} in {where}")
-    for key in keys:
-        if key not in item:
-            raise RequestError(f"missing key {key!r} in {where}")
-
-
-def check_integer(value, where, low, high):
-    # bool is a subclass of int, so the type is compared exactly
-    if type(value) is not int:
-        raise RequestError(f"{where}: expected an integer, got {json.dumps(value)}")
-    if not low <= value <= high:
-        raise RequestError(f"{where}: {value} is outside {low} to {high}")
-    return value
 
 
 def check_name(value, where):
@@ -161,13 +130,7 @@ def check_request(request):
 
 
 def parse_request(data):
-    try:
-        request = json.loads(data, object_pairs_hook=reject_duplicates)
-    except RequestError as error:
-        raise RequestError(f"request has {error}") from None
-    except (ValueError, RecursionError) as error:
-        raise RequestError(f"request is not JSON: {error}") from None
-    return check_request(request)
+    return check_request(load(data))
 
 
 def pick(value, table, default):
@@ -245,7 +208,6 @@ class Model:
             options = device["options"]
             choose = [self.Bool(f"{device['name']}_option{o}") for o in range(len(options))]
             self.add(z3.PbEq([(c, 1) for c in choose], 1))
-            device["choose"] = choose
             most = max(len(option) for option in options)
             previous = None
             for i in range(most):
@@ -264,7 +226,7 @@ class Model:
                     "flip": self.Bool(f"{device['name']}_{i}_flip"),
                 }
                 self.add(z3.And(finger["column"] >= 0, finger["column"] < self.columns))
-                # fingers of one device with equal heights are interchangeable, so they keep their order
+                # fingers of one device differ by one grid step at most, so they keep their order
                 if previous is not None:
                     self.add(z3.Implies(active, previous["column"] < finger["column"]))
                 self.fingers.append(finger)
@@ -327,10 +289,9 @@ class Model:
     def gates(self):
         self.gate_at = [self.Int(f"column{c}_gate") for c in range(self.columns)]
         for c in range(self.columns):
-            holders = [f for f in self.fingers]
-            for f in holders:
+            for f in self.fingers:
                 self.add(z3.Implies(self.at(f, c), self.gate_at[c] == self.id[f["device"]["gate"]]))
-            self.add(z3.Implies(z3.Not(self.any([self.at(f, c) for f in holders])), self.gate_at[c] == NONE))
+            self.add(z3.Implies(z3.Not(self.any([self.at(f, c) for f in self.fingers])), self.gate_at[c] == NONE))
 
         # the columns of one input form one run, joined by a poly bar on the gate row
         self.first, self.last = {}, {}

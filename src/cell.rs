@@ -622,15 +622,7 @@ mod tests {
         assert!(parse_error(&NAND.replace("!(A&RESET_B)", "A&RESET_B")).contains("key function"));
 
         // a compound gate written in another order and grouping
-        let compound = NAND
-            .split("\n[[widen]]")
-            .next()
-            .unwrap()
-            .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
-            .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
-            .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
-            .replace("arrival = [\"RESET_B\", \"A\"]\n", "")
-            .replace("asym = \"A=3/2\"\n", "");
+        let compound = crate::fixtures::compound_gate();
         assert!(Cell::parse(&compound).is_ok(), "{}", parse_error(&compound));
         let error = parse_error(&compound.replace("!((C|B)&A|D)", "!((C|B)&A&D)"));
         assert!(error.contains("key function"), "{error}");

@@ -4,7 +4,7 @@ use serde::Serialize;
 use std::collections::BTreeMap;
 
 use crate::cell::{Cell, Device, Kind, Sizes};
-use crate::place::{Grid, Placement};
+use crate::place::{self, Grid, Placement};
 use crate::tech::{Nm, Rules};
 use crate::template::{contact_column, Span, Template};
 
@@ -65,9 +65,7 @@ struct Placed<'a> {
 
 /// Every rectangle of a placed cell, from its placement, sizes and the template.
 pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Template, rules: &Rules) -> Result<Drawing> {
-    if placement.cell != cell.name || sizes.cell != cell.name {
-        bail!("{}: placement or sizes belong to another cell", cell.name);
-    }
+    place::check(cell, sizes, placement)?;
     let grid = Grid::derive(template, rules)?;
     let rows = template.tracks_y.len();
     let width = template.width(placement.width_tracks);
@@ -80,18 +78,15 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
         bail!("{}: {} columns do not fit in {} tracks", cell.name, placement.columns, placement.width_tracks);
     }
 
-    let mut fingers: Vec<Placed> = Vec::new();
-    for finger in &placement.fingers {
-        let device = sizes
-            .devices
-            .iter()
-            .find(|d| d.name == finger.device)
-            .with_context(|| format!("{}: placement holds unknown device {}", cell.name, finger.device))?;
-        if finger.column >= placement.columns {
-            bail!("{}: finger {} of {} lies outside the columns", cell.name, finger.index, device.name);
-        }
-        fingers.push(Placed { device, column: finger.column, w: finger.w });
-    }
+    // every finger names a device of the sizes, as place::check found
+    let fingers: Vec<Placed> = placement
+        .fingers
+        .iter()
+        .filter_map(|finger| {
+            let device = sizes.devices.iter().find(|d| d.name == finger.device)?;
+            Some(Placed { device, column: finger.column, w: finger.w })
+        })
+        .collect();
     let at = |kind: Kind, column: usize| fingers.iter().find(|f| f.device.kind == kind && f.column == column);
 
     let mut shapes = Vec::new();
@@ -228,9 +223,11 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             }
             let y = template.tracks_y[trunk.row];
             if station.metal2 {
+                // the run starts on the strap's row deepest in the band, as the model has it
+                let signal = grid.signal_rows(kind, common, template, rules)?;
                 let deep = match kind {
-                    Kind::Nmos => 0,
-                    Kind::Pmos => rows - 1,
+                    Kind::Nmos => signal[0],
+                    Kind::Pmos => signal[signal.len() - 1],
                 };
                 metal2_runs.push((station.net.clone(), station.lane, template.tracks_y[deep], y));
                 features.entry(station.net.clone()).or_default().push(around(grid.track(station.lane, template), grid.via_landing.0));

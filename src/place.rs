@@ -382,13 +382,19 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
     Ok(serde_json::to_string_pretty(&request)?)
 }
 
-/// Reads the bridge's reply and checks it against the sizes: every device's fingers add up to its
-/// width, and no row holds two fingers in one column.
+/// Reads the bridge's reply and checks it against the sizes.
 pub fn read_reply(cell: &Cell, sizes: &Sizes, text: &str) -> Result<Placement> {
     let placement: Placement =
         serde_json::from_str(text).with_context(|| format!("{}: malformed reply from bridge/place.py", cell.name))?;
-    if placement.cell != cell.name {
-        bail!("{}: the placement reply names cell {}", cell.name, placement.cell);
+    check(cell, sizes, &placement)?;
+    Ok(placement)
+}
+
+/// A placement belongs to the cell and its sizes: every device's fingers add up to its width, and
+/// no row holds two fingers in one column or a finger outside the columns.
+pub fn check(cell: &Cell, sizes: &Sizes, placement: &Placement) -> Result<()> {
+    if placement.cell != cell.name || sizes.cell != cell.name {
+        bail!("{}: the placement or the sizes belong to another cell", cell.name);
     }
     for device in &sizes.devices {
         let total: Nm = placement.fingers.iter().filter(|f| f.device == device.name).map(|f| f.w).sum();
@@ -410,7 +416,7 @@ pub fn read_reply(cell: &Cell, sizes: &Sizes, text: &str) -> Result<Placement> {
             bail!("{}: column {} of the {:?} row is taken twice or lies outside the cell", cell.name, finger.column, device.kind);
         }
     }
-    Ok(placement)
+    Ok(())
 }
 
 #[cfg(test)]

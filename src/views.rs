@@ -169,16 +169,7 @@ mod tests {
 
     #[test]
     fn verilog_of_a_compound_gate_keeps_its_grouping() {
-        let source = NAND
-            .split("\n[[widen]]")
-            .next()
-            .unwrap()
-            .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
-            .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
-            .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
-            .replace("arrival = [\"RESET_B\", \"A\"]\n", "")
-            .replace("asym = \"A=3/2\"\n", "")
-            .replace("output = \"Y\"", "output = \"Z\"");
+        let source = crate::fixtures::compound_gate().replace("output = \"Y\"", "output = \"Z\"");
         let cell = Cell::parse(&source).unwrap();
         let text = write_verilog(&cell, "geslice views").unwrap();
         assert!(text.contains("\n  assign Z = ~((C | B) & A | D);\n"), "{text}");
