@@ -221,8 +221,6 @@ impl Cell {
         Ok(cell)
     }
 
-    /// The input of a single-input cell. Placing and drawing still take one gate column, so a
-    /// cell with several inputs stops here with its name rather than being placed as an inverter.
     /// The pull-down network with its stacks in arrival order, or as written without an arrival list.
     pub fn network(&self) -> Result<Network> {
         let network = Network::parse(&self.pull_down).context("key pull_down")?;
@@ -590,8 +588,8 @@ mod tests {
         }
         let twice = format!("{NAND}\n[[widen]]\ninput = \"RESET_B\"\nkind = \"pmos\"\nfactor = \"3\"\nreason = \"again\"\n");
         assert!(parse_error(&twice).contains("widened twice"));
-        let silent = NAND.replace("reason = \"", "reason = \" \"\nsaid = \"");
-        assert!(parse_error(&silent).contains("said"));
+        let silent = format!("{}reason = \" \"\n", NAND.split("reason = ").next().unwrap());
+        assert!(parse_error(&silent).contains("needs a reason"), "{}", parse_error(&silent));
     }
 
     #[test]

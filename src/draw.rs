@@ -285,7 +285,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
 
     // trunks over every feature of their net
     for trunk in &placement.trunks {
-        if trunk.row >= rows || trunk.lanes[0] > trunk.lanes[1] || trunk.lanes[1] >= lanes.max(placement.width_tracks as usize) {
+        if trunk.row >= rows || trunk.lanes[0] > trunk.lanes[1] || trunk.lanes[1] >= lanes {
             bail!("{}: the trunk of {} has row {} and lanes {:?}", cell.name, trunk.net, trunk.row, trunk.lanes);
         }
         let Some(spans) = features.get(&trunk.net) else {
