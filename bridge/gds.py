@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-import json
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from request import RequestError, check_integer, check_keys, describe, load
+from request import RequestError, check_integer, check_keys, describe, load, serve
 
 try:
     import klayout.db as db
@@ -163,19 +162,7 @@ def write_gds(request):
 
 
 def main(argv=None, data=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        if argv:
-            raise RequestError("takes no arguments; the request is read from standard input")
-        if data is None:
-            data = sys.stdin.buffer.read()
-        summary = write_gds(parse_request(data))
-    except RequestError as error:
-        print(f"gds.py: {error}", file=sys.stderr)
-        return 1
-
-    print(json.dumps(summary))
-    return 0
+    return serve("gds.py", lambda text: write_gds(parse_request(text)), argv, data)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 import json
 import sys
 
-from request import RequestError, check_integer, check_keys, load
+from request import RequestError, check_integer, check_keys, load, serve
 
 try:
     import z3
@@ -548,19 +548,7 @@ def place(request):
 
 
 def main(argv=None, data=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        if argv:
-            raise RequestError("takes no arguments; the request is read from standard input")
-        if data is None:
-            data = sys.stdin.buffer.read()
-        reply = place(parse_request(data))
-    except RequestError as error:
-        print(f"place.py: {error}", file=sys.stderr)
-        return 1
-
-    print(json.dumps(reply, indent=1))
-    return 0
+    return serve("place.py", lambda text: place(parse_request(text)), argv, data, indent=1)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import json
+import sys
 
 JSON_TYPES = {
     bool: "boolean",
@@ -59,3 +60,21 @@ def load(data):
         raise RequestError(f"request has {error}") from None
     except (ValueError, RecursionError) as error:
         raise RequestError(f"request is not JSON: {error}") from None
+
+
+def serve(script, handle, argv=None, data=None, indent=None):
+    """Runs a bridge script: reads the request from standard input, prints the reply as JSON,
+    and gives a refused request as one line on standard error with exit status 1."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if argv:
+            raise RequestError("takes no arguments; the request is read from standard input")
+        if data is None:
+            data = sys.stdin.buffer.read()
+        reply = handle(data)
+    except RequestError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+
+    print(json.dumps(reply, indent=indent))
+    return 0
