@@ -1,299 +1,985 @@
-use std::fs::File;
+use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::time::{Duration, Instant};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
-use crate::tech::Devices;
+use crate::cell::Cell;
+use crate::effort::{parse_function, Network};
+use crate::ngspice::{jobs, kit_spiceinit, pool, run_ngspice};
 
-pub const DEVICES_DECK: &str = "benches/devices.sp";
+/// The kit's index grid: input slew from 20 to 80 % in ns, and output load in pF.
+pub const SLEWS_NS: [f64; 7] = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
+pub const LOADS_PF: [f64; 7] = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3];
 
-/// The figures that `benches/devices.sp` prints, in the order of `tech/devices.toml`.
-pub const DEVICE_CONSTANTS: [&str; 6] =
-    ["r_n_ohm_um", "r_p_ohm_um", "c_g_n_ff_um", "c_g_p_ff_um", "c_d_n_ff_um", "c_d_p_ff_um"];
+/// The kit's default_max_transition, the same at every corner.
+pub const MAX_TRANSITION_NS: f64 = 2.5074;
 
-/// Processes with the supply of their specification corner.
-const PROCESSES: [(&str, f64); 2] = [("tt", 1.2), ("ss", 1.08)];
-const TEMPERATURES: [f64; 4] = [-40.0, 27.0, 125.0, 150.0];
+/// A segment's midpoint becomes an index point where linear interpolation misses it by more.
+pub const BEND_TOLERANCE: f64 = 0.02;
 
-// a run takes about a second, so this only stops a hung ngspice
-const RUN_LIMIT: Duration = Duration::from_secs(120);
+/// Input slew and load at which pin capacitance is taken.
+pub const CAP_SLEW_NS: f64 = 0.0966;
+pub const CAP_LOAD_PF: f64 = 0.0234;
 
-/// One process, supply and temperature of a deck.
-#[derive(Debug, Clone, Copy)]
-pub struct Point {
-    pub process: &'static str,
+/// The output must end each edge's window within this share of the swing from its rail.
+const SETTLED: f64 = 0.01;
+
+/// A 20 to 80 % slew is 0.6 of a straight ramp from rail to rail.
+const RAMP_SHARE: f64 = 0.6;
+
+const FIRST_EDGE_NS: f64 = 0.1;
+
+/// One corner of the locked specification.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
     pub vdd: f64,
     pub temp: f64,
 }
 
-impl Point {
-    /// Run folder name, with m for a negative temperature (tt_m40).
-    pub fn folder(&self) -> String {
-        let temp = format!("{}", self.temp);
-        format!("{}_{}", self.process, temp.replace('-', "m"))
-    }
+/// The corners of `signoff/geslice.limits.toml`, in its order.
+pub fn corners(root: &Path) -> Result<Vec<Corner>> {
+    let path = root.join("signoff/geslice.limits.toml");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    parse_corners(&text).with_context(|| format!("in {}", path.display()))
 }
 
-impl std::fmt::Display for Point {
-    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
-        write!(formatter, "{} {} V {} C", self.process, self.vdd, self.temp)
-    }
-}
-
-pub fn device_points() -> Vec<Point> {
-    PROCESSES
-        .iter()
-        .flat_map(|&(process, vdd)| TEMPERATURES.iter().map(move |&temp| Point { process, vdd, temp }))
-        .collect()
-}
-
-/// Worker count from GESLICE_JOBS, else the core count.
-pub fn jobs() -> Result<usize> {
-    match std::env::var("GESLICE_JOBS") {
-        Ok(text) => match text.trim().parse::<usize>() {
-            Ok(count) if count > 0 => Ok(count),
-            _ => bail!("GESLICE_JOBS = {text:?} is not a positive whole number"),
-        },
-        Err(_) => Ok(std::thread::available_parallelism().map_or(1, |count| count.get())),
-    }
-}
-
-/// The kit's ngspice start-up file, which each run folder gets a copy of.
-pub fn kit_spiceinit() -> Result<PathBuf> {
-    let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set, so the kit's ngspice .spiceinit is missing")?;
-    let path = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-    if !path.is_file() {
-        bail!("the kit's ngspice .spiceinit is missing at {}", path.display());
-    }
-    Ok(path)
-}
-
-/// The version line of ngspice, such as ngspice-45.
-pub fn ngspice_version() -> Result<String> {
-    let output = Command::new("ngspice")
-        .arg("--version")
-        .output()
-        .context("ngspice is missing: cannot start ngspice --version")?;
-    let text = String::from_utf8_lossy(&output.stdout);
-    let line = text.lines().find(|line| line.contains("ngspice-")).context("ngspice --version printed no version")?;
-    let version = line.trim_matches(|c: char| c == '*' || c.is_whitespace());
-    Ok(version.split(" :").next().unwrap_or(version).trim().to_string())
-}
-
-/// A deck that sets the corner, temperature and supply of `point` and includes `bench`.
-pub fn wrapper_deck(title: &str, point: Point, bench: &Path) -> String {
-    format!(
-        "* {title}, {point}\n\
-         \n\
-         .lib cornerMOSlv.lib mos_{}\n\
-         .temp {}\n\
-         .param vdd={}\n\
-         .include {}\n\
-         \n\
-         .end\n",
-        point.process,
-        point.temp,
-        point.vdd,
-        bench.display()
-    )
-}
-
-/// Runs one deck in batch mode in `folder`, which gets the kit's .spiceinit, and returns the log.
-/// The log is kept as `ngspice.log` in the folder.
-pub fn run_ngspice(folder: &Path, deck_name: &str, deck: &str, spiceinit: &Path) -> Result<String> {
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    std::fs::copy(spiceinit, folder.join(".spiceinit"))
-        .with_context(|| format!("cannot copy the kit's {}", spiceinit.display()))?;
-    std::fs::write(folder.join(deck_name), deck).with_context(|| format!("cannot write {deck_name}"))?;
-
-    // the log is a file rather than a pipe, so a long log cannot stall ngspice
-    let log_path = folder.join("ngspice.log");
-    let log = File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
-    let mut child = Command::new("ngspice")
-        .arg("-b")
-        .arg(deck_name)
-        .current_dir(folder)
-        .env("PDK", "ihp-sg13g2")
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .spawn()
-        .context("ngspice is missing: cannot start ngspice")?;
-
-    let start = Instant::now();
-    let status = loop {
-        if let Some(status) = child.try_wait()? {
-            break status;
+fn parse_corners(text: &str) -> Result<Vec<Corner>> {
+    let table: toml::Table = toml::from_str(text)?;
+    let list = table.get("corner").and_then(toml::Value::as_array).context("no [[corner]] entries")?;
+    let number = |entry: &toml::Value, key: &str| -> Result<f64> {
+        match entry.get(key) {
+            Some(toml::Value::Float(value)) => Ok(*value),
+            Some(toml::Value::Integer(value)) => Ok(*value as f64),
+            _ => bail!("a [[corner]] has no number {key}"),
         }
-        if start.elapsed() > RUN_LIMIT {
-            let _ = child.kill();
-            let _ = child.wait();
-            bail!("ngspice ran longer than {} s and was stopped", RUN_LIMIT.as_secs());
-        }
-        std::thread::sleep(Duration::from_millis(20));
     };
-    let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
-
-    // ngspice exits 0 after some errors inside .control, so the log is read too
-    let trouble = text.lines().map(str::trim).find(|line| {
-        let lower = line.to_ascii_lowercase();
-        lower.starts_with("error") || lower.contains("failed")
-    });
-    if !status.success() || trouble.is_some() {
-        bail!("ngspice {}, {}", exit_text(status), trouble.unwrap_or("no error line in the log"));
-    }
-    Ok(text)
-}
-
-fn exit_text(status: std::process::ExitStatus) -> String {
-    match status.code() {
-        Some(code) => format!("exited with {code}"),
-        None => "was stopped by a signal".to_string(),
-    }
-}
-
-/// The value of a `name = value` line, which must be printed once.
-pub fn printed(log: &str, name: &str) -> Result<f64> {
-    let mut values = log.lines().filter_map(|line| line.split_once('=')).filter(|(key, _)| key.trim() == name);
-    let (_, text) = values.next().with_context(|| format!("printed no value for {name}"))?;
-    if values.next().is_some() {
-        bail!("printed {name} more than once");
-    }
-    text.trim().parse::<f64>().with_context(|| format!("printed {name} = {}, which is not a number", text.trim()))
-}
-
-/// A value with five significant digits.
-fn significant(value: f64) -> String {
-    let decimals = 4 - value.abs().log10().floor() as i32;
-    format!("{value:.*}", decimals.max(0) as usize)
-}
-
-/// Fits the device constants at every point and returns the text of `tech/devices.toml`.
-/// Runs go in `build/devices/PROCESS_TEMP/`, and any failed run fails the whole fit.
-pub fn fit_devices(root: &Path, build: &Path) -> Result<String> {
-    let deck = DEVICES_DECK;
-    let spiceinit = kit_spiceinit().with_context(|| format!("{deck} cannot run"))?;
-    let bench = std::fs::canonicalize(root.join(deck)).with_context(|| format!("cannot find {deck}"))?;
-    let version = ngspice_version().with_context(|| format!("{deck} cannot run"))?;
-    let day = Command::new("date")
-        .arg("+%F")
-        .output()
-        .ok()
-        .map(|out| String::from_utf8_lossy(&out.stdout).trim().to_string())
-        .filter(|day| !day.is_empty())
-        .context("cannot read the date for the run record")?;
-
-    // points are taken in turn by a few workers
-    let points = device_points();
-    let next = AtomicUsize::new(0);
-    let workers = jobs()?.min(points.len());
-    let mut results: Vec<(usize, Result<Vec<f64>>)> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|_| {
-                scope.spawn(|| {
-                    let mut done = Vec::new();
-                    loop {
-                        let index = next.fetch_add(1, Ordering::SeqCst);
-                        let Some(&point) = points.get(index) else { break done };
-                        let folder = build.join("devices").join(point.folder());
-                        let result = fit_point(&root.join(&folder), point, &bench, &spiceinit).map_err(|error| {
-                            anyhow!("{deck}, run {point}: {error:#} (see {})", folder.join("ngspice.log").display())
-                        });
-                        done.push((index, result));
-                    }
-                })
+    let text_of = |entry: &toml::Value, key: &str| -> Result<String> {
+        entry.get(key).and_then(toml::Value::as_str).map(str::to_string).with_context(|| format!("a [[corner]] has no {key}"))
+    };
+    list.iter()
+        .map(|entry| {
+            Ok(Corner {
+                name: text_of(entry, "name")?,
+                process: text_of(entry, "process")?,
+                vdd: number(entry, "vdd")?,
+                temp: number(entry, "temp")?,
             })
-            .collect();
-        handles.into_iter().flat_map(|handle| handle.join().expect("a fit worker panicked")).collect()
-    });
-    results.sort_by_key(|(index, _)| *index);
-
-    let failures: Vec<String> =
-        results.iter().filter_map(|(_, result)| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
-    if !failures.is_empty() {
-        bail!("{} of {} device fits failed, tech/devices.toml is left as it was:\n  {}", failures.len(), points.len(), failures.join("\n  "));
-    }
-
-    let mut text = format!("# Generated by geslice devices from {deck}; regenerate with make devices.\n");
-    for ((_, result), point) in results.iter().zip(&points) {
-        let values = result.as_ref().expect("failures were reported above");
-        text += &format!(
-            "\n[[fit]]\ndeck = \"{deck}\"\nrun = \"geslice devices, {version}, {day}\"\nprocess = \"{}\"\nvdd = {}\ntemp = {}\n",
-            point.process, point.vdd, point.temp
-        );
-        for (name, value) in DEVICE_CONSTANTS.iter().zip(values) {
-            text += &format!("{name} = {}\n", significant(*value));
-        }
-    }
-
-    // the written file must load as the flow will read it
-    let devices = Devices::parse(&text, "the fitted constants")?;
-    for point in &points {
-        devices.at(point.process, point.temp)?;
-    }
-    Ok(text)
-}
-
-fn fit_point(folder: &Path, point: Point, bench: &Path, spiceinit: &Path) -> Result<Vec<f64>> {
-    let deck = wrapper_deck("device constants", point, bench);
-    let log = run_ngspice(folder, "devices_run.sp", &deck, spiceinit)?;
-    DEVICE_CONSTANTS
-        .iter()
-        .map(|name| {
-            let value = printed(&log, name)?;
-            if !(value.is_finite() && value > 0.0) {
-                bail!("printed {name} = {value}, which is not a finite positive value");
-            }
-            Ok(value)
         })
         .collect()
 }
 
+/// One timing arc: an input, the levels of the other inputs, and whether the output follows.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Arc {
+    pub input: String,
+    pub side: Vec<(String, bool)>,
+    pub positive: bool,
+}
+
+impl Arc {
+    /// The side state as a Liberty condition, such as `RESET_B&!B`.
+    pub fn condition(&self) -> String {
+        let terms: Vec<String> =
+            self.side.iter().map(|(name, high)| if *high { name.clone() } else { format!("!{name}") }).collect();
+        terms.join("&")
+    }
+}
+
+fn output_high(function: &Network, inputs: &[String], row: u32) -> bool {
+    let high = |name: &str| inputs.iter().position(|input| input == name).is_some_and(|bit| row >> bit & 1 == 1);
+    !function.conducts(&high)
+}
+
+/// Every arc of a cell: each input with each side state in which it switches the output.
+pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
+    let function = parse_function(&cell.function).with_context(|| format!("{}: key function", cell.name))?;
+    let mut found = Vec::new();
+    for (bit, input) in cell.inputs.iter().enumerate() {
+        for row in 0u32..(1 << cell.inputs.len()) {
+            if row >> bit & 1 == 1 {
+                continue;
+            }
+            let low = output_high(&function, &cell.inputs, row);
+            let high = output_high(&function, &cell.inputs, row | 1 << bit);
+            if low == high {
+                continue;
+            }
+            let side = cell
+                .inputs
+                .iter()
+                .enumerate()
+                .filter(|(other, _)| *other != bit)
+                .map(|(other, name)| (name.clone(), row >> other & 1 == 1))
+                .collect();
+            found.push(Arc { input: input.clone(), side, positive: high });
+        }
+    }
+    for input in &cell.inputs {
+        if !found.iter().any(|arc| arc.input == *input) {
+            bail!("{}: input {input} switches the output in no state, so it has no arc", cell.name);
+        }
+    }
+    Ok(found)
+}
+
+/// The states of every input with their Liberty condition, such as `A&!RESET_B`.
+pub fn states(cell: &Cell) -> Vec<(u32, String)> {
+    (0u32..(1 << cell.inputs.len()))
+        .map(|row| {
+            let terms: Vec<String> = cell
+                .inputs
+                .iter()
+                .enumerate()
+                .map(|(bit, name)| if row >> bit & 1 == 1 { name.clone() } else { format!("!{name}") })
+                .collect();
+            (row, terms.join("&"))
+        })
+        .collect()
+}
+
+/// The kit's grid with the midpoint of every segment between its points.
+pub fn fine(grid: &[f64]) -> Vec<f64> {
+    let mut out = Vec::with_capacity(2 * grid.len() - 1);
+    for pair in grid.windows(2) {
+        out.push(pair[0]);
+        out.push(round6((pair[0] + pair[1]) / 2.0));
+    }
+    out.extend(grid.last());
+    out
+}
+
+fn round6(value: f64) -> f64 {
+    (value * 1e6).round() / 1e6
+}
+
+/// Figures of one simulated point of an arc, both input edges, in seconds, joules and coulombs.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    /// input rising, then falling
+    pub delay: [f64; 2],
+    pub slew: [f64; 2],
+    pub supply_charge: [f64; 2],
+    pub input_charge: [f64; 2],
+    pub settled: [f64; 2],
+}
+
+/// The tables of one arc over the fine grid, in Liberty's units (ns, pJ).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Tables {
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+    pub rise_power: Vec<Vec<f64>>,
+    pub fall_power: Vec<Vec<f64>>,
+}
+
+impl Tables {
+    fn timing(&self) -> [&Vec<Vec<f64>>; 4] {
+        [&self.cell_rise, &self.cell_fall, &self.rise_transition, &self.fall_transition]
+    }
+
+    /// The tables cut to some rows and columns of the fine grid.
+    fn select(&self, rows: &[usize], columns: &[usize]) -> Tables {
+        let cut = |table: &Vec<Vec<f64>>| -> Vec<Vec<f64>> {
+            rows.iter().map(|&row| columns.iter().map(|&column| table[row][column]).collect()).collect()
+        };
+        Tables {
+            cell_rise: cut(&self.cell_rise),
+            cell_fall: cut(&self.cell_fall),
+            rise_transition: cut(&self.rise_transition),
+            fall_transition: cut(&self.fall_transition),
+            rise_power: cut(&self.rise_power),
+            fall_power: cut(&self.fall_power),
+        }
+    }
+}
+
+/// One arc as characterised: its index, tables and the input's capacitance.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ArcResult {
+    pub arc: Arc,
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub tables: Tables,
+    /// charge over swing of the input's rising and falling edge, pF
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    pub max_capacitance: f64,
+}
+
+/// What `geslice char` writes for one cell at one corner.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellResult {
+    pub cell: String,
+    pub corner: Corner,
+    pub netlist: String,
+    /// pW, for each state in the order of `states`
+    pub leakage: Vec<(String, f64)>,
+    pub arcs: Vec<ArcResult>,
+}
+
+/// One ngspice run: the leakage of every state, or one arc over the fine grid.
+#[derive(Debug, Clone)]
+enum Job {
+    Leakage,
+    Arc(Arc),
+}
+
+struct Run<'a> {
+    cell: &'a Cell,
+    corner: &'a Corner,
+    job: Job,
+    folder: PathBuf,
+}
+
+fn node(port: &str) -> String {
+    match port {
+        "VDD" => "vdd".to_string(),
+        "VSS" => "vss".to_string(),
+        _ => format!("n_{port}"),
+    }
+}
+
+fn deck_head(title: &str, cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+    let ports: Vec<String> = cell.ports().iter().map(|port| node(port)).collect();
+    let mut deck = String::new();
+    let _ = writeln!(deck, "* {title}, {} ({} {} V {} C)", corner.name, corner.process, corner.vdd, corner.temp);
+    let _ = writeln!(deck, "\n.lib cornerMOSlv.lib mos_{}", corner.process);
+    let _ = writeln!(deck, ".temp {}", corner.temp);
+    let _ = writeln!(deck, ".include {}", netlist.display());
+    let _ = writeln!(deck, "\nVvdd vdd 0 {}", corner.vdd);
+    let _ = writeln!(deck, "Vvss vss 0 0");
+    let _ = writeln!(deck, "xdut {} {}", ports.join(" "), cell.name);
+    deck
+}
+
+/// The leakage deck: an operating point in every input state.
+fn leakage_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+    let mut deck = deck_head(&format!("{} leakage in every input state", cell.name), cell, corner, netlist);
+    for input in &cell.inputs {
+        let _ = writeln!(deck, "Vin_{input} {} 0 0", node(input));
+    }
+    deck.push_str("\n.control\n");
+    for (row, _) in states(cell) {
+        for (bit, input) in cell.inputs.iter().enumerate() {
+            let level = if row >> bit & 1 == 1 { corner.vdd } else { 0.0 };
+            let _ = writeln!(deck, "alter @vin_{}[dc] = {level}", input.to_ascii_lowercase());
+        }
+        deck.push_str("op\n");
+        let _ = writeln!(deck, "let leakage = -vvdd#branch * {}", corner.vdd);
+        let _ = writeln!(deck, "echo state {row} $&leakage");
+    }
+    deck.push_str(".endc\n\n.end\n");
+    deck
+}
+
+/// Time one edge's window lasts: the ramp, then long enough for the largest load to settle.
+fn window_s(slew_ns: f64, load_pf: f64) -> f64 {
+    (slew_ns / RAMP_SHARE + 0.5 + 40.0 * load_pf) * 1e-9
+}
+
+/// The arc deck: every point of the fine grid, each a transient with one rising and one
+/// falling input ramp.
+fn arc_deck(cell: &Cell, corner: &Corner, netlist: &Path, arc: &Arc) -> String {
+    let title = format!("{} arc {} to {} with {}", cell.name, arc.input, cell.output, describe_side(arc));
+    let mut deck = deck_head(&title, cell, corner, netlist);
+    let vdd = corner.vdd;
+    let input = node(&arc.input);
+    let output = node(&cell.output);
+    let _ = writeln!(deck, "Vin {input} 0 pulse(0 {vdd} 1e-10 1e-11 1e-11 1e-9 1e-8)");
+    for (name, high) in &arc.side {
+        let _ = writeln!(deck, "Vside_{name} {} 0 {}", node(name), if *high { vdd } else { 0.0 });
+    }
+    let _ = writeln!(deck, "Cload {output} 0 1e-15");
+
+    // the output's edges after the input's rising and falling edge
+    let (first, second) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
+    let (low, high, middle) = (0.2 * vdd, 0.8 * vdd, 0.5 * vdd);
+    deck.push_str("\n.control\n");
+    for (i, &slew) in fine(&SLEWS_NS).iter().enumerate() {
+        for (j, &load) in fine(&LOADS_PF).iter().enumerate() {
+            let ramp = slew * 1e-9 / RAMP_SHARE;
+            let window = window_s(slew, load);
+            let start = FIRST_EDGE_NS * 1e-9;
+            let middle_time = start + window;
+            let stop = start + 2.0 * window;
+            let step = (ramp / 20.0).min(window / 400.0);
+            let _ = writeln!(deck, "\n* slew {slew} ns, load {load} pF");
+            let _ = writeln!(
+                deck,
+                "alter @vin[pulse] = [ 0 {vdd} {start:e} {ramp:e} {ramp:e} {:e} {:e} ]",
+                window - ramp,
+                4.0 * stop
+            );
+            let _ = writeln!(deck, "alter cload = {:e}", load * 1e-12);
+            let _ = writeln!(deck, "tran {step:e} {stop:e} 0 {step:e}");
+            for (edge, (input_edge, output_edge)) in [("rise", first), ("fall", second)].iter().enumerate() {
+                let (from, to) = if edge == 0 { (start, middle_time) } else { (middle_time, stop) };
+                let (slew_from, slew_to) = if *output_edge == "rise" { (low, high) } else { (high, low) };
+                let _ = writeln!(
+                    deck,
+                    "meas tran d{edge} trig v({input}) val={middle} {input_edge}=1 targ v({output}) val={middle} {output_edge}=1"
+                );
+                let _ = writeln!(
+                    deck,
+                    "meas tran s{edge} trig v({output}) val={slew_from} {output_edge}=1 targ v({output}) val={slew_to} {output_edge}=1"
+                );
+                let _ = writeln!(deck, "meas tran e{edge} integ i(vvdd) from={from:e} to={to:e}");
+                let _ = writeln!(deck, "meas tran q{edge} integ i(vin) from={from:e} to={to:e}");
+                let _ = writeln!(deck, "meas tran v{edge} find v({output}) at={:e}", to - step);
+            }
+            let _ = writeln!(deck, "echo point {i} {j} $&d0 $&s0 $&e0 $&q0 $&v0 $&d1 $&s1 $&e1 $&q1 $&v1");
+            deck.push_str("destroy all\n");
+        }
+    }
+    deck.push_str(".endc\n\n.end\n");
+    deck
+}
+
+fn describe_side(arc: &Arc) -> String {
+    if arc.side.is_empty() {
+        "no side inputs".to_string()
+    } else {
+        arc.side.iter().map(|(name, high)| format!("{name}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+    }
+}
+
+/// Reads the `point I J` lines of an arc run into a grid, every point once.
+fn read_points(log: &str, rows: usize, columns: usize) -> Result<Vec<Vec<Point>>> {
+    let mut grid: Vec<Vec<Option<Point>>> = vec![vec![None; columns]; rows];
+    for line in log.lines().filter(|line| line.starts_with("point ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != 13 {
+            bail!("cannot read the line {line:?}: expected 12 numbers after point");
+        }
+        let numbers: Vec<f64> = fields[1..]
+            .iter()
+            .map(|field| field.parse::<f64>().ok().filter(|value| value.is_finite()))
+            .collect::<Option<_>>()
+            .with_context(|| format!("cannot read the line {line:?}: a value is not a number"))?;
+        let (i, j) = (numbers[0] as usize, numbers[1] as usize);
+        if numbers[0] != i as f64 || numbers[1] != j as f64 || i >= rows || j >= columns {
+            bail!("the line {line:?} names a point outside the {rows} x {columns} grid");
+        }
+        if grid[i][j].is_some() {
+            bail!("point {i} {j} was printed twice");
+        }
+        let value = &numbers[2..];
+        grid[i][j] = Some(Point {
+            delay: [value[0], value[5]],
+            slew: [value[1], value[6]],
+            supply_charge: [value[2], value[7]],
+            input_charge: [value[3], value[8]],
+            settled: [value[4], value[9]],
+        });
+    }
+    grid.into_iter()
+        .enumerate()
+        .map(|(i, row)| {
+            row.into_iter()
+                .enumerate()
+                .map(|(j, point)| point.with_context(|| format!("no figures were printed for point {i} {j}")))
+                .collect()
+        })
+        .collect()
+}
+
+/// Reads the `state ROW LEAKAGE` lines of the leakage run, in W.
+fn read_states(log: &str, count: usize) -> Result<Vec<f64>> {
+    let mut values = vec![None; count];
+    for line in log.lines().filter(|line| line.starts_with("state ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let parsed = match fields.as_slice() {
+            [_, row, value] => row.parse::<usize>().ok().zip(value.parse::<f64>().ok()),
+            _ => None,
+        };
+        let (row, value) = parsed.with_context(|| format!("cannot read the line {line:?}"))?;
+        if row >= count {
+            bail!("the line {line:?} names a state past the last of {count}");
+        }
+        if values[row].is_some() {
+            bail!("state {row} was printed twice");
+        }
+        if !(value.is_finite() && value > 0.0) {
+            bail!("state {row} leaks {value} W, which is not a finite positive power");
+        }
+        values[row] = Some(value);
+    }
+    values.into_iter().enumerate().map(|(row, value)| value.with_context(|| format!("no leakage was printed for state {row}"))).collect()
+}
+
+/// The tables of an arc from its points, with the leakage of the states after each input edge
+/// (W) subtracted from the supply energy.
+fn arc_tables(arc: &Arc, corner: &Corner, points: &[Vec<Point>], leakage_after: [f64; 2]) -> Result<Tables> {
+    let (rows, columns) = (points.len(), points[0].len());
+    let slews = fine(&SLEWS_NS);
+    let loads = fine(&LOADS_PF);
+    let mut out = Tables {
+        cell_rise: vec![vec![0.0; columns]; rows],
+        cell_fall: vec![vec![0.0; columns]; rows],
+        rise_transition: vec![vec![0.0; columns]; rows],
+        fall_transition: vec![vec![0.0; columns]; rows],
+        rise_power: vec![vec![0.0; columns]; rows],
+        fall_power: vec![vec![0.0; columns]; rows],
+    };
+    let vdd = corner.vdd;
+    for i in 0..rows {
+        for j in 0..columns {
+            let point = &points[i][j];
+            let window = window_s(slews[i], loads[j]);
+            for edge in 0..2 {
+                let rising = (edge == 0) == arc.positive;
+                let rail = if rising { vdd } else { 0.0 };
+                if (point.settled[edge] - rail).abs() > SETTLED * vdd {
+                    bail!(
+                        "at slew {} ns and load {} pF the output reached {:.4} V by the end of its window, not within {} % of {rail} V",
+                        slews[i],
+                        loads[j],
+                        point.settled[edge],
+                        SETTLED * 100.0
+                    );
+                }
+                if !(point.slew[edge] > 0.0) {
+                    bail!("at slew {} ns and load {} pF the output slew reads {} s", slews[i], loads[j], point.slew[edge]);
+                }
+
+                // supply energy less leakage, and less the load's CV2 where the supply charges it
+                let mut energy = -point.supply_charge[edge] * vdd - leakage_after[edge] * window;
+                if rising {
+                    energy -= loads[j] * 1e-12 * vdd * vdd;
+                }
+                let (delay, transition, power) = if rising {
+                    (&mut out.cell_rise, &mut out.rise_transition, &mut out.rise_power)
+                } else {
+                    (&mut out.cell_fall, &mut out.fall_transition, &mut out.fall_power)
+                };
+                delay[i][j] = point.delay[edge] * 1e9;
+                transition[i][j] = point.slew[edge] * 1e9;
+                power[i][j] = energy * 1e12;
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// For each segment of an axis of the fine grid, whether linear interpolation between its ends
+/// misses the simulated midpoint by more than the bend tolerance in any timing table, at any
+/// point of the kit's grid on the other axis.
+pub fn kept_midpoints(tables: &Tables, along_slew: bool) -> Vec<bool> {
+    let timing = tables.timing();
+    let rows = timing[0].len();
+    let columns = timing[0][0].len();
+    let (segments, across) = if along_slew { (rows / 2, columns) } else { (columns / 2, rows) };
+    (0..segments)
+        .map(|segment| {
+            let middle = 2 * segment + 1;
+            (0..across).step_by(2).any(|other| {
+                timing.iter().any(|table| {
+                    let at = |k: usize| if along_slew { table[k][other] } else { table[other][k] };
+                    let interpolated = (at(middle - 1) + at(middle + 1)) / 2.0;
+                    let simulated = at(middle);
+                    (interpolated - simulated).abs() > BEND_TOLERANCE * simulated.abs()
+                })
+            })
+        })
+        .collect()
+}
+
+/// The largest load at which the slower output edge, driven by the largest input slew, keeps its
+/// slew within the maximum transition, by linear interpolation along the loads.
+pub fn max_capacitance(loads: &[f64], rise_transition: &[f64], fall_transition: &[f64]) -> Result<f64> {
+    let slower: Vec<f64> = rise_transition.iter().zip(fall_transition).map(|(rise, fall)| rise.max(*fall)).collect();
+    if slower[0] > MAX_TRANSITION_NS {
+        bail!(
+            "the output slew is {:.4} ns at the smallest load {} pF, past the maximum transition of {MAX_TRANSITION_NS} ns",
+            slower[0],
+            loads[0]
+        );
+    }
+    for k in 1..loads.len() {
+        if slower[k] > MAX_TRANSITION_NS {
+            let share = (MAX_TRANSITION_NS - slower[k - 1]) / (slower[k] - slower[k - 1]);
+            return Ok(round6(loads[k - 1] + share * (loads[k] - loads[k - 1])));
+        }
+    }
+    Ok(*loads.last().expect("the load grid is not empty"))
+}
+
+/// Indexes of the fine grid that the tables keep: the kit's points, the midpoints that bend, and
+/// loads up to one step past the maximum capacitance.
+fn chosen_index(tables: &Tables, max_capacitance: f64) -> (Vec<usize>, Vec<usize>) {
+    let pick = |kept: Vec<bool>, count: usize| -> Vec<usize> {
+        (0..count).filter(|&k| k % 2 == 0 || kept[k / 2]).collect()
+    };
+    let rows = pick(kept_midpoints(tables, true), tables.cell_rise.len());
+    let mut columns = pick(kept_midpoints(tables, false), tables.cell_rise[0].len());
+    let loads = fine(&LOADS_PF);
+    if let Some(past) = columns.iter().position(|&column| loads[column] >= max_capacitance) {
+        columns.truncate(past + 1);
+    }
+    (rows, columns)
+}
+
+fn arc_result(arc: &Arc, corner: &Corner, points: &[Vec<Point>], leakage_after: [f64; 2]) -> Result<ArcResult> {
+    let full = arc_tables(arc, corner, points, leakage_after)?;
+    let slews = fine(&SLEWS_NS);
+    let loads = fine(&LOADS_PF);
+    let last = slews.len() - 1;
+    let max_capacitance = max_capacitance(&loads, &full.rise_transition[last], &full.fall_transition[last])?;
+    let (rows, columns) = chosen_index(&full, max_capacitance);
+
+    // charge over swing at one point of the grid
+    let row = slews.iter().position(|&slew| slew == CAP_SLEW_NS).expect("the pin capacitance slew is on the grid");
+    let column = loads.iter().position(|&load| load == CAP_LOAD_PF).expect("the pin capacitance load is on the grid");
+    let charge = points[row][column].input_charge;
+    let capacitance = |edge: usize| -> Result<f64> {
+        let value = charge[edge].abs() / corner.vdd * 1e12;
+        let expected_sign = if edge == 0 { -1.0 } else { 1.0 };
+        if !(charge[edge] * expected_sign > 0.0) {
+            bail!("the input charge of the {} edge is {} C, of the wrong sign", ["rising", "falling"][edge], charge[edge]);
+        }
+        Ok(value)
+    };
+
+    Ok(ArcResult {
+        arc: arc.clone(),
+        slews_ns: rows.iter().map(|&k| slews[k]).collect(),
+        loads_pf: columns.iter().map(|&k| loads[k]).collect(),
+        tables: full.select(&rows, &columns),
+        rise_capacitance: capacitance(0)?,
+        fall_capacitance: capacitance(1)?,
+        max_capacitance,
+    })
+}
+
+fn row_of(cell: &Cell, levels: &[(String, bool)]) -> u32 {
+    cell.inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, name)| levels.iter().any(|(other, high)| other == *name && *high))
+        .map(|(bit, _)| 1 << bit)
+        .sum()
+}
+
+fn relative(root: &Path, path: &Path) -> String {
+    path.strip_prefix(root).unwrap_or(path).display().to_string()
+}
+
+/// Characterises cells at corners from `build/extracted/CELL.spice`, each arc and the leakage
+/// in an ngspice run of its own, and writes `build/char/CORNER/CELL.json` for each cell that
+/// succeeds at a corner. Any failed run fails the command, naming its deck.
+pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner]) -> Result<()> {
+    let spiceinit = kit_spiceinit().context("the characteriser cannot run")?;
+    let mut runs = Vec::new();
+    for corner in corners {
+        for cell in cells {
+            let netlist = root.join(build).join(format!("extracted/{}.spice", cell.name));
+            check_netlist(cell, &netlist)?;
+            let result = root.join(build).join(format!("char/{}/{}.json", corner.name, cell.name));
+            if result.exists() {
+                std::fs::remove_file(&result).with_context(|| format!("cannot remove the old {}", result.display()))?;
+            }
+            let folder = root.join(build).join(format!("char/{}/{}", corner.name, cell.name));
+            runs.push(Run { cell, corner, job: Job::Leakage, folder: folder.join("leakage") });
+            for (index, arc) in arcs(cell)?.into_iter().enumerate() {
+                runs.push(Run { cell, corner, job: Job::Arc(arc), folder: folder.join(format!("arc{index}")) });
+            }
+        }
+    }
+
+    let bar = indicatif::ProgressBar::new(runs.len() as u64);
+    bar.set_style(
+        indicatif::ProgressStyle::with_template("characterising {bar:40} {pos}/{len} runs, {elapsed}").expect("a fixed template"),
+    );
+    let logs: Vec<Result<String>> = pool(&runs, jobs()?, |run| {
+        let netlist = std::fs::canonicalize(root.join(build).join(format!("extracted/{}.spice", run.cell.name)))
+            .unwrap_or_default();
+        let deck = match &run.job {
+            Job::Leakage => leakage_deck(run.cell, run.corner, &netlist),
+            Job::Arc(arc) => arc_deck(run.cell, run.corner, &netlist, arc),
+        };
+        let log = run_ngspice(&run.folder, "deck.sp", &deck, &spiceinit);
+        bar.inc(1);
+        log
+    });
+    bar.finish_and_clear();
+
+    let mut failures = Vec::new();
+    for corner in corners {
+        for cell in cells {
+            let mine: Vec<(&Run, &Result<String>)> =
+                runs.iter().zip(&logs).filter(|(run, _)| run.cell.name == cell.name && run.corner.name == corner.name).collect();
+            match collect(root, build, cell, corner, &mine) {
+                Ok(result) => {
+                    let path = root.join(build).join(format!("char/{}/{}.json", corner.name, cell.name));
+                    crate::write_atomic(&path, &serde_json::to_string_pretty(&result)?)?;
+                }
+                Err(error) => failures.push(format!("{} at {}: {error:#}", cell.name, corner.name)),
+            }
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} cell characterisations failed:\n  {}", failures.len(), cells.len() * corners.len(), failures.join("\n  "));
+    }
+    Ok(())
+}
+
+fn collect(root: &Path, build: &Path, cell: &Cell, corner: &Corner, runs: &[(&Run, &Result<String>)]) -> Result<CellResult> {
+    let deck_of = |run: &Run| relative(root, &run.folder.join("deck.sp"));
+    let (leakage_run, leakage_log) =
+        runs.iter().find(|(run, _)| matches!(run.job, Job::Leakage)).context("no leakage run")?;
+    let leakage_log = leakage_log.as_ref().map_err(|error| anyhow::anyhow!("{}: {error:#}", deck_of(leakage_run)))?;
+    let all_states = states(cell);
+    let leakage = read_states(leakage_log, all_states.len()).with_context(|| deck_of(leakage_run))?;
+
+    let mut arcs = Vec::new();
+    for (run, log) in runs {
+        let Job::Arc(arc) = &run.job else { continue };
+        let log = log.as_ref().map_err(|error| anyhow::anyhow!("{}: {error:#}", deck_of(run)))?;
+        let points = read_points(log, fine(&SLEWS_NS).len(), fine(&LOADS_PF).len()).with_context(|| deck_of(run))?;
+        let mut after_rise = arc.side.clone();
+        after_rise.push((arc.input.clone(), true));
+        let after_fall: Vec<(String, bool)> = arc.side.clone();
+        let leakage_after = [leakage[row_of(cell, &after_rise) as usize], leakage[row_of(cell, &after_fall) as usize]];
+        arcs.push(arc_result(arc, corner, &points, leakage_after).with_context(|| deck_of(run))?);
+    }
+    Ok(CellResult {
+        cell: cell.name.clone(),
+        corner: corner.clone(),
+        netlist: relative(root, &root.join(build).join(format!("extracted/{}.spice", cell.name))),
+        leakage: all_states.into_iter().zip(leakage).map(|((_, when), watts)| (when, watts * 1e12)).collect(),
+        arcs,
+    })
+}
+
+/// The extracted netlist must exist and hold the cell with the schematic's ports in order.
+fn check_netlist(cell: &Cell, netlist: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(netlist).with_context(|| {
+        format!("{}: cannot read the extracted netlist {} (run signoff extract signoff/geslice.toml)", cell.name, netlist.display())
+    })?;
+    let header = text
+        .lines()
+        .map(|line| line.split_whitespace().collect::<Vec<_>>())
+        .find(|words| words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell.name)
+        .with_context(|| format!("{} holds no .subckt {}", netlist.display(), cell.name))?;
+    let ports: Vec<String> = header[2..].iter().map(|port| port.to_string()).collect();
+    if ports != cell.ports() {
+        bail!("{} gives {} the ports {}, and its source {}", netlist.display(), cell.name, ports.join(" "), cell.ports().join(" "));
+    }
+    Ok(())
+}
+
+/// Reads what `geslice char` wrote for a cell at a corner.
+pub fn load(root: &Path, build: &Path, cell: &str, corner: &str) -> Result<CellResult> {
+    let path = root.join(build).join(format!("char/{corner}/{cell}.json"));
+    let text = std::fs::read_to_string(&path)
+        .with_context(|| format!("cannot read {} (run geslice char {cell} --corner {corner})", path.display()))?;
+    let result: CellResult = serde_json::from_str(&text).with_context(|| format!("malformed {}", path.display()))?;
+    if result.cell != cell || result.corner.name != corner {
+        bail!("{} holds {} at {}", path.display(), result.cell, result.corner.name);
+    }
+    Ok(result)
+}
+
+/// Counts of ngspice runs and simulated points of a cell at one corner.
+pub fn run_counts(cell: &Cell) -> Result<(usize, usize)> {
+    let arcs = arcs(cell)?.len();
+    let points = arcs * fine(&SLEWS_NS).len() * fine(&LOADS_PF).len() + states(cell).len();
+    Ok((arcs + 1, points))
+}
+
 #[cfg(test)]
-mod tests {
+pub mod tests {
     use super::*;
 
-    #[test]
-    fn eight_points_at_the_corner_supplies() {
-        let points = device_points();
-        assert_eq!(points.len(), 8);
-        let names: Vec<_> = points.iter().map(Point::folder).collect();
-        assert_eq!(names, ["tt_m40", "tt_27", "tt_125", "tt_150", "ss_m40", "ss_27", "ss_125", "ss_150"]);
-        assert!(points.iter().all(|point| point.vdd == if point.process == "tt" { 1.2 } else { 1.08 }));
+    const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
+    const INVERTER: &str = include_str!("../cells/gs_invhs_1.toml");
+
+    pub fn typical() -> Corner {
+        Corner { name: "typ_1p20V_27C".into(), process: "tt".into(), vdd: 1.2, temp: 27.0 }
+    }
+
+    /// A fine-grid table whose value is linear in both indexes, with one entry changed.
+    fn linear_tables(bend: Option<(usize, usize, f64)>) -> Tables {
+        let slews = fine(&SLEWS_NS);
+        let loads = fine(&LOADS_PF);
+        let mut table: Vec<Vec<f64>> =
+            slews.iter().map(|slew| loads.iter().map(|load| 0.02 + 0.3 * slew + 5.0 * load).collect()).collect();
+        if let Some((row, column, factor)) = bend {
+            table[row][column] *= factor;
+        }
+        let flat = vec![vec![1.0; loads.len()]; slews.len()];
+        Tables {
+            cell_rise: flat.clone(),
+            cell_fall: table,
+            rise_transition: flat.clone(),
+            fall_transition: flat.clone(),
+            rise_power: flat.clone(),
+            fall_power: flat,
+        }
     }
 
     #[test]
-    fn wrapper_sets_corner_temperature_and_supply() {
-        let point = Point { process: "ss", vdd: 1.08, temp: -40.0 };
-        let deck = wrapper_deck("device constants", point, Path::new("/project/benches/devices.sp"));
-        let lines: Vec<_> = deck.lines().collect();
-        assert_eq!(lines[0], "* device constants, ss 1.08 V -40 C");
-        assert!(lines.contains(&".lib cornerMOSlv.lib mos_ss"));
-        assert!(lines.contains(&".temp -40"));
-        assert!(lines.contains(&".param vdd=1.08"));
-        assert!(lines.contains(&".include /project/benches/devices.sp"));
-        assert_eq!(lines.last(), Some(&".end"));
+    fn corners_come_from_the_locked_limits() {
+        let corners = parse_corners(include_str!("../signoff/geslice.limits.toml")).unwrap();
+        let names: Vec<_> = corners.iter().map(|corner| corner.name.as_str()).collect();
+        assert_eq!(names, ["typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
+        assert_eq!(corners[2], Corner { name: "fast_1p32V_m40C".into(), process: "ff".into(), vdd: 1.32, temp: -40.0 });
     }
 
     #[test]
-    fn printed_values_must_be_there_once_and_numeric() {
-        let log = "fall_small = 3e-11 targ= 1e-10\nr_n_ohm_um = 1643.52\nr_p_ohm_um = 3216.5\nr_p_ohm_um = 3216.5\nc_g_n_ff_um = wide\n";
-        assert_eq!(printed(log, "r_n_ohm_um").unwrap(), 1643.52);
-        assert!(format!("{:#}", printed(log, "r_p_ohm_um").unwrap_err()).contains("more than once"));
-        assert!(format!("{:#}", printed(log, "c_g_n_ff_um").unwrap_err()).contains("c_g_n_ff_um = wide"));
-        assert!(format!("{:#}", printed(log, "c_d_n_ff_um").unwrap_err()).contains("no value for c_d_n_ff_um"));
-        assert!(printed(log, "fall_small").is_err());
+    fn corners_refuse_a_missing_or_garbled_entry() {
+        assert!(format!("{:#}", parse_corners("kind = \"cells\"\n").unwrap_err()).contains("no [[corner]]"));
+        let no_supply = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n";
+        assert!(format!("{:#}", parse_corners(no_supply).unwrap_err()).contains("vdd"));
+        assert!(parse_corners("[[corner]\nname = ").is_err());
     }
 
     #[test]
-    fn values_keep_five_significant_digits() {
-        assert_eq!(significant(1643.52), "1643.5");
-        assert_eq!(significant(3216.5), "3216.5");
-        assert_eq!(significant(12345.6), "12346");
-        assert_eq!(significant(1.68633), "1.6863");
-        assert_eq!(significant(0.911567), "0.91157");
+    fn inverter_has_one_negative_arc() {
+        let cell = Cell::parse(INVERTER).unwrap();
+        assert_eq!(arcs(&cell).unwrap(), [Arc { input: "A".into(), side: vec![], positive: false }]);
+        assert_eq!(states(&cell), [(0, "!A".to_string()), (1, "A".to_string())]);
+    }
+
+    #[test]
+    fn nand_arcs_hold_the_other_input_high() {
+        let cell = Cell::parse(NAND).unwrap();
+        let found = arcs(&cell).unwrap();
+        assert_eq!(
+            found,
+            [
+                Arc { input: "A".into(), side: vec![("RESET_B".into(), true)], positive: false },
+                Arc { input: "RESET_B".into(), side: vec![("A".into(), true)], positive: false },
+            ]
+        );
+        assert_eq!(found[0].condition(), "RESET_B");
+        let states: Vec<_> = states(&cell).into_iter().map(|(_, when)| when).collect();
+        assert_eq!(states, ["!A&!RESET_B", "A&!RESET_B", "!A&RESET_B", "A&RESET_B"]);
+        assert_eq!(row_of(&cell, &[("RESET_B".into(), true), ("A".into(), false)]), 2);
+    }
+
+    #[test]
+    fn fine_grid_adds_each_midpoint() {
+        let slews = fine(&SLEWS_NS);
+        assert_eq!(slews.len(), 13);
+        assert_eq!(slews[1], 0.0576);
+        assert_eq!(slews[12], 2.5074);
+        assert_eq!(fine(&LOADS_PF)[11], 0.24);
+        assert!(slews.contains(&CAP_SLEW_NS) && fine(&LOADS_PF).contains(&CAP_LOAD_PF));
+    }
+
+    #[test]
+    fn straight_tables_keep_no_midpoint() {
+        let tables = linear_tables(None);
+        assert!(kept_midpoints(&tables, true).iter().all(|kept| !kept));
+        assert!(kept_midpoints(&tables, false).iter().all(|kept| !kept));
+    }
+
+    #[test]
+    fn a_bend_just_past_the_tolerance_keeps_its_midpoint() {
+        // the midpoint read 2.1 % low: interpolation misses it by just over 2 % of its value
+        let tables = linear_tables(Some((5, 4, 1.0 / 1.021)));
+        assert_eq!(kept_midpoints(&tables, true), [false, false, true, false, false, false]);
+        assert!(kept_midpoints(&tables, false).iter().all(|kept| !kept));
+
+        let within = linear_tables(Some((5, 4, 1.0 / 1.019)));
+        assert!(kept_midpoints(&within, true).iter().all(|kept| !kept));
+
+        // a load midpoint, on a row of the kit's slews
+        let tables = linear_tables(Some((6, 11, 1.03)));
+        assert_eq!(kept_midpoints(&tables, false), [false, false, false, false, false, true]);
+    }
+
+    #[test]
+    fn a_bend_between_the_kit_rows_is_not_judged() {
+        // a midpoint row is judged at the kit's loads only
+        let tables = linear_tables(Some((5, 5, 1.5)));
+        assert!(kept_midpoints(&tables, true).iter().all(|kept| !kept));
+    }
+
+    #[test]
+    fn max_capacitance_is_the_whole_grid_when_the_slew_stays_within() {
+        let loads = [0.001, 0.1, 0.3];
+        assert_eq!(max_capacitance(&loads, &[0.1, 1.0, 2.0], &[0.1, 1.2, 2.5074]).unwrap(), 0.3);
+    }
+
+    #[test]
+    fn max_capacitance_follows_the_slower_edge_in_either_order() {
+        let loads = [0.001, 0.1, 0.3];
+        let fast = [0.1, 1.0, 2.0];
+        let slow = [0.1, 1.5074, 3.5074];
+        // 2.5074 ns lies halfway from 1.5074 to 3.5074, so at 0.2 pF
+        assert_eq!(max_capacitance(&loads, &fast, &slow).unwrap(), 0.2);
+        assert_eq!(max_capacitance(&loads, &slow, &fast).unwrap(), 0.2);
+    }
+
+    #[test]
+    fn max_capacitance_just_past_the_limit_cuts_the_last_segment() {
+        let loads = [0.001, 0.1, 0.3];
+        let value = max_capacitance(&loads, &[0.1, 1.0, 2.5075], &[0.1, 1.0, 2.0]).unwrap();
+        assert!(value < 0.3 && value > 0.2999, "{value}");
+    }
+
+    #[test]
+    fn max_capacitance_fails_when_even_the_smallest_load_is_too_slow() {
+        let error = max_capacitance(&[0.001, 0.1], &[2.6, 3.0], &[0.1, 0.2]).unwrap_err();
+        assert!(format!("{error:#}").contains("smallest load"), "{error:#}");
+    }
+
+    #[test]
+    fn loads_end_one_step_past_max_capacitance() {
+        let tables = linear_tables(None);
+        let (rows, columns) = chosen_index(&tables, 0.1);
+        assert_eq!(rows, [0, 2, 4, 6, 8, 10, 12]);
+        let loads = fine(&LOADS_PF);
+        let kept: Vec<f64> = columns.iter().map(|&column| loads[column]).collect();
+        assert_eq!(kept, [0.001, 0.0234, 0.039, 0.0648, 0.108]);
+        let (_, columns) = chosen_index(&tables, 0.108);
+        assert_eq!(columns.last().map(|&column| loads[column]), Some(0.108));
+        let (_, columns) = chosen_index(&tables, 0.3);
+        assert_eq!(columns.len(), 7);
+    }
+
+    fn point_line(i: usize, j: usize) -> String {
+        format!("point {i} {j} 1e-11 2e-11 -3e-15 -4e-15 0.001 5e-11 6e-11 -7e-16 8e-15 1.199\n")
+    }
+
+    #[test]
+    fn points_are_read_once_each() {
+        let log: String = (0..2).flat_map(|i| (0..3).map(move |j| point_line(i, j))).collect();
+        let grid = read_points(&log, 2, 3).unwrap();
+        assert_eq!(grid[1][2].delay, [1e-11, 5e-11]);
+        assert_eq!(grid[0][0].settled, [0.001, 1.199]);
+
+        let missing: String = log.lines().skip(1).map(|line| format!("{line}\n")).collect();
+        assert!(format!("{:#}", read_points(&missing, 2, 3).unwrap_err()).contains("point 0 0"));
+        let twice = format!("{log}{}", point_line(1, 1));
+        assert!(format!("{:#}", read_points(&twice, 2, 3).unwrap_err()).contains("twice"));
+        let outside = format!("{log}{}", point_line(2, 0));
+        assert!(format!("{:#}", read_points(&outside, 2, 3).unwrap_err()).contains("outside"));
+        let garbled = log.replacen("5e-11", "nan", 1);
+        assert!(format!("{:#}", read_points(&garbled, 2, 3).unwrap_err()).contains("not a number"));
+        let short = log.replacen(" 1.199\n", "\n", 1);
+        assert!(format!("{:#}", read_points(&short, 2, 3).unwrap_err()).contains("expected 12"));
+    }
+
+    #[test]
+    fn states_must_all_leak_a_positive_power() {
+        assert_eq!(read_states("state 1 2e-11\nstate 0 3e-11\n", 2).unwrap(), [3e-11, 2e-11]);
+        assert!(format!("{:#}", read_states("state 0 3e-11\n", 2).unwrap_err()).contains("state 1"));
+        assert!(format!("{:#}", read_states("state 0 3e-11\nstate 1 -2e-11\n", 2).unwrap_err()).contains("positive"));
+        assert!(format!("{:#}", read_states("state 0 3e-11\nstate 1 x\n", 2).unwrap_err()).contains("cannot read"));
+        assert!(read_states("state 0 3e-11\nstate 2 3e-11\n", 2).is_err());
+    }
+
+    /// Points of a 13 x 13 grid, all alike.
+    fn grid_of(point: Point) -> Vec<Vec<Point>> {
+        vec![vec![point; fine(&LOADS_PF).len()]; fine(&SLEWS_NS).len()]
+    }
+
+    fn settled_point() -> Point {
+        Point {
+            delay: [20e-12, 30e-12],
+            slew: [40e-12, 50e-12],
+            supply_charge: [-1e-15, -20e-15],
+            input_charge: [-3e-15, 3.6e-15],
+            settled: [0.0, 1.2],
+        }
+    }
+
+    #[test]
+    fn rise_energy_leaves_out_the_load_and_fall_energy_does_not() {
+        let arc = Arc { input: "A".into(), side: vec![], positive: false };
+        let tables = arc_tables(&arc, &typical(), &grid_of(settled_point()), [0.0, 0.0]).unwrap();
+        // falling output after the rising input: 1.2 fJ from the supply, all internal
+        assert!((tables.fall_power[0][0] - 1.2e-3).abs() < 1e-12);
+        // rising output: 24 fJ less 1 fF x 1.44 V2 = 22.56 fJ
+        assert!((tables.rise_power[0][0] - 22.56e-3).abs() < 1e-12);
+        assert!((tables.rise_power[0][12] - (24.0 - 300.0 * 1.44) * 1e-3).abs() < 1e-9);
+        assert_eq!(tables.cell_fall[0][0], 0.02);
+        assert_eq!(tables.cell_rise[0][0], 0.03);
+        assert_eq!(tables.fall_transition[3][3], 0.04);
+
+        // the same edges for a positive arc exchange the tables
+        let positive = Arc { positive: true, ..arc };
+        let mut point = settled_point();
+        point.settled = [1.2, 0.0];
+        let tables = arc_tables(&positive, &typical(), &grid_of(point), [0.0, 0.0]).unwrap();
+        assert_eq!(tables.cell_rise[0][0], 0.02);
+        assert!((tables.rise_power[0][0] - (1.2 - 1.44) * 1e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn leakage_over_the_window_is_taken_from_the_energy() {
+        let arc = Arc { input: "A".into(), side: vec![], positive: false };
+        let tables = arc_tables(&arc, &typical(), &grid_of(settled_point()), [1e-6, 0.0]).unwrap();
+        let window = window_s(SLEWS_NS[0], LOADS_PF[0]);
+        assert!((tables.fall_power[0][0] - (1.2e-15 - 1e-6 * window) * 1e12).abs() < 1e-12);
+    }
+
+    #[test]
+    fn an_output_that_has_not_settled_stops_the_arc() {
+        let arc = Arc { input: "A".into(), side: vec![], positive: false };
+        let mut point = settled_point();
+        point.settled = [0.013, 1.2];
+        let error = arc_tables(&arc, &typical(), &grid_of(point), [0.0, 0.0]).unwrap_err();
+        assert!(format!("{error:#}").contains("by the end of its window"), "{error:#}");
+        point.settled = [0.011, 1.2];
+        assert!(arc_tables(&arc, &typical(), &grid_of(point), [0.0, 0.0]).is_ok());
+    }
+
+    #[test]
+    fn pin_capacitance_is_charge_over_swing() {
+        let arc = Arc { input: "A".into(), side: vec![], positive: false };
+        let result = arc_result(&arc, &typical(), &grid_of(settled_point()), [0.0, 0.0]).unwrap();
+        assert!((result.rise_capacitance - 2.5e-3).abs() < 1e-12);
+        assert!((result.fall_capacitance - 3e-3).abs() < 1e-12);
+
+        let mut point = settled_point();
+        point.input_charge = [3e-15, 3.6e-15];
+        let error = arc_result(&arc, &typical(), &grid_of(point), [0.0, 0.0]).unwrap_err();
+        assert!(format!("{error:#}").contains("wrong sign"), "{error:#}");
+    }
+
+    #[test]
+    fn decks_drive_the_arc_and_hold_the_side_inputs() {
+        let cell = Cell::parse(NAND).unwrap();
+        let arc = &arcs(&cell).unwrap()[0];
+        let deck = arc_deck(&cell, &typical(), Path::new("/x/gs_nand2rst_1.spice"), arc);
+        let lines: Vec<&str> = deck.lines().collect();
+        assert_eq!(lines[0], "* gs_nand2rst_1 arc A to Y with RESET_B=1, typ_1p20V_27C (tt 1.2 V 27 C)");
+        assert!(lines.contains(&".lib cornerMOSlv.lib mos_tt"));
+        assert!(lines.contains(&"xdut n_A n_RESET_B n_Y vdd vss gs_nand2rst_1"));
+        assert!(lines.contains(&"Vside_RESET_B n_RESET_B 0 1.2"));
+        assert_eq!(lines.iter().filter(|line| line.starts_with("tran ")).count(), 169);
+        assert!(lines.contains(&"meas tran d0 trig v(n_A) val=0.6 rise=1 targ v(n_Y) val=0.6 fall=1"));
+        assert!(lines.contains(&"meas tran d1 trig v(n_A) val=0.6 fall=1 targ v(n_Y) val=0.6 rise=1"));
+        assert!(deck.trim_end().ends_with(".end"));
+
+        let leakage = leakage_deck(&cell, &typical(), Path::new("/x/gs_nand2rst_1.spice"));
+        assert_eq!(leakage.matches("\nop\n").count(), 4);
+        assert!(leakage.contains("alter @vin_reset_b[dc] = 1.2\nop\n"));
+    }
+
+    #[test]
+    fn netlist_ports_must_follow_the_schematic() {
+        let cell = Cell::parse(INVERTER).unwrap();
+        let folder = std::env::temp_dir().join(format!("geslice-char-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("gs_invhs_1.spice");
+        std::fs::write(&path, "* extracted\n.subckt gs_invhs_1 A Y VDD VSS\n.ends\n").unwrap();
+        assert!(check_netlist(&cell, &path).is_ok());
+        std::fs::write(&path, "* extracted\n.subckt gs_invhs_1 Y A VDD VSS\n.ends\n").unwrap();
+        assert!(format!("{:#}", check_netlist(&cell, &path).unwrap_err()).contains("ports Y A VDD VSS"));
+        std::fs::write(&path, "* extracted\n.subckt gs_invls_1 A Y VDD VSS\n.ends\n").unwrap();
+        assert!(format!("{:#}", check_netlist(&cell, &path).unwrap_err()).contains("no .subckt gs_invhs_1"));
+        std::fs::remove_file(&path).unwrap();
+        assert!(format!("{:#}", check_netlist(&cell, &path).unwrap_err()).contains("signoff extract"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

@@ -4,7 +4,10 @@ mod draw;
 mod effort;
 mod elmore;
 mod estimate;
+mod fit;
 mod lef;
+mod liberty;
+mod ngspice;
 mod order;
 mod place;
 mod tech;
@@ -46,8 +49,17 @@ enum Step {
     Draw { cell: String },
     /// write the schematic and the Verilog model
     Views { cell: String },
-    /// size, place, draw and write the views of each cell
+    /// size, place and draw each cell, and write its schematic
     Build { cells: Vec<String> },
+    /// characterise cells from their extracted netlists at the locked corners
+    Char {
+        cells: Vec<String>,
+        /// a corner of signoff/geslice.limits.toml; all of them when left out
+        #[arg(long)]
+        corner: Vec<String>,
+    },
+    /// write the Liberty library of each corner from the characterised cells
+    Lib { cells: Vec<String> },
     /// print the row template derived from the rules
     Template,
     /// fit the device constants with ngspice and write tech/devices.toml
@@ -186,6 +198,55 @@ impl Project {
         write_atomic(&self.build(&format!("lef/{}.lef", cell.name)), &lef)
     }
 
+    fn schematic(&self, cell: &Cell) -> Result<()> {
+        let sizes = self.sizes(cell)?;
+        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))
+    }
+
+    /// The locked corners, or those named.
+    fn corners(&self, names: &[String]) -> Result<Vec<char::Corner>> {
+        let all = char::corners(&self.root)?;
+        if names.is_empty() {
+            return Ok(all);
+        }
+        names
+            .iter()
+            .map(|name| {
+                all.iter().find(|corner| corner.name == *name).cloned().with_context(|| {
+                    let known: Vec<&str> = all.iter().map(|corner| corner.name.as_str()).collect();
+                    format!("--corner {name} is not a corner of signoff/geslice.limits.toml ({})", known.join(", "))
+                })
+            })
+            .collect()
+    }
+
+    fn library(&self, names: &[String]) -> Result<()> {
+        let cells: Vec<Cell> = names.iter().map(|name| self.cell(name)).collect::<Result<_>>()?;
+        let mut areas = Vec::new();
+        for cell in &cells {
+            let path = self.build(&format!("lef/{}.lef", cell.name));
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("cannot read {} (run geslice draw {})", path.display(), cell.name))?;
+            let (width, height) = liberty::lef_size(&text).with_context(|| format!("in {}", path.display()))?;
+            areas.push(width * height);
+        }
+        for corner in self.corners(&[])? {
+            let results: Vec<char::CellResult> = cells
+                .iter()
+                .map(|cell| char::load(&self.root, &self.build, &cell.name, &corner.name))
+                .collect::<Result<_>>()?;
+            let entries: Vec<liberty::LibraryCell> = cells
+                .iter()
+                .zip(&areas)
+                .zip(&results)
+                .map(|((cell, &area_um2), result)| liberty::LibraryCell { cell, area_um2, result })
+                .collect();
+            let text = liberty::write_library(&corner, &entries, "geslice lib")?;
+            write_atomic(&self.build(&format!("lib/{0}/geslice_{0}.lib", corner.name)), &text)?;
+        }
+        Ok(())
+    }
+
     fn views(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
         write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))?;
@@ -252,7 +313,7 @@ fn run(args: Args) -> Result<()> {
     let root = args.root;
     match &args.command {
         Step::Devices => {
-            let text = char::fit_devices(&root, &args.build)?;
+            let text = fit::fit_devices(&root, &args.build)?;
             return write_atomic(&root.join("tech/devices.toml"), &text);
         }
         Step::Effort { function, gate, tech } => {
@@ -287,9 +348,23 @@ fn run(args: Args) -> Result<()> {
                 project.size(&cell)?;
                 project.place(&cell)?;
                 project.draw(&cell)?;
-                project.views(&cell)?;
+                project.schematic(&cell)?;
             }
             Ok(())
+        }
+        Step::Char { cells, corner } => {
+            if cells.is_empty() {
+                bail!("geslice char needs at least one cell");
+            }
+            let cells: Vec<Cell> = cells.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
+            let corners = project.corners(&corner)?;
+            char::characterise(&project.root, &project.build, &cells, &corners)
+        }
+        Step::Lib { cells } => {
+            if cells.is_empty() {
+                bail!("geslice lib needs at least one cell");
+            }
+            project.library(&cells)
         }
         Step::Template => {
             let t = &project.template;
