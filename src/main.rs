@@ -5,6 +5,7 @@ mod effort;
 mod elmore;
 mod estimate;
 mod lef;
+mod libcheck;
 mod order;
 mod place;
 mod tech;
@@ -50,6 +51,11 @@ enum Step {
     Build { cells: Vec<String> },
     /// print the row template derived from the rules
     Template,
+    /// check a Liberty file against the cell sources
+    Libcheck {
+        #[command(subcommand)]
+        check: Libcheck,
+    },
     /// fit the device constants with ngspice and write tech/devices.toml
     Devices,
     /// logical effort and parasitic delay of each input of a gate such as "!(A&B)"
@@ -86,6 +92,15 @@ enum Step {
         gate: GateOptions,
         #[command(flatten)]
         tech: TechOptions,
+    },
+}
+
+#[derive(Subcommand)]
+enum Libcheck {
+    /// every HI-skew cell rises and every LO-skew cell falls faster, at every table entry
+    Skew {
+        /// Liberty file, relative to the root
+        lib: PathBuf,
     },
 }
 
@@ -270,6 +285,11 @@ fn run(args: Args) -> Result<()> {
             print!("{}", estimate::elmore_table(function, last, &gate.options(), fitted.as_ref())?);
             return Ok(());
         }
+        Step::Libcheck { check: Libcheck::Skew { lib } } => {
+            let library = libcheck::Library::load(&root.join(lib))?;
+            println!("{}", libcheck::check_skew(&library, &libcheck::cell_sources(&root)?)?);
+            return Ok(());
+        }
         _ => {}
     }
     let project = Project::open(&root, &args.build)?;
@@ -316,7 +336,7 @@ fn run(args: Args) -> Result<()> {
             }
             Ok(())
         }
-        Step::Devices | Step::Effort { .. } | Step::Path { .. } | Step::Elmore { .. } => unreachable!(),
+        Step::Devices | Step::Effort { .. } | Step::Path { .. } | Step::Elmore { .. } | Step::Libcheck { .. } => unreachable!(),
     }
 }
 

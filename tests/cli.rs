@@ -149,6 +149,42 @@ fn nand_sizes_put_a_next_to_the_output_and_its_views_hold_the_function() {
     std::fs::remove_dir_all(&root).unwrap();
 }
 
+fn libcheck(root: &Path, lib: &str) -> (bool, String, String) {
+    let case = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(lib);
+    std::fs::copy(case, root.join(lib)).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_geslice")).arg("--root").arg(root).args(["libcheck", "skew", lib]).output().unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+#[test]
+fn skew_check_reads_the_cell_sources_and_fails_on_a_swapped_edge() {
+    let root = project_copy("libcheck");
+    let (ok, out, error) = libcheck(&root, "skew_pass.lib");
+    assert!(ok && out.contains("skew edges hold in") && out.contains("gs_invhs_1 (hi), gs_invls_1 (lo)"), "{out}{error}");
+    assert_eq!(out.lines().count(), 1, "{out}");
+
+    let (ok, out, error) = libcheck(&root, "skew_swapped.lib");
+    assert!(!ok && out.is_empty(), "{out}");
+    assert!(error.contains("gs_invhs_1 (skew hi): swapped edge") && error.contains("gs_invls_1 (skew lo): swapped edge"), "{error}");
+
+    // the check follows the skew keys of the cell sources
+    for (cell, from, to) in [("gs_invhs_1", "skew = \"hi\"", "skew = \"lo\""), ("gs_invls_1", "skew = \"lo\"", "skew = \"hi\"")] {
+        let path = root.join(format!("cells/{cell}.toml"));
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, text.replace(from, to)).unwrap();
+    }
+    let (ok, out, error) = libcheck(&root, "skew_swapped.lib");
+    assert!(ok && out.contains("gs_invhs_1 (lo), gs_invls_1 (hi)"), "{out}{error}");
+
+    let (ok, _, error) = libcheck(&root, "skew_garbled.lib");
+    assert!(!ok && error.contains("skew_garbled.lib: garbled Liberty at line 7"), "{error}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
 #[test]
 fn nand_source_errors_name_the_file_and_key() {
     let root = project_copy("nand-keys");
