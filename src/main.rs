@@ -203,8 +203,12 @@ impl Project {
 
     fn views(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
-        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))?;
-        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &views::write_verilog(cell, "geslice views")?)
+        let library = libcheck::Library::load(&self.build(views::TYPICAL_LIBERTY))
+            .with_context(|| format!("{}: the Verilog model takes its delays from the typical Liberty", cell.name))?;
+        let spice = views::write_spice(cell, &sizes, "geslice views");
+        let verilog = views::write_verilog(cell, &library, "geslice views")?;
+        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &spice)?;
+        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &verilog)
     }
 }
 

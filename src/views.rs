@@ -1,10 +1,17 @@
 use std::fmt::Write;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::cell::{Cell, Sizes};
 use crate::effort::{parse_function, Network};
+use crate::libcheck::{Library, Timing};
 use crate::tech::nm_to_um;
+
+/// The typical Liberty, under the build folder, that the specify blocks are read from.
+pub const TYPICAL_LIBERTY: &str = "lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib";
+
+/// Input slew of the specify delays in ns, the second slew of the kit's grid.
+const SPECIFY_SLEW: f64 = 0.0966;
 
 /// The schematic, from the cell source and its sizes, with the kit's device names.
 pub fn write_spice(cell: &Cell, sizes: &Sizes, generator: &str) -> String {
@@ -52,10 +59,93 @@ fn verilog_expression(network: &Network) -> String {
     }
 }
 
-/// The functional Verilog model, written from the cell's function. Specify blocks follow once
-/// the cell has a Liberty view.
-pub fn write_verilog(cell: &Cell, generator: &str) -> Result<String> {
+/// The load index nearest to a target; ties take the smaller load.
+fn nearest(loads: &[f64], target: f64) -> usize {
+    let mut best = 0;
+    for (j, load) in loads.iter().enumerate() {
+        if (load - target).abs() < (loads[best] - target).abs() {
+            best = j;
+        }
+    }
+    best
+}
+
+/// One specify path: the slowest cell_rise and cell_fall of the arc's timing groups.
+struct SpecifyPath {
+    input: String,
+    operator: &'static str,
+    rise: f64,
+    fall: f64,
+    comment: String,
+}
+
+fn path(input: &str, capacitance: f64, groups: &[&Timing]) -> Result<SpecifyPath> {
+    let target = 4.0 * capacitance;
+    let (mut rise, mut fall) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+    let mut loads: Vec<f64> = Vec::new();
+    for timing in groups {
+        let (slews, index_2) = timing.delay_indexes()?;
+        let Some(i) = slews.iter().position(|slew| *slew == SPECIFY_SLEW) else {
+            let slews: Vec<String> = slews.iter().map(|slew| slew.to_string()).collect();
+            bail!("{SPECIFY_SLEW} ns is not an index_1 entry of the timing group {} (index_1 {})", timing.arc(), slews.join(", "));
+        };
+        let j = nearest(index_2, target);
+        rise = rise.max(timing.cell_rise.values[i][j]);
+        fall = fall.max(timing.cell_fall.values[i][j]);
+        if !loads.contains(&index_2[j]) {
+            loads.push(index_2[j]);
+        }
+    }
+
+    // groups of one sense give a unate path, and a mix of senses a non-unate one
+    let senses: Vec<Option<&str>> = groups.iter().map(|timing| timing.timing_sense.as_deref()).collect();
+    let all = |sense: &str| senses.iter().all(|each| *each == Some(sense));
+    let known = senses.iter().all(|each| matches!(each, Some("negative_unate" | "positive_unate" | "non_unate")));
+    let operator = if all("negative_unate") || all("positive_unate") {
+        "=>"
+    } else if known {
+        "*>"
+    } else {
+        bail!("a timing group from {input} has no timing_sense, or one other than positive_unate, negative_unate and non_unate");
+    };
+
+    let loads: Vec<String> = loads.iter().map(|load| format!("{load} pF")).collect();
+    let mut comment = format!("{input}: load {} (C_in {capacitance} pF)", loads.join(" and "));
+    if groups.len() > 1 {
+        let conditions: Vec<&str> = groups.iter().map(|timing| timing.when.as_deref().unwrap_or("no condition")).collect();
+        let _ = write!(comment, ", slowest for each edge of {} timing groups under when {}", groups.len(), conditions.join(", "));
+    }
+    Ok(SpecifyPath { input: input.to_string(), operator, rise, fall, comment })
+}
+
+/// The Verilog model, written from the cell's function, with a specify block of delays read
+/// from the typical Liberty.
+pub fn write_verilog(cell: &Cell, library: &Library, generator: &str) -> Result<String> {
     let function = parse_function(&cell.function).with_context(|| format!("{}: key function", cell.name))?;
+
+    // one path for each input with timing groups
+    let found = library.cell(&cell.name)?;
+    let within = || format!("cell {} in Liberty file {}", cell.name, library.source.display());
+    let output = found.output(&cell.output).with_context(|| format!("{} has no output pin {}", within(), cell.output))?;
+    for timing in &output.timing {
+        if !cell.inputs.contains(&timing.related_pin) {
+            let pin = &timing.related_pin;
+            bail!("{}: a timing group of {} is related to {pin}, which is not an input of the cell source", within(), cell.output);
+        }
+    }
+    let mut paths = Vec::new();
+    for input in &cell.inputs {
+        let groups: Vec<&Timing> = output.timing.iter().filter(|timing| timing.related_pin == *input).collect();
+        if groups.is_empty() {
+            continue;
+        }
+        let pin = found.input(input).with_context(|| format!("{} has no input pin {input}", within()))?;
+        paths.push(path(input, pin.capacitance, &groups).with_context(within)?);
+    }
+    if paths.is_empty() {
+        bail!("{} has no timing group on {}", within(), cell.output);
+    }
+
     let mut out = String::new();
     let _ = writeln!(out, "// Generated by {generator} from {}", cell.source.display());
     out.push_str("`timescale 1ns / 1ps\n\n");
@@ -74,6 +164,20 @@ pub fn write_verilog(cell: &Cell, generator: &str) -> Result<String> {
             let _ = writeln!(out, "\n  assign {} = ~({});", cell.output, verilog_expression(network));
         }
     }
+
+    let _ = writeln!(
+        out,
+        "\n  // cell_rise and cell_fall in ns from {} at input slew {SPECIFY_SLEW} ns and the load nearest 4 x C_in",
+        library.name
+    );
+    for path in &paths {
+        let _ = writeln!(out, "  // {}", path.comment);
+    }
+    out.push_str("  specify\n");
+    for path in &paths {
+        let _ = writeln!(out, "    ({} {} {}) = ({}, {});", path.input, path.operator, cell.output, path.rise, path.fall);
+    }
+    out.push_str("  endspecify\n");
     out.push_str("endmodule\n");
     Ok(out)
 }
@@ -88,6 +192,22 @@ mod tests {
     use crate::tech::Nm;
 
     const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
+
+    fn typical() -> Library {
+        Library::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/views_typ.lib")).unwrap()
+    }
+
+    /// The compound gate Z = !((C|B)&A|D) under its own name.
+    fn compound() -> Cell {
+        let source = crate::fixtures::compound_gate()
+            .replace("output = \"Y\"", "output = \"Z\"")
+            .replace("name = \"gs_nand2rst_1\"", "name = \"gs_compound_1\"");
+        Cell::parse(&source).unwrap()
+    }
+
+    fn specify(text: &str) -> &str {
+        text.split("\n\n  // ").nth(1).unwrap_or_default()
+    }
 
     fn sized(source: &str) -> (Cell, Sizes) {
         let (rules, template, devices) = project();
@@ -111,12 +231,12 @@ mod tests {
     #[test]
     fn verilog_holds_the_function() {
         let (cell, _, _) = drawn(CELLS[0]);
-        let text = write_verilog(&cell, "geslice views").unwrap();
+        let text = write_verilog(&cell, &typical(), "geslice views").unwrap();
         assert!(text.starts_with("// Generated by geslice views"));
         assert!(text.contains("module gs_invhs_1 (Y, A);"));
         assert!(text.contains("  input A;\n  output Y;\n"));
-        assert!(text.contains("not (Y, A);"));
-        assert!(text.trim_end().ends_with("endmodule"));
+        assert!(text.contains("not (Y, A);\n\n  // cell_rise"));
+        assert!(text.contains("  specify\n    (A => Y) = (1.22, 2.22);\n  endspecify\nendmodule\n"), "{text}");
     }
 
     #[test]
@@ -160,7 +280,7 @@ mod tests {
     #[test]
     fn verilog_holds_the_nand_function() {
         let (cell, _) = sized(NAND);
-        let text = write_verilog(&cell, "geslice views").unwrap();
+        let text = write_verilog(&cell, &typical(), "geslice views").unwrap();
         assert!(text.contains("module gs_nand2rst_1 (Y, A, RESET_B);"), "{text}");
         assert!(text.contains("  input A;\n  input RESET_B;\n  output Y;\n"), "{text}");
         assert!(text.contains("\n  assign Y = ~(A & RESET_B);\n"), "{text}");
@@ -169,10 +289,89 @@ mod tests {
 
     #[test]
     fn verilog_of_a_compound_gate_keeps_its_grouping() {
-        let source = crate::fixtures::compound_gate().replace("output = \"Y\"", "output = \"Z\"");
-        let cell = Cell::parse(&source).unwrap();
-        let text = write_verilog(&cell, "geslice views").unwrap();
+        let text = write_verilog(&compound(), &typical(), "geslice views").unwrap();
         assert!(text.contains("\n  assign Z = ~((C | B) & A | D);\n"), "{text}");
+    }
+
+    #[test]
+    fn specify_delays_sit_at_the_stated_entry() {
+        // every value reads base.ij at row i and column j, and row 2 is the slew 0.0966 ns
+        let library = typical();
+        let hs = write_verilog(&Cell::parse(CELLS[0]).unwrap(), &library, "geslice views").unwrap();
+        assert_eq!(
+            specify(&hs),
+            "cell_rise and cell_fall in ns from geslice_views_typ at input slew 0.0966 ns and the load nearest 4 x C_in\n  \
+             // A: load 0.0234 pF (C_in 0.007775 pF)\n  \
+             specify\n    (A => Y) = (1.22, 2.22);\n  endspecify\nendmodule\n"
+        );
+
+        // 4 x C_in is 0.0311 and 0.0313 pF, either side of the midpoint 0.0312 of 0.0234 and 0.039
+        let ls = write_verilog(&Cell::parse(include_str!("../cells/gs_invls_1.toml")).unwrap(), &library, "geslice views").unwrap();
+        assert!(specify(&ls).contains("  // A: load 0.039 pF (C_in 0.007825 pF)\n"), "{ls}");
+        assert!(ls.contains("    (A => Y) = (1.23, 2.23);\n"), "{ls}");
+
+        // A: 4 x C_in is 0.375 pF, midway between 0.25 and 0.5, and takes the smaller; RESET_B: 0.4 pF
+        let (nand, _) = sized(NAND);
+        let nand = write_verilog(&nand, &library, "geslice views").unwrap();
+        assert!(specify(&nand).contains("  // A: load 0.25 pF (C_in 0.09375 pF)\n  // RESET_B: load 0.5 pF (C_in 0.1 pF)\n"), "{nand}");
+        assert!(nand.contains("  specify\n    (A => Y) = (1.21, 2.21);\n    (RESET_B => Y) = (5.22, 6.22);\n  endspecify\n"), "{nand}");
+    }
+
+    #[test]
+    fn several_conditions_give_the_slowest_of_each_edge() {
+        // A: cell_rise bases 1, 3, 2 and cell_fall bases 6, 2, 4 under its three conditions; D is non-unate
+        let text = write_verilog(&compound(), &typical(), "geslice views").unwrap();
+        let block = specify(&text);
+        assert!(block.contains("  // A: load 0.0234 pF (C_in 0.005 pF), slowest for each edge of 3 timing groups under when B&!C, !B&C, B&C\n"), "{text}");
+        assert!(block.contains("  // D: load 0.0648 pF (C_in 0.02 pF)\n"), "{text}");
+        assert!(block.contains("  specify\n    (A => Z) = (3.22, 6.22);\n    (D *> Z) = (7.24, 8.24);\n  endspecify\n"), "{text}");
+    }
+
+    #[test]
+    fn nearest_load_takes_the_smaller_on_a_tie() {
+        let loads = [0.25, 0.5, 0.75];
+        assert_eq!([0.1, 0.374, 0.375, 0.376, 0.625, 0.626, 2.0].map(|target| nearest(&loads, target)), [0, 0, 0, 1, 1, 2, 2]);
+    }
+
+    fn verilog_error(cell: &Cell, library: &Library) -> String {
+        format!("{:#}", write_verilog(cell, library, "geslice views").unwrap_err())
+    }
+
+    #[test]
+    fn missing_liberty_entries_are_named() {
+        let library = typical();
+        let file = library.source.display().to_string();
+
+        // a cell the Liberty does not hold
+        let error = verilog_error(&Cell::parse(CELLS[2]).unwrap(), &library);
+        assert_eq!(error, format!("cell gs_tmplinv_1 is missing from Liberty file {file}"));
+
+        // no 0.0966 ns slew
+        let text = std::fs::read_to_string(&library.source).unwrap().replace("0.0966", "0.0967");
+        let moved = Library::parse(&text, &library.source).unwrap();
+        let error = verilog_error(&Cell::parse(CELLS[0]).unwrap(), &moved);
+        assert!(error.contains(&format!("cell gs_invhs_1 in Liberty file {file}: 0.0966 ns is not an index_1 entry of the timing group from A")), "{error}");
+        assert!(error.contains("(index_1 0.0186, 0.0967, 0.174)"), "{error}");
+
+        // an output the Liberty cell lacks, an input pin without its capacitance group, no timing_sense
+        let renamed = Cell::parse(&CELLS[0].replace("output = \"Y\"", "output = \"Q\"")).unwrap();
+        assert!(verilog_error(&renamed, &library).contains("has no output pin Q"));
+        let text = std::fs::read_to_string(&library.source).unwrap();
+        let without_pin = Library::parse(&text.replacen("pin (A)", "pin (E)", 1), &library.source).unwrap();
+        assert!(verilog_error(&Cell::parse(CELLS[0]).unwrap(), &without_pin).contains("has no input pin A"));
+        let senseless = Library::parse(&text.replacen("timing_sense : negative_unate;", "", 1), &library.source).unwrap();
+        assert!(verilog_error(&Cell::parse(CELLS[0]).unwrap(), &senseless).contains("has no timing_sense"));
+
+        // an arc from a pin the source lacks, and a cell without arcs
+        let stranger = Library::parse(&text.replacen("related_pin : \"A\"", "related_pin : \"E\"", 1), &library.source).unwrap();
+        let error = verilog_error(&Cell::parse(CELLS[0]).unwrap(), &stranger);
+        assert!(error.contains("a timing group of Y is related to E, which is not an input of the cell source"), "{error}");
+        let end = text.find("  cell (gs_invls_1)").unwrap();
+        let start = text.find("      timing () {").unwrap();
+        let bare = format!("{}    }}\n  }}\n{}", &text[..start], &text[end..]);
+        let bare = Library::parse(&bare, &library.source).unwrap();
+        let error = verilog_error(&Cell::parse(CELLS[0]).unwrap(), &bare);
+        assert_eq!(error, format!("cell gs_invhs_1 in Liberty file {file} has no timing group on Y"));
     }
 
     #[test]

@@ -14,8 +14,13 @@ fn project_copy(tag: &str) -> PathBuf {
             }
         }
     }
+    let typical = root.join(TYPICAL_LIBERTY);
+    std::fs::create_dir_all(typical.parent().unwrap()).unwrap();
+    std::fs::copy(source.join("tests/cases/views_typ.lib"), typical).unwrap();
     root
 }
+
+const TYPICAL_LIBERTY: &str = "build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib";
 
 fn geslice(root: &Path, args: &[&str]) -> (bool, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_geslice")).arg("--root").arg(root).args(args).output().unwrap();
@@ -144,8 +149,39 @@ fn nand_sizes_put_a_next_to_the_output_and_its_views_hold_the_function() {
     assert!(ok, "{error}");
     let verilog = std::fs::read_to_string(root.join("build/verilog/gs_nand2rst_1.v")).unwrap();
     assert!(verilog.contains("module gs_nand2rst_1 (Y, A, RESET_B);") && verilog.contains("assign Y = ~(A & RESET_B);"), "{verilog}");
+    assert!(verilog.contains("    (A => Y) = (1.21, 2.21);\n    (RESET_B => Y) = (5.22, 6.22);\n"), "{verilog}");
     let spice = std::fs::read_to_string(root.join("build/spice/gs_nand2rst_1.spice")).unwrap();
     assert!(spice.contains("\n.subckt gs_nand2rst_1 A RESET_B Y VDD VSS\n"), "{spice}");
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
+#[test]
+fn views_need_the_typical_liberty_and_write_nothing_without_it() {
+    let root = project_copy("views-liberty");
+    let (ok, error) = geslice(&root, &["size", "gs_invhs_1"]);
+    assert!(ok, "{error}");
+    let typical = root.join(TYPICAL_LIBERTY);
+    let text = std::fs::read_to_string(&typical).unwrap();
+    let written = || root.join("build/spice/gs_invhs_1.spice").exists() || root.join("build/verilog/gs_invhs_1.v").exists();
+
+    std::fs::remove_file(&typical).unwrap();
+    let (ok, error) = geslice(&root, &["views", "gs_invhs_1"]);
+    assert!(!ok && error.contains("cannot read Liberty file") && error.contains(TYPICAL_LIBERTY), "{error}");
+    assert!(!written());
+
+    std::fs::write(&typical, text.replace("cell (gs_invhs_1)", "cell (gs_invhs_2)")).unwrap();
+    let (ok, error) = geslice(&root, &["views", "gs_invhs_1"]);
+    assert!(!ok && error.contains("cell gs_invhs_1 is missing from Liberty file") && error.contains(TYPICAL_LIBERTY), "{error}");
+    assert!(!written());
+
+    std::fs::write(&typical, text.replacen("values (", "values ((", 1)).unwrap();
+    let (ok, error) = geslice(&root, &["views", "gs_invhs_1"]);
+    assert!(!ok && error.contains("garbled Liberty at line") && error.contains(TYPICAL_LIBERTY), "{error}");
+    assert!(!written());
+
+    std::fs::write(&typical, text).unwrap();
+    let (ok, error) = geslice(&root, &["views", "gs_invhs_1"]);
+    assert!(ok && written(), "{error}");
     std::fs::remove_dir_all(&root).unwrap();
 }
 

@@ -24,6 +24,9 @@ The program is `target/release/geslice` after `make`. The steps of one cell can 
     geslice draw gs_invhs_1      # build/gds/gs_invhs_1.gds and build/lef/gs_invhs_1.lef
     geslice views gs_invhs_1     # build/spice/gs_invhs_1.spice and build/verilog/gs_invhs_1.v
     geslice template             # the row template derived from tech/rules.toml
+    geslice libcheck skew LIB    # every HI-skew cell rises and every LO-skew cell falls faster at every entry of LIB
+
+The Verilog model takes its specify block from the typical Liberty, `build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib`. Each path holds cell_rise and cell_fall at an input slew of 0.0966 ns and the load index nearest to four times the input capacitance, and an arc with several `when` conditions takes the slowest of its timing groups for each edge. `geslice views` fails without that file.
 
 The estimator (`doc/estimator.rst`) prints the figures of the lecture notes, and with `--tech sg13g2` those of the fitted SG13G2 constants beside them:
 
