@@ -6,6 +6,7 @@ mod elmore;
 mod estimate;
 mod fit;
 mod lef;
+mod libcheck;
 mod liberty;
 mod ngspice;
 mod order;
@@ -62,6 +63,11 @@ enum Step {
     Lib { cells: Vec<String> },
     /// print the row template derived from the rules
     Template,
+    /// check a Liberty file against the cell sources
+    Libcheck {
+        #[command(subcommand)]
+        check: Libcheck,
+    },
     /// fit the device constants with ngspice and write tech/devices.toml
     Devices,
     /// logical effort and parasitic delay of each input of a gate such as "!(A&B)"
@@ -98,6 +104,15 @@ enum Step {
         gate: GateOptions,
         #[command(flatten)]
         tech: TechOptions,
+    },
+}
+
+#[derive(Subcommand)]
+enum Libcheck {
+    /// every HI-skew cell rises and every LO-skew cell falls faster, at every table entry
+    Skew {
+        /// Liberty file, relative to the root
+        lib: PathBuf,
     },
 }
 
@@ -249,8 +264,12 @@ impl Project {
 
     fn views(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
-        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &views::write_spice(cell, &sizes, "geslice views"))?;
-        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &views::write_verilog(cell, "geslice views")?)
+        let library = libcheck::Library::load(&self.build(views::TYPICAL_LIBERTY))
+            .with_context(|| format!("{}: the Verilog model takes its delays from the typical Liberty", cell.name))?;
+        let spice = views::write_spice(cell, &sizes, "geslice views");
+        let verilog = views::write_verilog(cell, &library, "geslice views")?;
+        write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &spice)?;
+        write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &verilog)
     }
 }
 
@@ -331,6 +350,11 @@ fn run(args: Args) -> Result<()> {
             print!("{}", estimate::elmore_table(function, last, &gate.options(), fitted.as_ref())?);
             return Ok(());
         }
+        Step::Libcheck { check: Libcheck::Skew { lib } } => {
+            let library = libcheck::Library::load(&root.join(lib))?;
+            println!("{}", libcheck::check_skew(&library, &libcheck::cell_sources(&root)?)?);
+            return Ok(());
+        }
         _ => {}
     }
     let project = Project::open(&root, &args.build)?;
@@ -391,7 +415,7 @@ fn run(args: Args) -> Result<()> {
             }
             Ok(())
         }
-        Step::Devices | Step::Effort { .. } | Step::Path { .. } | Step::Elmore { .. } => unreachable!(),
+        Step::Devices | Step::Effort { .. } | Step::Path { .. } | Step::Elmore { .. } | Step::Libcheck { .. } => unreachable!(),
     }
 }
 
