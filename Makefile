@@ -1,14 +1,15 @@
 CELLS := gs_invhs_1 gs_invls_1 gs_nand2rst_1
 TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml
 VIEWS := lef spice verilog
+CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 
 GESLICE := target/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library template views check test signoff devices bench clean print-cells
+.PHONY: all library extract char lib libcheck template views check test signoff devices bench clean print-cells print-corners
 
-all: library template
+all: library lib template
 
 $(GESLICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	cargo build --release --locked
@@ -16,17 +17,32 @@ $(GESLICE): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 library: $(GESLICE)
 	$(GESLICE) build $(CELLS)
 
+extract: library
+	signoff extract signoff/geslice.toml
+
+char: extract
+	$(GESLICE) char $(CELLS)
+
+# Liberty at every corner, then the Verilog models that read the typical one
+lib: char
+	$(GESLICE) lib $(CELLS)
+	for cell in $(CELLS); do $(GESLICE) views $$cell || exit 1; done
+
+libcheck: $(GESLICE)
+	for corner in $(CORNERS); do $(GESLICE) libcheck skew build/lib/$$corner/geslice_$$corner.lib || exit 1; done
+
 template: $(GESLICE)
 	$(GESLICE) --build build/template build $(TEMPLATE_CELLS)
 
 # copy the built views into the committed folders; CI never runs this
-views: library
-	for view in $(VIEWS); do mkdir -p $$view; done
+views: lib
+	for view in $(VIEWS) lib; do mkdir -p $$view; done
 	for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef lef/ && \
 	  cp build/spice/$$cell.spice spice/ && \
 	  cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
+	for corner in $(CORNERS); do cp build/lib/$$corner/geslice_$$corner.lib lib/ || exit 1; done
 
 test: $(GESLICE)
 	cargo test --release --locked
@@ -36,7 +52,7 @@ signoff: all
 	signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
 	signoff run signoff/geslice.toml
 
-check: all test signoff
+check: all test libcheck signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -48,6 +64,9 @@ bench:
 
 print-cells:
 	@echo $(CELLS)
+
+print-corners:
+	@echo $(CORNERS)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# stage times of the build and sign-off, as CSV in $1
+# stage times of the build, characterisation and sign-off, as CSV in $1, and the ngspice
+# runs of each cell and corner beside it in runs/char-runs.csv
 set -euo pipefail
 out=$1
 cores=$(nproc)
@@ -21,12 +22,22 @@ mkdir -p build
 export CARGO_TARGET_DIR=build/target
 stage build cargo build --release --locked
 stage unit-tests cargo test --release --locked
-stage bridge-tests "${PYTHON:-python3}" -m pytest -q bridge/tests tests
-stage draw make GESLICE=build/target/release/geslice all
+stage draw make GESLICE=build/target/release/geslice library template
 for cell in $(make -s print-cells); do
   stage place-$cell build/target/release/geslice place $cell
 done
 stage extract signoff extract signoff/geslice.toml
+for corner in $(make -s print-corners); do
+  stage char-$corner build/target/release/geslice char $(make -s print-cells) --corner $corner
+done
+stage lib build/target/release/geslice lib $(make -s print-cells)
+stage views sh -c 'for cell in $(make -s print-cells); do build/target/release/geslice views $cell || exit 1; done'
+stage bridge-tests "${PYTHON:-python3}" -m pytest -q bridge/tests tests
 stage signoff-template signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
 stage signoff signoff run signoff/geslice.toml
 mv "$partial" "$out"
+first=1
+for corner in $(make -s print-corners); do
+  if [ $first = 1 ]; then cat build/char/$corner/runs.csv; else tail -n +2 build/char/$corner/runs.csv; fi
+  first=0
+done > "$(dirname "$out")/char-runs.csv"

@@ -257,7 +257,8 @@ fn deck_head(title: &str, cell: &Cell, corner: &Corner, netlist: &Path) -> Strin
     deck
 }
 
-/// The leakage deck: an operating point in every input state.
+/// The leakage deck: an operating point in every input state, with the power drawn from the
+/// supply and from each input held high.
 fn leakage_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
     let mut deck = deck_head(&format!("{} leakage in every input state", cell.name), cell, corner, netlist);
     for input in &cell.inputs {
@@ -265,12 +266,18 @@ fn leakage_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
     }
     deck.push_str("\n.control\n");
     for (row, _) in states(cell) {
+        // an input held high draws its gate leakage from its driver, as the kit counts it
+        let mut power = format!("-vvdd#branch * {}", corner.vdd);
         for (bit, input) in cell.inputs.iter().enumerate() {
+            let source = format!("vin_{}", input.to_ascii_lowercase());
             let level = if row >> bit & 1 == 1 { corner.vdd } else { 0.0 };
-            let _ = writeln!(deck, "alter @vin_{}[dc] = {level}", input.to_ascii_lowercase());
+            let _ = writeln!(deck, "alter @{source}[dc] = {level}");
+            if level > 0.0 {
+                let _ = write!(power, " - {source}#branch * {level}");
+            }
         }
         deck.push_str("op\n");
-        let _ = writeln!(deck, "let leakage = -vvdd#branch * {}", corner.vdd);
+        let _ = writeln!(deck, "let leakage = {power}");
         let _ = writeln!(deck, "echo state {row} $&leakage");
     }
     deck.push_str(".endc\n\n.end\n");
@@ -622,6 +629,14 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
             }
         }
     }
+    for corner in corners {
+        let mut counts = String::from("cell,corner,ngspice_runs,transients,operating_points\n");
+        for cell in cells {
+            let (runs, transients, points) = run_counts(cell)?;
+            let _ = writeln!(counts, "{},{},{runs},{transients},{points}", cell.name, corner.name);
+        }
+        crate::write_atomic(&root.join(build).join(format!("char/{}/runs.csv", corner.name)), &counts)?;
+    }
     if !failures.is_empty() {
         bail!("{} of {} cell characterisations failed:\n  {}", failures.len(), cells.len() * corners.len(), failures.join("\n  "));
     }
@@ -685,11 +700,10 @@ pub fn load(root: &Path, build: &Path, cell: &str, corner: &str) -> Result<CellR
     Ok(result)
 }
 
-/// Counts of ngspice runs and simulated points of a cell at one corner.
-pub fn run_counts(cell: &Cell) -> Result<(usize, usize)> {
+/// ngspice runs, transients and operating points of a cell at one corner.
+pub fn run_counts(cell: &Cell) -> Result<(usize, usize, usize)> {
     let arcs = arcs(cell)?.len();
-    let points = arcs * fine(&SLEWS_NS).len() * fine(&LOADS_PF).len() + states(cell).len();
-    Ok((arcs + 1, points))
+    Ok((arcs + 1, arcs * fine(&SLEWS_NS).len() * fine(&LOADS_PF).len(), states(cell).len()))
 }
 
 #[cfg(test)]
@@ -761,6 +775,14 @@ pub mod tests {
         let states: Vec<_> = states(&cell).into_iter().map(|(_, when)| when).collect();
         assert_eq!(states, ["!A&!RESET_B", "A&!RESET_B", "!A&RESET_B", "A&RESET_B"]);
         assert_eq!(row_of(&cell, &[("RESET_B".into(), true), ("A".into(), false)]), 2);
+    }
+
+    #[test]
+    fn a_nand_takes_three_runs_at_each_corner() {
+        let cell = Cell::parse(NAND).unwrap();
+        assert_eq!(run_counts(&cell).unwrap(), (3, 338, 4));
+        let lines = arc_deck(&cell, &typical(), Path::new("x.spice"), &arcs(&cell).unwrap()[1]);
+        assert_eq!(lines.matches("\ntran ").count(), 338 / 2);
     }
 
     #[test]
@@ -964,6 +986,8 @@ pub mod tests {
         let leakage = leakage_deck(&cell, &typical(), Path::new("/x/gs_nand2rst_1.spice"));
         assert_eq!(leakage.matches("\nop\n").count(), 4);
         assert!(leakage.contains("alter @vin_reset_b[dc] = 1.2\nop\n"));
+        assert!(leakage.contains("let leakage = -vvdd#branch * 1.2\necho state 0"));
+        assert!(leakage.contains("let leakage = -vvdd#branch * 1.2 - vin_a#branch * 1.2 - vin_reset_b#branch * 1.2\necho state 3"));
     }
 
     #[test]

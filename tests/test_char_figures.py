@@ -7,12 +7,14 @@ import pytest
 from spicerun import ROOT, run_folder, simulate
 
 LIBERTY = ROOT / "build" / "lib" / "typ_1p20V_27C" / "geslice_typ_1p20V_27C.lib"
+SLOW_LIBERTY = ROOT / "build" / "lib" / "slow_1p08V_125C" / "geslice_slow_1p08V_125C.lib"
 NETLISTS = ROOT / "build" / "extracted"
 CASES = ROOT / "tests" / "cases"
 DEVICES = ROOT / "tech" / "devices.toml"
 
 # corner of the Liberty, and the fit of tech/devices.toml for the hand sum
 PROCESS, VDD, TEMP = "tt", 1.2, 27
+SLOW = ("ss", 1.08, 125)
 FIT = ("tt", 27)
 
 # cell and input levels
@@ -24,8 +26,9 @@ ENERGY = ("gs_invhs_1", "A", "Y", {}, 0.0966, 0.001)
 # cell and input
 PIN = ("gs_nand2rst_1", "A")
 
-# cell, input, output and side input levels
-MAX_CAPACITANCE = ("gs_invls_1", "A", "Y", {})
+# cell, input, output and side input levels, at the slow corner, where the skew
+# stages reach the maximum transition inside the load grid
+MAX_CAPACITANCE = ("gs_invhs_1", "A", "Y", {})
 
 # The leakage is the same operating point of the same netlist, so only the
 # printed digits and the solver's tolerance separate the two.
@@ -268,15 +271,16 @@ def held(side):
     return {pin: "vdd" if level else "0" for pin, level in side.items()}
 
 
-def deck(folder, name, text, nodes, cell, parameters=None):
+def deck(folder, name, text, nodes, cell, parameters=None, corner=(PROCESS, VDD, TEMP)):
     """The case deck at the corner, with the cell and its fixture in the run folder."""
+    process, vdd, temp = corner
     (folder / "cell.spice").write_text(text)
     (folder / "fixture.spice").write_text(fixture(text, cell, nodes | {"VDD": "vdd", "VSS": "0"}))
     source = (CASES / name).read_text()
     replacements = [
-        (r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{PROCESS}"),
-        (r"(?m)^\.param vdd=\S+$", f".param vdd={VDD}"),
-        (r"(?m)^\.temp \S+$", f".temp {TEMP}"),
+        (r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{process}"),
+        (r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}"),
+        (r"(?m)^\.temp \S+$", f".temp {temp}"),
     ]
     if parameters:
         replacements.append((r"(?m)^\.param slew=\S+ cload=\S+$", f".param slew={parameters[0]}n cload={parameters[1]}p"))
@@ -288,10 +292,11 @@ def deck(folder, name, text, nodes, cell, parameters=None):
     return path
 
 
-def edges(tmp_path, label, cell, pin, output, side, slew, load):
+def edges(tmp_path, label, cell, pin, output, side, slew, load, corner=(PROCESS, VDD, TEMP)):
     folder = run_folder(tmp_path, label)
     nodes = {pin: "in", output: "out"} | held(side)
-    figures = simulate(folder, deck(folder, "char_edges.sp", netlist(cell), nodes, cell, (slew, load)), EDGE_NAMES)
+    path = deck(folder, "char_edges.sp", netlist(cell), nodes, cell, (slew, load), corner)
+    figures = simulate(folder, path, EDGE_NAMES)
     assert math.isclose(figures["in_slew_ns"], slew, rel_tol=1e-3), \
         f"the ramp's 20-80 % time is {figures['in_slew_ns']} ns, the entry's slew {slew} ns"
     return figures
@@ -401,7 +406,7 @@ def max_capacitance_problem(max_capacitance, last_load, slew, limit):
 
 def test_max_capacitance_at_the_slew_limit(tmp_path):
     cell, pin, output, side = MAX_CAPACITANCE
-    library = read_liberty(LIBERTY)
+    library = read_liberty(SLOW_LIBERTY)
     limit = library.value("default_max_transition")
     pin_group = library.group("cell", cell).group("pin", output)
     max_capacitance = pin_group.value("max_capacitance")
@@ -412,7 +417,7 @@ def test_max_capacitance_at_the_slew_limit(tmp_path):
         f"{timing.where}: rise_transition and fall_transition end at different index points"
     slew = rise_index[-1]
 
-    figures = edges(tmp_path, "max_capacitance", cell, pin, output, side, slew, max_capacitance)
+    figures = edges(tmp_path, "max_capacitance", cell, pin, output, side, slew, max_capacitance, SLOW)
     edge = max(("rise", "fall"), key=lambda name: figures[f"{name}_slew_ns"])
     slower = figures[f"{edge}_slew_ns"]
     problem = max_capacitance_problem(max_capacitance, rise_loads[-1], slower, limit)
