@@ -216,167 +216,3 @@ sizes with both pMOS at 1.24 um.
      - 1.759
      - 1.207
      - 24.0
-
-Second figures
---------------
-
-signoff's arcs check simulates the delay and slew tables again, but judges
-pin capacitance, internal energy and leakage only within a factor of 1.35 and
-does not judge ``max_capacitance``. ``tests/test_char_figures.py`` therefore
-compares one value of each of these kinds in the typical Liberty
-(``build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib``) with a hand calculation
-or a second simulation of the extracted netlist in ``build/extracted/``. A
-missing Liberty or netlist fails the test with its path.
-
-The second simulations run ``tests/cases/char_leakage.sp`` (a DC operating
-point) and ``tests/cases/char_edges.sp`` (a transient). The test instantiates
-the cell by the port order of its ``.subckt`` line, ties side inputs to a rail
-and VSS to ground. ``char_edges.sp`` drives the input with a straight PWL ramp
-whose 20 to 80 % time is the entry's slew, rising at 0.2 ns and falling at
-15 ns, into a capacitor to ground. It prints the 20 to 80 % slew of each output
-edge and the supply energy of the rising output's window and of the whole
-cycle, each less the settled leakage over its windows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 24 38 16
-
-   * - Test
-     - Liberty value
-     - Second figure
-     - Tolerance
-   * - ``test_leakage_of_one_state``
-     - ``leakage_power`` of ``gs_nand2rst_1`` with A and RESET_B high
-     - vdd times the VDD current at the DC operating point
-     - 1.05 either way
-   * - ``test_rise_energy_of_one_entry``
-     - ``rise_power`` of ``gs_invhs_1``, A to Y, at 0.0966 ns and 0.001 pF
-     - vdd times the supply charge of the rising output, less the leakage and
-       C\ :sub:`L` vdd\ :sup:`2`
-     - 1.15 either way
-   * - ``test_pin_capacitance_near_the_hand_sum``
-     - ``capacitance`` of ``gs_nand2rst_1`` pin A
-     - ``c_g_n_ff_um`` and ``c_g_p_ff_um`` of ``tech/devices.toml`` (tt,
-       27 C) times the width of each device whose gate is on a piece of A
-       (A, ``A__label0xt0``), plus every ``Cw`` between a piece of A and
-       another net
-     - 1.3 either way
-   * - ``test_max_capacitance_at_the_slew_limit``
-     - ``max_capacitance`` of ``gs_invls_1`` pin Y
-     - The slower edge's slew at that load, driven with the largest input
-       slew of the table
-     - Equal to ``default_max_transition`` within 1.05, or at most 1.05
-       times it where ``max_capacitance`` is the table's last load
-
-The leakage is the same operating point of the same netlist, so the band
-covers only rounding. The energy is the same integral of the supply current,
-and the two simulations differ only in window, time step and leakage
-correction. The entry has the smallest load, because at larger loads the
-internal energy is a small difference of two large terms (at 0.0234 pF the
-supply gives 37.2 fJ for 3.5 fJ of internal energy). At 0.001 pF the load's
-C\ :sub:`L` vdd\ :sup:`2` is still 30 % of the supply energy, so a Liberty that
-leaves it in reads 1.43 times too high. The falling output's energy is
-negative at this entry, because the rising input couples charge back into VDD
-through the pMOS, so exchanged edges fail too. The test checks both at its
-entry before it compares.
-
-The hand sum counts each gate and wire once and leaves out the Miller charge
-through the gate-drain overlaps and the wiring to Y, which swings against the
-input. The band is that of the NAND bench's capacitance check. It fails a
-factor of two, and the test also checks that the hand sum of the cell's other
-input (RESET_B, 1.89 times that of A) lies outside it, so that swapped pins are
-caught. ``max_capacitance`` is interpolated linearly along the load axis,
-where the slew grows almost linearly with the load, which the 1.05 band
-covers.
-
-The test reads the Liberty with a small reader of its own, which follows the
-brace depth and matches statements by regular expressions. It stops with a
-message on an unclosed group, string or comment, a statement that is no
-attribute, a value that is no number, a table whose rows do not match its
-indices, a missing or repeated attribute or group, a ``when`` that is not a
-product of pins, and an entry that is not an index point. It is tested on a
-sample in the project's layout, garbled in twelve ways and cut short in three
-places, and on the built Liberty cut in half.
-
-Development figures
-~~~~~~~~~~~~~~~~~~~
-
-The project's Liberty did not exist when the test was written. The figures
-below come from development runs with ngspice-45 and signoff 1.6c.
-
-The first run is of ``tests/test_char_figures.py`` with its constants pointed
-at the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` (rev0.1.4), with the decks at
-25 C, on kit cells extracted by ``signoff extract`` with wire resistance.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 10 20
-
-   * - Figure (kit)
-     - Liberty
-     - Second figure
-     - Ratio
-     - Result
-   * - Leakage of ``sg13g2_nand2_1``, A and B high
-     - 164.8 pW
-     - 157.0 pW
-     - 1.049
-     - Passes
-   * - ``rise_power`` of ``sg13g2_inv_1`` at 0.0966 ns, 0.001 pF
-     - 1.518 fJ
-     - 3.769 fJ
-     - 0.403
-     - Fails, other convention
-   * - ``capacitance`` of ``sg13g2_nand2_1`` A
-     - 2.886 fF
-     - 3.311 fF
-     - 0.872
-     - Passes, but B lies within the band
-   * - ``capacitance`` of ``sg13g2_inv_1`` A
-     - 2.867 fF
-     - 3.206 fF
-     - 0.894
-     - Passes
-   * - Slower slew of ``sg13g2_inv_1`` at 0.3 pF (its ``max_capacitance``)
-     - 2.5074 ns limit
-     - 1.449 ns
-     - 0.578
-     - Passes
-
-The kit gives both edges about half of the cycle's internal energy. Its
-``rise_power`` (1.518 fJ) and ``fall_power`` (1.429 fJ) of ``sg13g2_inv_1`` at
-that entry lie near (3.769 - 0.596) / 2 = 1.587 fJ, while the project's
-Liberty gives each edge its own energy. The inputs of ``sg13g2_nand2_1`` are
-equal, so their hand sums (3.311 and 3.287 fF) cannot be told apart.
-
-The second run is of the decks and the hand sum alone, at 27 C, on the
-project's netlists extracted by ``signoff extract signoff/geslice.toml`` from
-the layouts of commit 9f9480c. These are the figures that the Liberty values
-will be compared with.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Figure (project, no Liberty)
-     - Second figure
-   * - Leakage of ``gs_nand2rst_1``, A and RESET_B high
-     - 295.1 pW (the other three states 72.4 to 115.5 pW)
-   * - Energy of ``gs_invhs_1`` at 0.0966 ns, 0.001 pF, rising output
-     - 3.326 fJ (4.766 fJ with C\ :sub:`L` vdd\ :sup:`2` left in)
-   * - Energy of ``gs_invhs_1`` at 0.0966 ns, 0.001 pF, falling output
-     - -0.708 fJ
-   * - Hand sum of ``gs_nand2rst_1`` A
-     - 3.869 fF (gate 3.371 fF, wiring 0.498 fF)
-   * - Hand sum of ``gs_nand2rst_1`` RESET_B
-     - 7.326 fF
-   * - Slower slew of ``gs_invls_1`` at 2.5074 ns in and 0.3 pF
-     - 2.230 ns, rising (falling 1.303 ns)
-
-A charge-over-swing transient of ``gs_nand2rst_1`` A at 0.0966 ns and
-0.0234 pF with RESET_B high, from a development deck that was not kept, read
-3.855 fF, 0.996 of the hand sum. At 2.5074 ns in and 0.3 pF the slower slew
-is 2.205 ns for ``gs_invhs_1`` and 1.379 ns for ``gs_nand2rst_1`` with A
-switching, so every cell is expected to reach the last load, and the test
-takes its last-load branch. The other branch is covered only by
-``test_max_capacitance_judge``.

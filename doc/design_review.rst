@@ -176,9 +176,10 @@ reviewer's and were not simulated again here.
        its values at both, and the loop is judged at both.
      - Partly covered. The lock holds the corner, and ``logic``, ``hs_edge``
        and ``ls_edge`` pass at ``fast_1p32V_m40C`` on the rc netlists (run of
-       2026-12-20). A Liberty file at -40 C waits for characterisation
-       (``geslice:liberty``). ``dco_drift`` and ``tap_spread`` are release 3
-       rows (``plan:spec:dco_drift``, ``plan:spec:tap_spread``).
+       2026-12-20). ``lib/geslice_fast_1p32V_m40C.lib`` holds the cells at
+       -40 C, and signoff's liberty and arcs checks pass on it.
+       ``dco_drift`` and ``tap_spread`` are release 3 rows
+       (``plan:spec:dco_drift``, ``plan:spec:tap_spread``).
    * - R13
      - major
      - ``trim_step`` named no edge. In ``review_trim_edges.sp`` a stage of the

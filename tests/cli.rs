@@ -5,7 +5,7 @@ fn project_copy(tag: &str) -> PathBuf {
     let root = std::env::temp_dir().join(format!("geslice-cli-{tag}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&root);
     let source = Path::new(env!("CARGO_MANIFEST_DIR"));
-    for folder in ["tech", "cells", "bridge", "lef", "spice", "verilog"] {
+    for folder in ["tech", "cells", "bridge", "lef", "spice", "verilog", "signoff"] {
         std::fs::create_dir_all(root.join(folder)).unwrap();
         for entry in std::fs::read_dir(source.join(folder)).unwrap() {
             let path = entry.unwrap().path();
@@ -332,4 +332,32 @@ fn fitted_process_is_chosen_by_process_and_temperature() {
     assert!(ok && out.contains("sg13g2_tt_-40C"), "{out}{error}");
     let (ok, _, error) = estimator(&["--root", root, "effort", "!A", "--tech", "sg13g2", "--process", "ss", "--temp", "85"]);
     assert!(!ok && error.contains("ss at 85 C"), "{error}");
+}
+
+#[test]
+fn failed_characterisation_names_the_deck_and_writes_no_result() {
+    let root = project_copy("char");
+    let netlist = root.join("build/extracted/gs_invhs_1.spice");
+    let result = root.join("build/char/typ_1p20V_27C/gs_invhs_1.json");
+    std::fs::create_dir_all(netlist.parent().unwrap()).unwrap();
+
+    let (ok, error) = geslice(&root, &["char", "gs_invhs_1", "--corner", "typ_1p20V_27C"]);
+    assert!(!ok && error.contains("build/extracted/gs_invhs_1.spice") && error.contains("signoff extract"), "{error}");
+
+    // a netlist whose pMOS has no model name
+    let broken = "* gs_invhs_1, broken on purpose\n.subckt gs_invhs_1 A Y VDD VSS\n\
+                  X0 Y A VDD VDD sg13_lv_nomodel w=1.24u l=0.13u\nX1 Y A VSS VSS sg13_lv_nmos w=0.32u l=0.13u\n.ends gs_invhs_1\n";
+    std::fs::write(&netlist, broken).unwrap();
+    std::fs::create_dir_all(result.parent().unwrap()).unwrap();
+    std::fs::write(&result, "{}").unwrap();
+    let (ok, error) = geslice(&root, &["char", "gs_invhs_1", "--corner", "typ_1p20V_27C"]);
+    assert!(!ok && error.contains("gs_invhs_1 at typ_1p20V_27C") && error.contains("deck.sp"), "{error}");
+    assert!(!result.exists(), "a failed characterisation left a result");
+
+    let (ok, error) = geslice(&root, &["char", "gs_invhs_1", "--corner", "nokit_corner"]);
+    assert!(!ok && error.contains("--corner nokit_corner is not a corner"), "{error}");
+
+    let (ok, error) = geslice(&root, &["lib", "gs_invhs_1"]);
+    assert!(!ok && error.contains("build/lef/gs_invhs_1.lef"), "{error}");
+    std::fs::remove_dir_all(&root).unwrap();
 }

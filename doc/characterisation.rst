@@ -1,0 +1,257 @@
+Characterisation
+================
+
+Each cell is characterised from the netlist that ``signoff extract
+signoff/geslice.toml`` writes to ``build/extracted/CELL.spice``, which holds
+the transistors of the layout with their wire resistance and capacitance. The
+characteriser runs ngspice with the kit's models at each corner of the locked
+specification and writes one Liberty library for each corner. The conventions
+are those of the kit's ``sg13g2_stdcell`` Liberty, so a table compares with
+the kit's entry by entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Library
+   * - ``typ_1p20V_27C``
+     - tt
+     - 1.20 V
+     - 27 C
+     - ``lib/geslice_typ_1p20V_27C.lib``
+   * - ``slow_1p08V_125C``
+     - ss
+     - 1.08 V
+     - 125 C
+     - ``lib/geslice_slow_1p08V_125C.lib``
+   * - ``fast_1p32V_m40C``
+     - ff
+     - 1.32 V
+     - -40 C
+     - ``lib/geslice_fast_1p32V_m40C.lib``
+
+The typical corner is at 27 C, where the kit's typical Liberty is at 25 C.
+The corners are read from ``signoff/geslice.limits.toml``.
+
+Commands
+--------
+
+.. code-block:: text
+
+   make lib                                   # extract, characterise, write the Liberty and the Verilog models
+   geslice char CELL ... [--corner CORNER]    # build/char/CORNER/CELL.json, every corner when none is named
+   geslice lib CELL ...                       # build/lib/CORNER/geslice_CORNER.lib
+   geslice views CELL                         # build/spice/CELL.spice and build/verilog/CELL.v
+   geslice libcheck skew LIB                  # the skew edge check
+   make libcheck                              # the skew edge check on all three libraries
+
+``make views`` copies the three libraries into the committed ``lib/``, where
+signoff's rebuilt check compares them with a fresh build.
+
+Arcs and conditions
+-------------------
+
+An arc is an input together with a state of the other inputs in which that
+input switches the output. The arcs are found from the cell's function by
+truth table. The side inputs are held at their levels by DC sources. Where an
+input has one such state, its timing group carries no condition. Where it has
+several, each gets a timing group and an internal power group of its own,
+with ``when`` and ``sdf_cond``. The inverters have one arc, and each input of
+``gs_nand2rst_1`` has one arc with the other input high.
+
+Simulation
+----------
+
+Every arc is characterised in one ngspice process, and the leakage of a cell
+at a corner in one more. Each process has its own run folder under
+``build/char/CORNER/CELL/``, a copy of the kit's ``.spiceinit`` and
+``set num_threads=1``. A pool of ``GESLICE_JOBS`` workers (default: the core
+count) runs the processes, with a progress bar on a terminal.
+
+Inside an arc's deck, every point of the grid is one transient. The input is
+driven by a straight ramp from rail to rail, whose 20 to 80 % time is the
+index slew, so the whole ramp lasts the slew over 0.6. The input rises at
+0.1 ns and falls one window later. Each edge's window lasts the ramp, plus
+0.5 ns, plus 40 ns for each pF of load. The time step is the smaller of a
+twentieth of the ramp and a four-hundredth of the window. A run is bounded by
+these stop times and steps, and the runner only ends an ngspice process that
+is still running after 30 minutes, as hung.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Measurement
+   * - ``cell_rise``, ``cell_fall``
+     - Input at 50 % of the supply to output at 50 %.
+   * - ``rise_transition``, ``fall_transition``
+     - Output from 20 % to 80 % of the supply.
+   * - ``rise_power``, ``fall_power``
+     - Supply times the charge drawn from VDD over the edge's window, less
+       the leakage of the state after the edge over the window, and for a
+       rising output less the load's C\ :sub:`L` vdd\ :sup:`2`. In pJ.
+   * - pin ``capacitance``
+     - Charge drawn from the input's source over the window of each input
+       edge, over the supply, at an input slew of 0.0966 ns and a load of
+       0.0234 pF. ``rise_capacitance`` and ``fall_capacitance`` are the two
+       edges, ``capacitance`` their mean. Where an input has several arcs, the
+       larger value is taken.
+   * - ``leakage_power``
+     - Operating point in each input state: the supply times the VDD current,
+       plus the power drawn by each input held high. The inputs' gate leakage
+       is counted as the kit counts it. ``cell_leakage_power`` is the mean of
+       the states.
+
+An output that has not come within 1 % of the supply of its rail by the end
+of a window, a failed measurement, an ngspice error line, a missing or
+garbled value, or an input charge of the wrong sign stops the cell. The
+error names the deck, and no result is written for that cell and corner.
+Any failed cell fails the command, and ``geslice lib`` then finds no result
+to read.
+
+Under this convention the rise energy includes the charge of the cell's own
+output node, and the fall energy can be negative at fast input ramps. The
+rising input then pushes charge through the pMOS gate overlap back into VDD.
+The sum of the two edges is the internal energy of a cycle. The kit splits the
+cycle's energy about evenly between its edges, so single edges of the two
+libraries do not compare, while their sums do.
+
+Tables
+------
+
+The grid starts from the kit's 7 x 7 index: input slews of 0.0186, 0.0966,
+0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, and loads of 0.001, 0.0234, 0.039,
+0.0648, 0.108, 0.18 and 0.3 pF. The midpoint of every segment on either axis
+is simulated once as well, which makes a 13 x 13 grid of transients in each
+arc's run. A midpoint becomes an index point where linear interpolation
+between its neighbours misses the simulated value by more than 2 % in any
+delay or transition table, at any load (or slew) of the kit's grid. All tables
+of an arc share its index, and every entry of every table is a simulated
+value.
+
+``max_capacitance`` of an output is the largest load at which the slower of
+its two output slews, with the input driven at the largest slew of the table
+(2.5074 ns), stays within ``default_max_transition`` (2.5074 ns, the kit's
+value at every corner). It is interpolated linearly along the loads of the
+13 x 13 grid, and is 0.3 pF where the whole grid stays within the limit. An
+output with several arcs takes the least of them. The load index ends at the
+first load at or past ``max_capacitance``.
+
+In the libraries of this release, the tables of the inverters hold 9 to 12
+slews, because their delay passes near zero at the largest slews and the
+smallest load, where 2 % of the value is a small step. Those of
+``gs_nand2rst_1`` hold 8. Every table keeps the load midpoint 0.0122 pF and no
+other. At ``slow_1p08V_125C`` the falling slews of the skew
+stages reach the limit inside the grid, and ``max_capacitance`` is 0.204 pF
+for ``gs_invhs_1`` and 0.222 pF for ``gs_invls_1``. Every other output holds
+0.3 pF.
+
+Verilog timing
+--------------
+
+``geslice views`` writes a specify block into each Verilog model, with one
+path for each arc. Its rise and fall delays are ``cell_rise`` and
+``cell_fall`` of the typical library at one table entry: the input slew of
+0.0966 ns and the load index nearest to four times the related input's
+capacitance. A comment above the block names the entry. An arc with several
+``when`` groups takes the slowest of them for each edge. The model is not
+written when the typical library is missing or lacks the cell.
+
+Skew edge check
+---------------
+
+``geslice libcheck skew LIB`` reads a Liberty file with the crate
+``liberty-parser``. For every cell source with ``skew = "hi"``, ``cell_rise``
+must lie below ``cell_fall`` at every entry of every timing group, and the
+reverse for ``skew = "lo"``. Equal values fail. A failure names the cell and
+each failing entry as a swapped edge. A skew cell missing from the library, a
+missing table, tables of one group on different indexes and a file that
+cannot be read also fail. ``make check`` runs the check on all three
+libraries.
+
+The fault ``tests/faults/skew_sizes_exchanged.patch`` makes the sizing halve
+the pMOS network of a HI-skew cell and the nMOS network of a LO-skew cell.
+signoff plants it, rebuilds with ``make lib`` and runs ``make libcheck``,
+which must report a swapped edge.
+
+Second figures
+--------------
+
+signoff's arcs check simulates the delay and slew tables again, but judges
+pin capacitance, internal energy and leakage only within a factor of 1.35 and
+does not judge ``max_capacitance``. ``tests/test_char_figures.py`` compares one
+value of each of these kinds with a hand calculation or a second simulation of
+the extracted netlist, in decks of its own (``tests/cases/char_leakage.sp``, a
+DC operating point, and ``tests/cases/char_edges.sp``, a transient with a
+straight PWL ramp). A missing Liberty or netlist fails the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 22 18
+
+   * - Liberty value
+     - Second figure
+     - Values
+     - Tolerance
+   * - ``leakage_power`` of ``gs_nand2rst_1`` with A and RESET_B high, typical
+     - Supply times the VDD current at an operating point with the inputs tied
+       to VDD
+     - 295.134 and 295.134 pW
+     - 1.05 either way
+   * - ``rise_power`` of ``gs_invhs_1``, A to Y, at 0.0966 ns and 0.001 pF,
+       typical
+     - Supply times the charge of the rising output's window, less the
+       leakage and C\ :sub:`L` vdd\ :sup:`2`
+     - 3.32616 and 3.32621 fJ
+     - 1.15 either way
+   * - ``capacitance`` of ``gs_nand2rst_1`` pin A, typical
+     - ``c_g_n_ff_um`` and ``c_g_p_ff_um`` of ``tech/devices.toml`` (tt, 27 C)
+       times the width of each gate on A, plus every extracted ``Cw`` between
+       a piece of A and another net
+     - 3.855 fF and 3.869 fF (gate 3.371 fF, wiring 0.498 fF)
+     - 1.3 either way
+   * - ``max_capacitance`` of ``gs_invhs_1`` pin Y, slow
+     - The slower output slew simulated at that load with a 2.5074 ns input
+     - 0.204336 pF, falling slew 2.502 ns against the 2.5074 ns limit
+     - 1.05 of the limit
+
+The values are those of the run of ``tests/test_char_figures.py`` on the
+libraries committed with this page. The energy band is wider than the
+difference of the two integrals, because the decks differ in window and time
+step. Leaving C\ :sub:`L` vdd\ :sup:`2` in would read 1.43 times the value, and
+the falling output's energy at that entry is negative, so exchanged edges fail
+as well, and the test checks both. The hand sum of pin capacitance leaves out
+the Miller charge through the gate-drain overlaps and the wiring to Y, which
+is why its band is 1.3. It still fails a factor of two, and the test also
+checks that the hand sum of the other input (RESET_B, 1.89 times that of A)
+lies outside the band. ``max_capacitance`` is interpolated linearly along the
+load axis, where the slew grows almost linearly with the load.
+
+The test reads the Liberty with a small reader of its own, which stops on an
+unclosed group, string or comment, a statement that is not an attribute, a
+value that is not a number, a table whose rows do not match its index, a
+missing or repeated attribute or group, and an entry that is not an index
+point. It is tested on a sample in the project's layout, garbled in twelve
+ways and cut short in three places, and on the built Liberty cut in half.
+
+Before the project's libraries existed, the test was run against the kit's
+``sg13g2_stdcell_typ_1p20V_25C.lib`` on kit cells extracted by ``signoff
+extract``, with its decks at 25 C. Leakage of ``sg13g2_nand2_1`` with both
+inputs high read 164.8 pW in the kit's Liberty against 157.0 pW at the
+operating point, and the input capacitance of ``sg13g2_inv_1`` 2.867 fF
+against a hand sum of 3.206 fF. Its ``rise_power`` did not compare (1.518 fJ
+against 3.769 fJ), because of the kit's split of the cycle's energy.
+
+Budget
+------
+
+``make bench`` records the time of each corner's characterisation in
+``runs/ci-times.csv`` and the runs of each cell and corner in
+``runs/char-runs.csv``. An inverter takes two ngspice runs at a corner (169
+transients and two operating points), and ``gs_nand2rst_1`` three runs (338
+transients and four operating points).

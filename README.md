@@ -4,29 +4,33 @@ geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G
 
 | cell | function | nearest kit cell | status |
 |---|---|---|---|
-| `gs_invhs_1` | HI-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, drc, lvs, abutment, pex, spec rows pass |
-| `gs_invls_1` | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, drc, lvs, abutment, pex, spec rows pass |
-| `gs_nand2rst_1` | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, drc, lvs, abutment, pex, spec rows pass |
+| `gs_invhs_1` | HI-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| `gs_invls_1` | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| `gs_nand2rst_1` | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 
-The remaining cells of the library, their Liberty views and the routed block are listed in `signoff/pending`.
+The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The remaining cells of the library and the routed block are listed in `signoff/pending`.
 
 ## Commands
 
-    make          # builds the library into build/
-    make check    # unit tests, bridge tests, signoff, then prints signoff/pending
+    make          # builds the library, its Liberty and Verilog models into build/
+    make lib      # extraction, characterisation at three corners, Liberty and Verilog models
+    make check    # unit tests, bridge tests, the skew edge check, signoff, then prints signoff/pending
 
-`make views` copies the built LEF, SPICE and Verilog views into the committed `lef/`, `spice/` and `verilog/`. It must be run and its result committed after a cell source changes, because sign-off compares the committed views with a fresh build. `make devices` fits the device constants with `benches/devices.sp` in eight ngspice runs (tt and ss at -40, 27, 125 and 150 C) and rewrites `tech/devices.toml` only when all of them succeed. The runs are kept in `build/devices/`, and `doc/devices.rst` describes the fit. `make bench` times each stage and writes `runs/ci-times.csv`.
+`make views` copies the built LEF, SPICE, Verilog and Liberty views into the committed `lef/`, `spice/`, `verilog/` and `lib/`. It must be run and its result committed after a cell source changes, because sign-off compares the committed views with a fresh build. `make devices` fits the device constants with `benches/devices.sp` in eight ngspice runs (tt and ss at -40, 27, 125 and 150 C) and rewrites `tech/devices.toml` only when all of them succeed. The runs are kept in `build/devices/`, and `doc/devices.rst` describes the fit. `make bench` times each stage and writes `runs/ci-times.csv`, and the ngspice runs of each cell and corner in `runs/char-runs.csv`.
 
 The program is `target/release/geslice` after `make`. The steps of one cell can be run alone:
 
     geslice size gs_invhs_1      # build/gs_invhs_1/sizes.json
     geslice place gs_invhs_1     # build/gs_invhs_1/placement.json, from the z3 model in bridge/place.py
     geslice draw gs_invhs_1      # build/gds/gs_invhs_1.gds and build/lef/gs_invhs_1.lef
+    geslice build gs_invhs_1     # size, place, draw and build/spice/gs_invhs_1.spice
+    geslice char gs_invhs_1      # build/char/CORNER/gs_invhs_1.json from build/extracted/gs_invhs_1.spice
+    geslice lib gs_invhs_1 ...   # build/lib/CORNER/geslice_CORNER.lib for each corner
     geslice views gs_invhs_1     # build/spice/gs_invhs_1.spice and build/verilog/gs_invhs_1.v
     geslice template             # the row template derived from tech/rules.toml
     geslice libcheck skew LIB    # every HI-skew cell rises and every LO-skew cell falls faster at every entry of LIB
 
-The Verilog model takes its specify block from the typical Liberty, `build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib`. Each path holds cell_rise and cell_fall at an input slew of 0.0966 ns and the load index nearest to four times the input capacitance, and an arc with several `when` conditions takes the slowest of its timing groups for each edge. `geslice views` fails without that file.
+`geslice char` simulates the netlist that `signoff extract signoff/geslice.toml` writes. The Verilog model takes its specify block from the typical Liberty, `build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib`, so `geslice views` follows `geslice lib`.
 
 The estimator (`doc/estimator.rst`) prints the figures of the lecture notes, and with `--tech sg13g2` those of the fitted SG13G2 constants beside them:
 
@@ -55,11 +59,11 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS and extra
 
 | folder | contents |
 |---|---|
-| `src/` | the Rust program, one module per step, and the estimator (`effort`, `elmore`, `order`) |
+| `src/` | the Rust program, one module per step (`char` and `liberty` characterise and write Liberty, `libcheck` reads it), and the estimator (`effort`, `elmore`, `order`) |
 | `bridge/` | `place.py`, the z3 placement model (`doc/placement.rst`), `gds.py`, which writes GDS with klayout.db, and their tests |
 | `cells/` | one source file for each cell |
 | `tech/` | `rules.toml` (rule values with their document, section and rule), `devices.toml` (device constants for tt and ss at -40, 27, 125 and 150 C, generated by `make devices` with the run that made them) |
-| `lef/`, `spice/`, `verilog/` | committed views, copies of `build/` made by `make views` |
+| `lef/`, `spice/`, `verilog/`, `lib/` | committed views, copies of `build/` made by `make views` |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | integration tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
