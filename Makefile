@@ -3,7 +3,7 @@ TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml
 VIEWS := lef spice verilog
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 
-GESLICE := target/release/geslice
+GESLICE := $(or $(CARGO_TARGET_DIR),target)/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
