@@ -7,7 +7,7 @@ GESLICE := $(or $(CARGO_TARGET_DIR),target)/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library extract char lib libcheck template views check test signoff devices bench clean print-cells print-corners
+.PHONY: all library extract char lib compare libcheck template views check test signoff devices bench clean print-cells print-corners
 
 all: library lib template
 
@@ -27,6 +27,10 @@ char: extract
 lib: char
 	$(GESLICE) lib $(CELLS)
 	for cell in $(CELLS); do $(GESLICE) views $$cell || exit 1; done
+
+# runs/compare.csv and runs/compare-sweep.csv; CI never runs this
+compare: extract
+	$(GESLICE) compare $(CELLS)
 
 libcheck: $(GESLICE)
 	for corner in $(CORNERS); do $(GESLICE) libcheck skew build/lib/$$corner/geslice_$$corner.lib || exit 1; done

@@ -39,6 +39,9 @@ pub struct Cell {
     pub asym: Option<String>,
     pub skew: Skew,
     pub nearest_kit_cell: String,
+    /// ports of the nearest kit cell that take other names, such as RESET_B = "B"
+    #[serde(default)]
+    pub kit_pins: std::collections::BTreeMap<String, String>,
     pub sizes: Option<FixedSizes>,
     /// devices grown past the estimator's width, each with the reason
     #[serde(default)]
@@ -205,6 +208,14 @@ impl Cell {
             }
         }
 
+        for (port, kit_port) in &cell.kit_pins {
+            if !cell.inputs.contains(port) && *port != cell.output {
+                bail!("key kit_pins: {port} is not a signal port of the cell");
+            }
+            if !is_name(kit_port) {
+                bail!("key kit_pins: {kit_port:?} is not a port name");
+            }
+        }
         if let Some(arrival) = &cell.arrival {
             order::order(&network, arrival).context("key arrival")?;
         }

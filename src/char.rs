@@ -236,6 +236,21 @@ struct Run<'a> {
     folder: PathBuf,
 }
 
+/// A cell as its decks see it: the subcircuit's name and ports in order, its inputs and output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subject {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub output: String,
+}
+
+impl Subject {
+    pub fn of(cell: &Cell) -> Subject {
+        Subject { name: cell.name.clone(), ports: cell.ports(), inputs: cell.inputs.clone(), output: cell.output.clone() }
+    }
+}
+
 fn node(port: &str) -> String {
     match port {
         "VDD" => "vdd".to_string(),
@@ -244,8 +259,8 @@ fn node(port: &str) -> String {
     }
 }
 
-fn deck_head(title: &str, cell: &Cell, corner: &Corner, netlist: &Path) -> String {
-    let ports: Vec<String> = cell.ports().iter().map(|port| node(port)).collect();
+fn deck_head(title: &str, cell: &Subject, corner: &Corner, netlist: &Path) -> String {
+    let ports: Vec<String> = cell.ports.iter().map(|port| node(port)).collect();
     let mut deck = String::new();
     let _ = writeln!(deck, "* {title}, {} ({} {} V {} C)", corner.name, corner.process, corner.vdd, corner.temp);
     let _ = writeln!(deck, "\n.lib cornerMOSlv.lib mos_{}", corner.process);
@@ -259,13 +274,13 @@ fn deck_head(title: &str, cell: &Cell, corner: &Corner, netlist: &Path) -> Strin
 
 /// The leakage deck: an operating point in every input state, with the power drawn from the
 /// supply and from each input held high.
-fn leakage_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
+pub fn leakage_deck(cell: &Subject, corner: &Corner, netlist: &Path) -> String {
     let mut deck = deck_head(&format!("{} leakage in every input state", cell.name), cell, corner, netlist);
     for input in &cell.inputs {
         let _ = writeln!(deck, "Vin_{input} {} 0 0", node(input));
     }
     deck.push_str("\n.control\n");
-    for (row, _) in states(cell) {
+    for row in 0u32..(1 << cell.inputs.len()) {
         // an input held high draws its gate leakage from its driver, as the kit counts it
         let mut power = format!("-vvdd#branch * {}", corner.vdd);
         for (bit, input) in cell.inputs.iter().enumerate() {
@@ -285,13 +300,13 @@ fn leakage_deck(cell: &Cell, corner: &Corner, netlist: &Path) -> String {
 }
 
 /// Time one edge's window lasts: the ramp, then long enough for the largest load to settle.
-fn window_s(slew_ns: f64, load_pf: f64) -> f64 {
+pub fn window_s(slew_ns: f64, load_pf: f64) -> f64 {
     (slew_ns / RAMP_SHARE + 0.5 + 40.0 * load_pf) * 1e-9
 }
 
-/// The arc deck: every point of the fine grid, each a transient with one rising and one
-/// falling input ramp.
-fn arc_deck(cell: &Cell, corner: &Corner, netlist: &Path, arc: &Arc) -> String {
+/// The arc deck: every point of a grid of slews and loads, each a transient with one rising and
+/// one falling input ramp.
+pub fn arc_deck(cell: &Subject, corner: &Corner, netlist: &Path, arc: &Arc, slews: &[f64], loads: &[f64]) -> String {
     let title = format!("{} arc {} to {} with {}", cell.name, arc.input, cell.output, describe_side(arc));
     let mut deck = deck_head(&title, cell, corner, netlist);
     let vdd = corner.vdd;
@@ -307,8 +322,8 @@ fn arc_deck(cell: &Cell, corner: &Corner, netlist: &Path, arc: &Arc) -> String {
     let (first, second) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
     let (low, high, middle) = (0.2 * vdd, 0.8 * vdd, 0.5 * vdd);
     deck.push_str("\n.control\n");
-    for (i, &slew) in fine(&SLEWS_NS).iter().enumerate() {
-        for (j, &load) in fine(&LOADS_PF).iter().enumerate() {
+    for (i, &slew) in slews.iter().enumerate() {
+        for (j, &load) in loads.iter().enumerate() {
             let ramp = slew * 1e-9 / RAMP_SHARE;
             let window = window_s(slew, load);
             let start = FIRST_EDGE_NS * 1e-9;
@@ -356,7 +371,7 @@ fn describe_side(arc: &Arc) -> String {
 }
 
 /// Reads the `point I J` lines of an arc run into a grid, every point once.
-fn read_points(log: &str, rows: usize, columns: usize) -> Result<Vec<Vec<Point>>> {
+pub fn read_points(log: &str, rows: usize, columns: usize) -> Result<Vec<Vec<Point>>> {
     let mut grid: Vec<Vec<Option<Point>>> = vec![vec![None; columns]; rows];
     for line in log.lines().filter(|line| line.starts_with("point ")) {
         let fields: Vec<&str> = line.split_whitespace().collect();
@@ -396,7 +411,7 @@ fn read_points(log: &str, rows: usize, columns: usize) -> Result<Vec<Vec<Point>>
 }
 
 /// Reads the `state ROW LEAKAGE` lines of the leakage run, in W.
-fn read_states(log: &str, count: usize) -> Result<Vec<f64>> {
+pub fn read_states(log: &str, count: usize) -> Result<Vec<f64>> {
     let mut values = vec![None; count];
     for line in log.lines().filter(|line| line.starts_with("state ")) {
         let fields: Vec<&str> = line.split_whitespace().collect();
@@ -572,7 +587,7 @@ fn row_of(cell: &Cell, levels: &[(String, bool)]) -> u32 {
         .sum()
 }
 
-fn relative(root: &Path, path: &Path) -> String {
+pub fn relative(root: &Path, path: &Path) -> String {
     path.strip_prefix(root).unwrap_or(path).display().to_string()
 }
 
@@ -606,8 +621,8 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
         let netlist = std::fs::canonicalize(root.join(build).join(format!("extracted/{}.spice", run.cell.name)))
             .unwrap_or_default();
         let deck = match &run.job {
-            Job::Leakage => leakage_deck(run.cell, run.corner, &netlist),
-            Job::Arc(arc) => arc_deck(run.cell, run.corner, &netlist, arc),
+            Job::Leakage => leakage_deck(&Subject::of(run.cell), run.corner, &netlist),
+            Job::Arc(arc) => arc_deck(&Subject::of(run.cell), run.corner, &netlist, arc, &fine(&SLEWS_NS), &fine(&LOADS_PF)),
         };
         let log = run_ngspice(&run.folder, "deck.sp", &deck, &spiceinit);
         bar.inc(1);
@@ -671,17 +686,24 @@ fn collect(root: &Path, build: &Path, cell: &Cell, corner: &Corner, runs: &[(&Ru
     })
 }
 
-/// The extracted netlist must exist and hold the cell with the schematic's ports in order.
-fn check_netlist(cell: &Cell, netlist: &Path) -> Result<()> {
-    let text = std::fs::read_to_string(netlist).with_context(|| {
-        format!("{}: cannot read the extracted netlist {} (run signoff extract signoff/geslice.toml)", cell.name, netlist.display())
-    })?;
+/// The ports in order of the subcircuit `name` of a netlist.
+pub fn netlist_ports(name: &str, netlist: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(netlist)
+        .with_context(|| format!("{name}: cannot read the extracted netlist {}", netlist.display()))?;
     let header = text
         .lines()
         .map(|line| line.split_whitespace().collect::<Vec<_>>())
-        .find(|words| words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell.name)
-        .with_context(|| format!("{} holds no .subckt {}", netlist.display(), cell.name))?;
-    let ports: Vec<String> = header[2..].iter().map(|port| port.to_string()).collect();
+        .find(|words| words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name)
+        .with_context(|| format!("{} holds no .subckt {name}", netlist.display()))?;
+    Ok(header[2..].iter().map(|port| port.to_string()).collect())
+}
+
+/// The extracted netlist must exist and hold the cell with the schematic's ports in order.
+fn check_netlist(cell: &Cell, netlist: &Path) -> Result<()> {
+    if !netlist.is_file() {
+        bail!("{}: there is no extracted netlist {} (run signoff extract signoff/geslice.toml)", cell.name, netlist.display());
+    }
+    let ports = netlist_ports(&cell.name, netlist)?;
     if ports != cell.ports() {
         bail!("{} gives {} the ports {}, and its source {}", netlist.display(), cell.name, ports.join(" "), cell.ports().join(" "));
     }
@@ -781,7 +803,7 @@ pub mod tests {
     fn a_nand_takes_three_runs_at_each_corner() {
         let cell = Cell::parse(NAND).unwrap();
         assert_eq!(run_counts(&cell).unwrap(), (3, 338, 4));
-        let lines = arc_deck(&cell, &typical(), Path::new("x.spice"), &arcs(&cell).unwrap()[1]);
+        let lines = arc_deck(&Subject::of(&cell), &typical(), Path::new("x.spice"), &arcs(&cell).unwrap()[1], &fine(&SLEWS_NS), &fine(&LOADS_PF));
         assert_eq!(lines.matches("\ntran ").count(), 338 / 2);
     }
 
@@ -972,7 +994,7 @@ pub mod tests {
     fn decks_drive_the_arc_and_hold_the_side_inputs() {
         let cell = Cell::parse(NAND).unwrap();
         let arc = &arcs(&cell).unwrap()[0];
-        let deck = arc_deck(&cell, &typical(), Path::new("/x/gs_nand2rst_1.spice"), arc);
+        let deck = arc_deck(&Subject::of(&cell), &typical(), Path::new("/x/gs_nand2rst_1.spice"), arc, &fine(&SLEWS_NS), &fine(&LOADS_PF));
         let lines: Vec<&str> = deck.lines().collect();
         assert_eq!(lines[0], "* gs_nand2rst_1 arc A to Y with RESET_B=1, typ_1p20V_27C (tt 1.2 V 27 C)");
         assert!(lines.contains(&".lib cornerMOSlv.lib mos_tt"));
@@ -983,7 +1005,7 @@ pub mod tests {
         assert!(lines.contains(&"meas tran d1 trig v(n_A) val=0.6 fall=1 targ v(n_Y) val=0.6 rise=1"));
         assert!(deck.trim_end().ends_with(".end"));
 
-        let leakage = leakage_deck(&cell, &typical(), Path::new("/x/gs_nand2rst_1.spice"));
+        let leakage = leakage_deck(&Subject::of(&cell), &typical(), Path::new("/x/gs_nand2rst_1.spice"));
         assert_eq!(leakage.matches("\nop\n").count(), 4);
         assert!(leakage.contains("alter @vin_reset_b[dc] = 1.2\nop\n"));
         assert!(leakage.contains("let leakage = -vvdd#branch * 1.2\necho state 0"));

@@ -1,5 +1,6 @@
 mod cell;
 mod char;
+mod compare;
 mod draw;
 mod effort;
 mod elmore;
@@ -61,6 +62,8 @@ enum Step {
     },
     /// write the Liberty library of each corner from the characterised cells
     Lib { cells: Vec<String> },
+    /// compare cells with their nearest kit cells at every corner: runs/compare.csv
+    Compare { cells: Vec<String> },
     /// print the row template derived from the rules
     Template,
     /// check a Liberty file against the cell sources
@@ -289,6 +292,16 @@ fn write_atomic(path: &Path, text: &str) -> Result<()> {
     std::fs::rename(&temporary, path).with_context(|| format!("cannot replace {}", path.display()))
 }
 
+/// The date of a run, for its record.
+fn today() -> Result<String> {
+    let output = Command::new("date").arg("+%F").output().context("cannot run date for the run record")?;
+    let day = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if day.is_empty() {
+        bail!("date printed nothing for the run record");
+    }
+    Ok(day)
+}
+
 fn python() -> String {
     std::env::var("GESLICE_PYTHON").unwrap_or_else(|_| "python3".to_string())
 }
@@ -384,6 +397,13 @@ fn run(args: Args) -> Result<()> {
             let corners = project.corners(&corner)?;
             char::characterise(&project.root, &project.build, &cells, &corners)
         }
+        Step::Compare { cells } => {
+            if cells.is_empty() {
+                bail!("geslice compare needs at least one cell");
+            }
+            let cells: Vec<Cell> = cells.iter().map(|name| project.cell(name)).collect::<Result<_>>()?;
+            compare::compare(&project.root, &project.build, &cells, &project.corners(&[])?, &today()?)
+        }
         Step::Lib { cells } => {
             if cells.is_empty() {
                 bail!("geslice lib needs at least one cell");
@@ -461,6 +481,7 @@ mod fixtures {
             .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
             .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
             .replace("arrival = [\"RESET_B\", \"A\"]\n", "")
+            .replace("kit_pins = { RESET_B = \"B\" }\n", "")
             .replace("asym = \"A=3/2\"\n", "")
     }
 

@@ -361,3 +361,15 @@ fn failed_characterisation_names_the_deck_and_writes_no_result() {
     assert!(!ok && error.contains("build/lef/gs_invhs_1.lef"), "{error}");
     std::fs::remove_dir_all(&root).unwrap();
 }
+
+#[test]
+fn compare_refuses_a_kit_cell_that_the_kit_lacks() {
+    let root = project_copy("nokit");
+    let path = root.join("cells/gs_invhs_1.toml");
+    let text = std::fs::read_to_string(&path).unwrap().replace("sg13g2_inv_1", "nokit_inv_1");
+    std::fs::write(&path, text).unwrap();
+    let (ok, error) = geslice(&root, &["compare", "gs_invhs_1"]);
+    assert!(!ok && error.contains("nokit_inv_1 is not a cell of the kit") && error.contains("nearest_kit_cell"), "{error}");
+    assert!(!root.join("runs/compare.csv").exists());
+    std::fs::remove_dir_all(&root).unwrap();
+}
