@@ -15,6 +15,7 @@ The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p0
     make          # builds the library, its Liberty and Verilog models into build/
     make lib      # extraction, characterisation at three corners, Liberty and Verilog models
     make check    # unit tests, bridge tests, the skew edge check, signoff, then prints signoff/pending
+    make compare  # each cell beside its nearest kit cell at three corners: runs/compare.csv
 
 `make views` copies the built LEF, SPICE, Verilog and Liberty views into the committed `lef/`, `spice/`, `verilog/` and `lib/`. It must be run and its result committed after a cell source changes, because sign-off compares the committed views with a fresh build. `make devices` fits the device constants with `benches/devices.sp` in eight ngspice runs (tt and ss at -40, 27, 125 and 150 C) and rewrites `tech/devices.toml` only when all of them succeed. The runs are kept in `build/devices/`, and `doc/devices.rst` describes the fit. `make bench` times each stage and writes `runs/ci-times.csv`, and the ngspice runs of each cell and corner in `runs/char-runs.csv`.
 
@@ -29,6 +30,7 @@ The program is `target/release/geslice` after `make`. The steps of one cell can 
     geslice views gs_invhs_1     # build/spice/gs_invhs_1.spice and build/verilog/gs_invhs_1.v
     geslice template             # the row template derived from tech/rules.toml
     geslice libcheck skew LIB    # every HI-skew cell rises and every LO-skew cell falls faster at every entry of LIB
+    geslice compare gs_invhs_1   # the rows of gs_invhs_1 and sg13g2_inv_1 in runs/compare.csv (doc/compare.rst)
 
 `geslice char` simulates the netlist that `signoff extract signoff/geslice.toml` writes. The Verilog model takes its specify block from the typical Liberty, `build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib`, so `geslice views` follows `geslice lib`.
 
