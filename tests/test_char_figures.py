@@ -366,11 +366,16 @@ def hand_capacitance(text, pin):
             assert width, f"a {line[1]} on {pin} has no width"
             gate += per_um[line[1]] * spice_number(width[1]) * 1e6 * (spice_number(multiple[1]) if multiple else 1)
 
+    return gate, wiring_capacitance(text, pin)
+
+
+def wiring_capacitance(text, net):
+    """The extracted capacitance between the pieces of a net and other nets, in fF."""
     wiring = 0.0
     for first, second, value in re.findall(r"(?mi)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
-        if piece(first, pin) != piece(second, pin):
+        if piece(first, net) != piece(second, net):
             wiring += spice_number(value) * 1e15
-    return gate, wiring
+    return wiring
 
 
 def test_pin_capacitance_near_the_hand_sum():

@@ -5,7 +5,8 @@ import tomllib
 import pytest
 
 from spicerun import ROOT
-from test_char_figures import LIBERTY, NETLISTS, DEVICES, piece, read_liberty, spice_number, table, within
+from test_char_figures import (DEVICES, LIBERTY, NETLISTS, piece, read_liberty, spice_number, table, within,
+                               wiring_capacitance)
 
 COMPARE = ROOT / "runs" / "compare.csv"
 
@@ -93,11 +94,7 @@ def output_capacitance(text, output):
         assert width, f"a {kind} on {output} has no width"
         sides = int(piece(drain, output)) + int(piece(source, output))
         diffusion += per_um[kind] * spice_number(width[1]) * 1e6 * sides
-    wiring = 0.0
-    for first, second, value in re.findall(r"(?mi)^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text):
-        if piece(first, output) != piece(second, output):
-            wiring += spice_number(value) * 1e15
-    return diffusion, wiring
+    return diffusion, wiring_capacitance(text, output)
 
 
 def test_cycle_energy_near_the_hand_product():
