@@ -26,6 +26,23 @@ pub struct Timing {
     pub fall_transition: Table,
 }
 
+/// One internal_power group of an output pin. Rows follow input slew (ns), columns load (pF), entries pJ.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InternalPower {
+    pub related_pin: String,
+    pub when: Option<String>,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+/// One leakage_power group of a cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    pub when: Option<String>,
+    /// in leakage_power_unit
+    pub value: f64,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct InputPin {
     pub name: String,
@@ -36,12 +53,21 @@ pub struct InputPin {
 #[derive(Debug, Clone, PartialEq)]
 pub struct OutputPin {
     pub name: String,
+    pub function: Option<String>,
+    /// pF
+    pub max_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
+    pub power: Vec<InternalPower>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct LibertyCell {
     pub name: String,
+    /// um2
+    pub area: Option<f64>,
+    /// in leakage_power_unit
+    pub cell_leakage_power: Option<f64>,
+    pub leakage: Vec<Leakage>,
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
 }
@@ -51,6 +77,8 @@ pub struct LibertyCell {
 pub struct Library {
     pub name: String,
     pub source: PathBuf,
+    /// such as "1pW", as the file gives it
+    pub leakage_power_unit: Option<String>,
     pub cells: Vec<LibertyCell>,
 }
 
@@ -99,8 +127,9 @@ impl Library {
 
     /// Reads a Liberty text; every error names `source`.
     pub fn parse(text: &str, source: &Path) -> Result<Library> {
-        let (name, cells) = read_text(text).with_context(|| format!("in Liberty file {}", source.display()))?;
-        Ok(Library { name, source: source.to_path_buf(), cells })
+        let (name, leakage_power_unit, cells) =
+            read_text(text).with_context(|| format!("in Liberty file {}", source.display()))?;
+        Ok(Library { name, source: source.to_path_buf(), leakage_power_unit, cells })
     }
 
     pub fn cell(&self, name: &str) -> Result<&LibertyCell> {
@@ -126,7 +155,7 @@ fn place(text: &str, offset: usize) -> String {
     format!("line {line}, column {column} ({shown:?})")
 }
 
-fn read_text(text: &str) -> Result<(String, Vec<LibertyCell>)> {
+fn read_text(text: &str) -> Result<(String, Option<String>, Vec<LibertyCell>)> {
     let groups = match liberty_parser::parse_lib(text) {
         Ok(liberty) => liberty.0,
         Err(error) => {
@@ -150,8 +179,9 @@ fn read_text(text: &str) -> Result<(String, Vec<LibertyCell>)> {
         bail!("the file holds {} library groups, and the reader takes one", libraries.len());
     };
     let name = unquote(&library.name);
+    let leakage_power_unit = text_attribute(library, "leakage_power_unit").with_context(|| format!("library {name}"))?;
     let cells = read_library(library).with_context(|| format!("library {name}"))?;
-    Ok((name, cells))
+    Ok((name, leakage_power_unit, cells))
 }
 
 fn unquote(name: &str) -> String {
@@ -243,14 +273,7 @@ fn read_timing(group: &Group) -> Result<Timing> {
         None => format!("timing group from {related_pin}"),
     };
     let timing_sense = text_attribute(group, "timing_sense").with_context(|| arc.clone())?;
-    let table = |name: &str| -> Result<Table> {
-        let mut tables = group.subgroups.iter().filter(|table| table.type_ == name);
-        let table = tables.next().with_context(|| format!("{arc}: no {name} table"))?;
-        if tables.next().is_some() {
-            bail!("{arc}: {name} is given more than once");
-        }
-        read_table(table).with_context(|| format!("{arc}, table {name}"))
-    };
+    let table = |name: &str| only_table(group, name, &arc);
     Ok(Timing {
         cell_rise: table("cell_rise")?,
         cell_fall: table("cell_fall")?,
@@ -262,8 +285,51 @@ fn read_timing(group: &Group) -> Result<Timing> {
     })
 }
 
+/// The one table of that kind in a group.
+fn only_table(group: &Group, name: &str, arc: &str) -> Result<Table> {
+    let mut tables = group.subgroups.iter().filter(|table| table.type_ == name);
+    let table = tables.next().with_context(|| format!("{arc}: no {name} table"))?;
+    if tables.next().is_some() {
+        bail!("{arc}: {name} is given more than once");
+    }
+    read_table(table).with_context(|| format!("{arc}, table {name}"))
+}
+
+fn read_power(group: &Group) -> Result<InternalPower> {
+    let related_pin = text_attribute(group, "related_pin")?.context("an internal_power group has no related_pin")?;
+    let when = text_attribute(group, "when")?;
+    let arc = match &when {
+        Some(when) => format!("internal_power group from {related_pin} when {when}"),
+        None => format!("internal_power group from {related_pin}"),
+    };
+    Ok(InternalPower {
+        rise_power: only_table(group, "rise_power", &arc)?,
+        fall_power: only_table(group, "fall_power", &arc)?,
+        related_pin,
+        when,
+    })
+}
+
+fn read_leakage(group: &Group) -> Result<Leakage> {
+    let when = text_attribute(group, "when")?;
+    let context = || match &when {
+        Some(when) => format!("leakage_power group when {when}"),
+        None => "leakage_power group".to_string(),
+    };
+    let value = number_attribute(group, "value").with_context(context)?;
+    let value = value.with_context(|| format!("{} has no value", context()))?;
+    Ok(Leakage { when, value })
+}
+
 fn read_cell(group: &Group, name: &str) -> Result<LibertyCell> {
-    let mut cell = LibertyCell { name: name.to_string(), inputs: Vec::new(), outputs: Vec::new() };
+    let mut cell = LibertyCell {
+        name: name.to_string(),
+        area: number_attribute(group, "area")?,
+        cell_leakage_power: number_attribute(group, "cell_leakage_power")?,
+        leakage: group.iter_subgroups_of_type("leakage_power").map(read_leakage).collect::<Result<_>>()?,
+        inputs: Vec::new(),
+        outputs: Vec::new(),
+    };
     for pin in group.subgroups.iter().filter(|pin| pin.type_ == "pin") {
         let pin_name = unquote(&pin.name);
         let context = || format!("pin {pin_name}");
@@ -280,7 +346,11 @@ fn read_cell(group: &Group, name: &str) -> Result<LibertyCell> {
             Some("output") => {
                 let timing = pin.iter_subgroups_of_type("timing").map(read_timing).collect::<Result<Vec<_>>>();
                 let timing = timing.with_context(context)?;
-                cell.outputs.push(OutputPin { name: pin_name, timing });
+                let power = pin.iter_subgroups_of_type("internal_power").map(read_power).collect::<Result<Vec<_>>>();
+                let power = power.with_context(context)?;
+                let function = text_attribute(pin, "function").with_context(context)?;
+                let max_capacitance = number_attribute(pin, "max_capacitance").with_context(context)?;
+                cell.outputs.push(OutputPin { name: pin_name, function, max_capacitance, timing, power });
             }
             Some(other) => bail!("pin {pin_name} has direction {other}, and the reader takes input and output"),
             None => bail!("pin {pin_name} has no direction"),
@@ -465,6 +535,48 @@ mod tests {
         assert_eq!(timing.cell_rise.values, [[0.011, 0.041, 0.061], [0.023, 0.052, 0.072]]);
         assert_eq!(timing.fall_transition.values[1][2], 0.066);
         assert_eq!(timing.arc(), "from RESET_B when A");
+    }
+
+    #[test]
+    fn reader_gives_area_leakage_and_internal_power() {
+        let library = Library::load(&case("sheet_typ.lib")).unwrap();
+        assert_eq!(library.leakage_power_unit.as_deref(), Some("1pW"));
+        let nand = library.cell("gs_nand2rst_1").unwrap();
+        assert_eq!((nand.area, nand.cell_leakage_power), (Some(9.072), Some(109.0)));
+        let states: Vec<(Option<&str>, f64)> = nand.leakage.iter().map(|leakage| (leakage.when.as_deref(), leakage.value)).collect();
+        assert_eq!(states, [(Some("!A&!RESET_B"), 101.0), (Some("A&!RESET_B"), 102.0), (Some("!A&RESET_B"), 103.0), (Some("A&RESET_B"), 104.0)]);
+        let y = nand.output("Y").unwrap();
+        assert_eq!((y.function.as_deref(), y.max_capacitance), (Some("!(A&RESET_B)"), Some(0.3)));
+        assert_eq!(y.power.len(), 2);
+        let power = &y.power[1];
+        assert_eq!((power.related_pin.as_str(), power.when.as_deref()), ("RESET_B", None));
+        assert_eq!(power.rise_power.index_2, [0.001, 0.0234, 0.039, 0.0648, 0.18]);
+        assert_eq!((power.rise_power.values[1][3], power.fall_power.values[2][0]), (0.15224, 0.16231));
+
+        // none of them is required of a library
+        let bare = Library::load(&case("skew_pass.lib")).unwrap();
+        let inverter = bare.cell("gs_invhs_1").unwrap();
+        assert_eq!((bare.leakage_power_unit.as_deref(), inverter.area, inverter.cell_leakage_power), (None, None, None));
+        assert!(inverter.leakage.is_empty() && inverter.outputs[0].power.is_empty());
+    }
+
+    #[test]
+    fn garbled_power_and_leakage_are_refused() {
+        let cell = |body: &str| {
+            let text = format!("library (a) {{ {UNITS} cell (c) {{ {body} }} }}");
+            format!("{:#}", Library::parse(&text, Path::new("inline.lib")).unwrap_err())
+        };
+        let table = "index_1 (\"0.1, 0.2\"); index_2 (\"0.001, 0.01\"); values (\"1, 2\", \"3, 4\");";
+        let error = cell(&format!("pin (Y) {{ direction : output; internal_power () {{ related_pin : \"A\"; rise_power (t) {{ {table} }} }} }}"));
+        assert!(error.ends_with("cell c: pin Y: internal_power group from A: no fall_power table"), "{error}");
+        let error = cell(&format!("pin (Y) {{ direction : output; internal_power () {{ rise_power (t) {{ {table} }} }} }}"));
+        assert!(error.ends_with("an internal_power group has no related_pin"), "{error}");
+        let error = cell("leakage_power () { when : \"A\"; }");
+        assert!(error.ends_with("cell c: leakage_power group when A has no value"), "{error}");
+        let error = cell("leakage_power () { value : \"high\"; }");
+        assert!(error.ends_with("cell c: leakage_power group: value is \"high\", not a number"), "{error}");
+        let error = cell("area : \"large\";");
+        assert!(error.ends_with("cell c: area is \"large\", not a number"), "{error}");
     }
 
     #[test]
