@@ -7,7 +7,7 @@ GESLICE := $(or $(CARGO_TARGET_DIR),target)/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library extract char lib libcheck template views check test signoff devices bench clean print-cells print-corners
+.PHONY: all library extract char lib libcheck template views datasheets check test signoff devices bench clean print-cells print-corners
 
 all: library lib template
 
@@ -43,6 +43,10 @@ views: lib
 	  cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
 	for corner in $(CORNERS); do cp build/lib/$$corner/geslice_$$corner.lib lib/ || exit 1; done
+
+# reads build/lib and runs/compare*.csv as they stand, so make lib and make compare come first
+datasheets: $(GESLICE)
+	for cell in $(CELLS); do $(GESLICE) datasheet $$cell || exit 1; done
 
 test: $(GESLICE)
 	cargo test --release --locked

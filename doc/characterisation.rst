@@ -247,6 +247,56 @@ operating point, and the input capacitance of ``sg13g2_inv_1`` 2.867 fF
 against a hand sum of 3.206 fF. Its ``rise_power`` did not compare (1.518 fJ
 against 3.769 fJ), because of the kit's split of the cycle's energy.
 
+Datasheets
+----------
+
+``geslice datasheet CELL`` writes the datasheet ``doc/cells/CELL.rst`` and
+its plot ``doc/cells/CELL.svg``, and ``make datasheets`` does so for every
+cell. The command reads the cell source, the Liberty library of each corner
+under ``build/lib/``, the cell's LEF under ``build/lef/`` and the two files
+that ``geslice compare`` writes, ``runs/compare.csv`` and
+``runs/compare-sweep.csv``. Neither ``make`` nor ``make check`` runs it, so
+``make lib`` and ``make compare`` must come first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Datasheet entry
+     - Source
+   * - Description and function
+     - ``about`` and ``function`` of the cell source. The output pin's
+       ``function`` in every library must agree.
+   * - Area and width
+     - Liberty ``area``, equal at every corner. The width in sites is the LEF
+       ``SIZE`` width over 0.48 um, or the area over the row height where the
+       LEF is absent. A LEF whose size does not give the Liberty area fails.
+   * - Ports
+     - Pin ``capacitance`` in fF and the output's ``max_capacitance`` at
+       each corner.
+   * - Delay, slew and energy
+     - ``cell_rise``, ``cell_fall``, ``rise_transition`` and
+       ``fall_transition`` in ps, ``rise_power`` and ``fall_power`` in fJ, of
+       every timing group, at an input slew of 0.0966 ns and loads of 0.0234,
+       0.0648 and 0.18 pF. These are index points of every table, and a table
+       without one of them fails.
+   * - Leakage
+     - ``leakage_power`` of every ``when`` state and ``cell_leakage_power``,
+       in pW.
+   * - Comparison
+     - Every row of ``runs/compare.csv`` for the cell at each corner, with the
+       slew and load of its rows and the ``purpose`` row's note.
+   * - Plot
+     - Delay against load of ``runs/compare-sweep.csv``, one panel for each
+       corner on a common delay scale, the cell in solid lines and the kit
+       cell dashed.
+
+A missing or garbled Liberty file, LEF or CSV file, a cell missing from a
+library, a missing row for the cell or a corner, a missing ``purpose`` row
+and a kit cell other than the source's ``nearest_kit_cell`` stop the command,
+and the error names the file. Both files are built before either is written,
+so a failed run leaves the previous datasheet in place.
+
 Budget
 ------
 

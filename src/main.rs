@@ -1,5 +1,6 @@
 mod cell;
 mod char;
+mod datasheet;
 mod draw;
 mod effort;
 mod elmore;
@@ -61,6 +62,8 @@ enum Step {
     },
     /// write the Liberty library of each corner from the characterised cells
     Lib { cells: Vec<String> },
+    /// write doc/cells/CELL.rst and CELL.svg from the Liberty of every corner and the kit comparison
+    Datasheet { cell: String },
     /// print the row template derived from the rules
     Template,
     /// check a Liberty file against the cell sources
@@ -389,6 +392,13 @@ fn run(args: Args) -> Result<()> {
                 bail!("geslice lib needs at least one cell");
             }
             project.library(&cells)
+        }
+        Step::Datasheet { cell } => {
+            let cell = project.cell(&cell)?;
+            let sources = datasheet::Sources::project(&root, &args.build, &cell.name, project.corners(&[])?);
+            let sheet = datasheet::datasheet(&cell, &sources, &datasheet::Site::of(&project.template))?;
+            write_atomic(&root.join(format!("doc/cells/{}.rst", cell.name)), &sheet.rst)?;
+            write_atomic(&root.join(format!("doc/cells/{}.svg", cell.name)), &sheet.svg)
         }
         Step::Template => {
             let t = &project.template;

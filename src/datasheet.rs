@@ -1,0 +1,1292 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::cell::Cell;
+use crate::char::Corner;
+use crate::libcheck::{LibertyCell, Library, Table};
+use crate::liberty::{lef_size, number};
+use crate::template::Template;
+
+/// Input slew of the datasheet's tables in ns, the second slew of the kit's grid.
+const SLEW_NS: f64 = 0.0966;
+
+/// Loads of the datasheet's tables in pF, index points of every table.
+const LOADS_PF: [f64; 3] = [0.0234, 0.0648, 0.18];
+
+/// Liberty tables of one arc, the unit they are shown in, and the factor from Liberty's unit.
+const FIGURES: [(&str, &str, f64); 6] = [
+    ("cell_rise", "ps", 1000.0),
+    ("cell_fall", "ps", 1000.0),
+    ("rise_transition", "ps", 1000.0),
+    ("fall_transition", "ps", 1000.0),
+    ("rise_power", "fJ", 1000.0),
+    ("fall_power", "fJ", 1000.0),
+];
+
+/// Where a datasheet's inputs are, each path relative to the root.
+pub struct Sources {
+    pub root: PathBuf,
+    pub libraries: Vec<(Corner, PathBuf)>,
+    pub lef: PathBuf,
+    pub compare: PathBuf,
+    pub sweep: PathBuf,
+}
+
+impl Sources {
+    /// The Liberty of each corner and the LEF under the build folder, and the kit comparison in `runs/`.
+    pub fn project(root: &Path, build: &Path, cell: &str, corners: Vec<Corner>) -> Sources {
+        let libraries = corners
+            .into_iter()
+            .map(|corner| {
+                let path = build.join(format!("lib/{0}/geslice_{0}.lib", corner.name));
+                (corner, path)
+            })
+            .collect();
+        Sources {
+            root: root.to_path_buf(),
+            libraries,
+            lef: build.join(format!("lef/{cell}.lef")),
+            compare: PathBuf::from("runs/compare.csv"),
+            sweep: PathBuf::from("runs/compare-sweep.csv"),
+        }
+    }
+
+    fn path(&self, relative: &Path) -> PathBuf {
+        self.root.join(relative)
+    }
+}
+
+/// The row cell site in um.
+pub struct Site {
+    pub width: f64,
+    pub height: f64,
+}
+
+impl Site {
+    pub fn of(template: &Template) -> Site {
+        Site { width: template.pitch_x as f64 / 1000.0, height: template.height as f64 / 1000.0 }
+    }
+}
+
+/// The two files of a datasheet, `doc/cells/CELL.rst` and `doc/cells/CELL.svg`.
+pub struct Sheet {
+    pub rst: String,
+    pub svg: String,
+}
+
+/// An arc as its timing group names it.
+#[derive(Debug, Clone, PartialEq)]
+struct Arc {
+    input: String,
+    when: Option<String>,
+}
+
+/// What the Liberty of one corner gives, in the units shown.
+struct CornerFigures {
+    corner: Corner,
+    /// fF, for each input of the cell source
+    capacitance: Vec<f64>,
+    /// pF
+    max_capacitance: f64,
+    /// for each arc, figure and load
+    arcs: Vec<[[f64; 3]; 6]>,
+    /// pW, for each state
+    leakage: Vec<f64>,
+    cell_leakage: f64,
+}
+
+/// The parts of the Liberty that every corner shares.
+struct Liberty {
+    area: f64,
+    arcs: Vec<Arc>,
+    states: Vec<Option<String>>,
+    corners: Vec<CornerFigures>,
+}
+
+/// One row of `runs/compare.csv`.
+struct Comparison {
+    figure: String,
+    unit: String,
+    cell_value: String,
+    kit_value: String,
+    ratio: String,
+    note: String,
+}
+
+/// The comparison rows of one corner and the ramp and load they were taken at.
+struct CornerComparison {
+    corner: String,
+    slew_ns: f64,
+    load_pf: f64,
+    rows: Vec<Comparison>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Edge {
+    Rise,
+    Fall,
+}
+
+/// Delay against load of one input and output edge, for the cell and the kit cell.
+#[derive(Debug, Clone, PartialEq)]
+struct Curve {
+    input: usize,
+    edge: Edge,
+    /// load in pF, cell and kit delay in ps
+    points: Vec<(f64, f64, f64)>,
+}
+
+struct Panel {
+    corner: String,
+    slew_ns: f64,
+    curves: Vec<Curve>,
+}
+
+/// The datasheet of a cell, from its source, the Liberty of every corner, its LEF and the kit comparison.
+pub fn datasheet(cell: &Cell, sources: &Sources, site: &Site) -> Result<Sheet> {
+    if sources.libraries.is_empty() {
+        bail!("{}: no corner to read a Liberty file of", cell.name);
+    }
+    let liberty = read_liberty(cell, sources)?;
+    let lef = read_width(cell, sources, liberty.area)?;
+    let comparisons = read_comparison(cell, sources)?;
+    let panels = read_sweep(cell, sources)?;
+
+    let mut inputs = vec![format!("cells/{}.toml", cell.name)];
+    for (corner, path) in &sources.libraries {
+        let path = path.display().to_string().replace(&corner.name, "CORNER");
+        if !inputs.contains(&path) {
+            inputs.push(path);
+        }
+    }
+    if lef.is_some() {
+        inputs.push(sources.lef.display().to_string());
+    }
+    inputs.push(sources.compare.display().to_string());
+    inputs.push(sources.sweep.display().to_string());
+    let rst = write_rst(cell, &liberty, lef, site, &comparisons, &inputs)?;
+    let svg = write_svg(cell, &panels, &sources.sweep);
+    Ok(Sheet { rst, svg })
+}
+
+fn read_liberty(cell: &Cell, sources: &Sources) -> Result<Liberty> {
+    let mut area: Option<(f64, PathBuf)> = None;
+    let mut shared: Option<(Vec<Arc>, Vec<Option<String>>)> = None;
+    let mut corners = Vec::new();
+    for (corner, relative) in &sources.libraries {
+        let path = sources.path(relative);
+        let library = Library::load(&path).with_context(|| format!("{}: Liberty of {}", cell.name, corner.name))?;
+        let found = library.cell(&cell.name)?;
+        let within = || format!("cell {} in Liberty file {}", cell.name, path.display());
+        if library.leakage_power_unit.as_deref() != Some("1pW") {
+            let unit = library.leakage_power_unit.as_deref().map_or("missing".to_string(), |unit| format!("{unit:?}"));
+            bail!("leakage_power_unit of Liberty file {} is {unit}, and the datasheet takes \"1pW\"", path.display());
+        }
+
+        let cell_area = found.area.with_context(|| format!("{} has no area", within()))?;
+        match &area {
+            None => area = Some((cell_area, path.clone())),
+            Some((first, first_path)) if !same(*first, cell_area) => bail!(
+                "{} has area {} um2, and Liberty file {} gives {} um2",
+                within(),
+                number(cell_area),
+                first_path.display(),
+                number(*first)
+            ),
+            Some(_) => {}
+        }
+
+        let (arcs, states) = shared.get_or_insert_with(|| {
+            let arcs = found
+                .outputs
+                .iter()
+                .filter(|pin| pin.name == cell.output)
+                .flat_map(|pin| &pin.timing)
+                .map(|timing| Arc { input: timing.related_pin.clone(), when: timing.when.clone() })
+                .collect();
+            (arcs, found.leakage.iter().map(|leakage| leakage.when.clone()).collect())
+        });
+        let figures = corner_figures(cell, corner, found, arcs, states).with_context(within)?;
+        corners.push(figures);
+    }
+    let (arcs, states) = shared.unwrap_or_default();
+    let area = area.map(|(area, _)| area).unwrap_or_default();
+    Ok(Liberty { area, arcs, states, corners })
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
+}
+
+fn arc_label(cell: &Cell, arc: &Arc) -> String {
+    match &arc.when {
+        Some(when) => format!("{} to {} when {when}", arc.input, cell.output),
+        None => format!("{} to {}", arc.input, cell.output),
+    }
+}
+
+fn state_label(when: &Option<String>) -> String {
+    match when {
+        Some(when) => format!("``{when}``"),
+        None => "every state".to_string(),
+    }
+}
+
+fn corner_figures(
+    cell: &Cell,
+    corner: &Corner,
+    found: &LibertyCell,
+    arcs: &[Arc],
+    states: &[Option<String>],
+) -> Result<CornerFigures> {
+    // ports against the cell source
+    let mut capacitance = Vec::new();
+    for input in &cell.inputs {
+        let pin = found.input(input).with_context(|| format!("no input pin {input}, which the cell source has"))?;
+        capacitance.push(pin.capacitance * 1000.0);
+    }
+    if let Some(extra) = found.inputs.iter().find(|pin| !cell.inputs.contains(&pin.name)) {
+        bail!("input pin {} is not an input of the cell source", extra.name);
+    }
+    let output = found.output(&cell.output).with_context(|| format!("no output pin {}, which the cell source has", cell.output))?;
+    let function = output.function.as_deref().with_context(|| format!("output pin {} has no function", cell.output))?;
+    if function.replace(' ', "") != cell.function.replace(' ', "") {
+        bail!("output pin {} has function {function:?}, and the cell source has {:?}", cell.output, cell.function);
+    }
+    let max_capacitance =
+        output.max_capacitance.with_context(|| format!("output pin {} has no max_capacitance", cell.output))?;
+
+    // each arc's timing and internal power at the datasheet's points
+    if output.timing.is_empty() {
+        bail!("output pin {} has no timing group", cell.output);
+    }
+    let mut tables = Vec::new();
+    for arc in arcs {
+        let label = arc_label(cell, arc);
+        let timing: Vec<_> = output.timing.iter().filter(|timing| timing.related_pin == arc.input && timing.when == arc.when).collect();
+        let timing = match timing[..] {
+            [one] => one,
+            [] => bail!("no timing group {label}, which the first corner has"),
+            _ => bail!("the timing group {label} is given twice"),
+        };
+        let power: Vec<_> = output.power.iter().filter(|power| power.related_pin == arc.input && power.when == arc.when).collect();
+        let power = match power[..] {
+            [one] => one,
+            [] => bail!("no internal_power group {label}"),
+            _ => bail!("the internal_power group {label} is given twice"),
+        };
+        let found = [
+            &timing.cell_rise,
+            &timing.cell_fall,
+            &timing.rise_transition,
+            &timing.fall_transition,
+            &power.rise_power,
+            &power.fall_power,
+        ];
+        let mut values = [[0.0; 3]; 6];
+        for (k, table) in found.iter().enumerate() {
+            let (name, _, scale) = FIGURES[k];
+            for (j, load) in LOADS_PF.iter().enumerate() {
+                values[k][j] = entry(table, SLEW_NS, *load).with_context(|| format!("arc {label}, table {name}"))? * scale;
+            }
+        }
+        tables.push(values);
+    }
+    if output.timing.len() != arcs.len() {
+        bail!("output pin {} has {} timing groups, and the first corner has {}", cell.output, output.timing.len(), arcs.len());
+    }
+
+    // leakage of each state
+    let mut leakage = Vec::new();
+    for state in states {
+        let value = found.leakage.iter().find(|leakage| leakage.when == *state);
+        let value = value.with_context(|| format!("no leakage_power for {}, which the first corner has", state_label(state)))?;
+        leakage.push(value.value);
+    }
+    if found.leakage.len() != states.len() {
+        bail!("{} leakage_power groups, and the first corner has {}", found.leakage.len(), states.len());
+    }
+    if states.is_empty() {
+        bail!("no leakage_power group");
+    }
+    let cell_leakage = found.cell_leakage_power.context("no cell_leakage_power")?;
+
+    Ok(CornerFigures { corner: corner.clone(), capacitance, max_capacitance, arcs: tables, leakage, cell_leakage })
+}
+
+fn position(index: &[f64], point: f64) -> Option<usize> {
+    index.iter().position(|value| same(*value, point))
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+/// The table's entry at an input slew and a load, both of which must be index points.
+fn entry(table: &Table, slew: f64, load: f64) -> Result<f64> {
+    let i = position(&table.index_1, slew).with_context(|| {
+        format!("input slew {} ns is not an index_1 point ({})", number(slew), list(&table.index_1))
+    })?;
+    let j = position(&table.index_2, load)
+        .with_context(|| format!("load {} pF is not an index_2 point ({})", number(load), list(&table.index_2)))?;
+    Ok(table.values[i][j])
+}
+
+/// The cell's width in um from its LEF, or none when there is no LEF.
+fn read_width(cell: &Cell, sources: &Sources, area: f64) -> Result<Option<f64>> {
+    let path = sources.path(&sources.lef);
+    let text = match std::fs::read_to_string(&path) {
+        Ok(text) => text,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+        Err(error) => return Err(error).with_context(|| format!("cannot read {}", path.display())),
+    };
+    let (width, height) = lef_size(&text).with_context(|| format!("in {}", path.display()))?;
+    if (width * height - area).abs() > 1e-4 * area {
+        bail!(
+            "{} gives {} by {} um, and the Liberty area of {} is {} um2 (run make lib)",
+            path.display(),
+            number(width),
+            number(height),
+            cell.name,
+            number(area)
+        );
+    }
+    Ok(Some(width))
+}
+
+/// A CSV file without its comment lines, with each row's line number.
+struct Csv {
+    path: PathBuf,
+    columns: Vec<String>,
+    rows: Vec<(usize, Vec<String>)>,
+}
+
+/// The fields of one CSV line; a quoted field may hold commas and doubled quotes.
+fn fields(line: &str) -> Result<Vec<String>> {
+    let mut fields = Vec::new();
+    let mut field = String::new();
+    let mut chars = line.chars().peekable();
+    let mut quoted = false;
+    while let Some(c) = chars.next() {
+        match (quoted, c) {
+            (true, '"') if chars.peek() == Some(&'"') => {
+                field.push('"');
+                chars.next();
+            }
+            (true, '"') => {
+                quoted = false;
+                if chars.peek().is_some_and(|next| *next != ',') {
+                    bail!("a quoted field is followed by more than a comma");
+                }
+            }
+            (false, '"') if field.is_empty() => quoted = true,
+            (false, ',') => fields.push(std::mem::take(&mut field)),
+            (_, c) => field.push(c),
+        }
+    }
+    if quoted {
+        bail!("a quoted field is not closed");
+    }
+    fields.push(field);
+    Ok(fields)
+}
+
+impl Csv {
+    fn load(path: &Path, maker: &str) -> Result<Csv> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run {maker})", path.display()))?;
+        let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
+        let (_, header) = lines.next().with_context(|| format!("{} has no header line", path.display()))?;
+        let columns: Vec<String> = header.split(',').map(|column| column.trim().to_string()).collect();
+        let mut rows = Vec::new();
+        for (k, line) in lines {
+            let row = fields(line).with_context(|| format!("{} line {}", path.display(), k + 1))?;
+            if row.len() != columns.len() {
+                bail!("{} line {} has {} fields, and the header has {}", path.display(), k + 1, row.len(), columns.len());
+            }
+            rows.push((k + 1, row.into_iter().map(|field| field.trim().to_string()).collect()));
+        }
+        Ok(Csv { path: path.to_path_buf(), columns, rows })
+    }
+
+    /// Positions of the named columns.
+    fn columns<const N: usize>(&self, names: [&str; N]) -> Result<[usize; N]> {
+        let mut found = [0; N];
+        for (k, name) in names.iter().enumerate() {
+            found[k] = self
+                .columns
+                .iter()
+                .position(|column| column == name)
+                .with_context(|| format!("{} has no column {name}", self.path.display()))?;
+        }
+        Ok(found)
+    }
+
+    fn number(&self, line: usize, column: &str, text: &str) -> Result<f64> {
+        match text.parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => bail!("{} line {line}: {column} {text:?} is not a number", self.path.display()),
+        }
+    }
+
+    /// The rows of one cell, which must all name its nearest kit cell.
+    fn rows_of<'a>(&'a self, cell: &Cell, at: [usize; 2]) -> Result<Vec<&'a (usize, Vec<String>)>> {
+        let [name, kit] = at;
+        let rows: Vec<_> = self.rows.iter().filter(|(_, row)| row[name] == cell.name).collect();
+        if rows.is_empty() {
+            bail!("{} has no row for {}", self.path.display(), cell.name);
+        }
+        if let Some((line, row)) = rows.iter().find(|(_, row)| row[kit] != cell.nearest_kit_cell) {
+            bail!(
+                "{} line {line}: kit cell {}, and the nearest kit cell of {} is {}",
+                self.path.display(),
+                row[kit],
+                cell.name,
+                cell.nearest_kit_cell
+            );
+        }
+        Ok(rows)
+    }
+}
+
+fn read_comparison(cell: &Cell, sources: &Sources) -> Result<Vec<CornerComparison>> {
+    let csv = Csv::load(&sources.path(&sources.compare), "make compare")?;
+    let [name, kit, corner_at, figure, unit, cell_value, kit_value, ratio, slew, load, note] = csv.columns([
+        "cell", "kit_cell", "corner", "figure", "unit", "cell_value", "kit_value", "ratio", "slew_ns", "load_pf", "note",
+    ])?;
+    let rows = csv.rows_of(cell, [name, kit])?;
+
+    let mut comparisons = Vec::new();
+    for (corner, _) in &sources.libraries {
+        let mine: Vec<_> = rows.iter().filter(|(_, row)| row[corner_at] == corner.name).collect();
+        if mine.is_empty() {
+            bail!("{} has no row for {} at {}", csv.path.display(), cell.name, corner.name);
+        }
+        let mut comparison = CornerComparison { corner: corner.name.clone(), slew_ns: 0.0, load_pf: 0.0, rows: Vec::new() };
+        let mut drive: Option<(f64, f64, usize)> = None;
+        for (line, row) in mine {
+            for at in [cell_value, kit_value, ratio] {
+                csv.number(*line, &csv.columns[at], &row[at])?;
+            }
+            if !row[slew].is_empty() || !row[load].is_empty() {
+                let this = (csv.number(*line, "slew_ns", &row[slew])?, csv.number(*line, "load_pf", &row[load])?);
+                match drive {
+                    None => drive = Some((this.0, this.1, *line)),
+                    Some((slew_ns, load_pf, first)) if !same(slew_ns, this.0) || !same(load_pf, this.1) => bail!(
+                        "{} line {line}: slew {} ns and load {} pF, and line {first} gives {} ns and {} pF for the same cell and corner",
+                        csv.path.display(),
+                        row[slew],
+                        row[load],
+                        number(slew_ns),
+                        number(load_pf)
+                    ),
+                    Some(_) => {}
+                }
+            }
+            comparison.rows.push(Comparison {
+                figure: row[figure].clone(),
+                unit: row[unit].clone(),
+                cell_value: row[cell_value].clone(),
+                kit_value: row[kit_value].clone(),
+                ratio: row[ratio].clone(),
+                note: row[note].clone(),
+            });
+        }
+        let (slew_ns, load_pf, _) = drive.with_context(|| {
+            format!("{} gives no slew_ns and load_pf for {} at {}", csv.path.display(), cell.name, corner.name)
+        })?;
+        if !comparison.rows.iter().any(|row| row.figure == "purpose") {
+            bail!("{} has no purpose row for {} at {}", csv.path.display(), cell.name, corner.name);
+        }
+        comparison.slew_ns = slew_ns;
+        comparison.load_pf = load_pf;
+        comparisons.push(comparison);
+    }
+    Ok(comparisons)
+}
+
+fn read_sweep(cell: &Cell, sources: &Sources) -> Result<Vec<Panel>> {
+    let csv = Csv::load(&sources.path(&sources.sweep), "make compare")?;
+    let [name, kit, corner_at, pin, edge, slew, load, cell_delay, kit_delay] = csv.columns([
+        "cell", "kit_cell", "corner", "pin", "edge", "slew_ns", "load_pf", "cell_delay_ps", "kit_delay_ps",
+    ])?;
+    let rows = csv.rows_of(cell, [name, kit])?;
+
+    let mut panels = Vec::new();
+    for (corner, _) in &sources.libraries {
+        let mine: Vec<_> = rows.iter().filter(|(_, row)| row[corner_at] == corner.name).collect();
+        if mine.is_empty() {
+            bail!("{} has no row for {} at {}", csv.path.display(), cell.name, corner.name);
+        }
+        let mut panel = Panel { corner: corner.name.clone(), slew_ns: 0.0, curves: Vec::new() };
+        for (k, (line, row)) in mine.iter().enumerate() {
+            let input = cell.inputs.iter().position(|input| *input == row[pin]).with_context(|| {
+                format!("{} line {line}: pin {} is not an input of {}", csv.path.display(), row[pin], cell.name)
+            })?;
+            let output_edge = match row[edge].as_str() {
+                "rise" => Edge::Rise,
+                "fall" => Edge::Fall,
+                other => bail!("{} line {line}: edge {other:?} is neither rise nor fall", csv.path.display()),
+            };
+            let slew_ns = csv.number(*line, "slew_ns", &row[slew])?;
+            if k == 0 {
+                panel.slew_ns = slew_ns;
+            } else if !same(slew_ns, panel.slew_ns) {
+                bail!(
+                    "{} line {line}: slew {} ns, and the first row of {} at {} gives {} ns",
+                    csv.path.display(),
+                    row[slew],
+                    cell.name,
+                    corner.name,
+                    number(panel.slew_ns)
+                );
+            }
+            let point = (
+                csv.number(*line, "load_pf", &row[load])?,
+                csv.number(*line, "cell_delay_ps", &row[cell_delay])?,
+                csv.number(*line, "kit_delay_ps", &row[kit_delay])?,
+            );
+            let at = match panel.curves.iter().position(|curve| curve.input == input && curve.edge == output_edge) {
+                Some(at) => at,
+                None => {
+                    panel.curves.push(Curve { input, edge: output_edge, points: Vec::new() });
+                    panel.curves.len() - 1
+                }
+            };
+            let curve = &mut panel.curves[at];
+            if curve.points.iter().any(|(other, _, _)| same(*other, point.0)) {
+                bail!("{} line {line}: load {} pF is given twice for pin {} {}", csv.path.display(), row[load], row[pin], row[edge]);
+            }
+            curve.points.push(point);
+        }
+        panel.curves.sort_by_key(|curve| (curve.input, curve.edge));
+        for curve in &mut panel.curves {
+            curve.points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        }
+        panels.push(panel);
+    }
+    Ok(panels)
+}
+
+fn title(out: &mut String, text: &str, underline: char) {
+    let _ = writeln!(out, "{text}\n{}\n", underline.to_string().repeat(text.chars().count()));
+}
+
+/// A list-table with a header row; an empty entry stays empty.
+fn list_table(out: &mut String, caption: &str, header: &[String], rows: &[Vec<String>]) {
+    let directive = format!(".. list-table:: {caption}");
+    let _ = writeln!(out, "{}\n   :header-rows: 1\n", directive.trim_end());
+    for row in std::iter::once(header).chain(rows.iter().map(Vec::as_slice)) {
+        for (k, entry) in row.iter().enumerate() {
+            let lead = if k == 0 { "   * -" } else { "     -" };
+            if entry.is_empty() {
+                let _ = writeln!(out, "{lead}");
+            } else {
+                let _ = writeln!(out, "{lead} {entry}");
+            }
+        }
+    }
+    out.push('\n');
+}
+
+/// Words joined as "a, b and c".
+fn words(items: &[String]) -> String {
+    match items {
+        [] => String::new(),
+        [one] => one.clone(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    }
+}
+
+/// Plain text wrapped at 78 columns.
+fn paragraph(out: &mut String, text: &str) {
+    let mut line = String::new();
+    for word in text.split_whitespace() {
+        if !line.is_empty() && line.len() + 1 + word.len() > 78 {
+            let _ = writeln!(out, "{line}");
+            line.clear();
+        }
+        if !line.is_empty() {
+            line.push(' ');
+        }
+        line.push_str(word);
+    }
+    let _ = writeln!(out, "{line}\n");
+}
+
+/// Free text with reStructuredText's markup characters taken literally.
+fn escape(text: &str) -> String {
+    let mut out = String::new();
+    for c in text.chars() {
+        if matches!(c, '\\' | '*' | '`' | '|' | '_') {
+            out.push('\\');
+        }
+        out.push(c);
+    }
+    out
+}
+
+fn sentence(about: &str) -> String {
+    let mut chars = about.trim().trim_end_matches('.').chars();
+    match chars.next() {
+        Some(first) => format!("{}{}.", first.to_uppercase(), chars.as_str()),
+        None => String::new(),
+    }
+}
+
+fn write_rst(
+    cell: &Cell,
+    liberty: &Liberty,
+    lef_width: Option<f64>,
+    site: &Site,
+    comparisons: &[CornerComparison],
+    inputs: &[String],
+) -> Result<String> {
+    let mut out = String::new();
+    let _ = writeln!(out, ".. Generated by geslice datasheet from {}; regenerate with make datasheets\n", words(inputs));
+    title(&mut out, &cell.name, '=');
+
+    let width = lef_width.unwrap_or(liberty.area / site.height);
+    let sites = width / site.width;
+    let mut text = format!(
+        "{} The output follows ``{} = {}``. The cell is {} sites of {} um wide ({} um) and {} um high, with an \
+         area of {} um\\ :sup:`2`.",
+        sentence(&cell.about),
+        cell.output,
+        cell.function,
+        number(sites),
+        number(site.width),
+        number(width),
+        number(site.height),
+        number(liberty.area)
+    );
+    if lef_width.is_none() {
+        text.push_str(" The width is the Liberty area over the row height, because the cell has no LEF in the build folder.");
+    }
+    let _ = write!(text, " Its nearest kit cell is ``{}``.", cell.nearest_kit_cell);
+    paragraph(&mut out, &text);
+    let names: Vec<String> = liberty.corners.iter().map(|figures| format!("``{}``", figures.corner.name)).collect();
+    paragraph(
+        &mut out,
+        &format!(
+            "The figures are read from the Liberty library of each corner ({}) and from the comparison with the kit \
+             cell.",
+            words(&names)
+        ),
+    );
+
+    // ports
+    title(&mut out, "Ports", '-');
+    paragraph(&mut out, "Input capacitance is the Liberty pin ``capacitance`` in fF, the mean of both input edges.");
+    let mut header = vec!["Port".to_string(), "Direction".to_string()];
+    header.extend(liberty.corners.iter().map(|figures| figures.corner.name.clone()));
+    let mut rows = Vec::new();
+    for (k, input) in cell.inputs.iter().enumerate() {
+        let mut row = vec![format!("``{input}``"), "input".to_string()];
+        row.extend(liberty.corners.iter().map(|figures| number(figures.capacitance[k])));
+        rows.push(row);
+    }
+    let mut row = vec![format!("``{}``", cell.output), "output".to_string()];
+    row.extend(liberty.corners.iter().map(|_| String::new()));
+    rows.push(row);
+    list_table(&mut out, "", &header, &rows);
+    let first = liberty.corners[0].max_capacitance;
+    let loads: Vec<String> = if liberty.corners.iter().all(|figures| figures.max_capacitance == first) {
+        vec![format!("{} pF at every corner", number(first))]
+    } else {
+        liberty
+            .corners
+            .iter()
+            .map(|figures| format!("{} pF at ``{}``", number(figures.max_capacitance), figures.corner.name))
+            .collect()
+    };
+    paragraph(&mut out, &format!("``max_capacitance`` of {} is {}.", cell.output, words(&loads)));
+
+    // timing and energy
+    title(&mut out, "Delay, slew and energy", '-');
+    paragraph(
+        &mut out,
+        &format!(
+            "Delay (``cell_rise``, ``cell_fall``) and output slew (``rise_transition``, ``fall_transition``) are \
+             given in ps, and internal energy (``rise_power``, ``fall_power``) in fJ. Each is the Liberty table's \
+             entry at an input slew of {} ns and at three of its load index points. The energy of a single edge does \
+             not compare with the kit's Liberty, which splits a cycle's energy differently, but the sum of both edges \
+             does (``doc/characterisation.rst``).",
+            number(SLEW_NS)
+        ),
+    );
+    let mut header = vec!["Arc".to_string(), "Figure".to_string()];
+    header.extend(LOADS_PF.iter().map(|load| format!("{} pF", number(*load))));
+    for figures in &liberty.corners {
+        let mut rows = Vec::new();
+        for (arc, values) in liberty.arcs.iter().zip(&figures.arcs) {
+            for (k, (name, unit, _)) in FIGURES.iter().enumerate() {
+                let mut row = vec![arc_label(cell, arc), format!("``{name}`` ({unit})")];
+                row.extend(values[k].iter().map(|value| number(*value)));
+                rows.push(row);
+            }
+        }
+        list_table(&mut out, &format!("``{}``", figures.corner.name), &header, &rows);
+    }
+
+    // leakage
+    title(&mut out, "Leakage", '-');
+    paragraph(&mut out, "Leakage power is given in pW for each input state, and ``cell_leakage_power`` is the mean of the states.");
+    let mut header = vec!["State".to_string()];
+    header.extend(liberty.corners.iter().map(|figures| figures.corner.name.clone()));
+    let mut rows = Vec::new();
+    for (k, state) in liberty.states.iter().enumerate() {
+        let mut row = vec![state_label(state)];
+        row.extend(liberty.corners.iter().map(|figures| number(figures.leakage[k])));
+        rows.push(row);
+    }
+    let mut row = vec!["``cell_leakage_power``".to_string()];
+    row.extend(liberty.corners.iter().map(|figures| number(figures.cell_leakage)));
+    rows.push(row);
+    list_table(&mut out, "", &header, &rows);
+
+    // comparison with the kit
+    title(&mut out, &format!("Comparison with {}", cell.nearest_kit_cell), '-');
+    paragraph(
+        &mut out,
+        &format!(
+            "``geslice compare`` simulates the cell and ``{}`` alike after extraction, each driven by the same ramp \
+             (the kit cell's output slew at a fan-out of four) into the same load (four input capacitances of the kit \
+             cell). The ratio is the cell's value over the kit cell's. The ``purpose`` row repeats the figure the cell \
+             exists for, which its note names.",
+            cell.nearest_kit_cell
+        ),
+    );
+    let header = vec![
+        "Figure".to_string(),
+        "Unit".to_string(),
+        format!("``{}``", cell.name),
+        format!("``{}``", cell.nearest_kit_cell),
+        "Ratio".to_string(),
+    ];
+    for comparison in comparisons {
+        let rows: Vec<Vec<String>> = comparison
+            .rows
+            .iter()
+            .map(|row| {
+                let figure = if row.note.is_empty() {
+                    format!("``{}``", row.figure)
+                } else {
+                    format!("``{}`` ({})", row.figure, escape(&row.note))
+                };
+                vec![figure, row.unit.clone(), row.cell_value.clone(), row.kit_value.clone(), row.ratio.clone()]
+            })
+            .collect();
+        let caption = format!(
+            "``{}``, a {} ns ramp into {} pF",
+            comparison.corner,
+            number(comparison.slew_ns),
+            number(comparison.load_pf)
+        );
+        list_table(&mut out, &caption, &header, &rows);
+    }
+
+    // plot
+    title(&mut out, "Delay against load", '-');
+    paragraph(
+        &mut out,
+        &format!(
+            "The plot gives the delay of each input and output edge against load at each corner, the cell in solid \
+             lines and ``{}`` dashed. Each panel names its corner and the input slew of both cells.",
+            cell.nearest_kit_cell
+        ),
+    );
+    let _ = writeln!(out, ".. image:: {}.svg", cell.name);
+    Ok(out)
+}
+
+/// An axis from `start` in `count` steps, each 1, 2 or 5 times a power of ten.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Axis {
+    start: f64,
+    step: f64,
+    count: usize,
+}
+
+impl Axis {
+    /// From zero, or below it for a negative least value, to the greatest value or past it.
+    fn spanning(least: f64, greatest: f64) -> Axis {
+        let low = least.min(0.0);
+        let high = if greatest > low { greatest } else { low + 1.0 };
+        let raw = (high - low) / 5.0;
+        let power = 10f64.powf(raw.log10().floor());
+        let step = [1.0, 2.0, 5.0, 10.0].iter().map(|factor| factor * power).find(|step| *step >= raw * (1.0 - 1e-9));
+        let step = step.unwrap_or(10.0 * power);
+        let start = (low / step + 1e-9).floor() * step;
+        let count = ((high - start) / step - 1e-9).ceil().max(1.0) as usize;
+        Axis { start, step, count }
+    }
+
+    fn end(&self) -> f64 {
+        self.start + self.step * self.count as f64
+    }
+
+    fn ticks(&self) -> Vec<f64> {
+        (0..=self.count).map(|k| self.start + self.step * k as f64).collect()
+    }
+
+    /// Where a value falls between `from` (at start) and `to` (at the end).
+    fn place(&self, value: f64, from: f64, to: f64) -> f64 {
+        from + (value - self.start) / (self.end() - self.start) * (to - from)
+    }
+}
+
+/// A tick label without the rounding noise of the steps.
+fn tick(value: f64, step: f64) -> String {
+    number((value / step).round() * step)
+}
+
+/// Least and greatest delay, cell and kit alike, and greatest load.
+fn extent(panels: &[Panel]) -> (f64, f64, f64) {
+    let points = panels.iter().flat_map(|panel| &panel.curves).flat_map(|curve| &curve.points);
+    let mut least = f64::INFINITY;
+    let mut greatest = f64::NEG_INFINITY;
+    let mut load = 0.0f64;
+    for (point_load, cell_delay, kit_delay) in points {
+        least = least.min(cell_delay.min(*kit_delay));
+        greatest = greatest.max(cell_delay.max(*kit_delay));
+        load = load.max(*point_load);
+    }
+    (least, greatest, load)
+}
+
+const COLOURS: [&str; 8] = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#e377c2", "#17becf"];
+const PANEL_WIDTH: f64 = 240.0;
+const PANEL_HEIGHT: f64 = 180.0;
+const LEFT: f64 = 64.0;
+const GAP: f64 = 60.0;
+const TOP: f64 = 40.0;
+const LEGEND_ITEM: f64 = 170.0;
+
+fn edge_word(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rising",
+        Edge::Fall => "falling",
+    }
+}
+
+fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
+    let (least, greatest, load) = extent(panels);
+    let delay_axis = Axis::spanning(least, greatest);
+    let load_axis = Axis::spanning(0.0, load);
+
+    // one colour for each input and edge over every panel
+    let mut keys: Vec<(usize, Edge)> =
+        panels.iter().flat_map(|panel| &panel.curves).map(|curve| (curve.input, curve.edge)).collect();
+    keys.sort();
+    keys.dedup();
+    let colour = |key: (usize, Edge)| COLOURS[keys.iter().position(|other| *other == key).unwrap_or(0) % COLOURS.len()];
+
+    let width = LEFT + panels.len() as f64 * PANEL_WIDTH + panels.len().saturating_sub(1) as f64 * GAP + 20.0;
+    let per_row = ((width - LEFT) / LEGEND_ITEM).floor().max(1.0) as usize;
+    let legend_rows = (keys.len() + 2).div_ceil(per_row);
+    let legend_top = TOP + PANEL_HEIGHT + 56.0;
+    let height = legend_top + legend_rows as f64 * 20.0 + 10.0;
+
+    let mut out = String::new();
+    let _ = writeln!(
+        out,
+        "<!-- Generated by geslice datasheet from {}; regenerate with make datasheets -->",
+        sweep.display()
+    );
+    let _ = writeln!(
+        out,
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"{width:.0}\" height=\"{height:.0}\" viewBox=\"0 0 {width:.0} {height:.0}\" font-family=\"sans-serif\" font-size=\"11\">"
+    );
+    let _ = writeln!(out, "<rect width=\"{width:.0}\" height=\"{height:.0}\" fill=\"white\"/>");
+
+    for (k, panel) in panels.iter().enumerate() {
+        let left = LEFT + k as f64 * (PANEL_WIDTH + GAP);
+        let (right, top, bottom) = (left + PANEL_WIDTH, TOP, TOP + PANEL_HEIGHT);
+        let x = |value: f64| load_axis.place(value, left, right);
+        let y = |value: f64| delay_axis.place(value, bottom, top);
+        let _ = writeln!(out, "<g>");
+        let _ = writeln!(
+            out,
+            "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\" font-weight=\"bold\">{}, {} ns</text>",
+            (left + right) / 2.0,
+            top - 12.0,
+            panel.corner,
+            number(panel.slew_ns)
+        );
+
+        // grid and ticks
+        for value in delay_axis.ticks() {
+            let at = y(value);
+            let _ = writeln!(out, "<line x1=\"{left:.1}\" y1=\"{at:.1}\" x2=\"{right:.1}\" y2=\"{at:.1}\" stroke=\"#dddddd\"/>");
+            let _ = writeln!(
+                out,
+                "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"end\">{}</text>",
+                left - 6.0,
+                at + 4.0,
+                tick(value, delay_axis.step)
+            );
+        }
+        for value in load_axis.ticks() {
+            let at = x(value);
+            let _ = writeln!(out, "<line x1=\"{at:.1}\" y1=\"{top:.1}\" x2=\"{at:.1}\" y2=\"{bottom:.1}\" stroke=\"#dddddd\"/>");
+            let _ = writeln!(
+                out,
+                "<text x=\"{at:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{}</text>",
+                bottom + 16.0,
+                tick(value, load_axis.step)
+            );
+        }
+        let _ = writeln!(
+            out,
+            "<rect x=\"{left:.1}\" y=\"{top:.1}\" width=\"{PANEL_WIDTH:.1}\" height=\"{PANEL_HEIGHT:.1}\" fill=\"none\" stroke=\"black\"/>"
+        );
+        let _ = writeln!(out, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">load (pF)</text>", (left + right) / 2.0, bottom + 34.0);
+        if k == 0 {
+            let (label_x, label_y) = (left - 44.0, (top + bottom) / 2.0);
+            let _ = writeln!(
+                out,
+                "<text x=\"{label_x:.1}\" y=\"{label_y:.1}\" text-anchor=\"middle\" transform=\"rotate(-90 {label_x:.1} {label_y:.1})\">delay (ps)</text>"
+            );
+        }
+
+        // curves, kit dashed under the cell
+        for curve in &panel.curves {
+            let colour = colour((curve.input, curve.edge));
+            let kit: Vec<String> = curve.points.iter().map(|(load, _, delay)| format!("{:.1},{:.1}", x(*load), y(*delay))).collect();
+            let mine: Vec<String> = curve.points.iter().map(|(load, delay, _)| format!("{:.1},{:.1}", x(*load), y(*delay))).collect();
+            let _ = writeln!(
+                out,
+                "<polyline fill=\"none\" stroke=\"{colour}\" stroke-width=\"1.5\" stroke-dasharray=\"5 3\" points=\"{}\"/>",
+                kit.join(" ")
+            );
+            let _ = writeln!(out, "<polyline fill=\"none\" stroke=\"{colour}\" stroke-width=\"1.5\" points=\"{}\"/>", mine.join(" "));
+            for (load, delay, _) in &curve.points {
+                let _ = writeln!(out, "<circle cx=\"{:.1}\" cy=\"{:.1}\" r=\"2\" fill=\"{colour}\"/>", x(*load), y(*delay));
+            }
+        }
+        let _ = writeln!(out, "</g>");
+    }
+
+    // legend
+    let mut items: Vec<(String, &str, bool)> = keys
+        .iter()
+        .map(|&(input, edge)| (format!("{} to {} {}", cell.inputs[input], cell.output, edge_word(edge)), colour((input, edge)), false))
+        .collect();
+    items.push((cell.name.clone(), "black", false));
+    items.push((cell.nearest_kit_cell.clone(), "black", true));
+    for (k, (label, colour, dashed)) in items.iter().enumerate() {
+        let left = LEFT + (k % per_row) as f64 * LEGEND_ITEM;
+        let at = legend_top + (k / per_row) as f64 * 20.0;
+        let dash = if *dashed { " stroke-dasharray=\"5 3\"" } else { "" };
+        let _ = writeln!(
+            out,
+            "<line x1=\"{left:.1}\" y1=\"{at:.1}\" x2=\"{:.1}\" y2=\"{at:.1}\" stroke=\"{colour}\" stroke-width=\"1.5\"{dash}/>",
+            left + 24.0
+        );
+        let _ = writeln!(out, "<text x=\"{:.1}\" y=\"{:.1}\">{label}</text>", left + 30.0, at + 4.0);
+    }
+    out.push_str("</svg>\n");
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::char::tests::typical;
+
+    const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
+    const FIXTURES: [&str; 6] =
+        ["sheet_typ.lib", "sheet_slow.lib", "sheet_fast.lib", "sheet_nand.lef", "sheet_compare.csv", "sheet_sweep.csv"];
+
+    fn cases() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+    }
+
+    fn corners() -> Vec<Corner> {
+        let slow = Corner { name: "slow_1p08V_125C".into(), process: "ss".into(), vdd: 1.08, temp: 125.0 };
+        let fast = Corner { name: "fast_1p32V_m40C".into(), process: "ff".into(), vdd: 1.32, temp: -40.0 };
+        vec![typical(), slow, fast]
+    }
+
+    fn sources(root: &Path) -> Sources {
+        let libraries = corners().into_iter().zip(&FIXTURES[..3]).map(|(corner, file)| (corner, PathBuf::from(file))).collect();
+        Sources {
+            root: root.to_path_buf(),
+            libraries,
+            lef: FIXTURES[3].into(),
+            compare: FIXTURES[4].into(),
+            sweep: FIXTURES[5].into(),
+        }
+    }
+
+    const SITE: Site = Site { width: 0.48, height: 3.78 };
+
+    fn sheet(sources: &Sources) -> Result<Sheet> {
+        datasheet(&Cell::parse(NAND).unwrap(), sources, &SITE)
+    }
+
+    /// The fixtures copied to a folder of their own, one of them changed.
+    fn changed(tag: &str, file: &str, change: impl Fn(String) -> String) -> (PathBuf, Sources) {
+        let root = std::env::temp_dir().join(format!("geslice-sheet-{tag}-{}", std::process::id()));
+        std::fs::create_dir_all(&root).unwrap();
+        for name in FIXTURES {
+            let text = std::fs::read_to_string(cases().join(name)).unwrap();
+            let text = if name == file { change(text) } else { text };
+            std::fs::write(root.join(name), text).unwrap();
+        }
+        let sources = sources(&root);
+        (root, sources)
+    }
+
+    fn failure(tag: &str, file: &str, change: impl Fn(String) -> String) -> String {
+        let (root, sources) = changed(tag, file, change);
+        let error = format!("{:#}", sheet(&sources).err().expect("the datasheet must fail"));
+        std::fs::remove_dir_all(&root).unwrap();
+        error
+    }
+
+    fn rows(entries: &[&str]) -> String {
+        let mut text = String::new();
+        for (k, entry) in entries.iter().enumerate() {
+            let lead = if k == 0 { "   * -" } else { "     -" };
+            if entry.is_empty() {
+                text.push_str(&format!("{lead}\n"));
+            } else {
+                text.push_str(&format!("{lead} {entry}\n"));
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn page_holds_the_expected_rows() {
+        let rst = sheet(&sources(&cases())).unwrap().rst;
+        let cell = Cell::parse(NAND).unwrap();
+        assert!(rst.starts_with(
+            ".. Generated by geslice datasheet from cells/gs_nand2rst_1.toml, sheet_typ.lib, sheet_slow.lib, sheet_fast.lib, sheet_nand.lef, sheet_compare.csv and sheet_sweep.csv; regenerate with make datasheets\n\ngs_nand2rst_1\n=============\n\n"
+        ), "{rst}");
+        let flat = rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains(&sentence(&cell.about)), "{flat}");
+        assert!(flat.contains("The output follows ``Y = !(A&RESET_B)``. The cell is 5 sites of 0.48 um wide (2.4 um) and 3.78 um high, with an area of 9.072 um\\ :sup:`2`. Its nearest kit cell is ``sg13g2_nand2_1``."), "{flat}");
+        assert!(!flat.contains("no LEF"));
+
+        // ports
+        assert!(rst.contains(&rows(&["Port", "Direction", "typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"])));
+        assert!(rst.contains(&rows(&["``A``", "input", "1.1", "2.1", "3.1"])), "{rst}");
+        assert!(rst.contains(&rows(&["``RESET_B``", "input", "1.2", "2.2", "3.2"])), "{rst}");
+        assert!(rst.contains(&rows(&["``Y``", "output", "", "", ""])), "{rst}");
+        assert!(flat.contains("``max_capacitance`` of Y is 0.3 pF at ``typ_1p20V_27C``, 0.2 pF at ``slow_1p08V_125C`` and 0.25 pF at ``fast_1p32V_m40C``."), "{flat}");
+
+        // leakage of every state, and the cell's as the Liberty gives it
+        assert!(rst.contains(&rows(&["State", "typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"])));
+        for (s, state) in ["``!A&!RESET_B``", "``A&!RESET_B``", "``!A&RESET_B``", "``A&RESET_B``"].iter().enumerate() {
+            let values: Vec<String> = (1..=3).map(|c| format!("{c}0{}", s + 1)).collect();
+            assert!(rst.contains(&rows(&[state, &values[0], &values[1], &values[2]])), "{state}: {rst}");
+        }
+        assert!(rst.contains(&rows(&["``cell_leakage_power``", "109", "209", "309"])), "{rst}");
+
+        // comparison, with the ramp and load of each corner and the purpose row's note
+        assert!(rst.contains("Comparison with sg13g2_nand2_1\n------------------------------\n"));
+        for (c, corner) in corners().iter().enumerate() {
+            let c = c + 1;
+            assert!(rst.contains(&format!(".. list-table:: ``{}``, a 0.05{c} ns ramp into 0.01{c} pF\n", corner.name)), "{rst}");
+        }
+        assert!(rst.contains(&rows(&["Figure", "Unit", "``gs_nand2rst_1``", "``sg13g2_nand2_1``", "Ratio"])));
+        assert!(rst.contains(&rows(&["``area``", "um2", "1.11", "1.12", "1.13"])), "{rst}");
+        assert!(rst.contains(&rows(&["``leakage:A&RESET_B``", "pW", "4.21", "4.22", "4.23"])), "{rst}");
+        assert!(rst.contains(&rows(&["``purpose`` (cell\\_fall:A, the fast input)", "ps", "6.31", "6.32", "6.33"])), "{rst}");
+        assert!(!rst.contains("9.91"), "a row of another cell");
+        assert!(rst.ends_with("\n.. image:: gs_nand2rst_1.svg\n"), "{rst}");
+    }
+
+    #[test]
+    fn table_entries_are_the_index_points_of_each_corner() {
+        // an entry CFA.IJ is corner C, figure F, arc A, row I and column J; 0.0966 ns is row 2, and
+        // 0.0234, 0.0648 and 0.18 pF are columns 2, 4 and 5
+        let rst = sheet(&sources(&cases())).unwrap().rst;
+        let captions: Vec<usize> = corners()
+            .iter()
+            .map(|corner| rst.find(&format!(".. list-table:: ``{}``\n", corner.name)).unwrap())
+            .collect();
+        let end = rst.find("\nLeakage\n").unwrap();
+        for (c, start) in captions.iter().enumerate() {
+            let table = &rst[*start..*captions.get(c + 1).unwrap_or(&end)];
+            assert!(table.contains(&rows(&["Arc", "Figure", "0.0234 pF", "0.0648 pF", "0.18 pF"])));
+            for (a, arc) in ["A to Y", "RESET_B to Y"].iter().enumerate() {
+                for (f, (name, unit, _)) in FIGURES.iter().enumerate() {
+                    let entries: Vec<String> = [2, 4, 5].iter().map(|j| format!("{}{}{}.2{j}", c + 1, f + 1, a + 1)).collect();
+                    let figure = format!("``{name}`` ({unit})");
+                    let expected = rows(&[arc, &figure, &entries[0], &entries[1], &entries[2]]);
+                    assert!(table.contains(&expected), "{expected}\nin\n{table}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn missing_liberty_fails_by_name() {
+        let mut sources = sources(&cases());
+        sources.libraries[1].1 = PathBuf::from("sheet_absent.lib");
+        let error = format!("{:#}", sheet(&sources).err().unwrap());
+        assert!(error.contains("Liberty of slow_1p08V_125C: cannot read Liberty file") && error.contains("sheet_absent.lib"), "{error}");
+    }
+
+    #[test]
+    fn cell_missing_from_a_liberty_fails() {
+        let error = failure("missing-cell", "sheet_fast.lib", |text| text.replace("cell (gs_nand2rst_1)", "cell (gs_other_1)"));
+        assert!(error.contains("cell gs_nand2rst_1 is missing from Liberty file") && error.contains("sheet_fast.lib"), "{error}");
+    }
+
+    #[test]
+    fn garbled_numbers_fail_by_file() {
+        let error = failure("garbled-compare", "sheet_compare.csv", |text| text.replace(",3.21,", ",3.2l,"));
+        assert!(error.contains("sheet_compare.csv line 12: cell_value \"3.2l\" is not a number"), "{error}");
+        let error = failure("garbled-drive", "sheet_compare.csv", |text| text.replace(",0.052,", ",0.O52,"));
+        assert!(error.contains("sheet_compare.csv line 11: slew_ns \"0.O52\" is not a number"), "{error}");
+        let error = failure("garbled-sweep", "sheet_sweep.csv", |text| text.replace(",362.2", ",3622x"));
+        assert!(error.contains("sheet_sweep.csv") && error.contains("kit_delay_ps \"3622x\" is not a number"), "{error}");
+        let error = failure("garbled-liberty", "sheet_slow.lib", |text| text.replace("capacitance : 0.0021;", "capacitance : 0.00x1;"));
+        assert!(error.contains("in Liberty file") && error.contains("sheet_slow.lib") && error.contains("garbled Liberty at line"), "{error}");
+        let error = failure("garbled-lef", "sheet_nand.lef", |text| text.replace("SIZE 2.4 BY", "SIZE 2,4 BY"));
+        assert!(error.contains("sheet_nand.lef") && error.contains("cannot read"), "{error}");
+    }
+
+    #[test]
+    fn missing_compare_rows_fail() {
+        let error = failure("no-cell", "sheet_compare.csv", |text| text.replace(",gs_nand2rst_1,", ",gs_other_1,"));
+        assert!(error.contains("sheet_compare.csv has no row for gs_nand2rst_1"), "{error}");
+        let error = failure("no-corner", "sheet_compare.csv", |text| {
+            text.lines().filter(|line| !line.contains("fast_1p32V_m40C")).map(|line| format!("{line}\n")).collect()
+        });
+        assert!(error.contains("sheet_compare.csv has no row for gs_nand2rst_1 at fast_1p32V_m40C"), "{error}");
+        let error = failure("no-purpose", "sheet_compare.csv", |text| text.replace("slow_1p08V_125C,purpose", "slow_1p08V_125C,delay"));
+        assert!(error.contains("sheet_compare.csv has no purpose row for gs_nand2rst_1 at slow_1p08V_125C"), "{error}");
+        let error = failure("no-sweep", "sheet_sweep.csv", |text| text.replace(",typ_1p20V_27C,", ",tt_1p20V_27C,"));
+        assert!(error.contains("sheet_sweep.csv has no row for gs_nand2rst_1 at typ_1p20V_27C"), "{error}");
+        let mut sources = sources(&cases());
+        sources.compare = PathBuf::from("sheet_absent.csv");
+        let error = format!("{:#}", sheet(&sources).err().unwrap());
+        assert!(error.contains("cannot read") && error.contains("sheet_absent.csv (run make compare)"), "{error}");
+    }
+
+    #[test]
+    fn a_load_or_slew_off_the_index_fails() {
+        let error = failure("no-load", "sheet_typ.lib", |text| text.replacen("0.039, 0.0648, 0.18", "0.039, 0.065, 0.18", 1));
+        assert!(error.contains("sheet_typ.lib: arc A to Y, table cell_rise: load 0.0648 pF is not an index_2 point (0.001, 0.0234, 0.039, 0.065, 0.18)"), "{error}");
+        let error = failure("no-slew", "sheet_fast.lib", |text| text.replace("0.0186, 0.0966, 0.174", "0.0186, 0.097, 0.174"));
+        assert!(error.contains("sheet_fast.lib: arc A to Y, table cell_rise: input slew 0.0966 ns is not an index_1 point"), "{error}");
+    }
+
+    #[test]
+    fn inputs_that_disagree_fail() {
+        let error = failure("area", "sheet_fast.lib", |text| text.replace("area : 9.072;", "area : 9.5;"));
+        assert!(error.contains("has area 9.5 um2, and Liberty file") && error.contains("sheet_typ.lib gives 9.072 um2"), "{error}");
+        let error = failure("lef", "sheet_nand.lef", |text| text.replace("SIZE 2.4 BY", "SIZE 1.92 BY"));
+        assert!(error.contains("sheet_nand.lef gives 1.92 by 3.78 um, and the Liberty area of gs_nand2rst_1 is 9.072 um2"), "{error}");
+        let error = failure("function", "sheet_slow.lib", |text| text.replace("\"!(A&RESET_B)\"", "\"!(A|RESET_B)\""));
+        assert!(error.contains("sheet_slow.lib: output pin Y has function \"!(A|RESET_B)\", and the cell source has \"!(A&RESET_B)\""), "{error}");
+        let error = failure("kit", "sheet_sweep.csv", |text| text.replacen("sg13g2_nand2_1", "sg13g2_nand2_2", 1));
+        assert!(error.contains("sheet_sweep.csv line 4: kit cell sg13g2_nand2_2, and the nearest kit cell of gs_nand2rst_1 is sg13g2_nand2_1"), "{error}");
+        let error = failure("drive", "sheet_compare.csv", |text| text.replacen("0.051,0.011", "0.051,0.012", 1));
+        assert!(error.contains("line 6: slew 0.051 ns and load 0.011 pF, and line 5 gives 0.051 ns and 0.012 pF"), "{error}");
+        let power = |to: &'static str| {
+            move |text: String| text.replace("internal_power () {\n        related_pin : \"RESET_B\"", &format!("internal_power () {{\n        related_pin : \"{to}\""))
+        };
+        let error = failure("power", "sheet_typ.lib", power("B"));
+        assert!(error.contains("sheet_typ.lib: no internal_power group RESET_B to Y"), "{error}");
+        let error = failure("power-twice", "sheet_typ.lib", power("A"));
+        assert!(error.contains("sheet_typ.lib: the internal_power group A to Y is given twice"), "{error}");
+        let error = failure("state", "sheet_slow.lib", |text| text.replace("when : \"A&!RESET_B\"", "when : \"A\""));
+        assert!(error.contains("sheet_slow.lib: no leakage_power for ``A&!RESET_B``, which the first corner has"), "{error}");
+        let error = failure("unit", "sheet_typ.lib", |text| text.replace("  leakage_power_unit : \"1pW\";\n", ""));
+        assert!(error.contains("leakage_power_unit of Liberty file") && error.contains("is missing"), "{error}");
+    }
+
+    #[test]
+    fn equal_loads_are_given_once() {
+        let (root, sources) = changed("max", "sheet_slow.lib", |text| text.replace("max_capacitance : 0.2;", "max_capacitance : 0.3;"));
+        let flat = sheet(&sources).unwrap().rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains("``max_capacitance`` of Y is 0.3 pF at ``typ_1p20V_27C``, 0.3 pF at ``slow_1p08V_125C`` and 0.25 pF"), "{flat}");
+
+        let fast = root.join("sheet_fast.lib");
+        let text = std::fs::read_to_string(&fast).unwrap().replace("max_capacitance : 0.25;", "max_capacitance : 0.3;");
+        std::fs::write(&fast, text).unwrap();
+        let flat = sheet(&sources).unwrap().rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains("``max_capacitance`` of Y is 0.3 pF at every corner."), "{flat}");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn notes_are_taken_literally() {
+        assert_eq!(escape("cell_rise:A, *the* `fast` |edge| \\"), "cell\\_rise:A, \\*the\\* \\`fast\\` \\|edge\\| \\\\");
+    }
+
+    #[test]
+    fn without_a_lef_the_width_is_area_over_height() {
+        let mut sources = sources(&cases());
+        sources.lef = PathBuf::from("sheet_absent.lef");
+        let rst = sheet(&sources).unwrap().rst;
+        let flat = rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(flat.contains("The cell is 5 sites of 0.48 um wide (2.4 um)"), "{flat}");
+        assert!(flat.contains("The width is the Liberty area over the row height"), "{flat}");
+        assert!(rst.lines().next().unwrap().contains("sheet_fast.lib, sheet_compare.csv"), "no LEF in the sources");
+    }
+
+    #[test]
+    fn csv_fields_keep_quoted_commas() {
+        assert_eq!(fields("a,\"b, c\",,\"d \"\"e\"\"\"").unwrap(), ["a", "b, c", "", "d \"e\""]);
+        assert!(format!("{:#}", fields("a,\"b").unwrap_err()).contains("not closed"));
+        assert!(format!("{:#}", fields("\"a\"b,c").unwrap_err()).contains("more than a comma"));
+        let error = failure("fields", "sheet_compare.csv", |text| text.replacen(",um2,1.11,", ",um2,1.11,,", 1));
+        assert!(error.contains("sheet_compare.csv line 4 has 13 fields, and the header has 12"), "{error}");
+    }
+
+    fn panel(corner: &str, points: Vec<(f64, f64, f64)>) -> Panel {
+        Panel { corner: corner.into(), slew_ns: 0.05, curves: vec![Curve { input: 0, edge: Edge::Rise, points }] }
+    }
+
+    #[test]
+    fn axes_span_the_greatest_and_least_of_either_cell_in_either_order() {
+        for (first, second) in [((0.0234, 372.2, 160.0), (0.18, 40.0, 20.0)), ((0.18, 40.0, 20.0), (0.0234, 160.0, 372.2))] {
+            let panels = [panel("a", vec![first]), panel("b", vec![second])];
+            let (least, greatest, load) = extent(&panels);
+            assert_eq!((least, greatest, load), (20.0, 372.2, 0.18));
+            assert_eq!(Axis::spanning(least, greatest), Axis { start: 0.0, step: 100.0, count: 4 });
+            assert_eq!(Axis::spanning(0.0, load), Axis { start: 0.0, step: 0.05, count: 4 });
+        }
+
+        // a negative delay takes the axis below zero, whichever cell has it
+        for points in [vec![(0.001, -12.0, 5.0), (0.3, 80.0, 95.0)], vec![(0.001, 5.0, -12.0), (0.3, 95.0, 80.0)]] {
+            let (least, greatest, _) = extent(&[panel("a", points)]);
+            assert_eq!((least, greatest), (-12.0, 95.0));
+            assert_eq!(Axis::spanning(least, greatest), Axis { start: -50.0, step: 50.0, count: 3 });
+        }
+        assert_eq!(Axis::spanning(0.0, 0.3).ticks().iter().map(|value| tick(*value, 0.1)).collect::<Vec<_>>(), ["0", "0.1", "0.2", "0.3"]);
+    }
+
+    #[test]
+    fn plot_holds_panels_curves_and_legend() {
+        let svg = sheet(&sources(&cases())).unwrap().svg;
+        assert!(svg.starts_with("<!-- Generated by geslice datasheet from sheet_sweep.csv; regenerate with make datasheets -->\n<svg "), "{svg}");
+        assert!(svg.ends_with("</svg>\n"));
+        for (c, corner) in corners().iter().enumerate() {
+            assert!(svg.contains(&format!(">{}, 0.05{} ns</text>", corner.name, c + 1)), "{svg}");
+        }
+        assert_eq!(svg.matches("<polyline").count(), 24, "three corners, two inputs, two edges, two cells");
+        assert_eq!(svg.matches("stroke-dasharray=\"5 3\" points=").count(), 12);
+        assert_eq!(svg.matches("<circle").count(), 24);
+        for label in ["A to Y rising", "A to Y falling", "RESET_B to Y rising", "RESET_B to Y falling", "gs_nand2rst_1", "sg13g2_nand2_1"] {
+            assert!(svg.contains(&format!(">{label}</text>")), "{label}: {svg}");
+        }
+        assert!(svg.contains(">delay (ps)</text>") && svg.contains(">load (pF)</text>"));
+
+        // the greatest delay is the kit's 372.2 ps at fast_1p32V_m40C, and the row of gs_invhs_1 at 999 ps is left out
+        assert!(svg.contains(">400</text>") && !svg.contains(">500</text>"), "{svg}");
+        assert!(svg.contains(">0.2</text>") && !svg.contains(">0.25</text>"), "{svg}");
+
+        // A rising at typ_1p20V_27C: 111.1 ps at 0.0234 pF, 0 to 400 ps over 220 to 40, 0 to 0.2 pF over 64 to 304
+        assert!(svg.contains("points=\"92.1,170.0 280.0,170.0\""), "{svg}");
+    }
+}

@@ -4,17 +4,18 @@ geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G
 
 | cell | function | nearest kit cell | status |
 |---|---|---|---|
-| `gs_invhs_1` | HI-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
-| `gs_invls_1` | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
-| `gs_nand2rst_1` | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| [`gs_invhs_1`](doc/cells/gs_invhs_1.rst) | HI-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| [`gs_invls_1`](doc/cells/gs_invls_1.rst) | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| [`gs_nand2rst_1`](doc/cells/gs_nand2rst_1.rst) | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 
-The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The remaining cells of the library and the routed block are listed in `signoff/pending`.
+Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The remaining cells of the library and the routed block are listed in `signoff/pending`.
 
 ## Commands
 
     make          # builds the library, its Liberty and Verilog models into build/
     make lib      # extraction, characterisation at three corners, Liberty and Verilog models
     make check    # unit tests, bridge tests, the skew edge check, signoff, then prints signoff/pending
+    make datasheets # doc/cells/CELL.rst and CELL.svg for each cell, from build/lib and runs/compare*.csv
 
 `make views` copies the built LEF, SPICE, Verilog and Liberty views into the committed `lef/`, `spice/`, `verilog/` and `lib/`. It must be run and its result committed after a cell source changes, because sign-off compares the committed views with a fresh build. `make devices` fits the device constants with `benches/devices.sp` in eight ngspice runs (tt and ss at -40, 27, 125 and 150 C) and rewrites `tech/devices.toml` only when all of them succeed. The runs are kept in `build/devices/`, and `doc/devices.rst` describes the fit. `make bench` times each stage and writes `runs/ci-times.csv`, and the ngspice runs of each cell and corner in `runs/char-runs.csv`.
 
@@ -29,6 +30,7 @@ The program is `target/release/geslice` after `make`. The steps of one cell can 
     geslice views gs_invhs_1     # build/spice/gs_invhs_1.spice and build/verilog/gs_invhs_1.v
     geslice template             # the row template derived from tech/rules.toml
     geslice libcheck skew LIB    # every HI-skew cell rises and every LO-skew cell falls faster at every entry of LIB
+    geslice datasheet gs_invhs_1 # doc/cells/gs_invhs_1.rst and doc/cells/gs_invhs_1.svg
 
 `geslice char` simulates the netlist that `signoff extract signoff/geslice.toml` writes. The Verilog model takes its specify block from the typical Liberty, `build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib`, so `geslice views` follows `geslice lib`.
 
