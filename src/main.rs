@@ -1,6 +1,7 @@
 mod cell;
 mod char;
 mod compare;
+mod datasheet;
 mod draw;
 mod effort;
 mod elmore;
@@ -64,6 +65,8 @@ enum Step {
     Lib { cells: Vec<String> },
     /// compare cells with their nearest kit cells at every corner: runs/compare.csv
     Compare { cells: Vec<String> },
+    /// write doc/cells/CELL.rst and CELL.svg from the Liberty of every corner and the kit comparison
+    Datasheet { cell: String },
     /// print the row template derived from the rules
     Template,
     /// check a Liberty file against the cell sources
@@ -409,6 +412,13 @@ fn run(args: Args) -> Result<()> {
                 bail!("geslice lib needs at least one cell");
             }
             project.library(&cells)
+        }
+        Step::Datasheet { cell } => {
+            let cell = project.cell(&cell)?;
+            let sources = datasheet::Sources::project(&root, &args.build, &cell.name, project.corners(&[])?);
+            let sheet = datasheet::datasheet(&cell, &sources, &datasheet::Site::of(&project.template))?;
+            write_atomic(&root.join(format!("doc/cells/{}.rst", cell.name)), &sheet.rst)?;
+            write_atomic(&root.join(format!("doc/cells/{}.svg", cell.name)), &sheet.svg)
         }
         Step::Template => {
             let t = &project.template;
