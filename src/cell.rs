@@ -3,18 +3,11 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+pub use crate::effort::{Kind, Skew};
 use crate::effort::{decimal, parse_function, parse_q, Gate, Network, Sizing, Technology, OUTPUT, Q};
 use crate::order;
 use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Skew {
-    None,
-    Hi,
-    Lo,
-}
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -58,13 +51,6 @@ pub struct Widen {
     pub kind: Kind,
     pub factor: String,
     pub reason: String,
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum Kind {
-    Nmos,
-    Pmos,
 }
 
 impl Kind {

@@ -4,13 +4,30 @@ use std::fmt;
 use anyhow::{bail, Context, Result};
 use num_rational::Ratio;
 use num_traits::{Signed, Zero};
+use serde::{Deserialize, Serialize};
 
-use crate::cell::{Kind, Skew};
 use crate::elmore;
 use crate::tech::Fit;
 
 /// Exact rational. Fitted SG13G2 constants enter as their printed decimals.
 pub type Q = Ratio<i128>;
+
+/// The two transistor kinds of a gate.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Kind {
+    Nmos,
+    Pmos,
+}
+
+/// Which network a skewed gate halves: HI-skew the nMOS, LO-skew the pMOS.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Skew {
+    None,
+    Hi,
+    Lo,
+}
 
 pub fn q(numerator: i128, denominator: i128) -> Q {
     Q::new(numerator, denominator)

@@ -3,8 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 use num_traits::{One, Zero};
 
-use crate::cell::Kind;
-use crate::effort::{Gate, Technology, GROUND, OUTPUT, Q, SUPPLY};
+use crate::effort::{Gate, Kind, Technology, GROUND, OUTPUT, Q, SUPPLY};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Edge {
@@ -267,7 +266,7 @@ fn solve(mut matrix: Vec<Vec<Q>>, mut right: Vec<Q>) -> Result<Vec<Q>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::Skew;
+    use crate::effort::Skew;
     use crate::effort::{int, parse_function, q, Sizing};
 
     fn gate(text: &str) -> Gate {

@@ -45,7 +45,7 @@ fn sorted(network: &Network, rank: &dyn Fn(&str) -> usize) -> Network {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::Kind;
+    use crate::effort::Kind;
     use crate::effort::{int, Gate, Sizing, OUTPUT};
 
     fn arrival(names: &[&str]) -> Vec<String> {
