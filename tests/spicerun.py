@@ -25,7 +25,12 @@ def run_folder(tmp_path, name):
     return folder
 
 
-def simulate(folder, deck, names, timeout=60):
+# Each deck bounds its run by its stop time and step. This only ends a hung ngspice,
+# far above the few seconds that these decks take.
+HANG_GUARD_S = 600
+
+
+def simulate(folder, deck, names, timeout=HANG_GUARD_S):
     """Runs a deck in batch mode and returns the positive figures it prints as `name = value`."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
