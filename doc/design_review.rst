@@ -3,7 +3,8 @@ Design review findings
 
 Findings R1 to R9 were raised against the plan of geslice by three reviewers,
 and R10 and R11 were found when the specification rows were simulated. R12 to
-R19 come from a second review, given in its own section. Each finding led to
+R19 come from a second review and R20 to R28 from a third, each given in its
+own section. Each finding led to
 the change of the plan given as its fix. The last column names what covers the
 fix at this commit.
 
@@ -266,3 +267,117 @@ reviewer's and were not simulated again here.
      - The plan says so.
      - Nothing to build. Figures at ``typ_1p20V_27C`` are 2 C warmer than
        the kit's typical Liberty, which matters when the two are compared.
+
+Third review
+------------
+
+Before the trim stage and the flip-flop were planned, the first three cells
+were routed in a probe OpenROAD block of 84 instances, and probe cells of four
+to twelve columns were run through the placement model and the kit's DRC and
+LVS. These runs gave R20 to R25. A reviewer of the changed plan then found R26
+to R28. The probe figures are those of the review and were not measured again
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 11 28 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - major
+     - The probe block routed with every pin reached and no router
+       violation, but the kit's DRC found V1.a and M2.c1 on
+       ``gs_nand2rst_1``. Its LEF left out the two Via1 cuts that join Y's
+       Metal1 to its Metal2, and the router's own Via1 on Y merged with one
+       of them.
+     - The LEF declares every Via1 cut and Metal2 shape, under its pin's port
+       or under OBS.
+     - Covered in the LEF. ``lef/gs_nand2rst_1.lef`` declares both cuts under
+       Y, and signoff's lef check passes. ``tests/test_lef_cuts.py`` checks that
+       every Via1 cut of each built GDS lies in a Via1 rectangle of the cell's
+       LEF, and fails on a LEF with one cut taken out and on one that cannot
+       be read. The routed check waits for the routed block
+       (``geslice:routed``).
+   * - R21
+     - blocker for wider cells
+     - Columns (0.51 um) and tracks (0.48 um) drift 30 nm a lane, and the
+       model never checked it. AOI21 (6 columns) and NAND3 (8 columns) placed
+       legally and failed M1.b at 0.125 to 0.155 um.
+     - The model holds the x of every vertical Metal1 feature in nm and keeps
+       M1.b wherever rows meet.
+     - Open. The placement model on exact geometry and its wide test cells
+       are the next placement work. The three library cells are one to three
+       columns wide, inside the lanes where the drift keeps M1.b.
+   * - R22
+     - major
+     - A Metal2 run may start from a one-contact nMOS station, and its strap
+       and landing merge to 0.078 and 0.089 um2 (AOI21, NAND3), under M1.d.
+     - A landing keeps M1.d together with its strap.
+     - Open, with R21. The Metal2 run of ``gs_nand2rst_1`` passes the kit's
+       DRC.
+   * - R23
+     - major
+     - For a NOR3 (12 columns) z3 put C's pin and trunk past the cell's last
+       lane, and the drawing refused the placement.
+     - Every pin and trunk lies inside the cell's outline, in the model.
+     - Open, with R21. The drawing still refuses such a placement.
+   * - R24
+     - major
+     - z3 placed 6 to 12 columns in 71 to 107 s (two cores), returned unsat
+       for an AOI22 after 151 s, and had not finished a NAND4 after 360 s.
+     - Cells of more stages than one model holds are placed stage by stage,
+       the AOI22's unsat is explained and mended, and ``make bench`` records
+       each placement time.
+     - Open. ``runs/ci-times.csv`` records the placement of the three library
+       cells (0.6 to 6.9 s on 8 cores). The AOI22 and NAND4 test cells come
+       with the exact-geometry model.
+   * - R25
+     - blocker for the trim stage and the flip-flop
+     - A cell source was one static gate, and the bridge refused a device
+       whose gate is not an input. The trim stage's switch and load, a
+       transmission gate, a latch and every multi-stage cell could not be
+       written.
+     - Sources list ``[[stage]]`` gates, clocked gates and ``[[device]]``
+       entries, each fixed width with its reason.
+     - Open. It comes with ``gs_dcotrim_1`` (``plan:cell:gs_dcotrim_1``). The
+       characteriser already writes one timing group for each side state of
+       an input under ``when`` conditions.
+   * - R26
+     - major
+     - The placement budget of 5 minutes cannot close on the probe times, and
+       a stage-by-stage fallback after a failed solve could only start after
+       a full failed solve.
+     - Stage-by-stage placement is chosen by a fixed rule, each cell's
+       resource limit is set from ``make bench``, and a test cell that does
+       not solve within it is a listed miss.
+     - Open, with R24.
+   * - R27
+     - minor
+     - Test cells signed off in the library's configuration would fail the
+       routed and models checks and add about 2,800 table points to
+       characterisation.
+     - The test cells belong to the template configuration, run with
+       ``--only drc,lvs,lef,pex,abutment``, and are no library cells.
+     - Partly covered. ``signoff/template.toml`` holds the template test
+       cell ``gs_tmplinv_1`` and is run with those checks in ``make check``.
+       It has no Liberty and no Verilog view. The wide test cells come with
+       R21.
+   * - R28
+     - major, not shown on the built cell
+     - If a row that catches a fault went pending, the fault could no longer
+       be caught.
+     - A fault's catcher must pass on the clean design. If a row it uses
+       goes pending, the fault gets a catcher that passes at the corners
+       where the row holds.
+     - Covered. On the clean build every catcher passes at every corner:
+       ``nand_cap_ratio`` reads 1.768 to 1.794 (at least 1.4) and
+       ``nand_fast_input`` 0.849 to 0.948 (at most 1.0) over the three
+       corners (signoff run of 2026-12-20), ``tests/test_elmore_order.py``
+       passes, and ``make libcheck`` finds the skew edges hold in all three
+       libraries. signoff's faults check passes each fault's command or item
+       on a clean copy before it plants the fault, and catches all four.
+
