@@ -63,17 +63,56 @@ struct Placed<'a> {
     w: Nm,
 }
 
+/// What every step of a drawing reads.
+struct Sheet<'a> {
+    cell: &'a Cell,
+    placement: &'a Placement,
+    template: &'a Template,
+    rules: &'a Rules,
+    grid: &'a Grid,
+    fingers: &'a [Placed<'a>],
+    width: Nm,
+    cont: Nm,
+    endcap: Nm,
+}
+
+impl<'a> Sheet<'a> {
+    fn at(&self, kind: Kind, column: usize) -> Option<&Placed<'a>> {
+        self.fingers.iter().find(|f| f.device.kind == kind && f.column == column)
+    }
+}
+
+struct Shapes(Vec<Shape>);
+
+impl Shapes {
+    fn add(&mut self, layer: &'static str, x: Span, y: Span, net: Option<&str>) {
+        self.0.push(Shape { layer, rect: Rect::new(x, y), net: net.map(str::to_string) });
+    }
+}
+
+/// The x spans on each net that its trunk must join.
+type Features = BTreeMap<String, Vec<Span>>;
+
+/// Pin rectangles with their nets, as a drawing holds them.
+type Pins = Vec<(String, Rect)>;
+
+/// A Metal2 run on a lane's track, from a strap's row to its trunk's.
+struct Run {
+    net: String,
+    lane: usize,
+    from: Nm,
+    to: Nm,
+}
+
 /// Every rectangle of a placed cell, from its placement, sizes and the template.
 pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Template, rules: &Rules) -> Result<Drawing> {
     place::check(cell, sizes, placement)?;
     let grid = Grid::derive(template, rules)?;
-    let rows = template.tracks_y.len();
     let width = template.width(placement.width_tracks);
     let height = template.height;
     let full = Span { lo: 0, hi: width };
     let cont = rules.nm("Cnt.a")?;
     let endcap = rules.nm("M1.c1")?;
-    let lanes = placement.columns + 1;
     if grid.width_tracks(placement.columns, template) > placement.width_tracks {
         bail!("{}: {} columns do not fit in {} tracks", cell.name, placement.columns, placement.width_tracks);
     }
@@ -87,52 +126,87 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             Some(Placed { device, column: finger.column, w: finger.w })
         })
         .collect();
-    let at = |kind: Kind, column: usize| fingers.iter().find(|f| f.device.kind == kind && f.column == column);
+    let sheet = Sheet { cell, placement, template, rules, grid: &grid, fingers: &fingers, width, cont, endcap };
 
-    let mut shapes = Vec::new();
-    let mut add = |layer: &'static str, x: Span, y: Span, net: Option<&str>| {
-        shapes.push(Shape { layer, rect: Rect::new(x, y), net: net.map(str::to_string) });
-    };
-
-    // wells, implant and ties
-    let nwell_x = Span { lo: -template.nwell_overhang, hi: width + template.nwell_overhang };
-    let psd_x = Span { lo: -template.psd_overhang, hi: width + template.psd_overhang };
-    add("NWell", nwell_x, template.nwell, None);
-    add("pSD", psd_x, template.substrate_tie_psd, None);
-    add("pSD", psd_x, template.pmos_psd, None);
-    add("Activ", full, template.substrate_tie, Some("VSS"));
-    add("Activ", full, template.nwell_tie, Some("VDD"));
-    let ties = (width / template.pitch_x) as usize;
-    for i in 0..ties {
-        let x = around(template.pitch_x / 2 + template.pitch_x * i as Nm, cont / 2);
-        add("Cont", x, around(0, cont / 2), Some("VSS"));
-        add("Cont", x, around(height, cont / 2), Some("VDD"));
-    }
+    // Keep the steps in this order, because the GDS and LEF are written in shape order.
+    let mut shapes = Shapes(Vec::new());
+    wells_and_ties(&sheet, &mut shapes);
 
     // rails
     let vss_rail = around(0, template.rail_half);
     let vdd_rail = around(height, template.rail_half);
-    add("Metal1", full, vss_rail, Some("VSS"));
-    add("Metal1", full, vdd_rail, Some("VDD"));
+    shapes.add("Metal1", full, vss_rail, Some("VSS"));
+    shapes.add("Metal1", full, vdd_rail, Some("VDD"));
+
+    diffusion(&sheet, &mut shapes);
+    poly(&sheet, &mut shapes)?;
+    let mut features = Features::new();
+    let (runs, drain_area) = straps(&sheet, &mut shapes, &mut features)?;
+    metal2_runs(&sheet, &mut shapes, &runs);
+    let (mut pins, mut labels) = signal_pins(&sheet, &mut shapes, &mut features)?;
+    trunks(&sheet, &mut shapes, features)?;
+
+    // outline
+    shapes.add("prBoundary", full, Span { lo: 0, hi: height }, None);
+
+    pins.push(("VDD".to_string(), Rect::new(full, vdd_rail)));
+    pins.push(("VSS".to_string(), Rect::new(full, vss_rail)));
+    labels.push(Label { text: "VDD".into(), x: width / 2 / rules.grid * rules.grid, y: height });
+    labels.push(Label { text: "VSS".into(), x: width / 2 / rules.grid * rules.grid, y: 0 });
+
+    let drawing = Drawing { cell: cell.name.clone(), width, height, shapes: shapes.0, pins, labels, drain_area };
+    check_grid(&drawing, rules.grid)?;
+    Ok(drawing)
+}
+
+fn wells_and_ties(sheet: &Sheet, shapes: &mut Shapes) {
+    let Sheet { template, width, cont, .. } = *sheet;
+    let height = template.height;
+    let full = Span { lo: 0, hi: width };
+
+    // wells and implant
+    let nwell_x = Span { lo: -template.nwell_overhang, hi: width + template.nwell_overhang };
+    let psd_x = Span { lo: -template.psd_overhang, hi: width + template.psd_overhang };
+    shapes.add("NWell", nwell_x, template.nwell, None);
+    shapes.add("pSD", psd_x, template.substrate_tie_psd, None);
+    shapes.add("pSD", psd_x, template.pmos_psd, None);
+
+    // ties
+    shapes.add("Activ", full, template.substrate_tie, Some("VSS"));
+    shapes.add("Activ", full, template.nwell_tie, Some("VDD"));
+    let ties = (width / template.pitch_x) as usize;
+    for i in 0..ties {
+        let x = around(template.pitch_x / 2 + template.pitch_x * i as Nm, cont / 2);
+        shapes.add("Cont", x, around(0, cont / 2), Some("VSS"));
+        shapes.add("Cont", x, around(height, cont / 2), Some("VDD"));
+    }
+}
+
+fn diffusion(sheet: &Sheet, shapes: &mut Shapes) {
+    let Sheet { template, grid, fingers, .. } = *sheet;
 
     // fingers: a taller diffusion steps in beside a shorter neighbour's gate
-    for finger in &fingers {
+    for finger in fingers {
         let kind = finger.device.kind;
         let shorter = |column: Option<usize>| {
-            column.and_then(|c| at(kind, c)).map_or(false, |other| other.w < finger.w)
+            column.and_then(|c| sheet.at(kind, c)).map_or(false, |other| other.w < finger.w)
         };
         let left = grid.station(finger.column)
             - if shorter(finger.column.checked_sub(1)) { grid.step_in } else { grid.activ_half };
         let right = grid.station(finger.column + 1)
             + if shorter(Some(finger.column + 1)) { grid.step_in } else { grid.activ_half };
-        add("Activ", Span { lo: left, hi: right }, grid.activ(kind, finger.w, template), None);
+        shapes.add("Activ", Span { lo: left, hi: right }, grid.activ(kind, finger.w, template), None);
     }
+}
+
+fn poly(sheet: &Sheet, shapes: &mut Shapes) -> Result<()> {
+    let Sheet { cell, placement, template, rules, grid, fingers, cont, .. } = *sheet;
 
     // gate poly: a straight column through both bands, or from one band to the gate row
     let gate_endcap = rules.nm("Gat.c")?;
     for column in 0..placement.columns {
-        let n = at(Kind::Nmos, column);
-        let p = at(Kind::Pmos, column);
+        let n = sheet.at(Kind::Nmos, column);
+        let p = sheet.at(Kind::Pmos, column);
         if n.is_none() && p.is_none() {
             continue;
         }
@@ -142,7 +216,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
         }
         let lo = if n.is_some() { template.nmos_band.lo - gate_endcap } else { grid.gate_pad.lo };
         let hi = if p.is_some() { template.pmos_band.hi + gate_endcap } else { grid.gate_pad.hi };
-        add("GatPoly", grid.gate(column), Span { lo, hi }, Some(gates[0]));
+        shapes.add("GatPoly", grid.gate(column), Span { lo, hi }, Some(gates[0]));
     }
 
     // each input's columns joined by a bar on the gate row, and its contact
@@ -164,18 +238,23 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             grid.track(contact.position, template)
         };
         let pad_half = cont / 2 + rules.nm("Cnt.d")?;
-        add("GatPoly", union(bar, around(x, pad_half)), grid.gate_pad, Some(input));
-        add("Cont", around(x, cont / 2), grid.gate_contact, Some(input));
+        shapes.add("GatPoly", union(bar, around(x, pad_half)), grid.gate_pad, Some(input));
+        shapes.add("Cont", around(x, cont / 2), grid.gate_contact, Some(input));
     }
+    Ok(())
+}
 
-    // diffusion contacts and their straps
-    let mut features: BTreeMap<String, Vec<Span>> = BTreeMap::new();
-    let mut metal2_runs = Vec::new();
+/// Diffusion contacts and their straps, with the Metal2 runs they need and the output's drain area.
+fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result<(Vec<Run>, Nm)> {
+    let Sheet { cell, placement, template, rules, grid, cont, endcap, .. } = *sheet;
+    let rows = template.tracks_y.len();
+    let height = template.height;
+    let mut runs = Vec::new();
     let mut drain_area = 0;
     for station in &placement.stations {
         let kind = station.kind;
-        let left = station.lane.checked_sub(1).and_then(|c| at(kind, c));
-        let right = at(kind, station.lane);
+        let left = station.lane.checked_sub(1).and_then(|c| sheet.at(kind, c));
+        let right = sheet.at(kind, station.lane);
         let common = match (left, right) {
             (Some(l), Some(r)) => l.w.min(r.w),
             (Some(one), None) | (None, Some(one)) => one.w,
@@ -204,7 +283,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             bail!("{}: station {} of the {kind:?} row keeps no contact", cell.name, station.lane);
         }
         for contact in &contacts {
-            add("Cont", around(x, cont / 2), *contact, Some(&station.net));
+            shapes.add("Cont", around(x, cont / 2), *contact, Some(&station.net));
         }
         let mut strap = Span { lo: contacts[0].lo - endcap, hi: contacts[contacts.len() - 1].hi + endcap };
         if station.net == supply {
@@ -229,28 +308,38 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
                     Kind::Nmos => signal[0],
                     Kind::Pmos => signal[signal.len() - 1],
                 };
-                metal2_runs.push((station.net.clone(), station.lane, template.tracks_y[deep], y));
+                runs.push(Run { net: station.net.clone(), lane: station.lane, from: template.tracks_y[deep], to: y });
                 features.entry(station.net.clone()).or_default().push(around(grid.track(station.lane, template), grid.via_landing.0));
             } else {
                 strap = union(strap, around(y, grid.wire_half));
             }
         }
-        add("Metal1", strap_x, strap, Some(&station.net));
+        shapes.add("Metal1", strap_x, strap, Some(&station.net));
         features.entry(station.net.clone()).or_default().push(strap_x);
     }
+    Ok((runs, drain_area))
+}
+
+fn metal2_runs(sheet: &Sheet, shapes: &mut Shapes, runs: &[Run]) {
+    let Sheet { template, grid, .. } = *sheet;
 
     // Metal2 runs on the lane's track, with a Via1 and a Metal1 landing at each end
-    for (net, lane, from, to) in &metal2_runs {
-        let x = grid.track(*lane, template);
-        for y in [*from, *to] {
-            add("Via1", around(x, grid.via_half), around(y, grid.via_half), Some(net));
-            add("Metal1", around(x, grid.via_landing.0), around(y, grid.via_landing.1), Some(net));
+    for run in runs {
+        let net = run.net.as_str();
+        let x = grid.track(run.lane, template);
+        for y in [run.from, run.to] {
+            shapes.add("Via1", around(x, grid.via_half), around(y, grid.via_half), Some(net));
+            shapes.add("Metal1", around(x, grid.via_landing.0), around(y, grid.via_landing.1), Some(net));
         }
-        let span = Span { lo: (*from).min(*to) - grid.metal2_end, hi: (*from).max(*to) + grid.metal2_end };
-        add("Metal2", around(x, grid.metal2_half), span, Some(net));
+        let span = Span { lo: run.from.min(run.to) - grid.metal2_end, hi: run.from.max(run.to) + grid.metal2_end };
+        shapes.add("Metal2", around(x, grid.metal2_half), span, Some(net));
     }
+}
 
-    // pins
+/// Pins and labels of the inputs and the output.
+fn signal_pins(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result<(Pins, Vec<Label>)> {
+    let Sheet { cell, placement, template, rules, grid, .. } = *sheet;
+    let rows = template.tracks_y.len();
     let mut pins = Vec::new();
     let mut labels = Vec::new();
     for port in cell.inputs.iter().chain(std::iter::once(&cell.output)) {
@@ -268,11 +357,20 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             lo: template.tracks_y[pin.rows[0]] - template.via_room,
             hi: template.tracks_y[pin.rows[1]] + template.via_room,
         };
-        add("Metal1", pin_x, pin_y, Some(port));
+        shapes.add("Metal1", pin_x, pin_y, Some(port));
         features.entry(port.clone()).or_default().push(pin_x);
         pins.push((port.clone(), Rect::new(pin_x, pin_y)));
         labels.push(Label { text: port.clone(), x, y: (pin_y.lo + pin_y.hi) / 2 / rules.grid * rules.grid });
     }
+    Ok((pins, labels))
+}
+
+fn trunks(sheet: &Sheet, shapes: &mut Shapes, mut features: Features) -> Result<()> {
+    let Sheet { cell, placement, template, grid, .. } = *sheet;
+    let rows = template.tracks_y.len();
+    let lanes = placement.columns + 1;
+
+    // gate contacts as features
     for contact in &placement.gate_contacts {
         let x = if contact.on_column {
             let gate = grid.gate(contact.position);
@@ -292,20 +390,9 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
             bail!("{}: net {} has a trunk and nothing on it", cell.name, trunk.net);
         };
         let x = spans.iter().skip(1).fold(spans[0], |all, span| union(all, *span));
-        add("Metal1", x, around(template.tracks_y[trunk.row], grid.wire_half), Some(&trunk.net));
+        shapes.add("Metal1", x, around(template.tracks_y[trunk.row], grid.wire_half), Some(&trunk.net));
     }
-
-    // outline
-    add("prBoundary", full, Span { lo: 0, hi: height }, None);
-
-    pins.push(("VDD".to_string(), Rect::new(full, vdd_rail)));
-    pins.push(("VSS".to_string(), Rect::new(full, vss_rail)));
-    labels.push(Label { text: "VDD".into(), x: width / 2 / rules.grid * rules.grid, y: height });
-    labels.push(Label { text: "VSS".into(), x: width / 2 / rules.grid * rules.grid, y: 0 });
-
-    let drawing = Drawing { cell: cell.name.clone(), width, height, shapes, pins, labels, drain_area };
-    check_grid(&drawing, rules.grid)?;
-    Ok(drawing)
+    Ok(())
 }
 
 fn check_grid(drawing: &Drawing, grid: Nm) -> Result<()> {
