@@ -12,12 +12,18 @@ except ImportError as error:
 
 NONE = -1
 KINDS = ("nmos", "pmos")
+STRAP, PIN, STRAP_PIN, LANDING, CONTACT, COLUMN_CONTACT = "strap", "pin", "strap pin", "landing", "contact", "column contact"
 REQUEST_KEYS = (
     "cell", "seed", "rlimit", "rows", "gate_row", "band_rows", "supplies", "inputs", "output",
-    "columns", "width_tracks", "devices", "heights",
+    "columns", "width_tracks", "devices", "heights", "geometry",
 )
 DEVICE_KEYS = ("name", "kind", "gate", "drain", "source", "options")
-HEIGHT_KEYS = ("signal", "kept")
+HEIGHT_KEYS = ("signal", "kept", "strap")
+GEOMETRY_KEYS = (
+    "site", "stations", "tracks", "gates", "rows", "strap_half", "pin_half", "contact_half", "landing",
+    "pad_half", "space", "poly_space", "area", "edge",
+)
+GEOMETRY_SIZES = ("site", "strap_half", "pin_half", "contact_half", "pad_half", "space", "poly_space", "area", "edge")
 
 
 def check_name(value, where):
@@ -35,6 +41,49 @@ def check_rows(value, where, rows):
     if sorted(value) != list(range(min(value), max(value) + 1)):
         raise RequestError(f"{where}: rows {value} are not one run of neighbours")
     return sorted(value)
+
+
+def check_span(value, where):
+    if not isinstance(value, list) or len(value) != 2:
+        raise RequestError(f"{where}: expected [low, high] in nm")
+    low = check_integer(value[0], f"{where}[0]", -10**7, 10**7)
+    high = check_integer(value[1], f"{where}[1]", -10**7, 10**7)
+    if low >= high:
+        raise RequestError(f"{where}: {value} is empty")
+    return value
+
+
+def check_places(value, where, count):
+    if not isinstance(value, list) or len(value) != count:
+        raise RequestError(f"{where}: expected {count} positions in nm")
+    for i, x in enumerate(value):
+        check_integer(x, f"{where}[{i}]", 0, 10**7)
+    if any(b <= a for a, b in zip(value, value[1:])):
+        raise RequestError(f"{where}: positions must rise")
+    return value
+
+
+def check_geometry(geometry, request):
+    check_keys(geometry, GEOMETRY_KEYS, "geometry")
+    for key in GEOMETRY_SIZES:
+        check_integer(geometry[key], f"geometry.{key}", 1, 10**7)
+    columns = request["columns"]
+    check_places(geometry["stations"], "geometry.stations", columns + 1)
+    check_places(geometry["tracks"], "geometry.tracks", columns + 1)
+    check_places(geometry["rows"], "geometry.rows", request["rows"])
+    gates = geometry["gates"]
+    if not isinstance(gates, list) or len(gates) != columns:
+        raise RequestError(f"geometry.gates: expected {columns} gate spans in nm")
+    for c, gate in enumerate(gates):
+        check_span(gate, f"geometry.gates[{c}]")
+        if not geometry["stations"][c] < gate[0] < gate[1] < geometry["stations"][c + 1]:
+            raise RequestError(f"geometry.gates[{c}]: the gate does not lie between its two stations")
+    landing = geometry["landing"]
+    if not isinstance(landing, list) or len(landing) != 2:
+        raise RequestError("geometry.landing: expected the half width and half height of a landing in nm")
+    for i, half in enumerate(landing):
+        check_integer(half, f"geometry.landing[{i}]", 1, 10**7)
+    return geometry
 
 
 def check_request(request):
@@ -95,6 +144,7 @@ def check_request(request):
                 raise RequestError(f"{where}.kept: expected a count for each row of the {kind} band")
             for row, count in kept.items():
                 check_integer(count, f"{where}.kept.{row}", 0, 64)
+            check_span(entry["strap"], f"{where}.strap")
 
     devices = request["devices"]
     if not isinstance(devices, list) or not devices:
@@ -126,11 +176,34 @@ def check_request(request):
     for name in inputs:
         if not any(device["gate"] == name for device in devices):
             raise RequestError(f"inputs: {name} drives no device")
+    check_geometry(request["geometry"], request)
     return request
 
 
 def parse_request(data):
     return check_request(load(data))
+
+
+def gap(a, b):
+    """Space between two x spans in nm, negative where they overlap, in either order."""
+    return max(b[0] - a[1], a[0] - b[1])
+
+
+def least_width(extent, geometry):
+    """Sites a cell needs so that a feature keeps half of M1.b inside its outline, or None if none can."""
+    if extent[0] < geometry["edge"]:
+        return None
+    return -(-(extent[1] + geometry["edge"]) // geometry["site"])
+
+
+def merged_area(a, b):
+    """Area of two rectangles (x0, y0, x1, y1) that touch or overlap, else the smaller one's."""
+    across = min(a[2], b[2]) - max(a[0], b[0])
+    up = min(a[3], b[3]) - max(a[1], b[1])
+    area = lambda r: (r[2] - r[0]) * (r[3] - r[1])
+    if across < 0 or up < 0:
+        return min(area(a), area(b))
+    return area(a) + area(b) - across * up
 
 
 def pick(value, table, default):
@@ -153,6 +226,7 @@ class Model:
         self.inputs = request["inputs"]
         self.output = request["output"]
         self.devices = request["devices"]
+        self.geometry = request["geometry"]
 
         nets = [self.supplies["nmos"], self.supplies["pmos"], *self.inputs, self.output]
         for device in self.devices:
@@ -312,10 +386,44 @@ class Model:
     def occupy(self, condition, lane, row, net):
         self.add(z3.Implies(condition, self.owner[lane][row] == self.id[net]))
 
+    def extent(self, kind, anchor):
+        """x span in nm of a vertical Metal1 feature, and of the gate pad under a gate contact."""
+        g = self.geometry
+        centre = {
+            STRAP: lambda: g["stations"][anchor],
+            STRAP_PIN: lambda: g["stations"][anchor],
+            PIN: lambda: g["tracks"][anchor],
+            LANDING: lambda: g["tracks"][anchor],
+            CONTACT: lambda: g["tracks"][anchor],
+            COLUMN_CONTACT: lambda: sum(g["gates"][anchor]) // 2,
+        }[kind]()
+        half = {
+            STRAP: g["strap_half"], STRAP_PIN: g["pin_half"], PIN: g["pin_half"], LANDING: g["landing"][0],
+            CONTACT: g["contact_half"], COLUMN_CONTACT: g["contact_half"],
+        }[kind]
+        return centre - half, centre + half
+
+    def pad(self, kind, anchor):
+        low, high = self.extent(kind, anchor)
+        centre = (low + high) // 2
+        return centre - self.geometry["pad_half"], centre + self.geometry["pad_half"]
+
+    def show(self, condition, kind, anchor, row):
+        """Records a feature on a row; its lane is the anchor, and a contact on a column also takes the next lane."""
+        self.shown.setdefault((kind, anchor, row), []).append(condition)
+
+    def has(self, kind, anchor, row):
+        key = (kind, anchor, row)
+        if key not in self.present:
+            self.present[key] = self.Bool(f"{kind.replace(' ', '_')}{anchor}_row{row}")
+        return self.present[key]
+
     def routes(self):
         rows = range(self.rows)
         self.owner = [[self.Int(f"metal1_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
         self.metal2_owner = [[self.Int(f"metal2_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
+        self.shown = {}
+        self.present = {}
         self.trunk = {}
         self.wired = {}
         for name in self.signals:
@@ -340,6 +448,7 @@ class Model:
             return z3.And(low <= lane, lane <= high)
 
         # station straps
+        geometry = self.geometry
         self.reach = {}
         self.metal2 = {}
         self.kept = []
@@ -364,6 +473,7 @@ class Model:
             for r in band:
                 covered = reach >= r if kind == "nmos" else reach <= r
                 self.occupy(z3.And(is_supply, covered), j, r, supply)
+                self.show(z3.And(is_supply, covered), STRAP, j, r)
             for other in KINDS:
                 if other != kind:
                     self.add(z3.Implies(contacted, net != self.id[self.supplies[other]]))
@@ -394,11 +504,26 @@ class Model:
                     self.rises.append(z3.If(here, rise, 0))
                     for r in signal:
                         self.occupy(here, j, r, name)
+                        self.show(here, STRAP, j, r)
                     for r in rows:
                         if r not in signal:
                             self.occupy(z3.And(here, z3.Not(metal2), beyond(r)), j, r, name)
+                            self.show(z3.And(here, z3.Not(metal2), beyond(r)), STRAP, j, r)
                         self.add(z3.Implies(z3.And(here, metal2, run(r)), self.metal2_owner[j][r] == self.id[name]))
                     self.add(z3.Implies(z3.And(here, metal2), row > edge if kind == "nmos" else row < edge))
+
+                    # the landing at the deep end merges with the strap, and the two together keep M1.d
+                    low, high = self.extent(STRAP, j)
+                    strap = (low, entry["strap"][0], high, entry["strap"][1])
+                    low, high = self.extent(LANDING, j)
+                    y = geometry["rows"][deep]
+                    landing = (low, y - geometry["landing"][1], high, y + geometry["landing"][1])
+                    if merged_area(strap, landing) < geometry["area"]:
+                        self.add(z3.Not(z3.And(here, metal2)))
+                        continue
+                    self.show(z3.And(here, metal2), LANDING, j, deep)
+                    for r in rows:
+                        self.show(z3.And(here, metal2, row == r), LANDING, j, r)
                     self.vias.append((z3.And(here, metal2), j, name, [deep, row]))
             self.add(z3.Implies(z3.And(contacted, net == self.id[supply]), z3.Not(metal2)))
 
@@ -421,49 +546,131 @@ class Model:
             self.add(0 <= position, position < self.lanes, position <= self.used)
             for l in range(self.lanes):
                 self.occupy(position == l, l, self.gate_row, name)
+                self.show(z3.And(z3.Not(on_column), position == l), CONTACT, l, self.gate_row)
+                if l < self.columns:
+                    self.show(z3.And(on_column, position == l), COLUMN_CONTACT, l, self.gate_row)
                 if l > 0:
                     self.occupy(z3.And(on_column, position == l - 1), l, self.gate_row, name)
             self.add(on_trunk(name, position))
             self.add(z3.Implies(on_column, on_trunk(name, position + 1)))
             self.contact[name] = (on_column, position)
 
-        # pins cover two rows on one vertical track inside the cell and touch their trunk
+        # pins cover two rows inside the cell and touch their trunk, on a vertical track or on their own strap
         self.pins = {}
         for name in self.inputs + [self.output]:
             lane, row = self.Int(f"{name}_pin_lane"), self.Int(f"{name}_pin_row")
+            on_strap = self.Bool(f"{name}_pin_on_strap")
             trunk_row = self.trunk[name][0]
-            self.add(0 <= lane, lane < self.lanes, lane + 2 <= self.width)
+            self.add(0 <= lane, lane < self.lanes)
             self.add(0 <= row, row < self.rows - 1, z3.Or(trunk_row == row, trunk_row == row + 1))
             self.add(on_trunk(name, lane))
             for l in range(self.lanes):
                 for r in range(self.rows - 1):
-                    self.occupy(z3.And(lane == l, row == r), l, r, name)
-                    self.occupy(z3.And(lane == l, row == r), l, r + 1, name)
-            self.pins[name] = (lane, row)
+                    here = z3.And(lane == l, row == r)
+                    for covered in (r, r + 1):
+                        self.occupy(here, l, covered, name)
+                        self.show(z3.And(here, z3.Not(on_strap)), PIN, l, covered)
+                        self.show(z3.And(here, on_strap), STRAP_PIN, l, covered)
+                        self.add(z3.Implies(z3.And(here, on_strap), self.has(STRAP, l, covered)))
+            self.pins[name] = (lane, row, on_strap)
 
-        # pins reach further than wires, so pins of two nets on one lane keep a free row between them
+        self.spacing()
+
+        # a trunk ends on features of its net on its row, which set its x
+        for name, (row, low, high) in self.trunk.items():
+            for l in range(self.lanes):
+                for r in rows:
+                    ends = self.features_at(l, r)
+                    for end in (low, high):
+                        self.add(z3.Implies(z3.And(self.wired[name], row == r, end == l), self.any(ends)))
+
+        # every feature lies inside the outline, half of M1.b from its edges
+        for (kind, anchor, row), flag in list(self.present.items()):
+            need = least_width(self.extent(kind, anchor), geometry)
+            self.add(z3.Not(flag) if need is None else z3.Implies(flag, self.width >= need))
+
+    def features_at(self, lane, row):
+        """Features whose metal stands on a lane and row: its own, and a contact on the column to its left."""
+        flags = [flag for (kind, anchor, r), flag in self.present.items() if r == row and anchor == lane]
+        flags += [flag for (kind, anchor, r), flag in self.present.items()
+                  if r == row and kind == COLUMN_CONTACT and anchor == lane - 1]
+        return flags
+
+    def spacing(self):
+        geometry = self.geometry
+        space = geometry["space"]
+        for key in list(self.shown):
+            self.has(*key)
+        for key, flag in self.present.items():
+            self.add(flag == self.any(self.shown.get(key, [])))
+
+        # M1.b on each row between features of two nets, and as a notch within one net
+        keys = sorted(self.present)
+        for a in range(len(keys)):
+            for b in range(a + 1, len(keys)):
+                (kind_a, anchor_a, row_a), (kind_b, anchor_b, row_b) = keys[a], keys[b]
+                if row_a != row_b:
+                    continue
+                apart = gap(self.extent(kind_a, anchor_a), self.extent(kind_b, anchor_b))
+                both = z3.And(self.present[keys[a]], self.present[keys[b]])
+                if 0 < apart < space:
+                    self.add(z3.Not(both))
+                elif apart <= 0 and anchor_a != anchor_b:
+                    self.add(z3.Implies(both, self.owner[anchor_a][row_a] == self.owner[anchor_b][row_b]))
+
+        # Gat.b between the gate pads of two inputs, and between a pad and another input's gates
+        pads = [key for key in keys if key[0] in (CONTACT, COLUMN_CONTACT)]
+        for a in range(len(pads)):
+            for b in range(a + 1, len(pads)):
+                if gap(self.pad(*pads[a][:2]), self.pad(*pads[b][:2])) < geometry["poly_space"] and pads[a][1] != pads[b][1]:
+                    both = z3.And(self.present[pads[a]], self.present[pads[b]])
+                    self.add(z3.Implies(both, self.owner[pads[a][1]][self.gate_row] == self.owner[pads[b][1]][self.gate_row]))
+        for key in pads:
+            kind, anchor, row = key
+            for c, gate_span in enumerate(geometry["gates"]):
+                if gap(self.pad(kind, anchor), gate_span) < geometry["poly_space"]:
+                    other = z3.And(self.gate_at[c] != NONE, self.gate_at[c] != self.owner[anchor][row])
+                    self.add(z3.Not(z3.And(self.present[key], other)))
+
+        # pins and landings reach past their rows: off the neighbouring rows of another pin or landing near in x
+        def near_x(kind_a, lane_a, kind_b, lane_b):
+            return gap(self.extent(kind_a, lane_a), self.extent(kind_b, lane_b)) < space
+
         names = list(self.pins)
+        lanes = range(self.lanes)
         for a in range(len(names)):
             for b in range(a + 1, len(names)):
-                lane_a, row_a = self.pins[names[a]]
-                lane_b, row_b = self.pins[names[b]]
-                self.add(z3.Implies(lane_a == lane_b, z3.Or(row_b >= row_a + 3, row_a >= row_b + 3)))
-
-        # a Via1 landing is wider than a wire, so another net's pin keeps off the rows beside it
+                lane_a, row_a, strap_a = self.pins[names[a]]
+                lane_b, row_b, strap_b = self.pins[names[b]]
+                for kind_a, flag_a in ((PIN, z3.Not(strap_a)), (STRAP_PIN, strap_a)):
+                    for kind_b, flag_b in ((PIN, z3.Not(strap_b)), (STRAP_PIN, strap_b)):
+                        for la in lanes:
+                            for lb in lanes:
+                                if near_x(kind_a, la, kind_b, lb):
+                                    self.add(z3.Implies(
+                                        z3.And(lane_a == la, flag_a, lane_b == lb, flag_b),
+                                        z3.Or(row_b >= row_a + 3, row_a >= row_b + 3)))
         for condition, j, name, via_rows in self.vias:
-            for other, (lane, row) in self.pins.items():
-                if other == name:
-                    continue
-                for via_row in via_rows:
-                    near = z3.And(row >= via_row - 2, row <= via_row + 1)
-                    self.add(z3.Not(z3.And(condition, lane == j, near)))
+            for other, (lane, row, on_strap) in self.pins.items():
+                for kind, flag in ((PIN, z3.Not(on_strap)), (STRAP_PIN, on_strap)):
+                    for l in lanes:
+                        if not near_x(LANDING, j, kind, l):
+                            continue
+                        for via_row in via_rows:
+                            near = z3.And(row >= via_row - 2, row <= via_row + 1)
+                            if other == name:
+                                # its own pin joins the landing only where they overlap
+                                near = z3.Or(row == via_row - 2, row == via_row + 1)
+                            self.add(z3.Not(z3.And(condition, lane == l, flag, near)))
 
     def objectives(self):
         self.metal2_count = self.sum([z3.If(m, 1, 0) for m in self.metal2.values()])
         spans = [high - low for _, low, high in self.trunk.values()]
         self.wire = self.sum(spans + self.rises)
         self.contacts = self.sum(self.kept)
+        self.off_track = self.sum([z3.If(on_strap, 1, 0) for _, _, on_strap in self.pins.values()])
         self.optimizer.minimize(self.width)
+        self.optimizer.minimize(self.off_track)
         self.optimizer.minimize(self.metal2_count)
         self.optimizer.minimize(self.wire)
         self.optimizer.maximize(self.contacts)
@@ -510,19 +717,30 @@ class Model:
                 "metal2": true(self.metal2[kind, j]),
             })
 
-        trunks = [
-            {"net": name, "row": value(row), "lanes": [value(low), value(high)]}
-            for name, (row, low, high) in self.trunk.items()
-            if true(self.wired[name])
-        ]
+        # a trunk spans the features of its net on its row
+        trunks = []
+        for name, (row, low, high) in self.trunk.items():
+            if not true(self.wired[name]):
+                continue
+            row, low, high = value(row), value(low), value(high)
+            spans = [
+                self.extent(kind, anchor) for (kind, anchor, r), flag in self.present.items()
+                if r == row and true(flag) and low <= anchor <= high
+                and value(self.owner[anchor][row]) == self.id[name]
+            ]
+            x = [min(span[0] for span in spans), max(span[1] for span in spans)]
+            trunks.append({"net": name, "row": row, "lanes": [low, high], "x": x})
         contacts = [
             {"net": name, "on_column": true(on_column), "position": value(position)}
             for name, (on_column, position) in self.contact.items()
         ]
-        pins = [
-            {"net": name, "lane": value(lane), "rows": [value(row), value(row) + 1]}
-            for name, (lane, row) in self.pins.items()
-        ]
+        pins = []
+        for name, (lane, row, on_strap) in self.pins.items():
+            kind = STRAP_PIN if true(on_strap) else PIN
+            pins.append({
+                "net": name, "lane": value(lane), "rows": [value(row), value(row) + 1],
+                "on_strap": true(on_strap), "x": list(self.extent(kind, value(lane))),
+            })
         return {
             "cell": self.request["cell"],
             "width_tracks": value(self.width),
@@ -534,6 +752,7 @@ class Model:
             "pins": pins,
             "objective": {
                 "width_tracks": value(self.width),
+                "off_track": value(self.off_track),
                 "metal2": value(self.metal2_count),
                 "wire": value(self.wire),
                 "contacts": value(self.contacts),

@@ -90,8 +90,8 @@ impl Shapes {
     }
 }
 
-/// The x spans on each net that its trunk must join.
-type Features = BTreeMap<String, Vec<Span>>;
+/// The Metal1 features of each net that its trunk may join, as x and y spans.
+type Features = BTreeMap<String, Vec<(Span, Span)>>;
 
 /// Pin rectangles with their nets, as a drawing holds them.
 type Pins = Vec<(String, Rect)>;
@@ -156,6 +156,13 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
 
     let drawing = Drawing { cell: cell.name.clone(), width, height, shapes: shapes.0, pins, labels, drain_area };
     check_grid(&drawing, rules.grid)?;
+    let metal1: Vec<(String, Rect)> = drawing
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == "Metal1")
+        .map(|shape| (shape.net.clone().unwrap_or_default(), shape.rect))
+        .collect();
+    place::check_metal1(&cell.name, &metal1, width, rules)?;
     Ok(drawing)
 }
 
@@ -309,13 +316,14 @@ fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result
                     Kind::Pmos => signal[signal.len() - 1],
                 };
                 runs.push(Run { net: station.net.clone(), lane: station.lane, from: template.tracks_y[deep], to: y });
-                features.entry(station.net.clone()).or_default().push(around(grid.track(station.lane, template), grid.via_landing.0));
+                let landing_x = around(grid.track(station.lane, template), grid.via_landing.0);
+                features.entry(station.net.clone()).or_default().push((landing_x, around(y, grid.via_landing.1)));
             } else {
                 strap = union(strap, around(y, grid.wire_half));
             }
         }
         shapes.add("Metal1", strap_x, strap, Some(&station.net));
-        features.entry(station.net.clone()).or_default().push(strap_x);
+        features.entry(station.net.clone()).or_default().push((strap_x, strap));
     }
     Ok((runs, drain_area))
 }
@@ -348,17 +356,20 @@ fn signal_pins(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> R
             .iter()
             .find(|p| p.net == *port)
             .with_context(|| format!("{}: placement has no pin for {port}", cell.name))?;
-        if pin.rows[1] != pin.rows[0] + 1 || pin.rows[1] >= rows || pin.lane + 2 > placement.width_tracks as usize {
+        if pin.rows[1] != pin.rows[0] + 1 || pin.rows[1] >= rows || pin.lane > placement.columns + 1 {
             bail!("{}: the pin of {port} has rows {:?} on lane {}", cell.name, pin.rows, pin.lane);
         }
-        let x = grid.track(pin.lane, template);
+        let x = if pin.on_strap { grid.station(pin.lane) } else { grid.track(pin.lane, template) };
         let pin_x = around(x, template.pin_width / 2);
+        if [pin_x.lo, pin_x.hi] != pin.x {
+            bail!("{}: the pin of {port} spans x {:?}, and its lane puts it at {:?}", cell.name, pin.x, [pin_x.lo, pin_x.hi]);
+        }
         let pin_y = Span {
             lo: template.tracks_y[pin.rows[0]] - template.via_room,
             hi: template.tracks_y[pin.rows[1]] + template.via_room,
         };
         shapes.add("Metal1", pin_x, pin_y, Some(port));
-        features.entry(port.clone()).or_default().push(pin_x);
+        features.entry(port.clone()).or_default().push((pin_x, pin_y));
         pins.push((port.clone(), Rect::new(pin_x, pin_y)));
         labels.push(Label { text: port.clone(), x, y: (pin_y.lo + pin_y.hi) / 2 / rules.grid * rules.grid });
     }
@@ -368,7 +379,7 @@ fn signal_pins(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> R
 fn trunks(sheet: &Sheet, shapes: &mut Shapes, mut features: Features) -> Result<()> {
     let Sheet { cell, placement, template, grid, .. } = *sheet;
     let rows = template.tracks_y.len();
-    let lanes = placement.columns + 1;
+    let lanes = placement.columns + 2;
 
     // gate contacts as features
     for contact in &placement.gate_contacts {
@@ -378,19 +389,31 @@ fn trunks(sheet: &Sheet, shapes: &mut Shapes, mut features: Features) -> Result<
         } else {
             grid.track(contact.position, template)
         };
-        features.entry(contact.net.clone()).or_default().push(around(x, grid.contact_end));
+        let y = template.tracks_y[grid.gate_row];
+        features.entry(contact.net.clone()).or_default().push((around(x, grid.contact_end), around(y, grid.wire_half)));
     }
 
-    // trunks over every feature of their net
+    // trunks over the features of their net on their row, as the model spans them
     for trunk in &placement.trunks {
         if trunk.row >= rows || trunk.lanes[0] > trunk.lanes[1] || trunk.lanes[1] >= lanes {
             bail!("{}: the trunk of {} has row {} and lanes {:?}", cell.name, trunk.net, trunk.row, trunk.lanes);
         }
-        let Some(spans) = features.get(&trunk.net) else {
-            bail!("{}: net {} has a trunk and nothing on it", cell.name, trunk.net);
+        let y = template.tracks_y[trunk.row];
+        let spans: Vec<Span> = features
+            .get(&trunk.net)
+            .into_iter()
+            .flatten()
+            .filter(|(_, rows)| rows.lo <= y && y <= rows.hi)
+            .map(|(x, _)| *x)
+            .collect();
+        let Some(first) = spans.first() else {
+            bail!("{}: net {} has a trunk on row {} and nothing on it", cell.name, trunk.net, trunk.row);
         };
-        let x = spans.iter().skip(1).fold(spans[0], |all, span| union(all, *span));
-        shapes.add("Metal1", x, around(template.tracks_y[trunk.row], grid.wire_half), Some(&trunk.net));
+        let x = spans.iter().fold(*first, |all, span| union(all, *span));
+        if [x.lo, x.hi] != trunk.x {
+            bail!("{}: the trunk of {} spans x {:?}, and its features on row {} span {:?}", cell.name, trunk.net, trunk.x, trunk.row, [x.lo, x.hi]);
+        }
+        shapes.add("Metal1", x, around(y, grid.wire_half), Some(&trunk.net));
     }
     Ok(())
 }

@@ -198,7 +198,7 @@ impl Project {
         let sizes = self.sizes(cell)?;
         let request = place::request(cell, &sizes, &self.template, &self.rules)?;
         let reply = run_bridge(&self.root, "bridge/place.py", &request).with_context(|| format!("{}: placing", cell.name))?;
-        let placement = place::read_reply(cell, &sizes, &reply)?;
+        let placement = place::read_reply(cell, &sizes, &reply, &self.template, &self.rules)?;
         write_atomic(
             &self.build(&format!("{}/placement.json", cell.name)),
             &serde_json::to_string_pretty(&placement)?,
@@ -471,7 +471,7 @@ mod fixtures {
         let request = place::request(cell, sizes, &template, &rules)?;
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let reply = super::run_bridge(root, "bridge/place.py", &request)?;
-        place::read_reply(cell, sizes, &reply)
+        place::read_reply(cell, sizes, &reply, &template, &rules)
     }
 
     pub fn project() -> (Rules, Template, Devices) {

@@ -8,15 +8,34 @@ import place
 # contact counts and strap rows of the row template, as src/place.rs writes them for these heights
 HEIGHTS = {
     "nmos": {
-        "320": {"signal": [0], "kept": {"0": 1, "1": 1}},
-        "475": {"signal": [0], "kept": {"0": 1, "1": 1}},
-        "950": {"signal": [0, 1], "kept": {"0": 1, "1": 2}},
+        "320": {"signal": [0], "kept": {"0": 1, "1": 1}, "strap": [510, 770]},
+        "475": {"signal": [0], "kept": {"0": 1, "1": 1}, "strap": [585, 845]},
+        "950": {"signal": [0, 1], "kept": {"0": 1, "1": 2}, "strap": [655, 1255]},
     },
     "pmos": {
-        "620": {"signal": [5], "kept": {"3": 1, "4": 1, "5": 1}},
-        "1240": {"signal": [3, 4, 5], "kept": {"3": 3, "4": 2, "5": 1}},
+        "620": {"signal": [5], "kept": {"3": 1, "4": 1, "5": 1}, "strap": [2860, 3120]},
+        "1240": {"signal": [3, 4, 5], "kept": {"3": 3, "4": 2, "5": 1}, "strap": [2210, 3150]},
     },
 }
+
+
+def geometry(columns):
+    return {
+        "site": 480,
+        "stations": [450 + 510 * j for j in range(columns + 1)],
+        "tracks": [480 * (lane + 1) for lane in range(columns + 1)],
+        "gates": [[640 + 510 * c, 770 + 510 * c] for c in range(columns)],
+        "rows": [840, 1260, 1680, 2100, 2520, 2940],
+        "strap_half": 100,
+        "pin_half": 105,
+        "contact_half": 130,
+        "landing": [145, 105],
+        "pad_half": 150,
+        "space": 180,
+        "poly_space": 180,
+        "area": 90000,
+        "edge": 90,
+    }
 
 
 def device(name, kind, gate, drain, source, *options):
@@ -39,6 +58,7 @@ def request(devices, inputs, columns=5, cell="gs_test_1"):
         "width_tracks": [3, 4, 5, 6, 7, 8, 9, 10][:columns],
         "devices": devices,
         "heights": copy.deepcopy(HEIGHTS),
+        "geometry": geometry(columns),
     }
 
 
@@ -127,6 +147,7 @@ def test_no_room_is_unsat_and_names_the_cell():
     data = nand()
     data["columns"] = 1
     data["width_tracks"] = [3]
+    data["geometry"] = geometry(1)
     with pytest.raises(place.RequestError, match="gs_test_1: the placement model is unsat"):
         run(data)
 
@@ -147,6 +168,16 @@ def test_too_small_a_resource_limit_is_an_error():
     (lambda r: r["heights"]["nmos"]["320"]["kept"].pop("1"), "expected a count for each row"),
     (lambda r: r.update(width_tracks=[3]), "one width for each"),
     (lambda r: r["devices"][0].update(source="VDD"), "nmos device touches VDD"),
+    (lambda r: r.pop("geometry"), "missing key 'geometry'"),
+    (lambda r: r["geometry"].pop("space"), "missing key 'space' in geometry"),
+    (lambda r: r["geometry"].update(space=0), r"geometry.space: 0 is outside"),
+    (lambda r: r["geometry"].update(area="0.09"), "geometry.area: expected an integer"),
+    (lambda r: r["geometry"]["stations"].pop(), "geometry.stations: expected 3 positions"),
+    (lambda r: r["geometry"].update(tracks=[960, 480, 1440]), "geometry.tracks: positions must rise"),
+    (lambda r: r["geometry"]["gates"][0].reverse(), r"geometry.gates\[0\]: \[770, 640\] is empty"),
+    (lambda r: r["geometry"]["gates"].__setitem__(0, [300, 400]), "does not lie between its two stations"),
+    (lambda r: r["geometry"].update(landing=[145]), "geometry.landing: expected the half width"),
+    (lambda r: r["heights"]["nmos"]["320"].pop("strap"), "missing key 'strap'"),
 ])
 def test_malformed_requests_fail_with_the_key_named(change, message):
     data = inverter()
@@ -158,3 +189,75 @@ def test_malformed_requests_fail_with_the_key_named(change, message):
 def test_garbled_json_is_refused(capsys):
     assert place.main([], b"{\"cell\": ") == 1
     assert "request is not JSON" in capsys.readouterr().err
+
+
+# exact geometry: the rules the model keeps between features, at and around their limits
+SPACE = 180
+
+
+@pytest.mark.parametrize("a,b,expected", [
+    ([0, 100], [279, 400], 179),
+    ([0, 100], [280, 400], 180),
+    ([0, 100], [281, 400], 181),
+    ([0, 100], [50, 400], -50),
+])
+def test_gap_between_features_in_both_orders(a, b, expected):
+    assert place.gap(a, b) == expected
+    assert place.gap(b, a) == expected
+
+
+@pytest.mark.parametrize("space,near", [(179, False), (180, False), (181, True)])
+def test_features_one_nanometre_inside_and_outside_m1b(space, near):
+    # a strap at 0.35 to 0.55 um and a pin at 0.73 to 0.94 um are 0.18 um apart
+    strap, pin = [350, 550], [730, 940]
+    assert (place.gap(strap, pin) < space) == near
+    assert (place.gap(pin, strap) < space) == near
+
+
+def test_landing_with_its_strap_at_and_under_m1d():
+    # a 200 nm strap and a 290 x 210 nm landing that overlap 200 x 35 nm
+    strap = (350, 510, 550, 770)
+    landing = (305, 735, 595, 945)
+    assert place.merged_area(strap, landing) == 52000 + 60900 - 7000
+    # 300 x 300 nm alone is exactly M1.d; 5 nm shorter is under it
+    assert place.merged_area((0, 0, 300, 300), (0, 0, 300, 300)) == 90000
+    assert place.merged_area((0, 0, 300, 295), (0, 0, 300, 295)) < 90000
+    # shapes that do not touch do not merge
+    assert place.merged_area((0, 0, 300, 300), (0, 305, 300, 405)) == 30000
+
+
+def test_metal2_is_refused_where_its_landing_and_strap_stay_under_m1d():
+    # Y's nMOS station of the NAND can only reach its trunk through Metal2 when its pin and the gate
+    # contacts block row 2; with M1.d above every landing and strap the model must do without Metal2
+    data = nand()
+    strict = copy.deepcopy(data)
+    strict["geometry"]["area"] = 10**6
+    reply = run(strict)
+    assert reply["objective"]["metal2"] == 0
+
+
+def test_feature_outline():
+    g = geometry(4)
+    # a pin on track 4 (1.92 um) needs 1.92 + 0.105 + 0.09 um, so five sites; track 5 needs six
+    assert place.least_width([1815, 2025], g) == 5
+    assert place.least_width([2295, 2505], g) == 6
+    assert place.least_width([89, 300], g) is None
+    assert place.least_width([90, 300], g) == 1
+
+
+def test_a_pin_one_lane_past_the_outline_is_refused():
+    data = inverter()
+    reply = run(data)
+    # the widest lane the inverter's three sites allow holds its pins; with one site fewer none fits
+    assert all(pin["x"][1] + 90 <= reply["width_tracks"] * 480 for pin in reply["pins"])
+    data["width_tracks"] = [2, 3]
+    with pytest.raises(place.RequestError, match="outside 3 to"):
+        run(data)
+
+
+def test_reply_spans_each_trunk_over_its_features_on_its_row():
+    reply = run(nand())
+    for trunk in reply["trunks"]:
+        assert trunk["x"][0] < trunk["x"][1]
+    for pin in reply["pins"]:
+        assert pin["x"][1] - pin["x"][0] == 210
