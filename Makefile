@@ -1,5 +1,8 @@
 CELLS := gs_invhs_1 gs_invls_1 gs_nand2rst_1
-TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml
+TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml tests/cases/gs_tmpnand3hs_1.toml tests/cases/gs_tmpnor2_1.toml \
+  tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml
+# test cells whose placement model is unsat, listed in signoff/pending; make bench still times them
+TEMPLATE_MISSES := tests/cases/gs_tmpnor3_1.toml tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml
 VIEWS := lef spice verilog
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 
@@ -7,7 +10,7 @@ GESLICE := $(or $(CARGO_TARGET_DIR),target)/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library extract char lib compare libcheck template views datasheets check test signoff devices bench clean print-cells print-corners
+.PHONY: all library extract char lib compare libcheck template views datasheets check test signoff devices bench clean print-cells print-template-cells print-corners
 
 all: library lib template
 
@@ -72,6 +75,9 @@ bench:
 
 print-cells:
 	@echo $(CELLS)
+
+print-template-cells:
+	@echo $(TEMPLATE_CELLS) $(TEMPLATE_MISSES)
 
 print-corners:
 	@echo $(CORNERS)

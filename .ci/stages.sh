@@ -27,6 +27,11 @@ stage draw make GESLICE=build/target/release/geslice library template
 for cell in $(make -s print-cells); do
   stage place-$cell build/target/release/geslice place $cell
 done
+# a test cell that does not place is a listed miss, and its time is still recorded
+for source in $(make -s print-template-cells); do
+  build/target/release/geslice --build build/template size $source > /dev/null
+  stage place-$(basename $source .toml) build/target/release/geslice --build build/template place $source || true
+done
 stage extract signoff extract signoff/geslice.toml
 for corner in $(make -s print-corners); do
   stage char-$corner build/target/release/geslice char $(make -s print-cells) --corner $corner

@@ -39,6 +39,8 @@ pub struct Cell {
     /// devices grown past the estimator's width, each with the reason
     #[serde(default)]
     pub widen: Vec<Widen>,
+    /// z3's resource limit for this cell's placement, a count set from its measured placement
+    pub rlimit: Option<u64>,
     #[serde(skip)]
     pub source: PathBuf,
 }
@@ -207,6 +209,11 @@ impl Cell {
         }
         cell.asymmetry()?;
         cell.widening()?;
+        if let Some(count) = cell.rlimit {
+            if count == 0 || count > u64::from(u32::MAX) {
+                bail!("key rlimit: {count} is outside 1 to {}, the counts z3 takes", u32::MAX);
+            }
+        }
         if let Some(sizes) = &cell.sizes {
             if cell.inputs.len() != 1 {
                 bail!("key sizes: fixed widths are for single-input cells, and {} has {} inputs", cell.name, cell.inputs.len());
@@ -604,6 +611,17 @@ mod tests {
             assert!(error.contains("key asym") && error.contains(says), "{asym}: {error}");
         }
         assert!(parse_error(&NAND.replace("asym = \"A=3/2\"", "asym = 1.5")).contains("asym"));
+    }
+
+    #[test]
+    fn resource_limit_is_a_positive_count_that_z3_takes() {
+        let with = |value: &str| NAND.replace("skew = \"none\"", &format!("skew = \"none\"\nrlimit = {value}"));
+        assert_eq!(Cell::parse(&with("1")).unwrap().rlimit, Some(1));
+        assert_eq!(Cell::parse(&with("4294967295")).unwrap().rlimit, Some(4_294_967_295));
+        assert!(parse_error(&with("0")).contains("key rlimit"));
+        assert!(parse_error(&with("4294967296")).contains("key rlimit"));
+        assert!(parse_error(&with("\"2e9\"")).contains("rlimit"));
+        assert_eq!(Cell::parse(NAND).unwrap().rlimit, None);
     }
 
     #[test]

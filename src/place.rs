@@ -404,7 +404,7 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
     let request = Request {
         cell: cell.name.clone(),
         seed: SEED,
-        rlimit: RLIMIT,
+        rlimit: cell.rlimit.unwrap_or(RLIMIT),
         rows: template.tracks_y.len(),
         gate_row: grid.gate_row,
         band_rows: BTreeMap::from([

@@ -1,0 +1,8 @@
+name = "gs_tmpnor3_1"
+about = "template test NOR3, unskewed, with its pMOS in three fingers each"
+function = "!(A|B|C)"
+inputs = ["A", "B", "C"]
+output = "Y"
+pull_down = "A|B|C"
+skew = "none"
+nearest_kit_cell = "sg13g2_nor3_1"
