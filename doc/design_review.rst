@@ -309,22 +309,26 @@ here.
        legally and failed M1.b at 0.125 to 0.155 um.
      - The model holds the x of every vertical Metal1 feature in nm and keeps
        M1.b wherever rows meet.
-     - Open. The placement model on exact geometry and its wide test cells
-       are the next placement work. The three library cells are one to three
-       columns wide, inside the lanes where the drift keeps M1.b.
+     - Covered by ``gs_tmpnand3hs_1`` (4 columns), ``gs_tmpnor2_1`` (5),
+       ``gs_tmpaoi21ls_1`` (6) and ``gs_tmpnand3_1`` (11), which pass drc,
+       lvs, lef, pex and abutment in ``signoff/template.toml`` (run of
+       2026-12-20), and by ``place::check_metal1`` on every drawn cell.
    * - R22
      - major
      - A Metal2 run may start from a one-contact nMOS station, and its strap
        and landing merge to 0.078 and 0.089 um2 (AOI21, NAND3), under M1.d.
      - A landing keeps M1.d together with its strap.
-     - Open, with R21. The Metal2 run of ``gs_nand2rst_1`` passes the kit's
-       DRC.
+     - Covered by the same test cells, of which ``gs_tmpnor2_1``,
+       ``gs_tmpaoi21ls_1`` and ``gs_tmpnand3_1`` use Metal2, and by the
+       landing tests in ``bridge/tests/test_place.py``.
    * - R23
      - major
      - For a NOR3 (12 columns) z3 put C's pin and trunk past the cell's last
        lane, and the drawing refused the placement.
      - Every pin and trunk lies inside the cell's outline, in the model.
-     - Open, with R21. The drawing still refuses such a placement.
+     - Covered in the model and by the outline tests. The NOR3 test cell
+       ``gs_tmpnor3_1`` is unsat on the new model and stands in
+       ``signoff/pending``.
    * - R24
      - major
      - z3 placed 6 to 12 columns in 71 to 107 s (two cores), returned unsat
@@ -332,9 +336,10 @@ here.
      - Cells of more stages than one model holds are placed stage by stage,
        the AOI22's unsat is explained and mended, and ``make bench`` records
        each placement time.
-     - Open. ``runs/ci-times.csv`` records the placement of the three library
-       cells (0.6 to 6.9 s on 8 cores). The AOI22 and NAND4 test cells come
-       with the exact-geometry model.
+     - Open. On the exact-geometry model (four placements on eight cores,
+       2026-12-20) the AOI22 is unsat after 118 s and the NAND4 after 160 s,
+       and both stand in ``signoff/pending``. The cause is not found yet.
+       ``make bench`` times every test cell.
    * - R25
      - blocker for the trim stage and the flip-flop
      - A cell source was one static gate, and the bridge refused a device
@@ -354,7 +359,9 @@ here.
      - Stage-by-stage placement is chosen by a fixed rule, each cell's
        resource limit is set from ``make bench``, and a test cell that does
        not solve within it is a listed miss.
-     - Open, with R24.
+     - Partly covered. The placed test cells took 12.7 to 40.4 s, and each
+       has the ``rlimit`` of twice its measured count. The unsat cells are
+       listed misses, and ``make template`` leaves them out.
    * - R27
      - minor
      - Test cells signed off in the library's configuration would fail the
@@ -362,10 +369,9 @@ here.
        characterisation.
      - The test cells belong to the template configuration, run with
        ``--only drc,lvs,lef,pex,abutment``, and are no library cells.
-     - Partly covered. ``signoff/template.toml`` holds the template test
-       cell ``gs_tmplinv_1`` and is run with those checks in ``make check``.
-       It has no Liberty and no Verilog view. The wide test cells come with
-       R21.
+     - Covered. ``signoff/template.toml`` holds ``gs_tmplinv_1`` and the
+       four placed wide test cells, and ``make check`` runs it with those
+       checks. The test cells have no Liberty and no Verilog view.
    * - R28
      - major, not shown on the built cell
      - If a row that catches a fault went pending, the fault could no longer

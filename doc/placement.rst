@@ -69,25 +69,52 @@ of the same lane:
 * each net's trunk, one horizontal Metal1 segment on one row over the lanes of
   all its features. An input's trunk is on the gate row.
 
-Pins reach 0.145 um beyond their rows, so pins of two nets on one lane keep a
-free row between them, and a Via1 landing keeps other nets' pins off its
-neighbouring rows. Where a strap cannot reach its trunk in Metal1, it may run
-in Metal2 on the lane's track, from the contact row deepest in the band to
-the trunk row, with a Via1 and a Metal1 landing at each end. Its Metal1 then
-takes only the strap's own rows and the trunk row.
+Pins reach 0.145 um beyond their rows, so pins of two nets keep a free row
+between them wherever they come within M1.b in x, and a Via1 landing keeps
+pins off its neighbouring rows in the same way. Where a strap cannot reach its
+trunk in Metal1, it may run in Metal2 on the lane's track, from the contact row
+deepest in the band to the trunk row, with a Via1 and a Metal1 landing at each
+end. Its Metal1 then takes only the strap's own rows and the trunk row.
+
+Exact geometry
+--------------
+
+Stations stand at 0.51 um and tracks at 0.48 um, so the x of a track feature
+drifts 30 nm a lane against its station. The request therefore carries the x of
+every station, track and gate in nm with the feature widths (strap 0.20 um, pin
+0.21 um, gate contact metal 0.26 um, landing 0.29 um, gate pad 0.30 um), M1.b,
+Gat.b, M1.d and the outline room (half of M1.b), all from ``src/place.rs``. The
+model knows on which rows of which lane each feature stands, and keeps these
+rules between every two features on a row:
+
+* features of two nets are at least M1.b apart, at any width,
+* features of one net either overlap or are at least M1.b apart, because a
+  narrower gap leaves a notch,
+* the gate pads of two inputs, and a pad and another input's gate, are at
+  least Gat.b apart,
+* a Metal2 run starts only where its landing and strap together keep M1.d. A
+  one-contact station gives 0.075 to 0.083 um2 and cannot start one,
+* every feature lies half of M1.b inside the outline of the chosen width, and
+  each trunk ends on features of its net on its row, which set its x.
+
+A pin is centred on its lane's track where the placement allows, and otherwise
+on its own strap at the station. The reply gives each trunk's and pin's x in
+nm, which the drawing uses. ``place::check_metal1`` checks the drawn Metal1
+again (M1.b between nets and as a notch, M1.d of each piece, the outline), and
+``geslice place`` refuses a reply that breaks one of them.
 
 Objective
 ---------
 
-z3 minimises, in this order, the cell width in sites, the number of Metal2
-runs, and the wire (the lanes each trunk spans and the rows each signal strap
+z3 minimises, in this order, the cell width in sites, the number of pins off
+their tracks, the number of Metal2 runs, and the wire (the lanes each trunk spans and the rows each signal strap
 climbs), and then maximises the contacts that the supply straps keep. The
 width of a placement is the number of sites that holds its last station with
 0.15 um of diffusion and half of Act.b beyond it, and no less than two more
 than the columns, so that every pin track lies inside the cell.
 
-z3 runs with seed 1 and a resource limit of 2,000,000,000 steps in a context
-of its own, so the same request gives the same placement in one process and on
+z3 runs with seed 1 and a resource limit of 2,000,000,000 steps, or the
+``rlimit`` count of the cell source, in a context of its own, so the same request gives the same placement in one process and on
 any machine. An unsat model is an error that names the cell. A model that
 runs out of its resource limit is also an error naming the cell; the limit is
 a count, never a time.
@@ -108,15 +135,33 @@ Cells
      - 1
      - 1.44 um
      - 0
-     - VSS and VDD on station 0, Y on station 1 through every row with its
-       pin over rows 1 and 2, A's pin on track 1 over rows 1 and 2, which
-       keeps all three pMOS source contacts
+     - Y on station 0 with its pin on track 1 over rows 0 and 1, VSS and VDD
+       on station 1, A's pin on track 2 over rows 1 and 2
    * - ``gs_invls_1``
      - 1
      - 1.44 um
      - 0
-     - as ``gs_invhs_1``, with Y's pin over rows 3 and 4. Its 0.62 um pMOS
-       holds one contact wherever the pin lies
+     - as ``gs_invhs_1``, with A's pin over rows 2 and 3
+   * - ``gs_tmpnand3hs_1``
+     - 4
+     - 2.88 um
+     - 0
+     - template test cell
+   * - ``gs_tmpnor2_1``
+     - 5
+     - 3.36 um
+     - 1
+     - template test cell
+   * - ``gs_tmpaoi21ls_1``
+     - 6
+     - 3.84 um
+     - 1
+     - template test cell
+   * - ``gs_tmpnand3_1``
+     - 11
+     - 6.72 um
+     - 2
+     - template test cell, two nMOS fingers a device
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -127,7 +172,9 @@ Cells
        trunk on row 4 through Metal2, because A's gate contact takes row 2 of
        the same lane.
 
-Both inverters keep the width and pin tracks they had before the model. The
+The exact-geometry model mirrored both inverters (run of 2026-12-20), and
+their views were rebuilt with ``make views``. ``gs_nand2rst_1`` kept its
+placement. The
 NAND's two RESET_B nMOS fingers of 0.95 um and its pMOS of 2.48 um in two
 fingers fill three columns in five sites, one column and one site more than
 ``sg13g2_nand2_1`` (1.92 um), which has 0.74 um nMOS and 1.12 um pMOS. Signoff's drc, lvs, abutment, pex and lef
@@ -144,4 +191,12 @@ malformed requests. ``src/draw.rs`` tests each cell's width against a count of
 its columns. ``make bench`` records the time of each cell's placement in
 ``runs/ci-times.csv``. Its run of 2026-12-20 on eight cores placed
 ``gs_invhs_1`` in 1.1 s, ``gs_invls_1`` in 0.9 s and ``gs_nand2rst_1`` in
-8.1 s.
+8.1 s, before the exact-geometry model. On that model, four placements at a
+time on eight cores (2026-12-20) took 14.9 s for ``gs_tmpnand3hs_1``
+(20,069,325 steps), 12.7 s for ``gs_tmpnor2_1`` (12,575,958), 20.6 s for
+``gs_tmpaoi21ls_1`` (38,655,585) and 40.4 s for ``gs_tmpnand3_1``
+(56,788,598). Each has an ``rlimit`` of twice its count. The NOR3, AOI22 and
+NAND4 test cells were unsat after 39.0, 118.3 and 160.2 s and stand in
+``signoff/pending``. The exact-geometry tests in ``bridge/tests`` cover
+features one nanometre inside and outside M1.b in both orders, a landing at
+and under M1.d, and a feature past the outline.

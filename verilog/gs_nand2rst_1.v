@@ -9,10 +9,10 @@ module gs_nand2rst_1 (Y, A, RESET_B);
   assign Y = ~(A & RESET_B);
 
   // cell_rise and cell_fall in ns from geslice_typ_1p20V_27C at input slew 0.0966 ns and the load nearest 4 x C_in
-  // A: load 0.0122 pF (C_in 0.00385525 pF)
-  // RESET_B: load 0.0234 pF (C_in 0.00687158 pF)
+  // A: load 0.0122 pF (C_in 0.00380237 pF)
+  // RESET_B: load 0.0234 pF (C_in 0.00680709 pF)
   specify
-    (A => Y) = (0.0862484, 0.0837363);
-    (RESET_B => Y) = (0.0826658, 0.106069);
+    (A => Y) = (0.0859577, 0.0834585);
+    (RESET_B => Y) = (0.0825132, 0.105781);
   endspecify
 endmodule
