@@ -172,9 +172,12 @@ Cells
        trunk on row 4 through Metal2, because A's gate contact takes row 2 of
        the same lane.
 
-The exact-geometry model mirrored both inverters (run of 2026-12-20), and
-their views were rebuilt with ``make views``. ``gs_nand2rst_1`` kept its
-placement. The
+The exact-geometry model mirrored both inverters and moved the Y pin of
+``gs_nand2rst_1`` from track 3 over rows 3 and 4 to track 1 over rows 4 and 5,
+with its devices and stations unchanged (run of 2026-12-20). The views of all
+three cells were rebuilt with ``make views``, and ``signoff run
+signoff/geslice.toml`` ends SIGNOFF OPEN with only ``routed`` and the
+``trim_step`` spec row open. The
 NAND's two RESET_B nMOS fingers of 0.95 um and its pMOS of 2.48 um in two
 fingers fill three columns in five sites, one column and one site more than
 ``sg13g2_nand2_1`` (1.92 um), which has 0.74 um nMOS and 1.12 um pMOS. Signoff's drc, lvs, abutment, pex and lef
