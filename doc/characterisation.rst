@@ -207,17 +207,17 @@ straight PWL ramp). A missing Liberty or netlist fails the test.
        typical
      - Supply times the charge of the rising output's window, less the
        leakage and C\ :sub:`L` vdd\ :sup:`2`
-     - 3.32616 and 3.32621 fJ
+     - 3.31996 and 3.32001 fJ
      - 1.15 either way
    * - ``capacitance`` of ``gs_nand2rst_1`` pin A, typical
      - ``c_g_n_ff_um`` and ``c_g_p_ff_um`` of ``tech/devices.toml`` (tt, 27 C)
        times the width of each gate on A, plus every extracted ``Cw`` between
        a piece of A and another net
-     - 3.855 fF and 3.869 fF (gate 3.371 fF, wiring 0.498 fF)
+     - 3.802 fF and 3.849 fF (gate 3.371 fF, wiring 0.478 fF)
      - 1.3 either way
    * - ``max_capacitance`` of ``gs_invhs_1`` pin Y, slow
      - The slower output slew simulated at that load with a 2.5074 ns input
-     - 0.204336 pF, falling slew 2.502 ns against the 2.5074 ns limit
+     - 0.204338 pF, falling slew 2.502 ns against the 2.5074 ns limit
      - 1.05 of the limit
 
 The values are those of the run of ``tests/test_char_figures.py`` on the
