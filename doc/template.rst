@@ -135,12 +135,10 @@ Single-column cells
 -------------------
 
 ``gs_invhs_1``, ``gs_invls_1`` and the template test cell ``gs_tmplinv_1`` are
-drawn as one poly column in three sites, 1.44 um wide (``src/place.rs`` and
-``src/draw.rs``). Both transistors share the gate, which runs from 0.30 to
-3.48 um. The nMOS Activ is placed at the foot of its band and the pMOS Activ at
-the top of its band, which leaves the widest gap for the input pin. Contacts in
-each diffusion form one column at the Cnt.b spacing (0.18 um), centred in the
-Activ.
+drawn as one poly column in three sites, 1.44 um wide, as the placement model
+places them (``doc/placement.rst``). Both transistors share the gate. Contacts
+in each diffusion form one column at the Cnt.b spacing (0.18 um), centred in
+the Activ. The output Y is on the left station and the supplies on the right.
 
 .. list-table::
    :header-rows: 1
@@ -149,42 +147,30 @@ Activ.
    * - Feature
      - x (um)
      - Placement
-   * - Drain contacts
-     - 0.88 to 1.04
-     - Centred on vertical track 2 (0.96 um)
-   * - Output strap (pin Y)
-     - 0.855 to 1.065
-     - On track 2, over all six horizontal tracks and the drain contacts
-       with the M1.c1 end cap (0.05)
+   * - Output contacts
+     - 0.37 to 0.53
+     - Station 0 (0.45 um)
+   * - Output pin (Y)
+     - 0.375 to 0.585
+     - On track 1 (0.48 um), over rows 0 and 1
    * - Gate
      - 0.64 to 0.77
-     - Cnt.f (0.11) left of the drain contacts, Gat.a (0.13) long
+     - Cnt.f (0.11) right of the output contacts, Gat.a (0.13) long
    * - Source contacts
-     - 0.37 to 0.53
-     - Cnt.f (0.11) left of the gate
-   * - Device Activ
-     - 0.30 to 1.11
-     - Cnt.c (0.07) around the contacts, giving a 0.34 um source extension
-       against Act.c (0.23)
+     - 0.88 to 1.04
+     - Station 1 (0.96 um), Cnt.f (0.11) right of the gate
    * - Input pin (A)
-     - 0.375 to 0.585
-     - On track 1 (0.48 um), over a poly contact at 0.40 to 0.56 um
+     - 0.855 to 1.065
+     - On track 2 (0.96 um), over the gate contact on row 2
    * - Source straps
-     - 0.35 to 0.55
-     - Centred on the source contacts, 0.20 um wide, from each rail to its
-       last kept source contact
+     - 0.86 to 1.06
+     - Centred on the source contacts, 0.20 um wide, from each rail to the
+       row it reaches
 
-The input pin is placed on the pair of neighbouring horizontal tracks whose
-gate contact keeps Cnt.e from both Activ areas and M1.c1 inside the pin, and
-which keeps the most source contacts. A source contact is kept only when its
-strap, with the M1.c1 end cap, stays M1.b from the pin. When two pairs keep the
-same number, the pair nearer the centre of the gap between the devices is
-chosen. A cell in which either device would lose every source contact is
-rejected.
-
-The sizes come from ``build/CELL/sizes.json``, written by
-``geslice build gs_invhs_1 gs_invls_1 tests/cases/gs_tmplinv_1.toml``. The
-gate length is 0.13 um in all three cells.
+The source straps keep the contacts that stay M1.b from the input pin. The
+sizes come from ``build/CELL/sizes.json``, written by ``geslice build``. The
+gate length is 0.13 um in all three cells. The figures below are those of the
+build of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -194,20 +180,20 @@ gate length is 0.13 um in all three cells.
      - Sizing rule
      - nMOS W (um)
      - pMOS W (um)
-     - Input pin tracks (um)
+     - Input pin rows (um)
      - Source contacts kept (nMOS, pMOS)
    * - ``gs_invhs_1``
      - HI-skew, unit pMOS, nMOS halved
-     - 0.33
+     - 0.32
      - 1.24
      - 1.26 and 1.68
      - 1 of 1, 3 of 3
    * - ``gs_invls_1``
      - LO-skew, unit nMOS, pMOS halved
-     - 0.65
+     - 0.63
      - 0.62
      - 1.68 and 2.10
-     - 2 of 2, 1 of 1
+     - 1 of 1, 1 of 1
    * - ``gs_tmplinv_1``
      - Fixed in ``tests/cases/gs_tmplinv_1.toml``
      - 0.96
