@@ -1,8 +1,8 @@
 CELLS := gs_invhs_1 gs_invls_1 gs_nand2rst_1
 TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml tests/cases/gs_tmpnand3hs_1.toml tests/cases/gs_tmpnor2_1.toml \
-  tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml
+  tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml tests/cases/gs_tmpnor3_1.toml
 # test cells whose placement model is unsat, listed in signoff/pending; make bench still times them
-TEMPLATE_MISSES := tests/cases/gs_tmpnor3_1.toml tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml
+TEMPLATE_MISSES := tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml
 VIEWS := lef spice verilog
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 
@@ -38,8 +38,9 @@ compare: extract
 libcheck: $(GESLICE)
 	for corner in $(CORNERS); do $(GESLICE) libcheck skew build/lib/$$corner/geslice_$$corner.lib || exit 1; done
 
+# the test cells are placed four at a time
 template: $(GESLICE)
-	$(GESLICE) --build build/template build $(TEMPLATE_CELLS)
+	printf '%s\n' $(TEMPLATE_CELLS) | xargs -P 4 -n 1 $(GESLICE) --build build/template build
 
 # copy the built views into the committed folders; CI never runs this
 views: lib

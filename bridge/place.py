@@ -18,7 +18,8 @@ REQUEST_KEYS = (
     "columns", "width_tracks", "devices", "heights", "geometry",
 )
 DEVICE_KEYS = ("name", "kind", "gate", "drain", "source", "options")
-HEIGHT_KEYS = ("signal", "kept", "strap")
+HEIGHT_KEYS = ("kept", "straps")
+STRAP_KEYS = ("contacts", "rows", "strap")
 GEOMETRY_KEYS = (
     "site", "stations", "tracks", "gates", "rows", "strap_half", "pin_half", "contact_half", "landing",
     "pad_half", "space", "poly_space", "area", "edge",
@@ -136,15 +137,28 @@ def check_request(request):
             if not key.isdigit() or int(key) <= 0:
                 raise RequestError(f"{where}: the key must be a height in nm")
             check_keys(entry, HEIGHT_KEYS, where)
-            signal = check_rows(entry["signal"], f"{where}.signal", rows)
-            if not set(signal) <= set(bands[kind]):
-                raise RequestError(f"{where}.signal: rows {signal} leave the {kind} band")
+            straps = entry["straps"]
+            if not isinstance(straps, list) or not straps:
+                raise RequestError(f"{where}.straps: expected a non-empty array")
+            for s, strap in enumerate(straps):
+                check_keys(strap, STRAP_KEYS, f"{where}.straps[{s}]")
+                signal = check_rows(strap["rows"], f"{where}.straps[{s}].rows", rows)
+                if not set(signal) <= set(bands[kind]):
+                    raise RequestError(f"{where}.straps[{s}].rows: rows {signal} leave the {kind} band")
+                contacts = strap["contacts"]
+                if not isinstance(contacts, list) or len(contacts) != 2:
+                    raise RequestError(f"{where}.straps[{s}].contacts: expected the first and last contact")
+                first = check_integer(contacts[0], f"{where}.straps[{s}].contacts[0]", 0, 63)
+                check_integer(contacts[1], f"{where}.straps[{s}].contacts[1]", first, 63)
+                check_span(strap["strap"], f"{where}.straps[{s}].strap")
+            full = straps[0]["contacts"]
+            if any(strap["contacts"][1] - strap["contacts"][0] > full[1] - full[0] for strap in straps):
+                raise RequestError(f"{where}.straps: the first strap must keep every contact")
             kept = entry["kept"]
             if not isinstance(kept, dict) or sorted(kept, key=int) != [str(row) for row in bands[kind]]:
                 raise RequestError(f"{where}.kept: expected a count for each row of the {kind} band")
             for row, count in kept.items():
                 check_integer(count, f"{where}.kept.{row}", 0, 64)
-            check_span(entry["strap"], f"{where}.strap")
 
     devices = request["devices"]
     if not isinstance(devices, list) or not devices:
@@ -451,6 +465,8 @@ class Model:
         geometry = self.geometry
         self.reach = {}
         self.metal2 = {}
+        self.choice = {}
+        self.dropped = []
         self.kept = []
         self.rises = []
         self.vias = []
@@ -481,14 +497,22 @@ class Model:
             metal2 = self.Bool(f"{kind}_station{j}_metal2")
             self.metal2[kind, j] = metal2
             self.add(z3.Implies(z3.Not(contacted), z3.Not(metal2)))
+
+            # a signal strap keeps a run of its contacts, every one unless that blocks another trunk
+            choice = self.Int(f"{kind}_station{j}_strap")
+            self.choice[kind, j] = choice
+            is_signal = z3.And(contacted, net != self.id[supply])
+            self.add(choice >= 0, z3.Implies(z3.Not(is_signal), choice == 0))
+            for h, entry in heights.items():
+                self.add(z3.Implies(height == h, choice < len(entry["straps"])))
             for name in self.signals:
                 if name in self.inputs:
                     continue
                 mine = z3.And(contacted, net == self.id[name])
                 row = self.trunk[name][0]
                 self.add(z3.Implies(mine, on_trunk(name, j)))
-                for h, entry in heights.items():
-                    signal = entry["signal"]
+                for h, entry, o, option in self.strap_options(heights):
+                    signal = option["rows"]
                     # a Metal2 run starts on the contact row deepest in the band
                     if kind == "nmos":
                         edge, deep = max(signal), min(signal)
@@ -500,7 +524,14 @@ class Model:
                         beyond = lambda r: z3.And(row <= r, r < edge)
                         rise = z3.If(row < edge, edge - row, 0)
                         run = lambda r: row <= r
-                    here = z3.And(mine, height == h)
+                    here = z3.And(mine, height == h, choice == o)
+
+                    # the strap reaches its trunk on its own rows or towards the gate row
+                    self.add(z3.Implies(here, row >= deep if kind == "nmos" else row <= deep))
+                    full = entry["straps"][0]["contacts"]
+                    dropped = (full[1] - full[0]) - (option["contacts"][1] - option["contacts"][0])
+                    if dropped:
+                        self.dropped.append(z3.If(here, dropped, 0))
                     self.rises.append(z3.If(here, rise, 0))
                     for r in signal:
                         self.occupy(here, j, r, name)
@@ -514,7 +545,7 @@ class Model:
 
                     # the landing at the deep end merges with the strap, and the two together keep M1.d
                     low, high = self.extent(STRAP, j)
-                    strap = (low, entry["strap"][0], high, entry["strap"][1])
+                    strap = (low, option["strap"][0], high, option["strap"][1])
                     low, high = self.extent(LANDING, j)
                     y = geometry["rows"][deep]
                     landing = (low, y - geometry["landing"][1], high, y + geometry["landing"][1])
@@ -663,6 +694,13 @@ class Model:
                                 near = z3.Or(row == via_row - 2, row == via_row + 1)
                             self.add(z3.Not(z3.And(condition, lane == l, flag, near)))
 
+    @staticmethod
+    def strap_options(heights):
+        """Each height with each strap its signal station may take."""
+        for h, entry in heights.items():
+            for o, option in enumerate(entry["straps"]):
+                yield h, entry, o, option
+
     def objectives(self):
         self.metal2_count = self.sum([z3.If(m, 1, 0) for m in self.metal2.values()])
         spans = [high - low for _, low, high in self.trunk.values()]
@@ -672,8 +710,14 @@ class Model:
         self.optimizer.minimize(self.width)
         self.optimizer.minimize(self.off_track)
         self.optimizer.minimize(self.metal2_count)
+        self.optimizer.minimize(self.sum(self.dropped))
         self.optimizer.minimize(self.wire)
         self.optimizer.maximize(self.contacts)
+
+    def kept_contacts(self, model, kind, j):
+        height = model.eval(self.height_at[kind, j], model_completion=True).as_long()
+        choice = model.eval(self.choice[kind, j], model_completion=True).as_long()
+        return self.heights(kind)[height]["straps"][choice]["contacts"]
 
     def solve(self):
         cell = self.request["cell"]
@@ -715,6 +759,7 @@ class Model:
                 "contacted": contacted,
                 "reach": value(self.reach[kind, j]) if contacted and name == self.supplies[kind] else None,
                 "metal2": true(self.metal2[kind, j]),
+                "contacts": self.kept_contacts(model, kind, j) if contacted and name != self.supplies[kind] else None,
             })
 
         # a trunk spans the features of its net on its row
@@ -754,6 +799,7 @@ class Model:
                 "width_tracks": value(self.width),
                 "off_track": value(self.off_track),
                 "metal2": value(self.metal2_count),
+                "dropped_contacts": value(self.sum(self.dropped)),
                 "wire": value(self.wire),
                 "contacts": value(self.contacts),
             },

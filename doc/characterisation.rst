@@ -207,7 +207,7 @@ straight PWL ramp). A missing Liberty or netlist fails the test.
        typical
      - Supply times the charge of the rising output's window, less the
        leakage and C\ :sub:`L` vdd\ :sup:`2`
-     - 3.31996 and 3.32001 fJ
+     - 3.32616 and 3.32621 fJ
      - 1.15 either way
    * - ``capacitance`` of ``gs_nand2rst_1`` pin A, typical
      - ``c_g_n_ff_um`` and ``c_g_p_ff_um`` of ``tech/devices.toml`` (tt, 27 C)
@@ -217,7 +217,7 @@ straight PWL ramp). A missing Liberty or netlist fails the test.
      - 1.3 either way
    * - ``max_capacitance`` of ``gs_invhs_1`` pin Y, slow
      - The slower output slew simulated at that load with a 2.5074 ns input
-     - 0.204338 pF, falling slew 2.502 ns against the 2.5074 ns limit
+     - 0.204336 pF, falling slew 2.502 ns against the 2.5074 ns limit
      - 1.05 of the limit
 
 The values are those of the run of ``tests/test_char_figures.py`` on the

@@ -98,7 +98,7 @@ The purpose figures of ``make compare`` of 2026-12-20, cell over kit:
      - 0.754
      - 0.753
 
-The HI-skew stage rises 8 % faster than ``sg13g2_inv_1`` with 0.85 of its
+The HI-skew stage rises 8 % faster than ``sg13g2_inv_1`` with 0.86 of its
 input capacitance. The LO-skew stage falls 8 % slower than the kit inverter,
 whose nMOS is 0.74 um against its 0.63 um, so its falling edge is favoured
 against its own rising edge (``ls_edge``), not against the kit's. The NAND's
@@ -123,14 +123,14 @@ with the characterised Liberty and one energy with a hand product.
    * - ``cell_rise:A`` of ``gs_invhs_1``, typical
      - ``cell_rise`` of the typical Liberty, interpolated bilinearly at the
        row's slew (0.0503 ns) and load (0.0124 pF)
-     - 59.96 and 59.97 ps
+     - 59.99 and 60.00 ps
      - 1.05 either way, and the table's ``cell_fall`` lies outside it
    * - ``energy:A`` of ``gs_invhs_1``, typical
      - (load + output diffusion + output wiring) x vdd\ :sup:`2`, the
        diffusion from ``c_d_n_ff_um`` and ``c_d_p_ff_um`` of
        ``tech/devices.toml`` (tt, 27 C) and the wiring from the extracted
        ``Cw`` lines
-     - 20.86 and 20.22 fJ
+     - 20.87 and 20.23 fJ
      - 1.3 either way, and twice the value or the output node alone lie
        outside it
 

@@ -309,10 +309,11 @@ here.
        legally and failed M1.b at 0.125 to 0.155 um.
      - The model holds the x of every vertical Metal1 feature in nm and keeps
        M1.b wherever rows meet.
-     - Covered by ``gs_tmpnand3hs_1`` (4 columns), ``gs_tmpnor2_1`` (5),
-       ``gs_tmpaoi21ls_1`` (6) and ``gs_tmpnand3_1`` (11), which pass drc,
-       lvs, lef, pex and abutment in ``signoff/template.toml`` (run of
-       2026-12-20), and by ``place::check_metal1`` on every drawn cell.
+     - Covered by ``gs_tmpnand3hs_1`` (3 columns), ``gs_tmpnor2_1`` (4),
+       ``gs_tmpaoi21ls_1`` (6), ``gs_tmpnand3_1`` (9) and ``gs_tmpnor3_1``
+       (9), which pass drc, lvs, lef, pex and abutment in
+       ``signoff/template.toml`` (run of 2026-12-20), and by
+       ``place::check_metal1`` on every drawn cell.
    * - R22
      - major
      - A Metal2 run may start from a one-contact nMOS station, and its strap
@@ -326,9 +327,9 @@ here.
      - For a NOR3 (12 columns) z3 put C's pin and trunk past the cell's last
        lane, and the drawing refused the placement.
      - Every pin and trunk lies inside the cell's outline, in the model.
-     - Covered in the model and by the outline tests. The NOR3 test cell
-       ``gs_tmpnor3_1`` is unsat on the new model and stands in
-       ``signoff/pending``.
+     - Covered in the model and by the outline tests, and by the NOR3 test
+       cell ``gs_tmpnor3_1``, which places in 9 columns once signal straps may
+       keep a run of their contacts.
    * - R24
      - major
      - z3 placed 6 to 12 columns in 71 to 107 s (two cores), returned unsat
@@ -336,9 +337,14 @@ here.
      - Cells of more stages than one model holds are placed stage by stage,
        the AOI22's unsat is explained and mended, and ``make bench`` records
        each placement time.
-     - Open. On the exact-geometry model (four placements on eight cores,
-       2026-12-20) the AOI22 is unsat after 118 s and the NAND4 after 160 s,
-       and both stand in ``signoff/pending``. The cause is not found yet.
+     - Open. Each signal strap blocked every row of its contacts, so four
+       nets with trunks in the bands (the AOI22's Y, n1, n2 and p3) found no
+       free rows. Signal straps may now keep a run of their contacts, which
+       placed the NOR3, but the AOI22 and NAND4 stay unsat (317.9 and 341.8 s,
+       three placements on eight cores, 2026-12-20), because a strap still
+       blocks a row for every feature, where a wire needs less room than a
+       pin. A trial model in which a strap keeps only its trunk row's contact
+       placed the AOI22 in 13 columns. Both stand in ``signoff/pending``, and
        ``make bench`` times every test cell.
    * - R25
      - blocker for the trim stage and the flip-flop
@@ -359,9 +365,11 @@ here.
      - Stage-by-stage placement is chosen by a fixed rule, each cell's
        resource limit is set from ``make bench``, and a test cell that does
        not solve within it is a listed miss.
-     - Partly covered. The placed test cells took 12.7 to 40.4 s, and each
-       has the ``rlimit`` of twice its measured count. The unsat cells are
-       listed misses, and ``make template`` leaves them out.
+     - Partly covered. The placed test cells took 20.6 to 143.6 s, four at
+       a time on eight cores, and each has the ``rlimit`` of twice its
+       measured count. ``make template`` places them four at a time. The
+       unsat cells are listed misses, and ``make template`` leaves them out.
+       No cell has needed a fixed column order yet.
    * - R27
      - minor
      - Test cells signed off in the library's configuration would fail the
@@ -370,7 +378,7 @@ here.
      - The test cells belong to the template configuration, run with
        ``--only drc,lvs,lef,pex,abutment``, and are no library cells.
      - Covered. ``signoff/template.toml`` holds ``gs_tmplinv_1`` and the
-       four placed wide test cells, and ``make check`` runs it with those
+       five placed wide test cells, and ``make check`` runs it with those
        checks. The test cells have no Liberty and no Verilog view.
    * - R28
      - major, not shown on the built cell

@@ -57,8 +57,10 @@ track j + 1 at 0.48 (j + 1) um, so the two form lane j. Every Metal1 feature
 of the cell takes some rows of one lane, and two nets never take the same row
 of the same lane:
 
-* a strap over the contacts of a station, on the rows its contacts come
-  within M1.b of, and on to its net's trunk row,
+* a signal strap over a run of neighbouring contacts of a station, on the
+  rows that run comes within M1.b of, and on to its net's trunk row towards
+  the gate row. The run holds every contact unless that blocks a row another
+  net's trunk needs,
 * a supply strap from its rail to the row it reaches. A strap that reaches
   less keeps fewer contacts (those clear of a pin on the next row), and it
   must keep one,
@@ -107,7 +109,8 @@ Objective
 ---------
 
 z3 minimises, in this order, the cell width in sites, the number of pins off
-their tracks, the number of Metal2 runs, and the wire (the lanes each trunk spans and the rows each signal strap
+their tracks, the number of Metal2 runs, the contacts that signal straps leave
+out, and the wire (the lanes each trunk spans and the rows each signal strap
 climbs), and then maximises the contacts that the supply straps keep. The
 width of a placement is the number of sites that holds its last station with
 0.15 um of diffusion and half of Act.b beyond it, and no less than two more
@@ -135,33 +138,41 @@ Cells
      - 1
      - 1.44 um
      - 0
-     - Y on station 0 with its pin on track 1 over rows 0 and 1, VSS and VDD
-       on station 1, A's pin on track 2 over rows 1 and 2
+     - VSS and VDD on station 0, Y on station 1 with its pin on track 2 over
+       rows 0 and 1, A's pin on track 1 over rows 1 and 2
    * - ``gs_invls_1``
      - 1
      - 1.44 um
      - 0
-     - as ``gs_invhs_1``, with A's pin over rows 2 and 3
+     - Y on station 0 with its pin on track 1 over rows 3 and 4, VSS and VDD
+       on station 1, A's pin on track 2 over rows 1 and 2
    * - ``gs_tmpnand3hs_1``
+     - 3
+     - 2.40 um
+     - 2
+     - template test cell, one signal strap keeps fewer contacts
+   * - ``gs_tmpnor2_1``
      - 4
      - 2.88 um
-     - 0
-     - template test cell
-   * - ``gs_tmpnor2_1``
-     - 5
-     - 3.36 um
      - 1
-     - template test cell
+     - template test cell, one signal strap keeps fewer contacts
    * - ``gs_tmpaoi21ls_1``
      - 6
      - 3.84 um
      - 1
      - template test cell
    * - ``gs_tmpnand3_1``
-     - 11
-     - 6.72 um
+     - 9
+     - 5.76 um
      - 2
-     - template test cell, two nMOS fingers a device
+     - template test cell, two nMOS fingers a device, one signal strap keeps
+       fewer contacts
+   * - ``gs_tmpnor3_1``
+     - 9
+     - 5.76 um
+     - 0
+     - template test cell, three pMOS fingers a device, six contacts left out
+       of signal straps
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -172,12 +183,12 @@ Cells
        trunk on row 4 through Metal2, because A's gate contact takes row 2 of
        the same lane.
 
-The exact-geometry model mirrored both inverters and moved the Y pin of
-``gs_nand2rst_1`` from track 3 over rows 3 and 4 to track 1 over rows 4 and 5,
-with its devices and stations unchanged (run of 2026-12-20). The views of all
-three cells were rebuilt with ``make views``, and ``signoff run
-signoff/geslice.toml`` ends SIGNOFF OPEN with only ``routed`` and the
-``trim_step`` spec row open. The
+The exact-geometry model first mirrored both inverters and moved the Y pin of
+``gs_nand2rst_1`` from track 3 over rows 3 and 4 to track 1 over rows 4 and 5.
+With signal straps over runs of contacts, ``gs_invhs_1`` has its output on
+station 1 again and ``gs_nand2rst_1`` is unchanged. Each of these placements is
+one of several of equal cost. The views of the three cells were rebuilt with
+``make views`` after each change (runs of 2026-12-20). The
 NAND's two RESET_B nMOS fingers of 0.95 um and its pMOS of 2.48 um in two
 fingers fill three columns in five sites, one column and one site more than
 ``sg13g2_nand2_1`` (1.92 um), which has 0.74 um nMOS and 1.12 um pMOS. Signoff's drc, lvs, abutment, pex and lef
@@ -192,14 +203,18 @@ stack in both orders, the same request twice, a device split into two fingers,
 a request with too few columns (unsat), too small a resource limit, and
 malformed requests. ``src/draw.rs`` tests each cell's width against a count of
 its columns. ``make bench`` records the time of each cell's placement in
-``runs/ci-times.csv``. Its run of 2026-12-20 on eight cores placed
-``gs_invhs_1`` in 1.1 s, ``gs_invls_1`` in 0.9 s and ``gs_nand2rst_1`` in
-8.1 s, before the exact-geometry model. On that model, four placements at a
-time on eight cores (2026-12-20) took 14.9 s for ``gs_tmpnand3hs_1``
-(20,069,325 steps), 12.7 s for ``gs_tmpnor2_1`` (12,575,958), 20.6 s for
-``gs_tmpaoi21ls_1`` (38,655,585) and 40.4 s for ``gs_tmpnand3_1``
-(56,788,598). Each has an ``rlimit`` of twice its count. The NOR3, AOI22 and
-NAND4 test cells were unsat after 39.0, 118.3 and 160.2 s and stand in
-``signoff/pending``. The exact-geometry tests in ``bridge/tests`` cover
+``runs/ci-times.csv``. With signal straps over runs of contacts, four
+placements at a time on eight cores (2026-12-20) took 18.1 s for
+``gs_nand2rst_1`` (17,603,706 steps), 22.9 s for ``gs_tmpnand3hs_1``
+(19,320,164), 20.6 s for ``gs_tmpnor2_1`` (24,466,205), 67.3 s for
+``gs_tmpaoi21ls_1`` (71,221,847), 143.6 s for ``gs_tmpnand3_1`` (180,442,182)
+and 127.1 s for ``gs_tmpnor3_1`` (184,203,565), against 6.9, 14.9, 12.7, 20.6
+and 40.4 s before, when the NOR3 was unsat. Each test cell has an ``rlimit`` of
+twice its count. ``make template`` places the test cells four at a time. The
+AOI22 and NAND4 test cells are unsat after 317.9 and 341.8 s and stand in
+``signoff/pending``. A trial model in which a signal strap keeps only the
+contact on its trunk row placed the AOI22 in 13 columns, so what remains is
+that a strap blocks a row for every feature, where a wire needs less room than
+a pin. The exact-geometry tests in ``bridge/tests`` cover
 features one nanometre inside and outside M1.b in both orders, a landing at
 and under M1.d, and a feature past the outline.

@@ -136,70 +136,47 @@ Single-column cells
 
 ``gs_invhs_1``, ``gs_invls_1`` and the template test cell ``gs_tmplinv_1`` are
 drawn as one poly column in three sites, 1.44 um wide, as the placement model
-places them (``doc/placement.rst``). Both transistors share the gate. Contacts
-in each diffusion form one column at the Cnt.b spacing (0.18 um), centred in
-the Activ. The output Y is on the left station and the supplies on the right.
+places them (``doc/placement.rst``). Both transistors share the gate, from 0.64
+to 0.77 um, Cnt.f (0.11) from the contacts on either side and Gat.a (0.13)
+long. Station 0 holds its contacts at 0.37 to 0.53 um and station 1 at 0.88 to
+1.04 um, each one column at the Cnt.b spacing (0.18 um), centred in the Activ.
+The output Y takes one station and the supplies the other, as the model
+chooses. Each pin is 0.21 um wide on the track of its station's lane (0.48 or
+0.96 um), and each supply strap is 0.20 um wide, from its rail to the row it
+reaches, keeping the contacts that stay M1.b from the pins.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 24 46
-
-   * - Feature
-     - x (um)
-     - Placement
-   * - Output contacts
-     - 0.37 to 0.53
-     - Station 0 (0.45 um)
-   * - Output pin (Y)
-     - 0.375 to 0.585
-     - On track 1 (0.48 um), over rows 0 and 1
-   * - Gate
-     - 0.64 to 0.77
-     - Cnt.f (0.11) right of the output contacts, Gat.a (0.13) long
-   * - Source contacts
-     - 0.88 to 1.04
-     - Station 1 (0.96 um), Cnt.f (0.11) right of the gate
-   * - Input pin (A)
-     - 0.855 to 1.065
-     - On track 2 (0.96 um), over the gate contact on row 2
-   * - Source straps
-     - 0.86 to 1.06
-     - Centred on the source contacts, 0.20 um wide, from each rail to the
-       row it reaches
-
-The source straps keep the contacts that stay M1.b from the input pin. The
-sizes come from ``build/CELL/sizes.json``, written by ``geslice build``. The
-gate length is 0.13 um in all three cells. The figures below are those of the
-build of 2026-12-20.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 30 10 10 16 16
+   :widths: 18 22 10 10 20 20
 
    * - Cell
      - Sizing rule
      - nMOS W (um)
      - pMOS W (um)
-     - Input pin rows (um)
-     - Source contacts kept (nMOS, pMOS)
+     - Stations (Y, supplies) and pins
+     - Supply contacts kept (nMOS, pMOS)
    * - ``gs_invhs_1``
      - HI-skew, unit pMOS, nMOS halved
      - 0.32
      - 1.24
-     - 1.26 and 1.68
+     - Y on station 1, A's pin on track 1 over 1.26 and 1.68 um
      - 1 of 1, 3 of 3
    * - ``gs_invls_1``
      - LO-skew, unit nMOS, pMOS halved
      - 0.63
      - 0.62
-     - 1.68 and 2.10
+     - Y on station 0, A's pin on track 2 over 1.26 and 1.68 um
      - 1 of 1, 1 of 1
    * - ``gs_tmplinv_1``
      - Fixed in ``tests/cases/gs_tmplinv_1.toml``
      - 0.96
      - 1.24
-     - 1.68 and 2.10
-     - 2 of 2, 2 of 3
+     - Y on station 0, A's pin on track 2 over 1.26 and 1.68 um
+     - 1 of 2, 3 of 3
+
+The sizes come from ``build/CELL/sizes.json``, written by ``geslice build``,
+and the figures are those of the build of 2026-12-20. The gate length is
+0.13 um in all three cells.
 
 ``gs_tmplinv_1`` fills both gate bands with single fingers, which puts the
 band edges of the template at their limiting rules. It is signed off by

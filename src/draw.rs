@@ -284,7 +284,14 @@ fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result
             let reach = station.reach.with_context(|| format!("{}: supply station {} has no reach", cell.name, station.lane))?;
             grid.kept(kind, common, reach, template, rules)?
         } else {
-            contact_column(grid.activ(kind, common, template), rules)?
+            let column = contact_column(grid.activ(kind, common, template), rules)?;
+            let [first, last] = station
+                .contacts
+                .with_context(|| format!("{}: signal station {} names no contacts", cell.name, station.lane))?;
+            if first > last || last >= column.len() {
+                bail!("{}: station {} keeps contacts {first} to {last} of {}", cell.name, station.lane, column.len());
+            }
+            column[first..=last].to_vec()
         };
         if contacts.is_empty() {
             bail!("{}: station {} of the {kind:?} row keeps no contact", cell.name, station.lane);
@@ -310,7 +317,7 @@ fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result
             let y = template.tracks_y[trunk.row];
             if station.metal2 {
                 // the run starts on the strap's row deepest in the band, as the model has it
-                let signal = grid.signal_rows(kind, common, template, rules)?;
+                let signal = grid.rows_near(kind, strap, template, rules)?;
                 let deep = match kind {
                     Kind::Nmos => signal[0],
                     Kind::Pmos => signal[signal.len() - 1],

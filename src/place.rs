@@ -165,16 +165,8 @@ impl Grid {
             .collect())
     }
 
-    /// A signal strap over every contact of a diffusion this high, with the M1.c1 end caps.
-    pub fn strap(&self, kind: Kind, height: Nm, template: &Template, rules: &Rules) -> Result<Span> {
-        let contacts = contact_column(self.activ(kind, height, template), rules)?;
-        let end = rules.nm("M1.c1")?;
-        Ok(Span { lo: contacts[0].lo - end, hi: contacts[contacts.len() - 1].hi + end })
-    }
-
-    /// Rows where a pin would come within M1.b of a strap over every contact of a diffusion this high.
-    pub fn signal_rows(&self, kind: Kind, height: Nm, template: &Template, rules: &Rules) -> Result<Vec<usize>> {
-        let strap = self.strap(kind, height, template, rules)?;
+    /// Band rows where a pin would come within M1.b of a strap.
+    pub fn rows_near(&self, kind: Kind, strap: Span, template: &Template, rules: &Rules) -> Result<Vec<usize>> {
         let space = rules.nm("M1.b")?;
         Ok(self
             .band_rows(kind, template)
@@ -185,6 +177,37 @@ impl Grid {
             })
             .collect())
     }
+
+    /// The straps a signal station of this height may take: each over a run of neighbouring
+    /// contacts, every contact first, with the rows it blocks. A strap over fewer contacts leaves
+    /// rows free for other nets' trunks.
+    pub fn signal_straps(&self, kind: Kind, height: Nm, template: &Template, rules: &Rules) -> Result<Vec<SignalStrap>> {
+        let contacts = contact_column(self.activ(kind, height, template), rules)?;
+        let end = rules.nm("M1.c1")?;
+        let count = contacts.len();
+        let mut straps = Vec::new();
+        for kept in (1..=count).rev() {
+            for first in 0..=count - kept {
+                let last = first + kept - 1;
+                let strap = Span { lo: contacts[first].lo - end, hi: contacts[last].hi + end };
+                let rows = self.rows_near(kind, strap, template, rules)?;
+                if rows.is_empty() {
+                    bail!("a strap over contacts {first} to {last} of a {height} nm {kind:?} diffusion blocks no row");
+                }
+                straps.push(SignalStrap { contacts: [first, last], rows, strap: [strap.lo, strap.hi] });
+            }
+        }
+        Ok(straps)
+    }
+}
+
+/// A signal station's strap over a run of its contacts, first and last counted upwards, with the
+/// band rows it blocks and its y span.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize)]
+pub struct SignalStrap {
+    pub contacts: [usize; 2],
+    pub rows: Vec<usize>,
+    pub strap: [Nm; 2],
 }
 
 fn um_to_half(value: f64) -> Nm {
@@ -214,6 +237,8 @@ pub struct Station {
     pub reach: Option<usize>,
     /// the strap reaches its trunk through Metal2 on the lane's track
     pub metal2: bool,
+    /// the first and last contact that a signal strap keeps, counted upwards
+    pub contacts: Option<[usize; 2]>,
 }
 
 /// A net's horizontal Metal1 segment on one track row, over a run of lanes.
@@ -253,6 +278,8 @@ pub struct Objective {
     pub width_tracks: Nm,
     pub off_track: u32,
     pub metal2: u32,
+    /// contacts that signal straps leave out so that another net's trunk can pass
+    pub dropped_contacts: u32,
     pub wire: u32,
     pub contacts: u32,
 }
@@ -284,9 +311,8 @@ struct DeviceRequest {
 
 #[derive(Serialize)]
 struct HeightEntry {
-    signal: Vec<usize>,
     kept: BTreeMap<String, usize>,
-    strap: [Nm; 2],
+    straps: Vec<SignalStrap>,
 }
 
 /// x of every vertical Metal1 feature and the rules between them, for the model's exact geometry.
@@ -381,9 +407,8 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
                 for reach in grid.band_rows(device.kind, template) {
                     kept.insert(reach.to_string(), grid.kept(device.kind, *height, reach, template, rules)?.len());
                 }
-                let signal = grid.signal_rows(device.kind, *height, template, rules)?;
-                let strap = grid.strap(device.kind, *height, template, rules)?;
-                table.insert(height.to_string(), HeightEntry { signal, kept, strap: [strap.lo, strap.hi] });
+                let straps = grid.signal_straps(device.kind, *height, template, rules)?;
+                table.insert(height.to_string(), HeightEntry { kept, straps });
             }
         }
         devices.push(DeviceRequest {
@@ -610,10 +635,27 @@ mod tests {
         assert_eq!(count(Kind::Pmos, 1240, 3), 3);
         assert_eq!(count(Kind::Pmos, 1240, 4), 2);
         assert_eq!(count(Kind::Pmos, 1240, 5), 1);
-        assert_eq!(grid.signal_rows(Kind::Nmos, 320, &template, &rules).unwrap(), vec![0]);
-        assert_eq!(grid.signal_rows(Kind::Nmos, 960, &template, &rules).unwrap(), vec![0, 1]);
-        assert_eq!(grid.signal_rows(Kind::Pmos, 620, &template, &rules).unwrap(), vec![5]);
-        assert_eq!(grid.signal_rows(Kind::Pmos, 1240, &template, &rules).unwrap(), vec![3, 4, 5]);
+        let full = |kind, height| grid.signal_straps(kind, height, &template, &rules).unwrap()[0].rows.clone();
+        assert_eq!(full(Kind::Nmos, 320), vec![0]);
+        assert_eq!(full(Kind::Nmos, 960), vec![0, 1]);
+        assert_eq!(full(Kind::Pmos, 620), vec![5]);
+        assert_eq!(full(Kind::Pmos, 1240), vec![3, 4, 5]);
+    }
+
+    #[test]
+    fn signal_straps_keep_runs_of_neighbouring_contacts_every_one_first() {
+        let (rules, template, _) = project();
+        let grid = Grid::derive(&template, &rules).unwrap();
+        let straps = grid.signal_straps(Kind::Pmos, 1240, &template, &rules).unwrap();
+        let runs: Vec<[usize; 2]> = straps.iter().map(|strap| strap.contacts).collect();
+        assert_eq!(runs, [[0, 2], [0, 1], [1, 2], [0, 0], [1, 1], [2, 2]]);
+        // the lowest contact alone leaves the two upper rows free, and the highest the lowest row
+        let rows = |run: [usize; 2]| straps.iter().find(|strap| strap.contacts == run).unwrap().rows.clone();
+        assert_eq!(rows([0, 2]), vec![3, 4, 5]);
+        assert!(!rows([0, 0]).contains(&5));
+        assert!(!rows([2, 2]).contains(&3));
+        let one = grid.signal_straps(Kind::Nmos, 320, &template, &rules).unwrap();
+        assert_eq!(one.len(), 1);
     }
 
     fn rect(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {

@@ -8,8 +8,8 @@ module gs_invhs_1 (Y, A);
   not (Y, A);
 
   // cell_rise and cell_fall in ns from geslice_typ_1p20V_27C at input slew 0.0966 ns and the load nearest 4 x C_in
-  // A: load 0.0122 pF (C_in 0.0026447 pF)
+  // A: load 0.0122 pF (C_in 0.00265182 pF)
   specify
-    (A => Y) = (0.0794078, 0.121989);
+    (A => Y) = (0.0794381, 0.122042);
   endspecify
 endmodule

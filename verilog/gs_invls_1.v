@@ -8,8 +8,8 @@ module gs_invls_1 (Y, A);
   not (Y, A);
 
   // cell_rise and cell_fall in ns from geslice_typ_1p20V_27C at input slew 0.0966 ns and the load nearest 4 x C_in
-  // A: load 0.0122 pF (C_in 0.00240645 pF)
+  // A: load 0.0122 pF (C_in 0.00243338 pF)
   specify
-    (A => Y) = (0.114812, 0.083166);
+    (A => Y) = (0.114792, 0.0831586);
   endspecify
 endmodule

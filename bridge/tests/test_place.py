@@ -8,13 +8,45 @@ import place
 # contact counts and strap rows of the row template, as src/place.rs writes them for these heights
 HEIGHTS = {
     "nmos": {
-        "320": {"signal": [0], "kept": {"0": 1, "1": 1}, "strap": [510, 770]},
-        "475": {"signal": [0], "kept": {"0": 1, "1": 1}, "strap": [585, 845]},
-        "950": {"signal": [0, 1], "kept": {"0": 1, "1": 2}, "strap": [655, 1255]},
+        "320": {
+            "kept": {"0": 1, "1": 1},
+            "straps": [
+                {"contacts": [0, 0], "rows": [0], "strap": [510, 770]},
+            ],
+        },
+        "475": {
+            "kept": {"0": 1, "1": 1},
+            "straps": [
+                {"contacts": [0, 0], "rows": [0], "strap": [585, 845]},
+            ],
+        },
+        "950": {
+            "kept": {"0": 1, "1": 2},
+            "straps": [
+                {"contacts": [0, 1], "rows": [0, 1], "strap": [655, 1255]},
+                {"contacts": [0, 0], "rows": [0], "strap": [655, 915]},
+                {"contacts": [1, 1], "rows": [0, 1], "strap": [995, 1255]},
+            ],
+        },
     },
     "pmos": {
-        "620": {"signal": [5], "kept": {"3": 1, "4": 1, "5": 1}, "strap": [2860, 3120]},
-        "1240": {"signal": [3, 4, 5], "kept": {"3": 3, "4": 2, "5": 1}, "strap": [2210, 3150]},
+        "620": {
+            "kept": {"3": 1, "4": 1, "5": 1},
+            "straps": [
+                {"contacts": [0, 0], "rows": [5], "strap": [2860, 3120]},
+            ],
+        },
+        "1240": {
+            "kept": {"3": 3, "4": 2, "5": 1},
+            "straps": [
+                {"contacts": [0, 2], "rows": [3, 4, 5], "strap": [2210, 3150]},
+                {"contacts": [0, 1], "rows": [3, 4, 5], "strap": [2210, 2810]},
+                {"contacts": [1, 2], "rows": [4, 5], "strap": [2550, 3150]},
+                {"contacts": [0, 0], "rows": [3, 4], "strap": [2210, 2470]},
+                {"contacts": [1, 1], "rows": [4, 5], "strap": [2550, 2810]},
+                {"contacts": [2, 2], "rows": [5], "strap": [2890, 3150]},
+            ],
+        },
     },
 }
 
@@ -177,7 +209,7 @@ def test_too_small_a_resource_limit_is_an_error():
     (lambda r: r["geometry"]["gates"][0].reverse(), r"geometry.gates\[0\]: \[770, 640\] is empty"),
     (lambda r: r["geometry"]["gates"].__setitem__(0, [300, 400]), "does not lie between its two stations"),
     (lambda r: r["geometry"].update(landing=[145]), "geometry.landing: expected the half width"),
-    (lambda r: r["heights"]["nmos"]["320"].pop("strap"), "missing key 'strap'"),
+    (lambda r: r["heights"]["nmos"]["320"].pop("straps"), "missing key 'straps'"),
 ])
 def test_malformed_requests_fail_with_the_key_named(change, message):
     data = inverter()

@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A&B|C"
 skew = "lo"
 nearest_kit_cell = "sg13g2_a21oi_1"
-# twice the 38,655,585 steps its placement took with seed 1
-rlimit = 80000000
+# twice the 71,221,847 steps its placement took with seed 1
+rlimit = 145000000
