@@ -278,9 +278,22 @@ def test_feature_outline():
 
 
 def test_a_pin_one_lane_past_the_outline_is_refused():
+    # the inverter's three sites end at 1.44 um, on the track of lane 2
+    for lane, placed in ((1, True), (2, False)):
+        model = place.Model(place.parse_request(json.dumps(inverter())))
+        pin_lane, _, _ = model.pins["Y"]
+        model.add(pin_lane == lane)
+        model.add(model.width == 3)
+        if placed:
+            assert model.solve()["pins"]
+        else:
+            with pytest.raises(place.RequestError, match="unsat"):
+                model.solve()
+
+
+def test_pins_lie_inside_the_outline_and_a_short_width_table_is_refused():
     data = inverter()
     reply = run(data)
-    # the widest lane the inverter's three sites allow holds its pins; with one site fewer none fits
     assert all(pin["x"][1] + 90 <= reply["width_tracks"] * 480 for pin in reply["pins"])
     data["width_tracks"] = [2, 3]
     with pytest.raises(place.RequestError, match="outside 3 to"):
