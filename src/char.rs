@@ -23,7 +23,7 @@ pub const CAP_SLEW_NS: f64 = 0.0966;
 pub const CAP_LOAD_PF: f64 = 0.0234;
 
 /// The output must end each edge's window within this share of the swing from its rail.
-const SETTLED: f64 = 0.01;
+pub const SETTLED: f64 = 0.01;
 
 /// A 20 to 80 % slew is 0.6 of a straight ramp from rail to rail.
 const RAMP_SHARE: f64 = 0.6;

@@ -5,7 +5,7 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::cell::{Cell, Skew};
-use crate::char::{self, arcs, read_points, read_states, Arc, Corner, Point, Subject, CAP_LOAD_PF, CAP_SLEW_NS, LOADS_PF};
+use crate::char::{self, arcs, read_points, read_states, Arc, Corner, Point, Subject, CAP_LOAD_PF, CAP_SLEW_NS, LOADS_PF, SETTLED};
 use crate::liberty::{lef_size, number};
 use crate::ngspice::{jobs, kit_spiceinit, pool, run_ngspice};
 
@@ -175,17 +175,18 @@ fn fan_out_point(job: &Job, spiceinit: &Path) -> Result<(f64, f64)> {
     let deck = char::arc_deck(&job.kit, job.corner, &job.kit_netlist, arc, &[CAP_SLEW_NS], &[CAP_LOAD_PF]);
     let point = single_point(&folder.join("capacitance"), &deck, spiceinit)?;
     let capacitance_pf = (point.input_charge[0].abs() + point.input_charge[1].abs()) / 2.0 / job.corner.vdd * 1e12;
-    let load = round6(FAN_OUT * capacitance_pf);
+    let load = significant(FAN_OUT * capacitance_pf);
     let mut slew = CAP_SLEW_NS;
     for step in 0..FAN_OUT_STEPS {
         let deck = char::arc_deck(&job.kit, job.corner, &job.kit_netlist, arc, &[slew], &[load]);
         let point = single_point(&folder.join(format!("step{step}")), &deck, spiceinit)?;
-        slew = round6((point.slew[0] + point.slew[1]) / 2.0 * 1e9);
+        slew = significant((point.slew[0] + point.slew[1]) / 2.0 * 1e9);
     }
     Ok((slew, load))
 }
 
-fn round6(value: f64) -> f64 {
+/// A value rounded to the six significant digits that the CSV files print.
+fn significant(value: f64) -> f64 {
     number(value).parse().expect("number() prints a number")
 }
 
@@ -202,7 +203,7 @@ fn measure(subject: &Subject, arcs: &[Arc], corner: &Corner, netlist: &Path, fol
         for (point, load) in row.iter().zip(&loads) {
             let edges = if arc.positive { [corner.vdd, 0.0] } else { [0.0, corner.vdd] };
             for edge in 0..2 {
-                if (point.settled[edge] - edges[edge]).abs() > 0.01 * corner.vdd {
+                if (point.settled[edge] - edges[edge]).abs() > SETTLED * corner.vdd {
                     bail!("{}: the output of {} did not settle at load {load} pF", run.join("deck.sp").display(), subject.name);
                 }
             }

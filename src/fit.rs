@@ -1,5 +1,4 @@
 use std::path::Path;
-use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
@@ -76,13 +75,7 @@ pub fn fit_devices(root: &Path, build: &Path) -> Result<String> {
     let spiceinit = kit_spiceinit().with_context(|| format!("{deck} cannot run"))?;
     let bench = std::fs::canonicalize(root.join(deck)).with_context(|| format!("cannot find {deck}"))?;
     let version = ngspice_version().with_context(|| format!("{deck} cannot run"))?;
-    let day = Command::new("date")
-        .arg("+%F")
-        .output()
-        .ok()
-        .map(|out| String::from_utf8_lossy(&out.stdout).trim().to_string())
-        .filter(|day| !day.is_empty())
-        .context("cannot read the date for the run record")?;
+    let day = crate::today()?;
 
     let points = device_points();
     let results: Vec<Result<Vec<f64>>> = pool(&points, jobs()?, |&point| {
