@@ -41,6 +41,12 @@ pub struct Cell {
     pub widen: Vec<Widen>,
     /// z3's resource limit for this cell's placement, a count set from its measured placement
     pub rlimit: Option<u64>,
+    /// nets of the cell that are neither ports nor the estimator's stack nodes
+    #[serde(default)]
+    pub internal: Vec<String>,
+    /// devices outside the gate's two networks, each at a fixed width with its reason
+    #[serde(default, rename = "device")]
+    pub devices: Vec<FixedDevice>,
     #[serde(skip)]
     pub source: PathBuf,
 }
@@ -52,6 +58,19 @@ pub struct Widen {
     pub input: String,
     pub kind: Kind,
     pub factor: String,
+    pub reason: String,
+}
+
+/// A device outside the pull-down and pull-up, such as a switch or a MOS load.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FixedDevice {
+    pub name: String,
+    pub kind: Kind,
+    pub gate: String,
+    pub drain: String,
+    pub source: String,
+    pub width_um: f64,
     pub reason: String,
 }
 
@@ -103,6 +122,13 @@ fn is_name(text: &str) -> bool {
 /// Whether a name has the form of the estimator's internal stack nodes, n1 or p2.
 fn is_internal_node(text: &str) -> bool {
     text.strip_prefix(['n', 'p']).is_some_and(|digits| !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
+}
+
+/// Whether a name has the form of the estimator's device names, MN0 or MP1.
+fn is_estimator_name(text: &str) -> bool {
+    text.strip_prefix("MN")
+        .or_else(|| text.strip_prefix("MP"))
+        .is_some_and(|digits| !digits.is_empty() && digits.chars().all(|c| c.is_ascii_digit()))
 }
 
 /// The elmore module's sensitising search takes at most this many inputs.
@@ -169,9 +195,10 @@ impl Cell {
                 bail!("key inputs does not list {name}, which key pull_down {:?} uses", cell.pull_down);
             }
         }
+        cell.check_devices()?;
         for name in &cell.inputs {
-            if !used.contains(name) {
-                bail!("key inputs lists {name}, which key pull_down {:?} does not use", cell.pull_down);
+            if !used.contains(name) && !cell.devices.iter().any(|device| device.gate == *name) {
+                bail!("key inputs lists {name}, which neither key pull_down {:?} nor a [[device]] uses", cell.pull_down);
             }
         }
 
@@ -223,6 +250,59 @@ impl Cell {
             }
         }
         Ok(cell)
+    }
+
+    /// Checks the [[device]] entries and the internal nets they use.
+    fn check_devices(&self) -> Result<()> {
+        for (index, net) in self.internal.iter().enumerate() {
+            if !is_name(net) || net == "VDD" || net == "VSS" || self.ports().contains(net) {
+                bail!("key internal: {net:?} is not a net name apart from the ports");
+            }
+            if is_internal_node(net) {
+                bail!("key internal: {net:?} has the form of an internal stack node such as n1");
+            }
+            if self.internal[..index].contains(net) {
+                bail!("key internal: {net} is listed twice");
+            }
+        }
+        let known = |net: &String| self.ports().contains(net) || self.internal.contains(net);
+        for (index, device) in self.devices.iter().enumerate() {
+            let entry = format!("[[device]] {}", device.name);
+            if !is_name(&device.name) || is_estimator_name(&device.name) {
+                bail!("{entry}: the name must be a device name other than the estimator's MN0, MP0 and so on");
+            }
+            if self.devices[..index].iter().any(|other| other.name == device.name) {
+                bail!("{entry}: the name is used twice");
+            }
+            for (terminal, net) in [("gate", &device.gate), ("drain", &device.drain), ("source", &device.source)] {
+                if !known(net) {
+                    bail!("{entry}: {terminal} {net:?} is neither a port nor in key internal");
+                }
+            }
+            for net in [&device.drain, &device.source] {
+                if self.inputs.contains(net) {
+                    bail!("{entry}: input {net} is on a drain or source");
+                }
+            }
+            let (kind, other) = if device.kind == Kind::Nmos { ("nMOS", "VDD") } else { ("pMOS", "VSS") };
+            if device.drain == other || device.source == other {
+                bail!("{entry}: the {kind} device touches {other}");
+            }
+            if !(device.width_um > 0.0 && device.width_um.is_finite()) {
+                bail!("{entry}: width_um must be positive");
+            }
+            if device.reason.trim().is_empty() {
+                bail!("{entry}: a fixed width needs a reason");
+            }
+        }
+        for net in &self.internal {
+            let gates = self.devices.iter().filter(|device| device.gate == *net).count();
+            let ends = self.devices.iter().filter(|device| device.drain == *net || device.source == *net).count();
+            if gates + ends < 2 || ends == 0 {
+                bail!("key internal: {net} needs a drain or source and one more terminal among the [[device]] entries");
+            }
+        }
+        Ok(())
     }
 
     /// The pull-down network with its stacks in arrival order, or as written without an arrival list.
@@ -331,6 +411,10 @@ impl Cell {
                 if let Some(arrival) = &self.arrival {
                     parts.push(format!("stacks in arrival order {} (latest next to {})", arrival.join(", "), self.output));
                 }
+                if !self.devices.is_empty() {
+                    let names: Vec<&str> = self.devices.iter().map(|device| device.name.as_str()).collect();
+                    parts.push(format!("{} at fixed widths from the cell file", names.join(" and ")));
+                }
                 parts.push(format!(
                     "unit inverter of a {} um pMOS and m = {} at {}",
                     nm_to_um(template.pmos_band.len()),
@@ -377,6 +461,22 @@ impl Cell {
                 l: gate_length,
             });
             counts[index] += 1;
+        }
+        for device in &self.devices {
+            let width = um_to_nm(device.width_um);
+            if width < min_width || width % step != 0 || (device.width_um * 1000.0 - width as f64).abs() > 1e-6 {
+                bail!("{}: [[device]] {} width {} um is below Act.a or off the 10 nm step", self.name, device.name, device.width_um);
+            }
+            devices_out.push(Device {
+                name: device.name.clone(),
+                kind: device.kind,
+                drain: device.drain.clone(),
+                gate: device.gate.clone(),
+                source: device.source.clone(),
+                bulk: if device.kind == Kind::Nmos { "VSS".into() } else { "VDD".into() },
+                w: width,
+                l: gate_length,
+            });
         }
         Ok(Sizes { cell: self.name.clone(), rule, devices: devices_out })
     }
@@ -687,5 +787,88 @@ mod tests {
         let error = format!("{:#}", Cell::load(&folder.join("missing.toml")).unwrap_err());
         assert!(error.contains("missing.toml"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    const TRIM: &str = r#"
+name = "trim_stage"
+about = "test source: an inverter with a switched MOS load"
+function = "!A"
+inputs = ["A", "TRIM"]
+output = "Y"
+pull_down = "A"
+skew = "none"
+nearest_kit_cell = "sg13g2_inv_1"
+internal = ["C"]
+
+[[device]]
+name = "MS"
+kind = "nmos"
+gate = "TRIM"
+drain = "Y"
+source = "C"
+width_um = 0.3
+reason = "test width"
+
+[[device]]
+name = "ML"
+kind = "pmos"
+gate = "C"
+drain = "VDD"
+source = "VDD"
+width_um = 1.24
+reason = "test width"
+"#;
+
+    #[test]
+    fn fixed_devices_join_the_estimator_devices() {
+        let sizes = size(TRIM, &devices(2.0)).unwrap();
+        assert_eq!(
+            terminals(&sizes),
+            owned(&[
+                ("MN0", "Y", "A", "VSS"),
+                ("MP0", "Y", "A", "VDD"),
+                ("MS", "Y", "TRIM", "C"),
+                ("ML", "VDD", "C", "VDD"),
+            ])
+        );
+        assert_eq!((device(&sizes, "MS").w, device(&sizes, "MS").l, device(&sizes, "MS").bulk.as_str()), (300, 130, "VSS"));
+        assert_eq!((device(&sizes, "ML").w, device(&sizes, "ML").bulk.as_str()), (1240, "VDD"));
+        assert!(sizes.rule.contains("MS and ML at fixed widths from the cell file"), "{}", sizes.rule);
+        assert_eq!(Cell::parse(TRIM).unwrap().ports(), vec!["A", "TRIM", "Y", "VDD", "VSS"]);
+    }
+
+    #[test]
+    fn fixed_device_width_must_lie_on_the_step() {
+        let error = format!("{:#}", size(&TRIM.replace("width_um = 0.3", "width_um = 0.305"), &devices(2.0)).unwrap_err());
+        assert!(error.contains("[[device]] MS width 0.305 um"), "{error}");
+        let error = format!("{:#}", size(&TRIM.replace("width_um = 0.3", "width_um = 0.14"), &devices(2.0)).unwrap_err());
+        assert!(error.contains("below Act.a"), "{error}");
+        assert!(size(&TRIM.replace("width_um = 0.3", "width_um = 0.15"), &devices(2.0)).is_ok());
+    }
+
+    #[test]
+    fn malformed_fixed_devices_name_the_file_and_the_entry() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (file, words) in [
+            ("trim_unknown_net", "[[device]] MS: source \"D\" is neither a port nor in key internal"),
+            ("trim_named_twice", "[[device]] MS: the name is used twice"),
+            ("trim_no_reason", "[[device]] ML: a fixed width needs a reason"),
+        ] {
+            let error = format!("{:#}", Cell::find(root, &format!("tests/cases/{file}.toml")).unwrap_err());
+            assert!(error.contains(&format!("tests/cases/{file}.toml")) && error.contains(words), "{error}");
+        }
+    }
+
+    #[test]
+    fn fixed_devices_keep_to_the_nets_the_bridge_places() {
+        assert!(parse_error(&TRIM.replace("drain = \"Y\"", "drain = \"A\"")).contains("input A is on a drain or source"));
+        assert!(parse_error(&TRIM.replace("drain = \"VDD\"", "drain = \"VSS\"")).contains("the pMOS device touches VSS"));
+        assert!(parse_error(&TRIM.replace("name = \"ML\"", "name = \"MN2\"")).contains("the estimator's MN0"));
+        assert!(parse_error(&TRIM.replace("internal = [\"C\"]", "internal = [\"C\", \"C\"]")).contains("listed twice"));
+        assert!(parse_error(&TRIM.replace("internal = [\"C\"]", "internal = [\"C\", \"n1\"]")).contains("stack node"));
+        assert!(parse_error(&TRIM.replace("internal = [\"C\"]", "internal = [\"C\", \"D\"]")).contains("key internal: D needs"));
+        assert!(parse_error(&TRIM.replace("gate = \"TRIM\"", "gate = \"A\"")).contains("key inputs lists TRIM"));
+        assert!(parse_error(&TRIM.replace("width_um = 0.3", "width_um = -0.3")).contains("width_um must be positive"));
+        assert!(parse_error(&TRIM.replace("reason = \"test width\"\n\n", "\n")).contains("reason"));
     }
 }
