@@ -175,8 +175,10 @@ def check_request(request):
             raise RequestError(f"{where}.kind: {json.dumps(device['kind'])} is neither nmos nor pmos")
         for key in ("gate", "drain", "source"):
             check_name(device[key], f"{where}.{key}")
-        if device["gate"] not in inputs:
-            raise RequestError(f"{where}.gate: {device['gate']} is not an input")
+        diffusion = {other[key] for other in devices if isinstance(other, dict) for key in ("drain", "source")}
+        internal = device["gate"] in diffusion and device["gate"] not in ports + list(supplies.values())
+        if device["gate"] not in inputs and not internal:
+            raise RequestError(f"{where}.gate: {device['gate']} is neither an input nor an internal net on a drain or source")
         options = device["options"]
         if not isinstance(options, list) or not options:
             raise RequestError(f"{where}.options: expected a non-empty array of finger splits")
@@ -251,6 +253,8 @@ class Model:
         self.id = {net: i for i, net in enumerate(nets)}
         self.signals = [net for net in nets if net not in self.supplies.values()]
         self.internal = [net for net in self.signals if net not in self.inputs and net != self.output]
+        # nets with a gate contact: the inputs, and internal nets that drive a gate
+        self.gated = self.inputs + [net for net in self.internal if any(d["gate"] == net for d in self.devices)]
         for device in self.devices:
             if device["drain"] in self.inputs or device["source"] in self.inputs:
                 raise RequestError(f"device {device['name']}: an input net is on a drain or source")
@@ -371,7 +375,9 @@ class Model:
 
         # an internal node on one shared diffusion needs no contact
         for (kind, j), net in self.net_at.items():
-            single = self.any([z3.And(net == self.id[name], self.sum(count[name]) == 1) for name in self.internal])
+            single = self.any([
+                z3.And(net == self.id[name], self.sum(count[name]) == 1) for name in self.internal if name not in self.gated
+            ])
             self.contacted[kind, j] = z3.And(net != NONE, z3.Not(single))
 
     def gates(self):
@@ -381,9 +387,9 @@ class Model:
                 self.add(z3.Implies(self.at(f, c), self.gate_at[c] == self.id[f["device"]["gate"]]))
             self.add(z3.Implies(z3.Not(self.any([self.at(f, c) for f in self.fingers])), self.gate_at[c] == NONE))
 
-        # the columns of one input form one run, joined by a poly bar on the gate row
+        # the columns of one gate net form one run, joined by a poly bar on the gate row
         self.first, self.last = {}, {}
-        for name in self.inputs:
+        for name in self.gated:
             first, last = self.Int(f"{name}_first_column"), self.Int(f"{name}_last_column")
             self.add(0 <= first, first <= last, last < self.columns)
             for c in range(self.columns):
@@ -443,10 +449,10 @@ class Model:
         for name in self.signals:
             row, low, high = self.Int(f"{name}_row"), self.Int(f"{name}_low"), self.Int(f"{name}_high")
             self.add(0 <= row, row < self.rows, 0 <= low, low <= high, high < self.lanes)
-            if name in self.inputs:
+            if name in self.gated:
                 self.add(row == self.gate_row)
             # an internal node on one shared diffusion has no metal
-            if name in self.internal:
+            if name in self.internal and name not in self.gated:
                 wired = self.any([z3.And(self.contacted[key], net == self.id[name]) for key, net in self.net_at.items()])
             else:
                 wired = self.true
@@ -558,10 +564,10 @@ class Model:
                     self.vias.append((z3.And(here, metal2), j, name, [deep, row]))
             self.add(z3.Implies(z3.And(contacted, net == self.id[supply]), z3.Not(metal2)))
 
-        # gate contacts on the gate row: on a lane beside or inside the input's run of columns, or
+        # gate contacts on the gate row: on a lane beside or inside the net's run of columns, or
         # on the middle of one of its columns, where the contact's metal reaches both neighbouring lanes
         self.contact = {}
-        for name in self.inputs:
+        for name in self.gated:
             first, last = self.first[name], self.last[name]
             on_column = self.Bool(f"{name}_contact_on_column")
             position = self.Int(f"{name}_contact")

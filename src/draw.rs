@@ -226,11 +226,17 @@ fn poly(sheet: &Sheet, shapes: &mut Shapes) -> Result<()> {
         shapes.add("GatPoly", grid.gate(column), Span { lo, hi }, Some(gates[0]));
     }
 
-    // each input's columns joined by a bar on the gate row, and its contact
-    for input in &cell.inputs {
+    // each gate net's columns joined by a bar on the gate row, and its contact
+    let mut gated: Vec<&String> = cell.inputs.iter().collect();
+    for finger in fingers {
+        if !gated.contains(&&finger.device.gate) {
+            gated.push(&finger.device.gate);
+        }
+    }
+    for input in gated {
         let columns: Vec<usize> = fingers.iter().filter(|f| f.device.gate == *input).map(|f| f.column).collect();
         let (Some(first), Some(last)) = (columns.iter().min(), columns.iter().max()) else {
-            bail!("{}: input {input} has no finger in the placement", cell.name);
+            bail!("{}: gate net {input} has no finger in the placement", cell.name);
         };
         let contact = placement
             .gate_contacts

@@ -130,6 +130,32 @@ def test_inverter_takes_one_column_in_three_tracks():
     assert {s["net"] for s in reply["stations"]} == {"VSS", "VDD", "Y"}
 
 
+def trim_stage():
+    return request([
+        device("MN0", "nmos", "A", "Y", "VSS", [320]),
+        device("MP0", "pmos", "A", "Y", "VDD", [1240]),
+        device("MS", "nmos", "TRIM", "Y", "C", [320]),
+        device("ML", "pmos", "C", "VDD", "VDD", [1240]),
+    ], ["A", "TRIM"], columns=5)
+
+
+def test_an_internal_net_that_drives_a_gate_gets_a_contact_and_a_trunk_on_the_gate_row():
+    reply = run(trim_stage())
+    contacts = {c["net"] for c in reply["gate_contacts"]}
+    assert contacts == {"A", "TRIM", "C"}
+    trunk = next(t for t in reply["trunks"] if t["net"] == "C")
+    assert trunk["row"] == 2
+    assert {p["net"] for p in reply["pins"]} == {"A", "TRIM", "Y"}
+    assert any(s["net"] == "C" and s["contacted"] for s in reply["stations"])
+
+
+def test_a_gate_on_a_net_without_diffusion_is_refused():
+    data = trim_stage()
+    data["devices"][3]["gate"] = "D"
+    with pytest.raises(place.RequestError, match=r"devices\[3\].gate: D is neither an input nor an internal net"):
+        run(data)
+
+
 def test_series_pair_shares_its_node_in_the_one_orientation_that_allows_it():
     data = nand()
     reply = run(data)
@@ -195,7 +221,8 @@ def test_too_small_a_resource_limit_is_an_error():
     (lambda r: r.pop("rows"), "missing key 'rows'"),
     (lambda r: r.update(colour=1), "unknown key 'colour'"),
     (lambda r: r["devices"][0].update(kind="bjt"), "neither nmos nor pmos"),
-    (lambda r: r["devices"][0].update(gate="C"), "C is not an input"),
+    (lambda r: r["devices"][0].update(gate="C"), "C is neither an input nor an internal net"),
+    (lambda r: r["devices"][0].update(gate="Y"), "Y is neither an input nor an internal net"),
     (lambda r: r["devices"][0].update(options=[[333]]), "height 333 is not in heights.nmos"),
     (lambda r: r["heights"]["nmos"]["320"]["kept"].pop("1"), "expected a count for each row"),
     (lambda r: r.update(width_tracks=[3]), "one width for each"),
