@@ -63,11 +63,26 @@ several, each gets a timing group and an internal power group of its own,
 with ``when`` and ``sdf_cond``. The inverters have one arc, and each input of
 ``gs_nand2rst_1`` has one arc with the other input high.
 
+An input that gates only ``[[device]]`` entries of the cell source switches
+the output in no state and has no arc. ``TRIM`` of ``gs_dcotrim_1`` is such
+an input, so A has one arc for each TRIM state, under ``when "!TRIM"`` and
+``when "TRIM"``. Any other input that switches the output in no state stops
+the cell.
+
+Such an input is characterised in a run of its own. In each state of the
+other inputs, one transient drives it with a rising and a falling ramp at the
+slew and load of the pin capacitance, with the output held. Its pin
+capacitance is the larger over those states, because a pass switch draws a
+different gate charge with its drain high and low. Its ``rise_power`` and
+``fall_power`` are scalar energies of the input pin, one ``internal_power``
+group for each state of the other inputs under ``when``, measured as the
+arcs' energy without a load term. The Liberty pin has no timing group.
+
 Simulation
 ----------
 
-Every arc is characterised in one ngspice process, and the leakage of a cell
-at a corner in one more. Each process has its own run folder under
+Every arc is characterised in one ngspice process, the leakage of a cell at a
+corner in one more, and each input without an arc in one more. Each process has its own run folder under
 ``build/char/CORNER/CELL/``, a copy of the kit's ``.spiceinit`` and
 ``set num_threads=1``. A pool of ``GESLICE_JOBS`` workers (default: the core
 count) runs the processes, with a progress bar on a terminal.
@@ -159,8 +174,11 @@ path for each arc. Its rise and fall delays are ``cell_rise`` and
 ``cell_fall`` of the typical library at one table entry: the input slew of
 0.0966 ns and the load index nearest to four times the related input's
 capacitance. A comment above the block names the entry. An arc with several
-``when`` groups takes the slowest of them for each edge. The model is not
-written when the typical library is missing or lacks the cell.
+``when`` groups takes the slowest of them for each edge. An input without an
+arc, such as ``TRIM``, is a port of the model that its function does not
+read, with no path. The model is not written when the typical library is
+missing or lacks the cell, and ``geslice views CELL --schematic`` then writes
+the schematic alone.
 
 Skew edge check
 ---------------

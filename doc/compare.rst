@@ -24,7 +24,12 @@ gains nothing from a lighter load.
 Where the kit cell names a port differently, ``kit_pins`` in the cell source
 gives its name (``gs_nand2rst_1`` has ``RESET_B = "B"``, the kit NAND's outer
 input). The kit cell's arcs are the cell's arcs with its ports renamed, so a
-kit cell of another function fails in its decks.
+kit cell of another function fails in its decks. An input that gates only
+``[[device]]`` entries, such as ``TRIM`` of ``gs_dcotrim_1``, has no kit
+port. The cell is compared in each of its states, and the figures of an arc
+name that state, as in ``cell_rise:A when TRIM``. Each leakage state of the
+cell is compared with the kit cell's state of the same levels without that
+input.
 
 Figures
 -------
@@ -68,8 +73,9 @@ the datasheets plot.
    * - ``purpose``
      - ps
      - The figure the cell exists for: the rising delay of a HI-skew stage,
-       the falling delay of a LO-skew stage, and the delay of the input that
-       rises last in a cell with an arrival order.
+       the falling delay of a LO-skew stage, the delay of the input that
+       rises last in a cell with an arrival order, and the delay with every
+       input that gates only a ``[[device]]`` high in a trim stage.
 
 The purpose figures of ``make compare`` of 2026-12-20, cell over kit:
 

@@ -314,6 +314,18 @@ impl Cell {
         }
     }
 
+    /// Inputs that gate [[device]] entries and no device of the gate's networks, such as a trim
+    /// input. They switch the output in no state.
+    pub fn device_inputs(&self) -> Result<Vec<String>> {
+        let used = Network::parse(&self.pull_down).context("key pull_down")?.inputs();
+        Ok(self
+            .inputs
+            .iter()
+            .filter(|input| !used.contains(input) && self.devices.iter().any(|device| device.gate == **input))
+            .cloned()
+            .collect())
+    }
+
     /// The asymmetric input and its width, read from key asym.
     pub fn asymmetry(&self) -> Result<Option<(String, Q)>> {
         let Some(text) = &self.asym else {

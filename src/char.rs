@@ -82,10 +82,22 @@ pub struct Arc {
 impl Arc {
     /// The side state as a Liberty condition, such as `RESET_B&!B`.
     pub fn condition(&self) -> String {
-        let terms: Vec<String> =
-            self.side.iter().map(|(name, high)| if *high { name.clone() } else { format!("!{name}") }).collect();
-        terms.join("&")
+        condition(&self.side)
     }
+}
+
+/// Levels of inputs as a Liberty condition, such as `RESET_B&!B`.
+pub fn condition(levels: &[(String, bool)]) -> String {
+    let terms: Vec<String> = levels.iter().map(|(name, high)| if *high { name.clone() } else { format!("!{name}") }).collect();
+    terms.join("&")
+}
+
+/// Every state of the inputs other than `input`, in the order of the truth table.
+pub fn side_states(inputs: &[String], input: &str) -> Vec<Vec<(String, bool)>> {
+    let others: Vec<&String> = inputs.iter().filter(|name| *name != input).collect();
+    (0u32..(1 << others.len()))
+        .map(|row| others.iter().enumerate().map(|(bit, name)| ((*name).clone(), row >> bit & 1 == 1)).collect())
+        .collect()
 }
 
 fn output_high(function: &Network, inputs: &[String], row: u32) -> bool {
@@ -117,8 +129,10 @@ pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
             found.push(Arc { input: input.clone(), side, positive: high });
         }
     }
+    // an input that gates only [[device]] entries, such as a trim input, has a deck of its own
+    let device_inputs = cell.device_inputs()?;
     for input in &cell.inputs {
-        if !found.iter().any(|arc| arc.input == *input) {
+        if !found.iter().any(|arc| arc.input == *input) && !device_inputs.contains(input) {
             bail!("{}: input {input} switches the output in no state, so it has no arc", cell.name);
         }
     }
@@ -211,6 +225,25 @@ pub struct ArcResult {
     pub max_capacitance: f64,
 }
 
+/// An input that switches no output, in one state of the other inputs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinState {
+    pub side: Vec<(String, bool)>,
+    /// charge over swing of the input's rising and falling edge, pF
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+    /// supply energy of each input edge less leakage, pJ
+    pub rise_energy: f64,
+    pub fall_energy: f64,
+}
+
+/// An input that switches no output, such as a trim input, in every state of the other inputs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinResult {
+    pub input: String,
+    pub states: Vec<PinState>,
+}
+
 /// What `geslice char` writes for one cell at one corner.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct CellResult {
@@ -220,13 +253,17 @@ pub struct CellResult {
     /// pW, for each state in the order of `states`
     pub leakage: Vec<(String, f64)>,
     pub arcs: Vec<ArcResult>,
+    #[serde(default)]
+    pub pins: Vec<PinResult>,
 }
 
-/// One ngspice run: the leakage of every state, or one arc over the fine grid.
+/// One ngspice run: the leakage of every state, one arc over the fine grid, or an input that
+/// switches no output.
 #[derive(Debug, Clone)]
 enum Job {
     Leakage,
     Arc(Arc),
+    Pin(String),
 }
 
 struct Run<'a> {
@@ -360,6 +397,137 @@ pub fn arc_deck(cell: &Subject, corner: &Corner, netlist: &Path, arc: &Arc, slew
     }
     deck.push_str(".endc\n\n.end\n");
     deck
+}
+
+/// The deck of an input that switches no output: in each state of the other inputs, one
+/// transient with a rising and a falling ramp at the slew and load of the pin capacitance.
+/// Every state is run, because a pass switch's gate charge follows the level of its drain and
+/// source, and the Liberty takes the larger capacitance as for an input with several arcs.
+pub fn pin_deck(cell: &Subject, corner: &Corner, netlist: &Path, input: &str) -> String {
+    let title = format!("{} pin {input} in every state of the other inputs", cell.name);
+    let mut deck = deck_head(&title, cell, corner, netlist);
+    let vdd = corner.vdd;
+    let ramp = CAP_SLEW_NS * 1e-9 / RAMP_SHARE;
+    let window = window_s(CAP_SLEW_NS, CAP_LOAD_PF);
+    let start = FIRST_EDGE_NS * 1e-9;
+    let middle_time = start + window;
+    let stop = start + 2.0 * window;
+    let step = (ramp / 20.0).min(window / 400.0);
+    let _ = writeln!(
+        deck,
+        "Vin {} 0 pulse(0 {vdd} {start:e} {ramp:e} {ramp:e} {:e} {:e})",
+        node(input),
+        window - ramp,
+        4.0 * stop
+    );
+    let sides = side_states(&cell.inputs, input);
+    for (name, _) in sides.first().into_iter().flatten() {
+        let _ = writeln!(deck, "Vside_{name} {} 0 0", node(name));
+    }
+    let output = node(&cell.output);
+    let _ = writeln!(deck, "Cload {output} 0 {:e}", CAP_LOAD_PF * 1e-12);
+
+    deck.push_str("\n.control\n");
+    for (k, side) in sides.iter().enumerate() {
+        let _ = writeln!(deck, "\n* {}", if side.is_empty() { "no other inputs".to_string() } else { condition(side) });
+        for (name, high) in side {
+            let _ = writeln!(deck, "alter @vside_{}[dc] = {}", name.to_ascii_lowercase(), if *high { vdd } else { 0.0 });
+        }
+        let _ = writeln!(deck, "tran {step:e} {stop:e} 0 {step:e}");
+        for (edge, (from, to)) in [(start, middle_time), (middle_time, stop)].into_iter().enumerate() {
+            let _ = writeln!(deck, "meas tran q{edge} integ i(vin) from={from:e} to={to:e}");
+            let _ = writeln!(deck, "meas tran e{edge} integ i(vvdd) from={from:e} to={to:e}");
+            let _ = writeln!(deck, "meas tran v{edge} find v({output}) at={:e}", to - step);
+        }
+        let _ = writeln!(deck, "echo pin {k} $&q0 $&q1 $&e0 $&e1 $&v0 $&v1");
+        deck.push_str("destroy all\n");
+    }
+    deck.push_str(".endc\n\n.end\n");
+    deck
+}
+
+/// Figures of one state of a pin run, input rising then falling: input and supply charge (C),
+/// and the output at the end of each edge's window (V).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PinPoint {
+    pub input_charge: [f64; 2],
+    pub supply_charge: [f64; 2],
+    pub settled: [f64; 2],
+}
+
+/// Reads the `pin K ...` lines of a pin run, every state once.
+pub fn read_pin_points(log: &str, count: usize) -> Result<Vec<PinPoint>> {
+    let mut found: Vec<Option<PinPoint>> = vec![None; count];
+    for line in log.lines().filter(|line| line.starts_with("pin ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != 8 {
+            bail!("cannot read the line {line:?}: expected a state and 6 numbers after pin");
+        }
+        let k = fields[1].parse::<usize>().ok().filter(|k| *k < count);
+        let k = k.with_context(|| format!("the line {line:?} names no state of the {count}"))?;
+        let value: Vec<f64> = fields[2..]
+            .iter()
+            .map(|field| field.parse::<f64>().ok().filter(|value| value.is_finite()))
+            .collect::<Option<_>>()
+            .with_context(|| format!("cannot read the line {line:?}: a value is not a number"))?;
+        if found[k].is_some() {
+            bail!("state {k} was printed twice");
+        }
+        found[k] = Some(PinPoint {
+            input_charge: [value[0], value[1]],
+            supply_charge: [value[2], value[3]],
+            settled: [value[4], value[5]],
+        });
+    }
+    found.into_iter().enumerate().map(|(k, point)| point.with_context(|| format!("no figures were printed for state {k}"))).collect()
+}
+
+/// Charge over swing of an input's rising and falling edge in pF. A driver delivers charge on
+/// the rising edge, so ngspice gives it a negative current there.
+fn charge_over_swing(charge: [f64; 2], vdd: f64) -> Result<[f64; 2]> {
+    let mut out = [0.0; 2];
+    for edge in 0..2 {
+        let expected_sign = if edge == 0 { -1.0 } else { 1.0 };
+        if !(charge[edge] * expected_sign > 0.0) {
+            bail!("the input charge of the {} edge is {} C, of the wrong sign", ["rising", "falling"][edge], charge[edge]);
+        }
+        out[edge] = charge[edge].abs() / vdd * 1e12;
+    }
+    Ok(out)
+}
+
+/// The result of a pin run, with the leakage of every state (W) subtracted from the supply energy.
+fn pin_result(cell: &Cell, input: &str, corner: &Corner, points: &[PinPoint], leakage: &[f64]) -> Result<PinResult> {
+    let function = parse_function(&cell.function).with_context(|| format!("{}: key function", cell.name))?;
+    let window = window_s(CAP_SLEW_NS, CAP_LOAD_PF);
+    let vdd = corner.vdd;
+    let mut states = Vec::new();
+    for (side, point) in side_states(&cell.inputs, input).into_iter().zip(points) {
+        let row = row_of(cell, &side);
+        let rail = if output_high(&function, &cell.inputs, row) { vdd } else { 0.0 };
+        for edge in 0..2 {
+            if (point.settled[edge] - rail).abs() > SETTLED * vdd {
+                bail!(
+                    "with {} the output reached {:.4} V by the end of the {} edge's window, not within {} % of {rail} V",
+                    condition(&side),
+                    point.settled[edge],
+                    ["rising", "falling"][edge],
+                    SETTLED * 100.0
+                );
+            }
+        }
+        let [rise_capacitance, fall_capacitance] =
+            charge_over_swing(point.input_charge, vdd).with_context(|| format!("with {}", condition(&side)))?;
+        let mut high = side.clone();
+        high.push((input.to_string(), true));
+        let after = [leakage[row_of(cell, &high) as usize], leakage[row as usize]];
+        let energy = |edge: usize| (-point.supply_charge[edge] * vdd - after[edge] * window) * 1e12;
+        states.push(PinState { side, rise_capacitance, fall_capacitance, rise_energy: energy(0), fall_energy: energy(1) });
+    }
+    if states.len() != points.len() {
+        bail!("{} states were read, and {input} has {} states of the other inputs", points.len(), states.len());
+    }
+    Ok(PinResult { input: input.to_string(), states })
 }
 
 fn describe_side(arc: &Arc) -> String {
@@ -557,23 +725,15 @@ fn arc_result(arc: &Arc, corner: &Corner, points: &[Vec<Point>], leakage_after: 
     // charge over swing at one point of the grid
     let row = slews.iter().position(|&slew| slew == CAP_SLEW_NS).expect("the pin capacitance slew is on the grid");
     let column = loads.iter().position(|&load| load == CAP_LOAD_PF).expect("the pin capacitance load is on the grid");
-    let charge = points[row][column].input_charge;
-    let capacitance = |edge: usize| -> Result<f64> {
-        let value = charge[edge].abs() / corner.vdd * 1e12;
-        let expected_sign = if edge == 0 { -1.0 } else { 1.0 };
-        if !(charge[edge] * expected_sign > 0.0) {
-            bail!("the input charge of the {} edge is {} C, of the wrong sign", ["rising", "falling"][edge], charge[edge]);
-        }
-        Ok(value)
-    };
+    let [rise_capacitance, fall_capacitance] = charge_over_swing(points[row][column].input_charge, corner.vdd)?;
 
     Ok(ArcResult {
         arc: arc.clone(),
         slews_ns: rows.iter().map(|&k| slews[k]).collect(),
         loads_pf: columns.iter().map(|&k| loads[k]).collect(),
         tables: full.select(&rows, &columns),
-        rise_capacitance: capacitance(0)?,
-        fall_capacitance: capacitance(1)?,
+        rise_capacitance,
+        fall_capacitance,
         max_capacitance,
     })
 }
@@ -610,6 +770,9 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
             for (index, arc) in arcs(cell)?.into_iter().enumerate() {
                 runs.push(Run { cell, corner, job: Job::Arc(arc), folder: folder.join(format!("arc{index}")) });
             }
+            for input in cell.device_inputs()? {
+                runs.push(Run { cell, corner, folder: folder.join(format!("pin_{input}")), job: Job::Pin(input) });
+            }
         }
     }
 
@@ -623,6 +786,7 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
         let deck = match &run.job {
             Job::Leakage => leakage_deck(&Subject::of(run.cell), run.corner, &netlist),
             Job::Arc(arc) => arc_deck(&Subject::of(run.cell), run.corner, &netlist, arc, &fine(&SLEWS_NS), &fine(&LOADS_PF)),
+            Job::Pin(input) => pin_deck(&Subject::of(run.cell), run.corner, &netlist, input),
         };
         let log = run_ngspice(&run.folder, "deck.sp", &deck, &spiceinit);
         bar.inc(1);
@@ -677,12 +841,22 @@ fn collect(root: &Path, build: &Path, cell: &Cell, corner: &Corner, runs: &[(&Ru
         let leakage_after = [leakage[row_of(cell, &after_rise) as usize], leakage[row_of(cell, &after_fall) as usize]];
         arcs.push(arc_result(arc, corner, &points, leakage_after).with_context(|| deck_of(run))?);
     }
+
+    let mut pins = Vec::new();
+    for (run, log) in runs {
+        let Job::Pin(input) = &run.job else { continue };
+        let log = log.as_ref().map_err(|error| anyhow::anyhow!("{}: {error:#}", deck_of(run)))?;
+        let count = side_states(&cell.inputs, input).len();
+        let points = read_pin_points(log, count).with_context(|| deck_of(run))?;
+        pins.push(pin_result(cell, input, corner, &points, &leakage).with_context(|| deck_of(run))?);
+    }
     Ok(CellResult {
         cell: cell.name.clone(),
         corner: corner.clone(),
         netlist: relative(root, &root.join(build).join(format!("extracted/{}.spice", cell.name))),
         leakage: all_states.into_iter().zip(leakage).map(|((_, when), watts)| (when, watts * 1e12)).collect(),
         arcs,
+        pins,
     })
 }
 
@@ -725,7 +899,10 @@ pub fn load(root: &Path, build: &Path, cell: &str, corner: &str) -> Result<CellR
 /// ngspice runs, transients and operating points of a cell at one corner.
 pub fn run_counts(cell: &Cell) -> Result<(usize, usize, usize)> {
     let arcs = arcs(cell)?.len();
-    Ok((arcs + 1, arcs * fine(&SLEWS_NS).len() * fine(&LOADS_PF).len(), states(cell).len()))
+    let pins = cell.device_inputs()?;
+    let pin_transients: usize = pins.iter().map(|input| side_states(&cell.inputs, input).len()).sum();
+    let transients = arcs * fine(&SLEWS_NS).len() * fine(&LOADS_PF).len() + pin_transients;
+    Ok((arcs + 1 + pins.len(), transients, states(cell).len()))
 }
 
 #[cfg(test)]
@@ -734,6 +911,7 @@ pub mod tests {
 
     const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
     const INVERTER: &str = include_str!("../cells/gs_invhs_1.toml");
+    const TRIM: &str = include_str!("../cells/gs_dcotrim_1.toml");
 
     pub fn typical() -> Corner {
         Corner { name: "typ_1p20V_27C".into(), process: "tt".into(), vdd: 1.2, temp: 27.0 }
@@ -797,6 +975,103 @@ pub mod tests {
         let states: Vec<_> = states(&cell).into_iter().map(|(_, when)| when).collect();
         assert_eq!(states, ["!A&!RESET_B", "A&!RESET_B", "!A&RESET_B", "A&RESET_B"]);
         assert_eq!(row_of(&cell, &[("RESET_B".into(), true), ("A".into(), false)]), 2);
+    }
+
+    #[test]
+    fn trim_stage_has_an_arc_of_a_for_each_trim_state() {
+        let cell = Cell::parse(TRIM).unwrap();
+        let found = arcs(&cell).unwrap();
+        assert_eq!(
+            found,
+            [
+                Arc { input: "A".into(), side: vec![("TRIM".into(), false)], positive: false },
+                Arc { input: "A".into(), side: vec![("TRIM".into(), true)], positive: false },
+            ]
+        );
+        assert_eq!(found.iter().map(Arc::condition).collect::<Vec<_>>(), ["!TRIM", "TRIM"]);
+        assert_eq!(cell.device_inputs().unwrap(), ["TRIM"]);
+        assert_eq!(side_states(&cell.inputs, "TRIM"), [vec![("A".to_string(), false)], vec![("A".to_string(), true)]]);
+        // two arcs, TRIM's run of two transients and the leakage of four states
+        assert_eq!(run_counts(&cell).unwrap(), (4, 340, 4));
+    }
+
+    #[test]
+    fn an_input_that_switches_nothing_in_the_gate_networks_is_refused() {
+        // each input drives one device of each network, so a parsed source always switches the
+        // output with it, and the function is changed after parsing
+        let mut cell = Cell::parse(NAND).unwrap();
+        cell.function = "!A".into();
+        let error = arcs(&cell).unwrap_err();
+        assert!(format!("{error:#}").contains("input RESET_B switches the output in no state, so it has no arc"), "{error:#}");
+
+        // so is an input of the pull-down that gates a [[device]] too
+        let mut cell = Cell::parse(TRIM).unwrap();
+        cell.devices[0].gate = "A".into();
+        cell.function = "!TRIM".into();
+        assert!(cell.device_inputs().unwrap().is_empty());
+        assert!(format!("{:#}", arcs(&cell).unwrap_err()).contains("input A switches the output in no state"));
+    }
+
+    #[test]
+    fn pin_deck_runs_trim_in_each_state_of_a() {
+        let cell = Cell::parse(TRIM).unwrap();
+        let deck = pin_deck(&Subject::of(&cell), &typical(), Path::new("/x/gs_dcotrim_1.spice"), "TRIM");
+        let lines: Vec<&str> = deck.lines().collect();
+        assert_eq!(lines[0], "* gs_dcotrim_1 pin TRIM in every state of the other inputs, typ_1p20V_27C (tt 1.2 V 27 C)");
+        assert!(lines.contains(&"xdut n_A n_TRIM n_Y vdd vss gs_dcotrim_1"));
+        assert!(lines.contains(&"Vside_A n_A 0 0"));
+        assert!(lines.contains(&"Cload n_Y 0 2.34e-14"));
+        assert!(deck.contains("* !A\nalter @vside_a[dc] = 0\ntran "), "{deck}");
+        assert!(deck.contains("* A\nalter @vside_a[dc] = 1.2\ntran "), "{deck}");
+        assert_eq!(lines.iter().filter(|line| line.starts_with("tran ")).count(), 2);
+        assert!(lines.contains(&"echo pin 1 $&q0 $&q1 $&e0 $&e1 $&v0 $&v1"));
+        assert!(deck.trim_end().ends_with(".end"));
+    }
+
+    const PIN_LOG: &str = "pin 0 -4.2e-16 4.2e-16 3.8e-16 -3.8e-16 1.2 1.2\npin 1 -7.2e-16 6e-16 -1e-15 -1.2e-16 1e-07 5e-08\n";
+
+    #[test]
+    fn pin_lines_are_read_once_each() {
+        let points = read_pin_points(PIN_LOG, 2).unwrap();
+        assert_eq!(points[1].input_charge, [-7.2e-16, 6e-16]);
+        assert_eq!(points[0].settled, [1.2, 1.2]);
+
+        // a failed measure prints no line, and ngspice prints an unset value as text
+        let missing = PIN_LOG.lines().next().unwrap();
+        assert!(format!("{:#}", read_pin_points(missing, 2).unwrap_err()).contains("no figures were printed for state 1"));
+        let garbled = PIN_LOG.replacen("6e-16", "q1", 1);
+        assert!(format!("{:#}", read_pin_points(&garbled, 2).unwrap_err()).contains("not a number"));
+        let short = PIN_LOG.replacen(" 5e-08", "", 1);
+        assert!(format!("{:#}", read_pin_points(&short, 2).unwrap_err()).contains("expected a state and 6 numbers"));
+        let twice = format!("{PIN_LOG}{missing}\n");
+        assert!(format!("{:#}", read_pin_points(&twice, 2).unwrap_err()).contains("twice"));
+        assert!(read_pin_points(&PIN_LOG.replacen("pin 1", "pin 2", 1), 2).is_err());
+    }
+
+    #[test]
+    fn pin_result_gives_charge_over_swing_and_energy_less_leakage() {
+        let cell = Cell::parse(TRIM).unwrap();
+        let points = read_pin_points(PIN_LOG, 2).unwrap();
+        let leakage = [40e-12, 90e-12, 41e-12, 116e-12];
+        let result = pin_result(&cell, "TRIM", &typical(), &points, &leakage).unwrap();
+        assert_eq!(result.states[1].side, [("A".to_string(), true)]);
+        assert!((result.states[1].rise_capacitance - 6e-4).abs() < 1e-12);
+        assert!((result.states[1].fall_capacitance - 5e-4).abs() < 1e-12);
+
+        // with A high, the rising edge ends in A&TRIM and the falling one in A&!TRIM
+        let window = window_s(CAP_SLEW_NS, CAP_LOAD_PF);
+        assert!((result.states[1].rise_energy - (1.2e-15 - 116e-12 * window) * 1e12).abs() < 1e-12);
+        assert!((result.states[1].fall_energy - (0.144e-15 - 90e-12 * window) * 1e12).abs() < 1e-12);
+
+        // the output must hold its level, high with A low
+        let mut moved = points.clone();
+        moved[0].settled[1] = 1.1;
+        let error = pin_result(&cell, "TRIM", &typical(), &moved, &leakage).unwrap_err();
+        assert!(format!("{error:#}").contains("with !A the output reached 1.1000 V"), "{error:#}");
+        let mut wrong = points;
+        wrong[1].input_charge[0] = 7.2e-16;
+        let error = pin_result(&cell, "TRIM", &typical(), &wrong, &leakage).unwrap_err();
+        assert!(format!("{error:#}").contains("with A: the input charge of the rising edge"), "{error:#}");
     }
 
     #[test]

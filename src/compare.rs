@@ -55,10 +55,14 @@ pub fn kit_port(cell: &Cell, port: &str) -> String {
     cell.kit_pins.get(port).cloned().unwrap_or_else(|| port.to_string())
 }
 
-/// The kit cell as its decks see it, with the cell's arcs renamed to its ports.
+/// The kit cell as its decks see it, with the cell's arcs renamed to its ports. An input that
+/// gates only [[device]] entries, such as a trim input, has no kit port, so each arc's kit twin
+/// leaves it out of the side state.
 pub fn kit_subject(cell: &Cell, ports: Vec<String>) -> Result<(Subject, Vec<Arc>)> {
     let kit = &cell.nearest_kit_cell;
-    let inputs: Vec<String> = cell.inputs.iter().map(|input| kit_port(cell, input)).collect();
+    let device_inputs = cell.device_inputs()?;
+    let inputs: Vec<String> =
+        cell.inputs.iter().filter(|input| !device_inputs.contains(input)).map(|input| kit_port(cell, input)).collect();
     let output = kit_port(cell, &cell.output);
     for port in inputs.iter().chain([&output]).chain(["VDD".to_string(), "VSS".to_string()].iter()) {
         if !ports.contains(port) {
@@ -76,17 +80,23 @@ pub fn kit_subject(cell: &Cell, ports: Vec<String>) -> Result<(Subject, Vec<Arc>
         .into_iter()
         .map(|arc| Arc {
             input: kit_port(cell, &arc.input),
-            side: arc.side.iter().map(|(name, high)| (kit_port(cell, name), *high)).collect(),
+            side: arc
+                .side
+                .iter()
+                .filter(|(name, _)| !device_inputs.contains(name))
+                .map(|(name, high)| (kit_port(cell, name), *high))
+                .collect(),
             positive: arc.positive,
         })
         .collect();
     Ok((Subject { name: kit.clone(), ports, inputs, output }, renamed))
 }
 
-/// The figure a cell exists for, with a note: the favoured edge of a skew stage, or the delay
-/// of the input that arrives last.
+/// The figure a cell exists for, with a note: the favoured edge of a skew stage, the delay of the
+/// input that arrives last, or the delay with every input that gates only a [[device]] high.
 pub fn purpose(cell: &Cell) -> Result<Option<(String, String)>> {
-    let first = &cell.inputs[0];
+    let device_inputs = cell.device_inputs()?;
+    let first = cell.inputs.iter().find(|input| !device_inputs.contains(input)).context("every input gates only a [[device]]")?;
     Ok(match (cell.skew, &cell.arrival) {
         (Skew::Hi, _) => Some((format!("cell_rise:{first}"), "the favoured rising edge of a HI-skew stage".into())),
         (Skew::Lo, _) => Some((format!("cell_fall:{first}"), "the favoured falling edge of a LO-skew stage".into())),
@@ -95,6 +105,13 @@ pub fn purpose(cell: &Cell) -> Result<Option<(String, String)>> {
             let arc = arcs(cell)?.into_iter().find(|arc| arc.input == *last).context("the last input has no arc")?;
             let edge = if arc.positive { "cell_rise" } else { "cell_fall" };
             Some((format!("{edge}:{last}"), format!("{last} rising last")))
+        }
+        (Skew::None, None) if !device_inputs.is_empty() => {
+            let high: Vec<(String, bool)> = device_inputs.iter().map(|input| (input.clone(), true)).collect();
+            Some((
+                format!("delay:{first} when {}", char::condition(&high)),
+                format!("the slower output edge with {} high", device_inputs.join(" and ")),
+            ))
         }
         (Skew::None, None) => None,
     })
@@ -216,6 +233,17 @@ fn measure(subject: &Subject, arcs: &[Arc], corner: &Corner, netlist: &Path, fol
     Ok(Measured { arcs: measured, leakage_pw: leakage.iter().map(|watts| watts * 1e12).collect() })
 }
 
+/// The kit cell's state for a state of the cell: the same levels without the inputs that have no kit port.
+fn kit_state(cell: &Cell, device_inputs: &[String], row: usize) -> usize {
+    cell.inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, name)| !device_inputs.contains(name))
+        .enumerate()
+        .map(|(kit_bit, (bit, _))| (row >> bit & 1) << kit_bit)
+        .sum()
+}
+
 /// Delays and slews of a point by output edge, in ps: (rise delay, fall delay, rise slew, fall slew).
 fn by_edge(point: &Point, positive: bool) -> [f64; 4] {
     let (rise, fall) = if positive { (0, 1) } else { (1, 0) };
@@ -255,13 +283,16 @@ fn compare_corner(job: &Job, spiceinit: &Path, areas: ((f64, f64), (f64, f64))) 
 
     let mut sweep = Vec::new();
     let mut seen = Vec::new();
+    let device_inputs = cell.device_inputs()?;
     for (index, arc) in cell_arcs.iter().enumerate() {
-        // an input with several side states is compared in its first
-        if seen.contains(&arc.input) {
+        // an input with several side states is compared in its first, and in each state of the
+        // inputs that have no kit port, which the figure's name gives
+        let levels: Vec<(String, bool)> = arc.side.iter().filter(|(name, _)| device_inputs.contains(name)).cloned().collect();
+        if seen.contains(&(&arc.input, levels.clone())) {
             continue;
         }
-        seen.push(arc.input.clone());
-        let pin = &arc.input;
+        seen.push((&arc.input, levels.clone()));
+        let pin = &if levels.is_empty() { arc.input.clone() } else { format!("{} when {}", arc.input, char::condition(&levels)) };
         let (point, points) = &mine.arcs[index];
         let (kit_point, kit_points) = &theirs.arcs[index];
         let capacitance = |point: &Point| (point.input_charge[0].abs() + point.input_charge[1].abs()) / 2.0 / corner.vdd * 1e15;
@@ -301,7 +332,8 @@ fn compare_corner(job: &Job, spiceinit: &Path, areas: ((f64, f64), (f64, f64))) 
     }
 
     for (k, (_, when)) in char::states(cell).iter().enumerate() {
-        row(format!("leakage:{when}"), "pW", mine.leakage_pw[k], theirs.leakage_pw[k], None, String::new());
+        let kit_state = kit_state(cell, &device_inputs, k);
+        row(format!("leakage:{when}"), "pW", mine.leakage_pw[k], theirs.leakage_pw[kit_state], None, String::new());
     }
     let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64;
     row("leakage".into(), "pW", mean(&mine.leakage_pw), mean(&theirs.leakage_pw), None, "mean of the states".into());
@@ -480,6 +512,25 @@ mod tests {
         assert_eq!(purpose(&Cell::parse(&plain).unwrap()).unwrap(), None);
         let reversed = NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"A\", \"RESET_B\"]").replace("asym = \"A=3/2\"\n", "");
         assert_eq!(purpose(&Cell::parse(&reversed).unwrap()).unwrap().unwrap().0, "cell_fall:RESET_B");
+    }
+
+    #[test]
+    fn trim_stage_is_compared_with_the_inverter_in_each_trim_state() {
+        let cell = Cell::parse(include_str!("../cells/gs_dcotrim_1.toml")).unwrap();
+        let (subject, kit_arcs) = kit_subject(&cell, ports("Y A VDD VSS")).unwrap();
+        assert_eq!(subject.inputs, ["A"]);
+        let plain = Arc { input: "A".into(), side: vec![], positive: false };
+        assert_eq!(kit_arcs, [plain.clone(), plain]);
+        assert_eq!(
+            purpose(&cell).unwrap().unwrap(),
+            ("delay:A when TRIM".to_string(), "the slower output edge with TRIM high".to_string())
+        );
+
+        // the cell's states !A&!TRIM, A&!TRIM, !A&TRIM and A&TRIM against the inverter's !A and A
+        let device_inputs = cell.device_inputs().unwrap();
+        assert_eq!((0..4).map(|row| kit_state(&cell, &device_inputs, row)).collect::<Vec<_>>(), [0, 1, 0, 1]);
+        let error = kit_subject(&cell, ports("Y A TRIM VDD VSS")).unwrap_err();
+        assert!(format!("{error:#}").contains("has the ports Y A TRIM VDD VSS"), "{error:#}");
     }
 
     #[test]

@@ -133,6 +133,8 @@ enum Edge {
 #[derive(Debug, Clone, PartialEq)]
 struct Curve {
     input: usize,
+    /// the state of inputs that the kit cell lacks, such as TRIM
+    when: Option<String>,
     edge: Edge,
     /// load in pF, cell and kit delay in ps
     points: Vec<(f64, f64, f64)>,
@@ -521,7 +523,11 @@ fn read_sweep(cell: &Cell, sources: &Sources) -> Result<Vec<Panel>> {
         }
         let mut panel = Panel { corner: corner.name.clone(), slew_ns: 0.0, curves: Vec::new() };
         for (k, (line, row)) in mine.iter().enumerate() {
-            let input = cell.inputs.iter().position(|input| *input == row[pin]).with_context(|| {
+            let (name, when) = match row[pin].split_once(" when ") {
+                Some((name, when)) => (name, Some(when.to_string())),
+                None => (row[pin].as_str(), None),
+            };
+            let input = cell.inputs.iter().position(|input| input == name).with_context(|| {
                 format!("{} line {line}: pin {} is not an input of {}", csv.path.display(), row[pin], cell.name)
             })?;
             let output_edge = match row[edge].as_str() {
@@ -547,10 +553,10 @@ fn read_sweep(cell: &Cell, sources: &Sources) -> Result<Vec<Panel>> {
                 csv.number(*line, "cell_delay_ps", &row[cell_delay])?,
                 csv.number(*line, "kit_delay_ps", &row[kit_delay])?,
             );
-            let at = match panel.curves.iter().position(|curve| curve.input == input && curve.edge == output_edge) {
+            let at = match panel.curves.iter().position(|curve| curve.input == input && curve.when == when && curve.edge == output_edge) {
                 Some(at) => at,
                 None => {
-                    panel.curves.push(Curve { input, edge: output_edge, points: Vec::new() });
+                    panel.curves.push(Curve { input, when, edge: output_edge, points: Vec::new() });
                     panel.curves.len() - 1
                 }
             };
@@ -560,7 +566,7 @@ fn read_sweep(cell: &Cell, sources: &Sources) -> Result<Vec<Panel>> {
             }
             curve.points.push(point);
         }
-        panel.curves.sort_by_key(|curve| (curve.input, curve.edge));
+        panel.curves.sort_by_key(|curve| (curve.input, curve.when.clone(), curve.edge));
         for curve in &mut panel.curves {
             curve.points.sort_by(|a, b| a.0.total_cmp(&b.0));
         }
@@ -877,11 +883,13 @@ fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
     let load_axis = Axis::spanning(0.0, load);
 
     // one colour for each input and edge over every panel
-    let mut keys: Vec<(usize, Edge)> =
-        panels.iter().flat_map(|panel| &panel.curves).map(|curve| (curve.input, curve.edge)).collect();
+    let mut keys: Vec<(usize, Option<String>, Edge)> =
+        panels.iter().flat_map(|panel| &panel.curves).map(|curve| (curve.input, curve.when.clone(), curve.edge)).collect();
     keys.sort();
     keys.dedup();
-    let colour = |key: (usize, Edge)| COLOURS[keys.iter().position(|other| *other == key).unwrap_or(0) % COLOURS.len()];
+    let colour = |key: (usize, Option<String>, Edge)| {
+        COLOURS[keys.iter().position(|other| *other == key).unwrap_or(0) % COLOURS.len()]
+    };
 
     let width = LEFT + panels.len() as f64 * PANEL_WIDTH + panels.len().saturating_sub(1) as f64 * GAP + 20.0;
     let per_row = ((width - LEFT) / LEGEND_ITEM).floor().max(1.0) as usize;
@@ -953,7 +961,7 @@ fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
 
         // curves, kit dashed under the cell
         for curve in &panel.curves {
-            let colour = colour((curve.input, curve.edge));
+            let colour = colour((curve.input, curve.when.clone(), curve.edge));
             let kit: Vec<String> = curve.points.iter().map(|(load, _, delay)| format!("{:.1},{:.1}", x(*load), y(*delay))).collect();
             let mine: Vec<String> = curve.points.iter().map(|(load, delay, _)| format!("{:.1},{:.1}", x(*load), y(*delay))).collect();
             let _ = writeln!(
@@ -972,7 +980,13 @@ fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
     // legend
     let mut items: Vec<(String, &str, bool)> = keys
         .iter()
-        .map(|&(input, edge)| (format!("{} to {} {}", cell.inputs[input], cell.output, edge_word(edge)), colour((input, edge)), false))
+        .map(|(input, when, edge)| {
+            let mut label = format!("{} to {} {}", cell.inputs[*input], cell.output, edge_word(*edge));
+            if let Some(when) = when {
+                let _ = write!(label, " when {}", when.replace('&', "&amp;"));
+            }
+            (label, colour((*input, when.clone(), *edge)), false)
+        })
         .collect();
     items.push((cell.name.clone(), "black", false));
     items.push((cell.nearest_kit_cell.clone(), "black", true));
@@ -1243,8 +1257,59 @@ mod tests {
         assert!(error.contains("sheet_compare.csv line 4 has 13 fields, and the header has 12"), "{error}");
     }
 
+    #[test]
+    fn trim_stage_shows_both_trim_states_and_the_trim_capacitance() {
+        use crate::liberty::{tests::trim_result, write_library, LibraryCell};
+        let cell = Cell::parse(crate::liberty::tests::TRIM).unwrap();
+        let root = std::env::temp_dir().join(format!("geslice-sheet-trim-{}", std::process::id()));
+        std::fs::create_dir_all(&root).unwrap();
+        for (corner, file) in corners().iter().zip(&FIXTURES[..3]) {
+            let mut result = trim_result();
+            result.corner = corner.clone();
+            for arc in &mut result.arcs {
+                arc.loads_pf = LOADS_PF.to_vec();
+                let tables = &mut arc.tables;
+                for table in [&mut tables.cell_rise, &mut tables.cell_fall, &mut tables.rise_transition, &mut tables.fall_transition] {
+                    *table = vec![vec![0.01, 0.02, 0.03], vec![0.04, 0.05, 0.06]];
+                }
+                tables.rise_power = tables.cell_rise.clone();
+                tables.fall_power = tables.cell_rise.clone();
+            }
+            let entry = LibraryCell { cell: &cell, area_um2: 7.2576, result: &result };
+            std::fs::write(root.join(file), write_library(corner, &[entry], "geslice lib").unwrap()).unwrap();
+        }
+        let mut compare = String::from("date,cell,kit_cell,corner,figure,unit,cell_value,kit_value,ratio,slew_ns,load_pf,note\n");
+        let mut sweep = String::from("cell,kit_cell,corner,pin,edge,slew_ns,load_pf,cell_delay_ps,kit_delay_ps\n");
+        for corner in corners() {
+            let name = &corner.name;
+            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when !TRIM,ps,50,45,1.11,0.05,0.01,\n"));
+            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when TRIM,ps,55,45,1.22,0.05,0.01,\n"));
+            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},purpose,ps,55,45,1.22,0.05,0.01,delay:A when TRIM\n"));
+            for (when, delay) in [("!TRIM", 50), ("TRIM", 55)] {
+                for edge in ["rise", "fall"] {
+                    sweep.push_str(&format!("gs_dcotrim_1,sg13g2_inv_1,{name},A when {when},{edge},0.05,0.0234,{delay},45\n"));
+                }
+            }
+        }
+        std::fs::write(root.join(FIXTURES[4]), compare).unwrap();
+        std::fs::write(root.join(FIXTURES[5]), sweep).unwrap();
+        let sheet = datasheet(&cell, &sources(&root), &SITE).unwrap();
+        std::fs::remove_dir_all(&root).unwrap();
+
+        // TRIM's capacitance is the larger of both states of A, 0.545 fF as the mean of both edges
+        assert!(sheet.rst.contains(&rows(&["``TRIM``", "input", "0.545", "0.545", "0.545"])), "{}", sheet.rst);
+        for label in ["A to Y when !TRIM", "A to Y when TRIM"] {
+            assert!(sheet.rst.contains(&rows(&[label, "``cell_rise`` (ps)", "40", "50", "60"])), "{label}: {}", sheet.rst);
+        }
+        assert!(sheet.rst.contains(&rows(&["``delay:A when TRIM``", "ps", "55", "45", "1.22"])), "{}", sheet.rst);
+        for label in ["A to Y rising when !TRIM", "A to Y falling when TRIM"] {
+            assert!(sheet.svg.contains(&format!(">{label}</text>")), "{label}: {}", sheet.svg);
+        }
+        assert_eq!(sheet.svg.matches("<polyline").count(), 24, "three corners, two TRIM states, two edges, two cells");
+    }
+
     fn panel(corner: &str, points: Vec<(f64, f64, f64)>) -> Panel {
-        Panel { corner: corner.into(), slew_ns: 0.05, curves: vec![Curve { input: 0, edge: Edge::Rise, points }] }
+        Panel { corner: corner.into(), slew_ns: 0.05, curves: vec![Curve { input: 0, when: None, edge: Edge::Rise, points }] }
     }
 
     #[test]

@@ -709,9 +709,10 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let cells = cell_sources(root).unwrap();
         let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
-        assert!(names.starts_with(&["gs_invhs_1", "gs_invls_1"]), "{names:?}");
-        assert_eq!(cells[0].skew, Skew::Hi);
-        assert_eq!(cells[1].skew, Skew::Lo);
+        assert!(names.windows(2).any(|pair| pair == ["gs_invhs_1", "gs_invls_1"]), "{names:?}");
+        let skew = |name: &str| cells.iter().find(|cell| cell.name == name).unwrap().skew;
+        assert_eq!(skew("gs_invhs_1"), Skew::Hi);
+        assert_eq!(skew("gs_invls_1"), Skew::Lo);
 
         // sizes files are skipped, a garbled source is not
         let folder = std::env::temp_dir().join(format!("geslice-sources-{}", std::process::id()));

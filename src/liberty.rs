@@ -4,7 +4,7 @@ use std::fmt::Write as _;
 use anyhow::{bail, Context, Result};
 
 use crate::cell::Cell;
-use crate::char::{ArcResult, CellResult, Corner, MAX_TRANSITION_NS};
+use crate::char::{condition, ArcResult, CellResult, Corner, PinResult, MAX_TRANSITION_NS};
 
 /// A number with six significant digits and no trailing zeros.
 pub fn number(value: f64) -> String {
@@ -147,7 +147,11 @@ fn write_cell(out: &mut String, corner: &Corner, entry: &LibraryCell) -> Result<
         let _ = writeln!(out, "    pin ({input}) {{\n      direction : input;");
         let _ = writeln!(out, "      capacitance : {};", number((rise + fall) / 2.0));
         let _ = writeln!(out, "      rise_capacitance : {};\n      fall_capacitance : {};", number(rise), number(fall));
-        let _ = writeln!(out, "      max_transition : {};\n    }}", number(MAX_TRANSITION_NS));
+        let _ = writeln!(out, "      max_transition : {};", number(MAX_TRANSITION_NS));
+        if let Some(pin) = result.pins.iter().find(|pin| pin.input == *input) {
+            write_pin_power(out, pin);
+        }
+        out.push_str("    }\n");
     }
 
     let max_capacitance = result.arcs.iter().map(|arc| arc.max_capacitance).fold(f64::INFINITY, f64::min);
@@ -186,6 +190,21 @@ fn write_cell(out: &mut String, corner: &Corner, entry: &LibraryCell) -> Result<
     Ok(())
 }
 
+/// The energy of an input that switches no output, in each state of the other inputs. It was
+/// taken at one input slew, as the pin capacitance is, so the tables are scalar.
+fn write_pin_power(out: &mut String, pin: &PinResult) {
+    for state in &pin.states {
+        out.push_str("      internal_power () {\n");
+        if pin.states.len() > 1 {
+            let _ = writeln!(out, "        when : \"{}\";", condition(&state.side));
+        }
+        for (kind, value) in [("rise_power", state.rise_energy), ("fall_power", state.fall_energy)] {
+            let _ = writeln!(out, "        {kind} (scalar) {{\n          values (\"{}\");\n        }}", number(value));
+        }
+        out.push_str("      }\n");
+    }
+}
+
 fn write_condition(out: &mut String, arc: &ArcResult) {
     let sdf: Vec<String> =
         arc.arc.side.iter().map(|(name, high)| format!("{name} == 1'b{}", u8::from(*high))).collect();
@@ -193,29 +212,43 @@ fn write_condition(out: &mut String, arc: &ArcResult) {
     let _ = writeln!(out, "        sdf_cond : \"{}\";", sdf.join(" && "));
 }
 
-/// The rising and falling capacitance of an input, the larger over the arcs that switch it.
+/// The rising and falling capacitance of an input, the larger over the arcs that switch it, or
+/// over the states of its own run for an input that switches no output.
 pub fn pin_capacitance(result: &CellResult, input: &str) -> Result<(f64, f64)> {
-    let mine: Vec<&ArcResult> = result.arcs.iter().filter(|arc| arc.arc.input == input).collect();
-    if mine.is_empty() {
-        bail!("no arc switches it, so it has no measured capacitance");
+    let mut mine: Vec<(f64, f64)> = result
+        .arcs
+        .iter()
+        .filter(|arc| arc.arc.input == input)
+        .map(|arc| (arc.rise_capacitance, arc.fall_capacitance))
+        .collect();
+    for pin in result.pins.iter().filter(|pin| pin.input == input) {
+        mine.extend(pin.states.iter().map(|state| (state.rise_capacitance, state.fall_capacitance)));
     }
-    let rise = mine.iter().map(|arc| arc.rise_capacitance).fold(f64::MIN, f64::max);
-    let fall = mine.iter().map(|arc| arc.fall_capacitance).fold(f64::MIN, f64::max);
+    if mine.is_empty() {
+        bail!("no arc switches it and no pin run measured it, so it has no measured capacitance");
+    }
+    let rise = mine.iter().map(|(rise, _)| *rise).fold(f64::MIN, f64::max);
+    let fall = mine.iter().map(|(_, fall)| *fall).fold(f64::MIN, f64::max);
     Ok((rise, fall))
 }
 
 #[cfg(test)]
-mod tests {
+pub mod tests {
     use super::*;
     use crate::char::tests::typical;
-    use crate::char::{Arc, Tables};
+    use crate::char::{Arc, PinState, Tables};
 
     const NAND: &str = include_str!("../cells/gs_nand2rst_1.toml");
+    pub const TRIM: &str = include_str!("../cells/gs_dcotrim_1.toml");
 
     fn arc_result(input: &str, side: &str, rise: f64, fall: f64, max_capacitance: f64) -> ArcResult {
+        arc_at(input, (side, true), rise, fall, max_capacitance)
+    }
+
+    fn arc_at(input: &str, side: (&str, bool), rise: f64, fall: f64, max_capacitance: f64) -> ArcResult {
         let table = vec![vec![0.01, 0.02], vec![0.03, 0.04]];
         ArcResult {
-            arc: Arc { input: input.into(), side: vec![(side.into(), true)], positive: false },
+            arc: Arc { input: input.into(), side: vec![(side.0.into(), side.1)], positive: false },
             slews_ns: vec![0.0186, 0.0966],
             loads_pf: vec![0.001, 0.0234],
             tables: Tables {
@@ -239,7 +272,58 @@ mod tests {
             netlist: "build/extracted/gs_nand2rst_1.spice".into(),
             leakage: vec![("!A&!RESET_B".into(), 70.0), ("A&RESET_B".into(), 190.0)],
             arcs,
+            pins: vec![],
         }
+    }
+
+    /// The trim stage at the typical corner: A slower with TRIM high, and TRIM's run in both states of A.
+    pub fn trim_result() -> CellResult {
+        let mut slow = arc_at("A", ("TRIM", true), 0.0037, 0.0037, 0.3);
+        slow.tables.cell_rise = vec![vec![0.015, 0.025], vec![0.035, 0.045]];
+        let state = |high: bool, rise: f64, fall: f64, rise_energy: f64, fall_energy: f64| PinState {
+            side: vec![("A".into(), high)],
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            rise_energy,
+            fall_energy,
+        };
+        CellResult {
+            cell: "gs_dcotrim_1".into(),
+            corner: typical(),
+            netlist: "build/extracted/gs_dcotrim_1.spice".into(),
+            leakage: vec![("!A&!TRIM".into(), 42.0), ("A&!TRIM".into(), 90.0), ("!A&TRIM".into(), 41.0), ("A&TRIM".into(), 116.0)],
+            arcs: vec![arc_at("A", ("TRIM", false), 0.0037, 0.0037, 0.3), slow],
+            pins: vec![PinResult {
+                input: "TRIM".into(),
+                states: vec![state(false, 0.00035, 0.00036, -0.00045, 0.00045), state(true, 0.00059, 0.0005, 0.0012, 0.00017)],
+            }],
+        }
+    }
+
+    #[test]
+    fn trim_pin_has_capacitance_and_energy_and_no_timing_group() {
+        let cell = Cell::parse(TRIM).unwrap();
+        let result = trim_result();
+        let text = write_library(&typical(), &[LibraryCell { cell: &cell, area_um2: 7.2576, result: &result }], "geslice lib").unwrap();
+        let pin = text.split("    pin (TRIM) {\n").nth(1).unwrap().split("    pin (Y) {").next().unwrap();
+        // the larger of both states of A for each edge
+        assert!(pin.starts_with("      direction : input;\n      capacitance : 0.000545;\n      rise_capacitance : 0.00059;\n      fall_capacitance : 0.0005;\n"), "{pin}");
+        assert!(pin.contains("      internal_power () {\n        when : \"!A\";\n        rise_power (scalar) {\n          values (\"-0.00045\");\n        }\n        fall_power (scalar) {\n          values (\"0.00045\");\n        }\n      }\n"), "{pin}");
+        assert!(pin.contains("        when : \"A\";\n        rise_power (scalar) {\n          values (\"0.0012\");"), "{pin}");
+        assert!(!text.contains("related_pin : \"TRIM\""));
+
+        // A's timing and internal_power groups, one for each TRIM state
+        assert_eq!(text.matches("        when : \"!TRIM\";\n        sdf_cond : \"TRIM == 1'b0\";").count(), 2);
+        assert_eq!(text.matches("        when : \"TRIM\";\n        sdf_cond : \"TRIM == 1'b1\";").count(), 2);
+        assert_eq!(text.matches("related_pin : \"A\"").count(), 4);
+        assert!(text.contains("      value : 116;\n      when : \"A&TRIM\";"));
+    }
+
+    #[test]
+    fn an_input_without_arc_or_pin_run_has_no_capacitance() {
+        let mut result = trim_result();
+        result.pins.clear();
+        assert!(format!("{:#}", pin_capacitance(&result, "TRIM").unwrap_err()).contains("no pin run"));
     }
 
     #[test]

@@ -51,7 +51,12 @@ enum Step {
     /// draw a placed cell: GDS through the bridge, and LEF
     Draw { cell: String },
     /// write the schematic and the Verilog model
-    Views { cell: String },
+    Views {
+        cell: String,
+        /// write only the schematic, which needs no Liberty
+        #[arg(long)]
+        schematic: bool,
+    },
     /// size, place and draw each cell, and write its schematic
     Build { cells: Vec<String> },
     /// characterise cells from their extracted netlists at the locked corners
@@ -270,8 +275,9 @@ impl Project {
 
     fn views(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
-        let library = libcheck::Library::load(&self.build(views::TYPICAL_LIBERTY))
-            .with_context(|| format!("{}: the Verilog model takes its delays from the typical Liberty", cell.name))?;
+        let library = libcheck::Library::load(&self.build(views::TYPICAL_LIBERTY)).with_context(|| {
+            format!("{}: the Verilog model takes its delays from the typical Liberty (--schematic writes the schematic alone)", cell.name)
+        })?;
         let spice = views::write_spice(cell, &sizes, "geslice views");
         let verilog = views::write_verilog(cell, &library, "geslice views")?;
         write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &spice)?;
@@ -378,7 +384,8 @@ fn run(args: Args) -> Result<()> {
         Step::Size { cell } => project.size(&project.cell(&cell)?),
         Step::Place { cell } => project.place(&project.cell(&cell)?),
         Step::Draw { cell } => project.draw(&project.cell(&cell)?),
-        Step::Views { cell } => project.views(&project.cell(&cell)?),
+        Step::Views { cell, schematic: true } => project.schematic(&project.cell(&cell)?),
+        Step::Views { cell, schematic: false } => project.views(&project.cell(&cell)?),
         Step::Build { cells } => {
             if cells.is_empty() {
                 bail!("geslice build needs at least one cell");

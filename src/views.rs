@@ -328,6 +328,23 @@ mod tests {
     }
 
     #[test]
+    fn verilog_of_the_trim_stage_lists_trim_and_does_not_read_it() {
+        use crate::liberty::{tests::trim_result, write_library, LibraryCell};
+        let cell = Cell::parse(crate::liberty::tests::TRIM).unwrap();
+        let result = trim_result();
+        let corner = crate::char::tests::typical();
+        let text = write_library(&corner, &[LibraryCell { cell: &cell, area_um2: 7.2576, result: &result }], "geslice lib").unwrap();
+        let library = Library::parse(&text, std::path::Path::new("trim.lib")).unwrap();
+        let verilog = write_verilog(&cell, &library, "geslice views").unwrap();
+        assert!(verilog.contains("module gs_dcotrim_1 (Y, A, TRIM);\n  input A;\n  input TRIM;\n  output Y;\n\n  not (Y, A);\n"), "{verilog}");
+
+        // one path from A, the slower TRIM state for each edge, and none from TRIM
+        assert!(specify(&verilog).contains("  // A: load 0.0234 pF (C_in 0.0037 pF), slowest for each edge of 2 timing groups under when !TRIM, TRIM\n"), "{verilog}");
+        assert!(verilog.contains("  specify\n    (A => Y) = (0.045, 0.04);\n  endspecify\n"), "{verilog}");
+        assert!(!verilog.contains("(TRIM "));
+    }
+
+    #[test]
     fn nearest_load_takes_the_smaller_on_a_tie() {
         let loads = [0.25, 0.5, 0.75];
         assert_eq!([0.1, 0.374, 0.375, 0.376, 0.625, 0.626, 2.0].map(|target| nearest(&loads, target)), [0, 0, 0, 1, 1, 2, 2]);

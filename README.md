@@ -29,6 +29,7 @@ The program is `target/release/geslice` after `make`. The steps of one cell can 
     geslice char gs_invhs_1      # build/char/CORNER/gs_invhs_1.json from build/extracted/gs_invhs_1.spice
     geslice lib gs_invhs_1 ...   # build/lib/CORNER/geslice_CORNER.lib for each corner
     geslice views gs_invhs_1     # build/spice/gs_invhs_1.spice and build/verilog/gs_invhs_1.v
+    geslice views gs_invhs_1 --schematic  # build/spice/gs_invhs_1.spice alone, before a Liberty exists
     geslice template             # the row template derived from tech/rules.toml
     geslice libcheck skew LIB    # every HI-skew cell rises and every LO-skew cell falls faster at every entry of LIB
     geslice compare gs_invhs_1   # the rows of gs_invhs_1 and sg13g2_inv_1 in runs/compare.csv (doc/compare.rst)
