@@ -13,6 +13,12 @@ except ImportError as error:
 NONE = -1
 KINDS = ("nmos", "pmos")
 STRAP, PIN, STRAP_PIN, LANDING, CONTACT, COLUMN_CONTACT = "strap", "pin", "strap pin", "landing", "contact", "column contact"
+# a lane holds two vertical positions, its station and its track, each with an owner on every row
+STATION, TRACK = "station", "track"
+BOTH = (STATION, TRACK)
+POSITION = {
+    STRAP: STATION, STRAP_PIN: STATION, PIN: TRACK, LANDING: TRACK, CONTACT: TRACK, COLUMN_CONTACT: TRACK,
+}
 REQUEST_KEYS = (
     "cell", "seed", "rlimit", "rows", "gate_row", "band_rows", "supplies", "inputs", "output",
     "columns", "width_tracks", "devices", "heights", "geometry",
@@ -397,8 +403,12 @@ class Model:
             + [column < 0, column >= self.columns]
         )
 
-    def occupy(self, condition, lane, row, net):
-        self.add(z3.Implies(condition, self.owner[lane][row] == self.id[net]))
+    def occupy(self, condition, positions, lane, row, net):
+        for position in positions:
+            self.add(z3.Implies(condition, self.owner[position][lane][row] == self.id[net]))
+
+    def owner_of(self, kind, anchor, row):
+        return self.owner[POSITION[kind]][anchor][row]
 
     def extent(self, kind, anchor):
         """x span in nm of a vertical Metal1 feature, and of the gate pad under a gate contact."""
@@ -434,7 +444,10 @@ class Model:
 
     def routes(self):
         rows = range(self.rows)
-        self.owner = [[self.Int(f"metal1_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
+        self.owner = {
+            position: [[self.Int(f"metal1_{position}{l}_row{r}") for r in rows] for l in range(self.lanes)]
+            for position in BOTH
+        }
         self.metal2_owner = [[self.Int(f"metal2_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
         self.shown = {}
         self.present = {}
@@ -453,7 +466,7 @@ class Model:
             self.add(z3.Implies(z3.Not(wired), high == low))
             for l in range(self.lanes):
                 for r in rows:
-                    self.occupy(z3.And(wired, row == r, low <= l, l <= high), l, r, name)
+                    self.occupy(z3.And(wired, row == r, low <= l, l <= high), BOTH, l, r, name)
             self.trunk[name] = (row, low, high)
             self.wired[name] = wired
 
@@ -488,7 +501,7 @@ class Model:
             self.kept.append(z3.If(is_supply, kept, 0))
             for r in band:
                 covered = reach >= r if kind == "nmos" else reach <= r
-                self.occupy(z3.And(is_supply, covered), j, r, supply)
+                self.occupy(z3.And(is_supply, covered), (STATION,), j, r, supply)
                 self.show(z3.And(is_supply, covered), STRAP, j, r)
             for other in KINDS:
                 if other != kind:
@@ -534,11 +547,11 @@ class Model:
                         self.dropped.append(z3.If(here, dropped, 0))
                     self.rises.append(z3.If(here, rise, 0))
                     for r in signal:
-                        self.occupy(here, j, r, name)
+                        self.occupy(here, (STATION,), j, r, name)
                         self.show(here, STRAP, j, r)
                     for r in rows:
                         if r not in signal:
-                            self.occupy(z3.And(here, z3.Not(metal2), beyond(r)), j, r, name)
+                            self.occupy(z3.And(here, z3.Not(metal2), beyond(r)), (STATION,), j, r, name)
                             self.show(z3.And(here, z3.Not(metal2), beyond(r)), STRAP, j, r)
                         self.add(z3.Implies(z3.And(here, metal2, run(r)), self.metal2_owner[j][r] == self.id[name]))
                     self.add(z3.Implies(z3.And(here, metal2), row > edge if kind == "nmos" else row < edge))
@@ -552,8 +565,10 @@ class Model:
                     if merged_area(strap, landing) < geometry["area"]:
                         self.add(z3.Not(z3.And(here, metal2)))
                         continue
+                    self.occupy(z3.And(here, metal2), (TRACK,), j, deep, name)
                     self.show(z3.And(here, metal2), LANDING, j, deep)
                     for r in rows:
+                        self.occupy(z3.And(here, metal2, row == r), (TRACK,), j, r, name)
                         self.show(z3.And(here, metal2, row == r), LANDING, j, r)
                     self.vias.append((z3.And(here, metal2), j, name, [deep, row]))
             self.add(z3.Implies(z3.And(contacted, net == self.id[supply]), z3.Not(metal2)))
@@ -576,12 +591,13 @@ class Model:
             ))
             self.add(0 <= position, position < self.lanes, position <= self.used)
             for l in range(self.lanes):
-                self.occupy(position == l, l, self.gate_row, name)
+                self.occupy(z3.And(z3.Not(on_column), position == l), (TRACK,), l, self.gate_row, name)
+                self.occupy(z3.And(on_column, position == l), BOTH, l, self.gate_row, name)
                 self.show(z3.And(z3.Not(on_column), position == l), CONTACT, l, self.gate_row)
                 if l < self.columns:
                     self.show(z3.And(on_column, position == l), COLUMN_CONTACT, l, self.gate_row)
                 if l > 0:
-                    self.occupy(z3.And(on_column, position == l - 1), l, self.gate_row, name)
+                    self.occupy(z3.And(on_column, position == l - 1), BOTH, l, self.gate_row, name)
             self.add(on_trunk(name, position))
             self.add(z3.Implies(on_column, on_trunk(name, position + 1)))
             self.contact[name] = (on_column, position)
@@ -599,7 +615,8 @@ class Model:
                 for r in range(self.rows - 1):
                     here = z3.And(lane == l, row == r)
                     for covered in (r, r + 1):
-                        self.occupy(here, l, covered, name)
+                        self.occupy(z3.And(here, z3.Not(on_strap)), (TRACK,), l, covered, name)
+                        self.occupy(z3.And(here, on_strap), (STATION,), l, covered, name)
                         self.show(z3.And(here, z3.Not(on_strap)), PIN, l, covered)
                         self.show(z3.And(here, on_strap), STRAP_PIN, l, covered)
                         self.add(z3.Implies(z3.And(here, on_strap), self.has(STRAP, l, covered)))
@@ -646,8 +663,8 @@ class Model:
                 both = z3.And(self.present[keys[a]], self.present[keys[b]])
                 if 0 < apart < space:
                     self.add(z3.Not(both))
-                elif apart <= 0 and anchor_a != anchor_b:
-                    self.add(z3.Implies(both, self.owner[anchor_a][row_a] == self.owner[anchor_b][row_b]))
+                elif apart <= 0 and (POSITION[kind_a], anchor_a) != (POSITION[kind_b], anchor_b):
+                    self.add(z3.Implies(both, self.owner_of(*keys[a]) == self.owner_of(*keys[b])))
 
         # Gat.b between the gate pads of two inputs, and between a pad and another input's gates
         pads = [key for key in keys if key[0] in (CONTACT, COLUMN_CONTACT)]
@@ -655,12 +672,12 @@ class Model:
             for b in range(a + 1, len(pads)):
                 if gap(self.pad(*pads[a][:2]), self.pad(*pads[b][:2])) < geometry["poly_space"] and pads[a][1] != pads[b][1]:
                     both = z3.And(self.present[pads[a]], self.present[pads[b]])
-                    self.add(z3.Implies(both, self.owner[pads[a][1]][self.gate_row] == self.owner[pads[b][1]][self.gate_row]))
+                    self.add(z3.Implies(both, self.owner_of(*pads[a]) == self.owner_of(*pads[b])))
         for key in pads:
             kind, anchor, row = key
             for c, gate_span in enumerate(geometry["gates"]):
                 if gap(self.pad(kind, anchor), gate_span) < geometry["poly_space"]:
-                    other = z3.And(self.gate_at[c] != NONE, self.gate_at[c] != self.owner[anchor][row])
+                    other = z3.And(self.gate_at[c] != NONE, self.gate_at[c] != self.owner_of(kind, anchor, row))
                     self.add(z3.Not(z3.And(self.present[key], other)))
 
         # pins and landings reach past their rows: off the neighbouring rows of another pin or landing near in x
@@ -771,7 +788,7 @@ class Model:
             spans = [
                 self.extent(kind, anchor) for (kind, anchor, r), flag in self.present.items()
                 if r == row and true(flag) and low <= anchor <= high
-                and value(self.owner[anchor][row]) == self.id[name]
+                and value(self.owner_of(kind, anchor, row)) == self.id[name]
             ]
             x = [min(span[0] for span in spans), max(span[1] for span in spans)]
             trunks.append({"net": name, "row": row, "lanes": [low, high], "x": x})

@@ -306,3 +306,20 @@ def test_reply_spans_each_trunk_over_its_features_on_its_row():
         assert trunk["x"][0] < trunk["x"][1]
     for pin in reply["pins"]:
         assert pin["x"][1] - pin["x"][0] == 210
+
+
+@pytest.mark.parametrize("track,placed", [(575, True), (576, False), (1345, True), (1344, False)])
+def test_a_strap_and_another_nets_pin_share_a_lane_only_m1b_apart(track, placed):
+    # station 1 stands at 0.96 um; with its track 385 nm away, a 200 nm strap and a 210 nm pin are
+    # exactly M1.b apart, and 1 nm closer they are inside it
+    data = inverter()
+    data["geometry"]["tracks"][1] = track
+    model = place.Model(place.parse_request(json.dumps(data)))
+    strap, pin = (place.STRAP, 1, 4), (place.PIN, 1, 4)
+    model.add(model.present[strap], model.present[pin], model.owner_of(*strap) != model.owner_of(*pin))
+    if placed:
+        reply = model.solve()
+        assert {(p["net"], p["lane"]) for p in reply["pins"]} >= {("Y", 1)}
+    else:
+        with pytest.raises(place.RequestError, match="unsat"):
+            model.solve()
