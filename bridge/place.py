@@ -404,8 +404,12 @@ class Model:
         )
 
     def occupy(self, condition, positions, lane, row, net):
+        owners = []
         for position in positions:
-            self.add(z3.Implies(condition, self.owner[position][lane][row] == self.id[net]))
+            owner = self.owner[position][lane][row]
+            if not any(owner is other for other in owners):
+                owners.append(owner)
+                self.add(z3.Implies(condition, owner == self.id[net]))
 
     def owner_of(self, kind, anchor, row):
         return self.owner[POSITION[kind]][anchor][row]
@@ -444,10 +448,22 @@ class Model:
 
     def routes(self):
         rows = range(self.rows)
-        self.owner = {
-            position: [[self.Int(f"metal1_{position}{l}_row{r}") for r in rows] for l in range(self.lanes)]
-            for position in BOTH
-        }
+        # a lane keeps one owner a row where no station feature and track feature of it can stand M1.b apart
+        space = self.geometry["space"]
+        self.split = [
+            any(gap(self.extent(a, l), self.extent(b, l)) >= space
+                for a in (STRAP, STRAP_PIN) for b in (PIN, LANDING, CONTACT))
+            for l in range(self.lanes)
+        ]
+        self.owner = {STATION: [], TRACK: []}
+        for l in range(self.lanes):
+            if self.split[l]:
+                for position in BOTH:
+                    self.owner[position].append([self.Int(f"metal1_{position}{l}_row{r}") for r in rows])
+            else:
+                shared = [self.Int(f"metal1_lane{l}_row{r}") for r in rows]
+                for position in BOTH:
+                    self.owner[position].append(shared)
         self.metal2_owner = [[self.Int(f"metal2_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
         self.shown = {}
         self.present = {}
@@ -565,10 +581,12 @@ class Model:
                     if merged_area(strap, landing) < geometry["area"]:
                         self.add(z3.Not(z3.And(here, metal2)))
                         continue
-                    self.occupy(z3.And(here, metal2), (TRACK,), j, deep, name)
+                    if self.split[j]:
+                        self.occupy(z3.And(here, metal2), (TRACK,), j, deep, name)
                     self.show(z3.And(here, metal2), LANDING, j, deep)
                     for r in rows:
-                        self.occupy(z3.And(here, metal2, row == r), (TRACK,), j, r, name)
+                        if self.split[j]:
+                            self.occupy(z3.And(here, metal2, row == r), (TRACK,), j, r, name)
                         self.show(z3.And(here, metal2, row == r), LANDING, j, r)
                     self.vias.append((z3.And(here, metal2), j, name, [deep, row]))
             self.add(z3.Implies(z3.And(contacted, net == self.id[supply]), z3.Not(metal2)))
@@ -591,8 +609,9 @@ class Model:
             ))
             self.add(0 <= position, position < self.lanes, position <= self.used)
             for l in range(self.lanes):
-                self.occupy(z3.And(z3.Not(on_column), position == l), (TRACK,), l, self.gate_row, name)
-                self.occupy(z3.And(on_column, position == l), BOTH, l, self.gate_row, name)
+                self.occupy(position == l, (TRACK,), l, self.gate_row, name)
+                if self.split[l]:
+                    self.occupy(z3.And(on_column, position == l), (STATION,), l, self.gate_row, name)
                 self.show(z3.And(z3.Not(on_column), position == l), CONTACT, l, self.gate_row)
                 if l < self.columns:
                     self.show(z3.And(on_column, position == l), COLUMN_CONTACT, l, self.gate_row)
@@ -615,8 +634,11 @@ class Model:
                 for r in range(self.rows - 1):
                     here = z3.And(lane == l, row == r)
                     for covered in (r, r + 1):
-                        self.occupy(z3.And(here, z3.Not(on_strap)), (TRACK,), l, covered, name)
-                        self.occupy(z3.And(here, on_strap), (STATION,), l, covered, name)
+                        if self.split[l]:
+                            self.occupy(z3.And(here, z3.Not(on_strap)), (TRACK,), l, covered, name)
+                            self.occupy(z3.And(here, on_strap), (STATION,), l, covered, name)
+                        else:
+                            self.occupy(here, (TRACK,), l, covered, name)
                         self.show(z3.And(here, z3.Not(on_strap)), PIN, l, covered)
                         self.show(z3.And(here, on_strap), STRAP_PIN, l, covered)
                         self.add(z3.Implies(z3.And(here, on_strap), self.has(STRAP, l, covered)))
@@ -663,7 +685,7 @@ class Model:
                 both = z3.And(self.present[keys[a]], self.present[keys[b]])
                 if 0 < apart < space:
                     self.add(z3.Not(both))
-                elif apart <= 0 and (POSITION[kind_a], anchor_a) != (POSITION[kind_b], anchor_b):
+                elif apart <= 0 and self.owner_of(*keys[a]) is not self.owner_of(*keys[b]):
                     self.add(z3.Implies(both, self.owner_of(*keys[a]) == self.owner_of(*keys[b])))
 
         # Gat.b between the gate pads of two inputs, and between a pad and another input's gates

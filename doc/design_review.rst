@@ -341,11 +341,14 @@ here.
        nets with trunks in the bands (the AOI22's Y, n1, n2 and p3) found no
        free rows. Signal straps may now keep a run of their contacts, which
        placed the NOR3, but the AOI22 and NAND4 stay unsat (317.9 and 341.8 s,
-       three placements on eight cores, 2026-12-20), because a strap still
-       blocks a row for every feature, where a wire needs less room than a
-       pin. A trial model in which a strap keeps only its trunk row's contact
-       placed the AOI22 in 13 columns. Both stand in ``signoff/pending``, and
-       ``make bench`` times every test cell.
+       three placements on eight cores, 2026-12-20). A lane now has an owner
+       for its station and one for its track on each row, which changes
+       nothing before lane 14, where a strap and another net's pin first stand
+       M1.b apart. Both cells stay unsat with it (370.6 and 387.3 s,
+       2026-12-20). The rows a strap blocks would be the same for a wire as
+       for a pin in both requests. A trial model in which a strap keeps only
+       its trunk row's contact placed the AOI22 in 13 columns. Both stand in
+       ``signoff/pending``, and ``make bench`` times every test cell.
    * - R25
      - blocker for the trim stage and the flip-flop
      - A cell source was one static gate, and the bridge refused a device

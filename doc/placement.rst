@@ -53,9 +53,14 @@ Metal1 runs on six horizontal rows, y = 0.84 to 2.94 um in steps of 0.42 um.
 The rows at 0.42 and 3.36 um are left to the rails (design review R9). Row 2
 (1.68 um) is the gate row, and rows 0 to 1 and 3 to 5 lie over the nMOS and
 pMOS bands. Station j at x = 0.45 + 0.51 j um lies within 0.12 um of vertical
-track j + 1 at 0.48 (j + 1) um, so the two form lane j. Every Metal1 feature
-of the cell takes some rows of one lane, and two nets never take the same row
-of the same lane:
+track j + 1 at 0.48 (j + 1) um, so the two form lane j. A lane has two
+positions, its station and its track, and two nets never take the same row of
+the same position. Straps, and pins on their straps, take the station. Pins on
+the track, Via1 landings and gate contacts beside a gate take the track. A gate
+contact on the middle of a gate takes both positions of the lanes on both sides
+of it, and a trunk takes both positions of every lane it spans, because a
+horizontal wire crosses both. Every Metal1 feature of the cell takes some rows
+of one lane:
 
 * a signal strap over a run of neighbouring contacts of a station, on the
   rows that run comes within M1.b of, and on to its net's trunk row towards
@@ -89,7 +94,8 @@ Gat.b, M1.d and the outline room (half of M1.b), all from ``src/place.rs``. The
 model knows on which rows of which lane each feature stands, and keeps these
 rules between every two features on a row:
 
-* features of two nets are at least M1.b apart, at any width,
+* features of two nets are at least M1.b apart, at any width, also at the two
+  positions of one lane,
 * features of one net either overlap or are at least M1.b apart, because a
   narrower gap leaves a notch,
 * the gate pads of two inputs, and a pad and another input's gate, are at
@@ -98,6 +104,15 @@ rules between every two features on a row:
   one-contact station gives 0.075 to 0.083 um2 and cannot start one,
 * every feature lies half of M1.b inside the outline of the chosen width, and
   each trunk ends on features of its net on its row, which set its x.
+
+Station j lies 30 (j - 1) nm right of its track, so the two positions of a
+lane first hold features of two nets on one row on lane 14, where a strap and
+a pin are 0.39 um apart between centres and 0.185 um apart between edges. A
+gate contact beside a strap first fits on lane 15, and a landing on lane 16. On
+the lanes before, a strap and a track feature of another net on one row always
+overlap or come within M1.b, so the model gives such a lane one owner a row for
+both positions. A request of fewer than 14 columns gives the same model as
+with one owner a lane.
 
 A pin is centred on its lane's track where the placement allows, and otherwise
 on its own strap at the station. The reply gives each trunk's and pin's x in
@@ -213,11 +228,20 @@ and 40.4 s before, when the NOR3 was unsat. Each test cell has an ``rlimit`` of
 twice its count. ``make template`` places the test cells four at a time, and
 in ``make bench`` of 2026-12-20 on eight cores the build of every library and
 test cell took 159.3 s, inside the 5-minute line for placing, drawing and
-extracting every cell (``runs/ci-times.csv``). The
-AOI22 and NAND4 test cells are unsat after 317.9 and 341.8 s and stand in
-``signoff/pending``. A trial model in which a signal strap keeps only the
-contact on its trunk row placed the AOI22 in 13 columns, so what remains is
-that a strap blocks a row for every feature, where a wire needs less room than
-a pin. The exact-geometry tests in ``bridge/tests`` cover
-features one nanometre inside and outside M1.b in both orders, a landing at
-and under M1.d, and a feature past the outline.
+extracting every cell (``runs/ci-times.csv``). With two owners on the lanes
+from 14, the NOR3, whose request has 14 columns, places B's gate contact beside
+its gates instead of on one of them, at the same cost, in 88,767,649 steps,
+and its ``rlimit`` follows. The other eight placements and their step counts
+are unchanged (four placements at a time on eight cores, 2026-12-20).
+Signoff's drc, lvs, lef, pex and abutment checks pass on the six placed test
+cells. The AOI22 and NAND4 test cells stay unsat, after 370.6 s (328,686,748
+steps) and 387.3 s (324,497,667 steps) in that run, and stand in
+``signoff/pending``. Their requests hold 14 and 18 columns, so only lane 14 of
+the AOI22 and lanes 14 to 18 of the NAND4 have an owner for each position. The
+rows near a strap would be the same rows for a 0.16 um wire as for a pin, for
+every strap of both requests. A trial model in which a signal strap keeps only
+the contact on its trunk row placed the AOI22 in 13 columns. The
+exact-geometry tests in ``bridge/tests`` cover features one nanometre inside and outside M1.b in both orders, a landing at
+and under M1.d, a feature past the outline, and a strap and another net's pin
+on one lane, on either side of its station, placed at M1.b and refused one
+nanometre inside it.
