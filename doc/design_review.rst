@@ -347,8 +347,15 @@ here.
        M1.b apart. Both cells stay unsat with it (370.6 and 387.3 s,
        2026-12-20). The rows a strap blocks would be the same for a wire as
        for a pin in both requests. A trial model in which a strap keeps only
-       its trunk row's contact placed the AOI22 in 13 columns. Both stand in
-       ``signoff/pending``, and ``make bench`` times every test cell.
+       its trunk row's contact placed the AOI22 in 13 columns. Reading the
+       two requests points to the stack nodes. Every device has two or more
+       fingers, so n1 and n2 (and the NAND4's n3) lie on interleaved stations
+       whose trunks overlap in lanes. The nMOS band has two rows, every
+       contacted strap takes row 0, and the gate row holds the input trunks.
+       A Metal2 escape needs a strap of two contacts, which takes row 1 as
+       well. That reading was not confirmed by a solver run, because the
+       unsat core of the AOI22 did not shrink within 25 minutes. Both stand
+       in ``signoff/pending``, and ``make bench`` times every test cell.
    * - R25
      - blocker for the trim stage and the flip-flop
      - A cell source was one static gate, and the bridge refused a device
