@@ -32,10 +32,8 @@ figures that the deck prints as ``name = value``.
      - Passes at all three corners.
    * - ``trim_step``
      - ``trim.step_pct``
-     - none yet
-     - Waits for ``gs_dcotrim_1``.
-
-Rows without a deck stand in ``signoff/pending``.
+     - ``benches/trim.sp``
+     - Passes at all three corners.
 
 Skew bench
 ----------
@@ -216,3 +214,40 @@ sizes with both pMOS at 1.24 um.
      - 1.759
      - 1.207
      - 24.0
+
+Trim bench
+----------
+
+``benches/trim.sp`` holds two 7-stage rings of ``gs_dcotrim_1``. In the first
+every TRIM is at 0, and in the second the TRIM of one stage is at the supply.
+Each ring starts from ``.ic`` on six alternate outputs. A period is the time
+from the 6th to the 26th rising edge at half the supply on the fourth output,
+divided by 20, and ``step_pct`` is the second ring's period over the first
+ring's, minus 1, in percent. The run lasts 24 ns, which holds at least 32
+periods at the slow corner. The sizes and their trials are in the Trim stage
+sizing trials page, with the second simulation, a chain of the cell whose
+stage delays sum to each ring's period (``tests/test_trim_figures.py``).
+
+The signoff runs of 2026-12-20 (``signoff sim signoff/geslice.toml trim``) on
+the rc-extracted cell gave
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Period, every TRIM at 0 (ps)
+     - Period, one TRIM at 1 (ps)
+     - ``step_pct``
+   * - ``typ_1p20V_27C``
+     - 408.55
+     - 413.00
+     - 1.0893
+   * - ``slow_1p08V_125C``
+     - 661.80
+     - 668.33
+     - 0.98779
+   * - ``fast_1p32V_m40C``
+     - 265.45
+     - 268.61
+     - 1.1924

@@ -364,9 +364,14 @@ here.
        written.
      - Sources list ``[[stage]]`` gates, clocked gates and ``[[device]]``
        entries, each fixed width with its reason.
-     - Open. It comes with ``gs_dcotrim_1`` (``plan:cell:gs_dcotrim_1``). The
-       characteriser already writes one timing group for each side state of
-       an input under ``when`` conditions.
+     - Partly covered. ``[[device]]`` entries and ``internal`` nets are in
+       the cell source (Cell sources page), and the placement model gives an
+       internal net that drives a gate a contact and a gate-row trunk.
+       ``gs_dcotrim_1`` passes drc, lvs, lef, pex, abutment, arcs and
+       ``trim_step`` with its switch and load (signoff run of 2026-12-20).
+       ``src/cell.rs`` tests refuse an entry on an unknown net, a name used
+       twice and a width without a reason. ``[[stage]]`` gates and clocked
+       gates come with ``gs_dfrq_1`` (``plan:cell:gs_dfrq_1``).
    * - R26
      - major
      - The placement budget of 5 minutes cannot close on the probe times, and

@@ -96,5 +96,6 @@ the entry named, for example::
    neither a port nor in key internal
 
 The trim stage ``gs_dcotrim_1`` is the first cell with such entries. Its switch
-``MS`` (gate TRIM, drain Y, source C) puts the MOS load ``ML`` (gate C) onto the
-output.
+``MS`` (nMOS, 0.30 um, gate TRIM, drain Y, source C) puts the MOS load ``ML``
+(nMOS, 0.50 um, gate C, drain and source on VSS) onto the output. The widths
+and their trials are in the Trim stage sizing trials page.

@@ -11,8 +11,10 @@ over the period with every TRIM at 0, minus 1, in percent.
 
 The layout limits the choice. The cell is 2.88 um wide, which holds four gate
 columns, and the inverter and the switch take one column each. Every gate is
-0.13 um long with one finger per column, and a finger is 0.15 um to 0.96 um
-wide for an nMOS and 0.15 um to 1.24 um for a pMOS. An nMOS load needs a
+0.13 um long with one finger per column. A drawn finger is at least 0.30 um
+wide, because its diffusion must hold a contact (Cnt.a with Cnt.c on both
+sides), and at most 0.96 um for an nMOS and 1.24 um for a pMOS. The trials
+also ran narrower devices down to Act.a (0.15 um). An nMOS load needs a
 diffusion break next to the source of the switch, so it has one finger. A pMOS
 load can have two.
 
@@ -122,7 +124,36 @@ chosen at the expected wiring and checked at both bounds.
 Choice
 ------
 
-The cell takes a switch of 0.15 um and an nMOS load of 0.22 um.
+The trials favour a switch of 0.15 um and an nMOS load of 0.22 um, which read
+1.106 %, 1.009 % and 1.202 % at ``typ_1p20V_27C``, ``slow_1p08V_125C`` and
+``fast_1p32V_m40C`` at the expected wiring. Neither width holds a contact, so
+the drawn cell takes the narrowest contacted switch, 0.30 um, and the load was
+set on the rc-extracted cell with the trim bench (``signoff sim
+signoff/geslice.toml trim --corner CORNER``, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Switch / nMOS load (um)
+     - typ_1p20V_27C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - 0.30 / 0.30
+     - 0.925 %
+     - 0.839 %
+     - 1.017 %
+   * - 0.30 / 0.50
+     - 1.089 %
+     - 0.988 %
+     - 1.192 %
+
+The cell takes the switch of 0.30 um and the nMOS load of 0.50 um, a margin of
+0.49 points to the minimum and 0.81 points to the maximum. With every TRIM at 0
+the extracted ring runs at 408.6 ps, 661.8 ps and 265.5 ps. The extracted
+step lies below the schematic trial of the same switch and a 0.30 um load
+(trial 6, 1.149 % at ``typ_1p20V_27C``), because the drawn Y is a trunk across
+all four columns, whose wiring slows every stage.
 
 .. list-table::
    :header-rows: 1
@@ -140,45 +171,42 @@ The cell takes a switch of 0.15 um and an nMOS load of 0.22 um.
      - 1.24 um
      - 1
      - Y to VDD
-   * - nMOS switch, gate TRIM
-     - 0.15 um
+   * - nMOS switch ``MS``, gate TRIM
+     - 0.30 um
      - 1
      - Y to C
-   * - nMOS load, gate C
-     - 0.22 um
+   * - nMOS load ``ML``, gate C
+     - 0.50 um
      - 1
      - drain, source and bulk to VSS
 
-At the expected wiring it reads 1.106 %, 1.009 % and 1.202 % at
-``typ_1p20V_27C``, ``slow_1p08V_125C`` and ``fast_1p32V_m40C``, a margin of
-0.51 points to the minimum and 0.80 points to the maximum. Over the bounds of
-the wiring the step stays between 0.853 % and 1.339 %, and the schematic alone
-reads 0.692 % to 0.867 %.
-
-The switch is kept at the minimum width, because a wider one slows the ring
-with every TRIM at 0 and lets more of the wiring on C into the step. The nMOS
-load sits in the row of the switch, so C is a short wire from the source of the
-switch to the next gate column, whereas a pMOS load would take C across to the
-other row. The pMOS load of 0.15 um reads within 0.01 points of the nMOS load of
-the same width at the expected wiring. The form with no load reaches 1.011 % at
-a switch of 0.50 um with the least spread between corners, but it slows the
-ring with every TRIM at 0 by 4.7 % at the expected wiring.
+The switch is kept at the least width that the layout allows, because a wider
+one slows the ring with every TRIM at 0 and lets more of the wiring on C into
+the step. The nMOS load sits in the row of the switch, so C is a short wire
+from the source of the switch to the next gate column, whereas a pMOS load
+would take C across to the other row. The pMOS load of 0.15 um reads within
+0.01 points of the nMOS load of the same width at the expected wiring. The form
+with no load reaches 1.011 % at a switch of 0.50 um with the least spread
+between corners, but it slows the ring with every TRIM at 0 by 4.7 % at the
+expected wiring.
 
 Check of the bench
 ------------------
 
 ``tests/test_trim_figures.py`` runs the trim bench and the chain deck
-``tests/cases/trim_edges.sp`` at ``typ_1p20V_27C``. In the chain every stage of
-the ring has the input edge and the load that it has in the ring, and the sum
-of the seven stages' rise and fall delays predicts each ring's period. On the
-schematic of the chosen design the test was run on 2026-12-20 by
+``tests/cases/trim_edges.sp`` at ``typ_1p20V_27C`` on
+``build/extracted/gs_dcotrim_1.spice``, and fails while that file is missing.
+In the chain every stage of the ring has the input edge and the load that it
+has in the ring, and the sum of the seven stages' rise and fall delays predicts
+each ring's period. The two must agree within 10 %. On the rc-extracted cell
+the test was run on 2026-12-20 by
 
 .. code-block:: sh
 
    cd tests
    python3 -m pytest -q -s test_trim_figures.py
 
-with the netlist of the test pointed at that schematic, and it read:
+and it read:
 
 .. list-table::
    :header-rows: 1
@@ -189,20 +217,20 @@ with the netlist of the test pointed at that schematic, and it read:
      - Chain
      - Unit
    * - Period, every TRIM at 0
-     - 388.76
-     - 388.62
+     - 408.55
+     - 408.40
      - ps
    * - Period, one TRIM at 1
-     - 391.76
-     - 391.60
+     - 413.00
+     - 412.85
      - ps
    * - Step
-     - 0.771
-     - 0.765
+     - 1.089
+     - 1.091
      - %
 
-The trimmed stage's own rising delay grows from 26.47 ps to 27.73 ps and its
-falling delay from 28.93 ps to 28.96 ps, so its own step is 1.29 ps. The next
-stage, driven by the slower rising edge, adds 1.51 ps, and the ring's period
-moves by 3.0 ps in all. Until ``gs_dcotrim_1`` is drawn the test reads
-``build/extracted/gs_dcotrim_1.spice``, and it fails while that file is missing.
+The trimmed stage's own rise plus fall delay grows by 2.00 ps, and the ring's
+period by 4.45 ps, because the next stage is driven by the slower rising edge.
+A bench that measured half a period would miss the chain by a factor of two. On the schematic of the trial design (switch 0.15 um,
+load 0.22 um) the same test read 388.76 and 391.76 ps on the bench against
+388.62 and 391.60 ps in the chain.

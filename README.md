@@ -7,6 +7,7 @@ geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G
 | [`gs_invhs_1`](doc/cells/gs_invhs_1.rst) | HI-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 | [`gs_invls_1`](doc/cells/gs_invls_1.rst) | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 | [`gs_nand2rst_1`](doc/cells/gs_nand2rst_1.rst) | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
+| [`gs_dcotrim_1`](doc/cells/gs_dcotrim_1.rst) | DCO trim stage, Y = !A, TRIM switches a MOS load onto Y | `sg13g2_inv_1` | drawn, characterised at three corners with one A arc for each TRIM state; drc, lvs, abutment, pex, liberty, arcs and trim_step pass |
 
 Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The remaining cells of the library and the routed block are listed in `signoff/pending`.
 
@@ -46,7 +47,7 @@ The estimator (`doc/estimator.rst`) prints the figures of the lecture notes, and
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs the kit's DRC, LVS and extraction, ngspice and OpenSTA on what `make` built. `signoff/geslice.toml` signs off the library and includes the locked specification `signoff/geslice.limits.toml`. `signoff/template.toml` signs off the template test cell `gs_tmplinv_1` (tests/cases), whose devices fill both gate bands. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+The project needs the `signoff` command, which runs the kit's DRC, LVS and extraction, ngspice and OpenSTA on what `make` built. `signoff/geslice.toml` signs off the library and includes the locked specification `signoff/geslice.limits.toml`. `signoff/template.toml` signs off the test cells of the row template in `tests/cases`: `gs_tmplinv_1`, whose devices fill both gate bands, and the wider cells that the placement model has placed (`doc/placement.rst`). CI runs it with `--only drc,lvs,lef,pex,abutment`, because test cells have no Liberty. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## Requirements
 
