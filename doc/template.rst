@@ -185,38 +185,60 @@ band edges of the template at their limiting rules. It is signed off by
 Sign-off
 --------
 
-Results of ``signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment``
-and ``signoff run signoff/geslice.toml`` of 2026-12-20, as CI runs them:
+``signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment`` signs off
+the test cells, and ``signoff run signoff/geslice.toml`` the library cells.
+Both passed drc, lvs, lef, pex and abutment on every cell below in the runs of
+2026-12-20, and the library run also passed original. The areas are
+signoff's ``area_um2`` figures of those runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 30 30 20 20
 
-   * - Check
-     - ``gs_tmplinv_1``
-     - ``gs_invhs_1``
-     - ``gs_invls_1``
-   * - drc
-     - no violation
-     - no violation
-     - no violation
-   * - lvs
-     - 2 devices and 4 ports match
-     - 2 devices and 4 ports match
-     - 2 devices and 4 ports match
-   * - lef, pex
-     - pass
-     - pass
-     - pass
-   * - original
-     - not run
-     - pass
-     - pass
-   * - abutment
-     - pass, with kit cells
-     - pass (34 side-by-side junctions in 6 rows with kit cells)
-     - pass (same array)
-   * - Area
-     - 5.4432 um2
-     - 5.4432 um2
-     - 5.4432 um2
+   * - Cell
+     - Configuration
+     - Sites
+     - Area (um2)
+   * - ``gs_tmplinv_1``
+     - template
+     - 3
+     - 5.4432
+   * - ``gs_tmpnand3hs_1``
+     - template
+     - 5
+     - 9.072
+   * - ``gs_tmpnor2_1``
+     - template
+     - 6
+     - 10.886
+   * - ``gs_tmpaoi21ls_1``
+     - template
+     - 8
+     - 14.515
+   * - ``gs_tmpnand3_1``
+     - template
+     - 12
+     - 21.773
+   * - ``gs_tmpnor3_1``
+     - template
+     - 12
+     - 21.773
+   * - ``gs_invhs_1``
+     - library
+     - 3
+     - 5.4432
+   * - ``gs_invls_1``
+     - library
+     - 3
+     - 5.4432
+   * - ``gs_nand2rst_1``
+     - library
+     - 5
+     - 9.072
+   * - ``gs_dcotrim_1``
+     - library
+     - 6
+     - 10.886
+
+The AOI22 and NAND4 test cells are not placed and stand in
+``signoff/pending`` (Placement model).
