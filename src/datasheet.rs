@@ -118,6 +118,8 @@ struct Comparison {
 /// The comparison rows of one corner and the ramp and load they were taken at.
 struct CornerComparison {
     corner: String,
+    /// dates of the runs that wrote the corner's rows
+    dates: Vec<String>,
     slew_ns: f64,
     load_pf: f64,
     rows: Vec<Comparison>,
@@ -454,8 +456,8 @@ impl Csv {
 
 fn read_comparison(cell: &Cell, sources: &Sources) -> Result<Vec<CornerComparison>> {
     let csv = Csv::load(&sources.path(&sources.compare), "make compare")?;
-    let [name, kit, corner_at, figure, unit, cell_value, kit_value, ratio, slew, load, note] = csv.columns([
-        "cell", "kit_cell", "corner", "figure", "unit", "cell_value", "kit_value", "ratio", "slew_ns", "load_pf", "note",
+    let [date, name, kit, corner_at, figure, unit, cell_value, kit_value, ratio, slew, load, note] = csv.columns([
+        "date", "cell", "kit_cell", "corner", "figure", "unit", "cell_value", "kit_value", "ratio", "slew_ns", "load_pf", "note",
     ])?;
     let rows = csv.rows_of(cell, [name, kit])?;
 
@@ -465,7 +467,8 @@ fn read_comparison(cell: &Cell, sources: &Sources) -> Result<Vec<CornerCompariso
         if mine.is_empty() {
             bail!("{} has no row for {} at {}", csv.path.display(), cell.name, corner.name);
         }
-        let mut comparison = CornerComparison { corner: corner.name.clone(), slew_ns: 0.0, load_pf: 0.0, rows: Vec::new() };
+        let mut comparison =
+            CornerComparison { corner: corner.name.clone(), dates: Vec::new(), slew_ns: 0.0, load_pf: 0.0, rows: Vec::new() };
         let mut drive: Option<(f64, f64, usize)> = None;
         for (line, row) in mine {
             for at in [cell_value, kit_value, ratio] {
@@ -485,6 +488,14 @@ fn read_comparison(cell: &Cell, sources: &Sources) -> Result<Vec<CornerCompariso
                     ),
                     Some(_) => {}
                 }
+            }
+            let is_date = row[date].len() == 10
+                && row[date].char_indices().all(|(k, c)| if k == 4 || k == 7 { c == '-' } else { c.is_ascii_digit() });
+            if !is_date {
+                bail!("{} line {line}: date {:?} is not a run date such as 2026-12-20", csv.path.display(), row[date]);
+            }
+            if !comparison.dates.contains(&row[date]) {
+                comparison.dates.push(row[date].clone());
             }
             comparison.rows.push(Comparison {
                 figure: row[figure].clone(),
@@ -673,12 +684,20 @@ fn write_rst(
     let _ = write!(text, " Its nearest kit cell is ``{}``.", cell.nearest_kit_cell);
     paragraph(&mut out, &text);
     let names: Vec<String> = liberty.corners.iter().map(|figures| format!("``{}``", figures.corner.name)).collect();
+    let mut run_dates: Vec<String> = Vec::new();
+    for date in comparisons.iter().flat_map(|comparison| &comparison.dates) {
+        let text = format!("the run of {date}");
+        if !run_dates.contains(&text) {
+            run_dates.push(text);
+        }
+    }
     paragraph(
         &mut out,
         &format!(
             "The figures are read from the Liberty library of each corner ({}) and from the comparison with the kit \
-             cell.",
-            words(&names)
+             cell of {}.",
+            words(&names),
+            words(&run_dates)
         ),
     );
 
@@ -1085,6 +1104,7 @@ mod tests {
         assert!(flat.contains(&sentence(&cell.about)), "{flat}");
         assert!(flat.contains("The output follows ``Y = !(A&RESET_B)``. The cell is 5 sites of 0.48 um wide (2.4 um) and 3.78 um high, with an area of 9.072 um\\ :sup:`2`. Its nearest kit cell is ``sg13g2_nand2_1``."), "{flat}");
         assert!(!flat.contains("no LEF"));
+        assert!(flat.contains("from the comparison with the kit cell of the run of 2026-12-20."), "{flat}");
 
         // ports
         assert!(rst.contains(&rows(&["Port", "Direction", "typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"])));
@@ -1157,6 +1177,10 @@ mod tests {
     fn garbled_numbers_fail_by_file() {
         let error = failure("garbled-compare", "sheet_compare.csv", |text| text.replace(",3.21,", ",3.2l,"));
         assert!(error.contains("sheet_compare.csv line 12: cell_value \"3.2l\" is not a number"), "{error}");
+        let error = failure("undated-compare", "sheet_compare.csv", |text| {
+            text.replacen("2026-12-20,gs_nand2rst_1", ",gs_nand2rst_1", 1)
+        });
+        assert!(error.contains("sheet_compare.csv line 4: date \"\" is not a run date"), "{error}");
         let error = failure("garbled-drive", "sheet_compare.csv", |text| text.replace(",0.052,", ",0.O52,"));
         assert!(error.contains("sheet_compare.csv line 11: slew_ns \"0.O52\" is not a number"), "{error}");
         let error = failure("garbled-sweep", "sheet_sweep.csv", |text| text.replace(",362.2", ",3622x"));
@@ -1282,9 +1306,9 @@ mod tests {
         let mut sweep = String::from("cell,kit_cell,corner,pin,edge,slew_ns,load_pf,cell_delay_ps,kit_delay_ps\n");
         for corner in corners() {
             let name = &corner.name;
-            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when !TRIM,ps,50,45,1.11,0.05,0.01,\n"));
-            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when TRIM,ps,55,45,1.22,0.05,0.01,\n"));
-            compare.push_str(&format!("d,gs_dcotrim_1,sg13g2_inv_1,{name},purpose,ps,55,45,1.22,0.05,0.01,delay:A when TRIM\n"));
+            compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when !TRIM,ps,50,45,1.11,0.05,0.01,\n"));
+            compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when TRIM,ps,55,45,1.22,0.05,0.01,\n"));
+            compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},purpose,ps,55,45,1.22,0.05,0.01,delay:A when TRIM\n"));
             for (when, delay) in [("!TRIM", 50), ("TRIM", 55)] {
                 for edge in ["rise", "fall"] {
                     sweep.push_str(&format!("gs_dcotrim_1,sg13g2_inv_1,{name},A when {when},{edge},0.05,0.0234,{delay},45\n"));
