@@ -10,7 +10,15 @@ GESLICE := $(or $(CARGO_TARGET_DIR),target)/release/geslice
 PYTHON ?= python3
 export GESLICE_PYTHON := $(PYTHON)
 
-.PHONY: all library extract char lib compare libcheck template views datasheets check test signoff devices bench clean print-cells print-template-cells print-corners
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DIR := $(CURDIR)/build/block
+BLOCK_CORES ?= 4
+# The flow runs from build/block, so that nothing it writes lands in FLOW_HOME.
+BLOCK_FLOW = $(MAKE) -C $(BLOCK_DIR) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+  FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR)/results LOG_DIR=$(BLOCK_DIR)/logs \
+  OBJECTS_DIR=$(BLOCK_DIR)/objects REPORTS_DIR=$(BLOCK_DIR)/reports NUM_CORES=$(BLOCK_CORES)
+
+.PHONY: all library extract char lib block block-report compare libcheck template views datasheets check test signoff devices bench clean print-cells print-template-cells print-corners
 
 all: library lib template
 
@@ -30,6 +38,21 @@ char: extract
 lib: char
 	$(GESLICE) lib $(CELLS)
 	for cell in $(CELLS); do $(GESLICE) views $$cell || exit 1; done
+
+# the routed block, build/block/results/6_final.odb and 6_final.gds
+block: lib
+	$(PYTHON) block/check_views.py --verilog block/adpll_core.v --lef-dir build/lef --gds-dir build/gds \
+	  --lib build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib $(CELLS)
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	$(BLOCK_FLOW) finish
+
+# runs/block-timing.txt and runs/block.csv from the last make block
+block-report:
+	cd $(BLOCK_DIR) && RESULTS_DIR=$(BLOCK_DIR)/results REPORTS_DIR=$(BLOCK_DIR)/reports \
+	  GESLICE_LIB=$(CURDIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib FLOW_HOME=$(FLOW_HOME) \
+	  openroad -no_init -exit $(CURDIR)/block/timing.tcl > $(BLOCK_DIR)/logs/6_cells.log
+	$(PYTHON) block/figures.py --block-dir build/block --timing runs/block-timing.txt --figures runs/block.csv
 
 # runs/compare.csv and runs/compare-sweep.csv; CI never runs this
 compare: extract
@@ -60,11 +83,11 @@ test: $(GESLICE)
 	cargo test --release --locked
 	$(PYTHON) -m pytest -q bridge/tests tests
 
-signoff: all
+signoff: all block
 	signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
 	signoff run signoff/geslice.toml
 
-check: all test libcheck signoff
+check: all block test libcheck signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# stage times of the build, characterisation and sign-off, as CSV in $1, and the ngspice
+# stage times of the build, characterisation, routed block and sign-off, as CSV in $1, and the ngspice
 # runs of each cell and corner beside it in runs/char-runs.csv
 set -euo pipefail
 out=$1
@@ -38,6 +38,8 @@ for corner in $(make -s print-corners); do
 done
 stage lib build/target/release/geslice lib $(make -s print-cells)
 stage views sh -c 'for cell in $(make -s print-cells); do build/target/release/geslice views $cell || exit 1; done'
+# the routed block on the library just built, which signoff's routed item reads
+stage block make -o lib block BLOCK_CORES=4
 stage bridge-tests "${PYTHON:-python3}" -m pytest -q bridge/tests tests
 stage signoff-template signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment
 stage signoff signoff run signoff/geslice.toml

@@ -1,0 +1,214 @@
+Routed block
+============
+
+``block/adpll_core.v`` is a small ADPLL core that places the library's cells in
+a routed block on the ``ihp-sg13g2`` platform of OpenROAD-flow-scripts. Its
+purpose is sign-off: ``signoff run signoff/geslice.toml`` routes nothing
+itself, and its ``routed`` item checks that the block uses every row cell as
+now drawn and passes the kit's DRC and LVS.
+
+The oscillator is a ring of seven ``gs_dcotrim_1`` stages behind
+``gs_nand2rst_1``, whose ``RESET_B`` input is the enable ``en`` and whose fast
+input ``A`` takes the ring's feedback. The NAND and the seven trim stages
+invert eight times, which would latch, so one ``gs_invhs_1`` closes the ring
+with a ninth inversion. Each stage's ``TRIM`` comes from ``trim[6:0]``.
+
+Two ``sg13g2_buf_1`` buffers take the ring's output. One clocks a synchronous
+divider by 16 of four ``sg13g2_dfrbp_1`` flip-flops with XOR and AND glue, and
+the other drives a delay line of eight stages that alternate ``gs_invls_1`` and
+``gs_invhs_1``. Eight ``sg13g2_dfrbp_1`` flip-flops capture the line's outputs
+on ``ref_clk``. Every flip-flop is reset by ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``
+     - input
+     - Reference clock that captures the line.
+   * - ``rst_n``
+     - input
+     - Asynchronous reset of every flip-flop, active low.
+   * - ``en``
+     - input
+     - Runs the ring when high and holds it when low.
+   * - ``trim[6:0]``
+     - input
+     - ``TRIM`` of each trim stage, bit 0 on the stage after the NAND.
+   * - ``div_out``
+     - output
+     - Ring output divided by 16.
+   * - ``taps[7:0]``
+     - output
+     - Line outputs captured on ``ref_clk``, bit 0 after the first stage.
+
+Flow
+----
+
+.. code-block:: text
+
+   make block          # check_views.py, then the flow into build/block
+   make block-report   # runs/block-timing.txt and runs/block.csv from build/block
+
+``make block`` depends on ``make lib`` and first runs ``block/check_views.py``
+on the block's Verilog and the built views. It then runs the installed flow
+(``FLOW_HOME``) with ``block/config.mk`` to the final ODB and GDS, on four
+cores (``BLOCK_CORES``). The flow is started from ``build/block``, and its
+work, results, logs, objects and reports folders all lie under it. The final
+views are ``build/block/results/6_final.odb`` and ``6_final.gds``, which the
+``[routed]`` table of ``signoff/geslice.toml`` names. The flow's own
+``make lvs`` fails as installed and is not used.
+
+The library's LEF, GDS and typical Liberty (``typ_1p20V_27C``) are given to the
+flow as additional views. The platform reads its Liberty files from
+``ADDITIONAL_TYP_LIBS``, which is set to the same file as ``ADDITIONAL_LIBS``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORE_UTILIZATION``
+     - 55
+     - A little under the lower of the two utilisations at which a probe
+       block of the first three cells routed without violations (57 % and
+       77 %).
+   * - ``CORE_ASPECT_RATIO``, ``CORE_MARGIN``
+     - 1, 4 um
+     - The block's own power grid has no ring, so the margin only holds the
+       pins.
+   * - ``PLACE_DENSITY``
+     - 0.70
+     - Above the utilisation after synthesis, which is 64.5 % once the core
+       is snapped to rows and sites.
+   * - ``PDN_TCL``
+     - ``block/pdn.tcl``
+     - The platform's grid does not fit the core (below).
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
+     - Fill without decap cells.
+   * - ``DONT_USE_CELLS``
+     - the four library cells
+     - The resizer never picks them for glue.
+   * - ``PRE_FLOORPLAN_TCL``
+     - ``block/dont_touch.tcl``
+     - Joins the rails, then sets the ring, the line and the two tap buffers
+       dont_touch.
+
+The library's cells are instantiated by name. ``block/dont_touch.tcl`` sets
+them, the two tap buffers and the ring's and line's nets dont_touch before the
+floorplan's first timing repair, so no resizer or clock tree step resizes,
+swaps or buffers them. Because global connections skip dont_touch instances,
+the script connects ``VDD`` and ``VSS`` first. The fill cells are placed after
+routing and are connected to ``VDD`` and ``VSS`` by the ``global_connect`` of
+the flow's final report, which writes the final ODB.
+
+Power grid
+~~~~~~~~~~
+
+The platform's grid sets TopMetal1 and TopMetal2 straps 75.6 um apart from an
+offset of 13.6 um inside a ring. On this core of 38.9 um, pdngen refuses it
+(PDN-0185, insufficient width for the straps). ``block/pdn.tcl`` keeps the
+Metal1 rails of the rows and joins them with vertical TopMetal1 straps, 2.2 um
+wide and 20 um apart, two of each net, which are also the block's power pins.
+The tracks are the platform's (Metal1 at 0.48 um and Metal2 at 0.42 um pitch).
+
+Timing constraints
+~~~~~~~~~~~~~~~~~~
+
+``block/constraint.sdc`` constrains the typical corner. The ring is a
+combinational loop by design, and it is broken for timing at the NAND's ``A``
+to ``Y`` arc with ``set_disable_timing``. The ``dco`` clock is created at the
+output of the divider's tap buffer, not on the ring, because clock tree
+synthesis buffers every net downstream of a clock source and would cut into
+the ring and the line. Its period of 0.64 ns lies a little under the ring's
+period with every ``TRIM`` low. The line is launched from its own tap buffer
+by an input delay on that pin in the ``dco`` clock. The line is captured on
+``ref_clk`` (20 ns), which has no phase relation to the ring, so the two clocks
+are asynchronous groups and the line's paths are reported as unconstrained.
+``en`` and ``rst_n`` are false paths, because ``rst_n`` is released while
+``en`` holds the ring stopped.
+
+Figures
+-------
+
+The figures are from the run of 2026-12-20, ``make -o lib block
+BLOCK_CORES=4`` on the library built by ``make lib``, followed by ``make
+block-report``. The flow took 123.3 s on four cores. ``runs/block.csv`` holds
+the figures, and ``runs/block-timing.txt`` the timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Unit
+   * - Die area
+     - 2228.8
+     - um2
+   * - Core area
+     - 1322.7
+     - um2
+   * - Instance area, fill excluded
+     - 979.8
+     - um2
+   * - Utilisation
+     - 74.1
+     - %
+   * - Instances, fill excluded
+     - 53
+     -
+   * - Fill cells
+     - 103
+     -
+   * - Wire length
+     - 825
+     - um
+   * - Worst setup slack (``dco``)
+     - 0.055
+     - ns
+   * - Worst hold slack
+     - 0.195
+     - ns
+
+The utilisation rises from 64.5 % after the floorplan to 74.1 % because the
+flow adds ten port buffers, one buffer in placement and six clock tree
+buffers.
+
+The detailed router reached no violation in four iterations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Iteration
+     - Violations
+     - Wire length (um)
+   * - 0
+     - 10
+     - 818
+   * - 1
+     - 2
+     - 819
+   * - 2
+     - 1
+     - 822
+   * - 3
+     - 0
+     - 825
+
+At the routed slews and loads the Liberty arcs give a ring period of
+0.6685 ns with every ``TRIM`` low and 0.6822 ns with every ``TRIM`` high. A
+trim stage takes 57 ps to 72 ps for both edges together, the NAND 99 ps and
+the closing ``gs_invhs_1`` 131 ps. The eight line stages take 0.2372 ns when
+the first stage's output falls, each stage switching on its fast edge, and
+0.4566 ns when it rises.
+
+``signoff run signoff/geslice.toml --only routed`` passed on this run, with
+578 devices matched in LVS and no KLayout DRC violation.

@@ -9,12 +9,14 @@ geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G
 | [`gs_nand2rst_1`](doc/cells/gs_nand2rst_1.rst) | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 | [`gs_dcotrim_1`](doc/cells/gs_dcotrim_1.rst) | DCO trim stage, Y = !A, TRIM switches a MOS load onto Y | `sg13g2_inv_1` | drawn, characterised at three corners with one A arc for each TRIM state; drc, lvs, abutment, pex, liberty, arcs and trim_step pass |
 
-Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The remaining cells of the library and the routed block are listed in `signoff/pending`.
+Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The routed block that places the cells beside kit cells is described in `doc/block.rst`. The remaining cells of the library are listed in `signoff/pending`.
 
 ## Commands
 
     make          # builds the library, its Liberty and Verilog models into build/
     make lib      # extraction, characterisation at three corners, Liberty and Verilog models
+    make block    # the routed block, an ADPLL core of the cells and kit cells, into build/block
+    make block-report # runs/block-timing.txt and runs/block.csv from build/block
     make check    # unit tests, bridge tests, the skew edge check, signoff, then prints signoff/pending
     make compare  # each cell beside its nearest kit cell at three corners: runs/compare.csv
     make datasheets # doc/cells/CELL.rst and CELL.svg for each cell, from build/lib and runs/compare*.csv
@@ -58,6 +60,7 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS and extra
 | ngspice 45, Magic, Netgen, KLayout | simulation and the checks that `signoff` runs |
 | IHP SG13G2 0.3.0 in `$PDK_ROOT` | kit, with `PDK=ihp-sg13g2` for ngspice's `.spiceinit` |
 | `signoff` | sign-off |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with its OpenROAD, Yosys and KLayout | the routed block |
 
 `GESLICE_PYTHON` names the Python that runs the bridge (default `python3`). `GESLICE_JOBS` sets how many ngspice runs go at once (default: the core count). `.ci/run` installs the Python packages and fetches the crates, then runs `make` and `make check`.
 
@@ -72,5 +75,6 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS and extra
 | `lef/`, `spice/`, `verilog/`, `lib/` | committed views, copies of `build/` made by `make views` |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `block/` | the routed block: Verilog, SDC, the flow's configuration and power grid, its timing report script |
 | `tests/` | integration tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
 | `doc/` | reference manual |
