@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from spicerun import ROOT, run_folder, simulate
+from spicerun import ROOT, rst_table, run_folder, simulate
 from test_elmore_order import GESLICE, parse_elmore
 
 DECK = ROOT / "tests" / "cases" / "nand_trials.sp"
@@ -111,14 +111,7 @@ def main():
               "fast_ratio typ", "fast_ratio slow", "fast_ratio fast",
               "cap_ratio typ", "cap_ratio slow", "cap_ratio fast",
               "margin fast / cap (%)", "Y fall, A last, slow (ps)", "Y rise, A falls, slow (ps)"]
-    sizes = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
-    rule = "  ".join("=" * size for size in sizes)
-    print(rule)
-    print("  ".join(name.ljust(size) for name, size in zip(header, sizes)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(str(cell).ljust(size) for cell, size in zip(row, sizes)).rstrip())
-    print(rule)
+    print(rst_table(header, rows))
     print(f"run folders in {base}", file=sys.stderr)
 
 

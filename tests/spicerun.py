@@ -54,3 +54,12 @@ def simulate(folder, deck, names, timeout=HANG_GUARD_S):
     assert sorted(figures) == sorted(names), f"figures missing, see {folder / 'run.log'}"
     assert all(math.isfinite(value) and value > 0 for value in figures.values()), figures
     return figures
+
+
+def rst_table(header, rows):
+    """A simple reStructuredText table of the header and rows, columns as wide as their longest entry."""
+    sizes = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * size for size in sizes)
+    lines = [rule, "  ".join(name.ljust(size) for name, size in zip(header, sizes)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(size) for cell, size in zip(row, sizes)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])

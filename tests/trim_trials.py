@@ -9,7 +9,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spicerun import ROOT, run_folder, simulate
+from spicerun import ROOT, rst_table, run_folder, simulate
 
 DECK = ROOT / "tests" / "cases" / "trim_trials.sp"
 NAMES = ["period_trim0_ps", "period_trim1_ps", "step_pct"]
@@ -151,14 +151,7 @@ def main():
     header = ["trial", "load", "switch (um)", "nMOS load (um)", "pMOS load (um)", "wiring Y / C (fF)",
               "step typ (%)", "step slow (%)", "step fast (%)", "margin to min / max (%)",
               "period typ / slow (ps)"]
-    sizes = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
-    rule = "  ".join("=" * size for size in sizes)
-    print(rule)
-    print("  ".join(name.ljust(size) for name, size in zip(header, sizes)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(str(cell).ljust(size) for cell, size in zip(row, sizes)).rstrip())
-    print(rule)
+    print(rst_table(header, rows))
     print(f"run folders in {base}", file=sys.stderr)
 
 
