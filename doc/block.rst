@@ -140,7 +140,9 @@ Figures
 The figures are from the run of 2026-12-20, ``make -o lib block
 BLOCK_CORES=4`` on the library built by ``make lib``, followed by ``make
 block-report``. The flow took 123.3 s on four cores. ``runs/block.csv`` holds
-the figures, and ``runs/block-timing.txt`` the timing.
+the figures, and ``runs/block-timing.txt`` the timing. In ``make bench`` of
+2026-12-21 the same stage took 107.9 s with a peak of 588 MB
+(``runs/ci-times.csv``), inside its budget of 6 minutes.
 
 .. list-table::
    :header-rows: 1

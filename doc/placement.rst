@@ -245,3 +245,8 @@ exact-geometry tests in ``bridge/tests`` cover features one nanometre inside and
 and under M1.d, a feature past the outline, and a strap and another net's pin
 on one lane, on either side of its station, placed at M1.b and refused one
 nanometre inside it.
+
+In ``make bench`` of 2026-12-21, which places one cell at a time after the
+build, the build of every library and test cell took 152.2 s. The trim stage
+``gs_dcotrim_1`` placed in 6.2 s, and the AOI22 and NAND4 stayed unsat after
+271.2 s and 281.7 s (``runs/ci-times.csv``).
