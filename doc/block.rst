@@ -208,7 +208,11 @@ The detailed router reached no violation in four iterations.
 At the routed slews and loads the Liberty arcs give a ring period of
 0.6685 ns with every ``TRIM`` low and 0.6822 ns with every ``TRIM`` high. A
 trim stage takes 57 ps to 72 ps for both edges together, the NAND 99 ps and
-the closing ``gs_invhs_1`` 131 ps. The eight line stages take 0.2372 ns when
+the closing ``gs_invhs_1`` 131 ps. The trim bench's ring of seven stages,
+simulated with ngspice on the extracted cell, runs at 408.55 ps at
+``typ_1p20V_27C`` (Benches and specification rows, Trim bench), which is
+58.4 ps a stage for both edges, at the low end of the block's 57 ps to 72 ps,
+where the stages also drive routed wires. The eight line stages take 0.2372 ns when
 the first stage's output falls, each stage switching on its fast edge, and
 0.4566 ns when it rises.
 
