@@ -3,22 +3,17 @@
 corners and prints the table of doc/nand_trials.rst."""
 
 import argparse
-import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from spicerun import ROOT, rst_table, run_folder, simulate
+import spicerun
+from spicerun import CORNERS, ROOT, rst_table, run_folder, simulate
 from test_elmore_order import GESLICE, parse_elmore
 
 DECK = ROOT / "tests" / "cases" / "nand_trials.sp"
 NAMES = ["fast_ratio", "cap_ratio", "a_last_fall", "a_first_rise"]
-CORNERS = [
-    ("typ_1p20V_27C", "tt", 1.2, 27),
-    ("slow_1p08V_125C", "ss", 1.08, 125),
-    ("fast_1p32V_m40C", "ff", 1.32, -40),
-]
 FAST_MAX = 1.0
 CAP_MIN = 1.4
 
@@ -56,21 +51,9 @@ def estimator_widths(asym):
 
 
 def trial_deck(folder, corner, widths):
-    _, process, vdd, temp = corner
-    text = DECK.read_text().replace("../../", f"{ROOT}/")
-    replacements = [
-        (r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{process}"),
-        (r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}"),
-        (r"(?m)^\.temp \S+$", f".temp {temp}"),
-        (r"(?m)^\.param wna=.*$", ".param wna={}u wnr={}u wpa={}u wpr={}u".format(
-            widths["A", "nmos"], widths["RESET_B", "nmos"], widths["A", "pmos"], widths["RESET_B", "pmos"])),
-    ]
-    for pattern, line in replacements:
-        text, count = re.subn(pattern, line, text)
-        assert count == 1, f"{DECK.name} has no single line for {line}"
-    deck = folder / "nand_trial.sp"
-    deck.write_text(text)
-    return deck
+    sizes = ".param wna={}u wnr={}u wpa={}u wpr={}u".format(
+        widths["A", "nmos"], widths["RESET_B", "nmos"], widths["A", "pmos"], widths["RESET_B", "pmos"])
+    return spicerun.trial_deck(DECK, folder, corner, [(r"(?m)^\.param wna=.*$", sizes)], "nand_trial.sp")
 
 
 def main():

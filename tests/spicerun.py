@@ -8,6 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# the locked corners: name, model section, supply and temperature
+CORNERS = [
+    ("typ_1p20V_27C", "tt", 1.2, 27),
+    ("slow_1p08V_125C", "ss", 1.08, 125),
+    ("fast_1p32V_m40C", "ff", 1.32, -40),
+]
 TROUBLE = re.compile(r"(?im)^.*(\bfailed\b|^\s*(error|fatal)\b).*$")
 
 
@@ -63,3 +69,21 @@ def rst_table(header, rows):
     lines = [rule, "  ".join(name.ljust(size) for name, size in zip(header, sizes)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(size) for cell, size in zip(row, sizes)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
+
+
+def trial_deck(deck, folder, corner, replacements, name):
+    """Writes a schematic trial deck at a corner, each replaced line found exactly once."""
+    _, process, vdd, temp = corner
+    text = deck.read_text().replace("../../", f"{ROOT}/")
+    replacements = [
+        (r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{process}"),
+        (r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}"),
+        (r"(?m)^\.temp \S+$", f".temp {temp}"),
+        *replacements,
+    ]
+    for pattern, line in replacements:
+        text, count = re.subn(pattern, line, text)
+        assert count == 1, f"{deck.name} has no single line for {line}"
+    path = folder / name
+    path.write_text(text)
+    return path

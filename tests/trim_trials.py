@@ -3,21 +3,16 @@
 corners and prints the table of doc/trim_trials.rst."""
 
 import argparse
-import re
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spicerun import ROOT, rst_table, run_folder, simulate
+import spicerun
+from spicerun import CORNERS, ROOT, rst_table, run_folder, simulate
 
 DECK = ROOT / "tests" / "cases" / "trim_trials.sp"
 NAMES = ["period_trim0_ps", "period_trim1_ps", "step_pct"]
-CORNERS = [
-    ("typ_1p20V_27C", "tt", 1.2, 27),
-    ("slow_1p08V_125C", "ss", 1.08, 125),
-    ("fast_1p32V_m40C", "ff", 1.32, -40),
-]
 STEP_MIN = 0.5
 STEP_MAX = 2.0
 PMOS_FINGER_UM = 1.24
@@ -82,26 +77,15 @@ TRIALS = [
 
 
 def trial_deck(folder, corner, trial):
-    _, process, vdd, temp = corner
     _, switch, nmos_load, pmos_load, wire_y, wire_c = trial
-    text = DECK.read_text().replace("../../", f"{ROOT}/")
-    replacements = [
-        (r"(?m)^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{process}"),
-        (r"(?m)^\.param vdd=\S+$", f".param vdd={vdd}"),
-        (r"(?m)^\.temp \S+$", f".temp {temp}"),
-        (r"(?m)^\.param wswitch=.*$", ".param wswitch={}u wnload={}u wpload={}u cy={}f cc={}f".format(
-            switch, nmos_load or 1, pmos_load or 1, wire_y, wire_c)),
-    ]
+    sizes = ".param wswitch={}u wnload={}u wpload={}u cy={}f cc={}f".format(
+        switch, nmos_load or 1, pmos_load or 1, wire_y, wire_c)
+    replacements = [(r"(?m)^\.param wswitch=.*$", sizes)]
     if not nmos_load:
         replacements.append((r"(?m)^XMNL ", "*XMNL "))
     if not pmos_load:
         replacements.append((r"(?m)^XMPL ", "*XMPL "))
-    for pattern, line in replacements:
-        text, count = re.subn(pattern, line, text)
-        assert count == 1, f"{DECK.name} has no single line for {line}"
-    deck = folder / "trim_trial.sp"
-    deck.write_text(text)
-    return deck
+    return spicerun.trial_deck(DECK, folder, corner, replacements, "trim_trial.sp")
 
 
 def run(base, number, corner, trial):
