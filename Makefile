@@ -18,7 +18,7 @@ BLOCK_FLOW = $(MAKE) -C $(BLOCK_DIR) --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=
   FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(BLOCK_DIR) RESULTS_DIR=$(BLOCK_DIR)/results LOG_DIR=$(BLOCK_DIR)/logs \
   OBJECTS_DIR=$(BLOCK_DIR)/objects REPORTS_DIR=$(BLOCK_DIR)/reports NUM_CORES=$(BLOCK_CORES)
 
-.PHONY: all library extract char lib block block-report compare libcheck template views datasheets check test signoff devices bench clean print-cells print-template-cells print-corners
+.PHONY: all library extract char lib lib-cells block block-report compare libcheck template views datasheets check test signoff devices bench clean print-cells print-template-cells print-corners
 
 all: library lib template
 
@@ -38,6 +38,16 @@ char: extract
 lib: char
 	$(GESLICE) lib $(CELLS)
 	for cell in $(CELLS); do $(GESLICE) views $$cell || exit 1; done
+
+# The Liberty of the cells in LIB_CELLS rebuilt from their sources and merged with the last
+# characterisation of the other cells. A fault's build names the cells its patch touches, so
+# that the faults check does not repeat the whole library.
+LIB_CELLS ?= $(CELLS)
+lib-cells: $(GESLICE)
+	$(GESLICE) build $(LIB_CELLS)
+	signoff extract signoff/geslice.toml $(LIB_CELLS)
+	$(GESLICE) char $(LIB_CELLS)
+	$(GESLICE) lib $(CELLS)
 
 # the routed block, build/block/results/6_final.odb and 6_final.gds
 block: lib

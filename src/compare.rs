@@ -31,7 +31,8 @@ pub struct Row {
     pub figure: String,
     pub unit: &'static str,
     pub cell_value: f64,
-    pub kit_value: f64,
+    /// none where the kit cell has no such figure
+    pub kit_value: Option<f64>,
     pub at: Option<(f64, f64)>,
     pub note: String,
 }
@@ -92,29 +93,69 @@ pub fn kit_subject(cell: &Cell, ports: Vec<String>) -> Result<(Subject, Vec<Arc>
     Ok((Subject { name: kit.clone(), ports, inputs, output }, renamed))
 }
 
-/// The figure a cell exists for, with a note: the favoured edge of a skew stage, the delay of the
-/// input that arrives last, or the delay with every input that gates only a [[device]] high.
-pub fn purpose(cell: &Cell) -> Result<Option<(String, String)>> {
+/// The figure a cell exists for.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Purpose {
+    /// a comparison row of that figure, with a note
+    Figure(String, String),
+    /// the step of an input's delay between every input that gates only a [[device]] low and every
+    /// one high, on the output edge that moves more
+    Step { input: String, low: String, high: String },
+}
+
+/// The figure a cell exists for: the favoured edge of a skew stage, the delay of the input that
+/// arrives last, or the delay step that the inputs gating only [[device]] entries make.
+pub fn purpose(cell: &Cell) -> Result<Option<Purpose>> {
     let device_inputs = cell.device_inputs()?;
     let first = cell.inputs.iter().find(|input| !device_inputs.contains(input)).context("every input gates only a [[device]]")?;
     Ok(match (cell.skew, &cell.arrival) {
-        (Skew::Hi, _) => Some((format!("cell_rise:{first}"), "the favoured rising edge of a HI-skew stage".into())),
-        (Skew::Lo, _) => Some((format!("cell_fall:{first}"), "the favoured falling edge of a LO-skew stage".into())),
+        (Skew::Hi, _) => Some(Purpose::Figure(format!("cell_rise:{first}"), "the favoured rising edge of a HI-skew stage".into())),
+        (Skew::Lo, _) => Some(Purpose::Figure(format!("cell_fall:{first}"), "the favoured falling edge of a LO-skew stage".into())),
         (Skew::None, Some(arrival)) => {
             let last = arrival.last().context("key arrival is empty")?;
             let arc = arcs(cell)?.into_iter().find(|arc| arc.input == *last).context("the last input has no arc")?;
             let edge = if arc.positive { "cell_rise" } else { "cell_fall" };
-            Some((format!("{edge}:{last}"), format!("{last} rising last")))
+            Some(Purpose::Figure(format!("{edge}:{last}"), format!("{last} rising last")))
         }
         (Skew::None, None) if !device_inputs.is_empty() => {
-            let high: Vec<(String, bool)> = device_inputs.iter().map(|input| (input.clone(), true)).collect();
-            Some((
-                format!("delay:{first} when {}", char::condition(&high)),
-                format!("the slower output edge with {} high", device_inputs.join(" and ")),
-            ))
+            let levels = |high: bool| -> Vec<(String, bool)> { device_inputs.iter().map(|input| (input.clone(), high)).collect() };
+            Some(Purpose::Step {
+                input: first.clone(),
+                low: char::condition(&levels(false)),
+                high: char::condition(&levels(true)),
+            })
         }
         (Skew::None, None) => None,
     })
+}
+
+/// The purpose row of a cell from its other rows at one corner.
+fn purpose_row(purpose: &Purpose, rows: &[Row]) -> Result<Row> {
+    let find = |figure: &str| rows.iter().find(|row| row.figure == figure).cloned().with_context(|| format!("no figure {figure}"));
+    match purpose {
+        Purpose::Figure(figure, note) => Ok(Row { figure: "purpose".into(), note: format!("{figure}, {note}"), ..find(figure)? }),
+        Purpose::Step { input, low, high } => {
+            let step = |edge: &str| -> Result<(f64, Row)> {
+                let from = find(&format!("{edge}:{input} when {low}"))?;
+                let to = find(&format!("{edge}:{input} when {high}"))?;
+                Ok((to.cell_value - from.cell_value, from))
+            };
+            let (rise, rise_from) = step("cell_rise")?;
+            let (fall, fall_from) = step("cell_fall")?;
+            let (edge, value, from) = if rise.abs() >= fall.abs() { ("cell_rise", rise, rise_from) } else { ("cell_fall", fall, fall_from) };
+            Ok(Row {
+                figure: "purpose".into(),
+                cell_value: value,
+                kit_value: None,
+                note: format!(
+                    "{edge}:{input} when {high} minus when {low}, the step of the edge that moves more, {} % of {} ps",
+                    number(100.0 * value / from.cell_value),
+                    number(from.cell_value)
+                ),
+                ..from
+            })
+        }
+    }
 }
 
 /// Width and height of a kit cell from the kit's LEF.
@@ -272,7 +313,7 @@ fn compare_corner(job: &Job, spiceinit: &Path, areas: ((f64, f64), (f64, f64))) 
             figure,
             unit,
             cell_value,
-            kit_value,
+            kit_value: Some(kit_value),
             at,
             note,
         });
@@ -338,9 +379,9 @@ fn compare_corner(job: &Job, spiceinit: &Path, areas: ((f64, f64), (f64, f64))) 
     let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64;
     row("leakage".into(), "pW", mean(&mine.leakage_pw), mean(&theirs.leakage_pw), None, "mean of the states".into());
 
-    if let Some((figure, note)) = purpose(cell)? {
-        let found = rows.iter().find(|row| row.figure == figure).cloned().with_context(|| format!("no figure {figure}"))?;
-        rows.push(Row { figure: "purpose".into(), note: format!("{figure}, {note}"), ..found });
+    if let Some(purpose) = purpose(cell)? {
+        let found = purpose_row(&purpose, &rows)?;
+        rows.push(found);
     }
     Ok((rows, sweep))
 }
@@ -429,8 +470,8 @@ fn compare_line(row: &Row, date: &str) -> String {
         row.figure,
         row.unit,
         number(row.cell_value),
-        number(row.kit_value),
-        number(row.cell_value / row.kit_value),
+        row.kit_value.map_or(String::new(), number),
+        row.kit_value.map_or(String::new(), |kit| number(row.cell_value / kit)),
         row.note.replace(',', ";")
     )
 }
@@ -506,12 +547,15 @@ mod tests {
 
     #[test]
     fn each_cell_names_its_purpose() {
-        let purposes: Vec<_> = [HI, LO, NAND].iter().map(|source| purpose(&Cell::parse(source).unwrap()).unwrap().unwrap().0).collect();
-        assert_eq!(purposes, ["cell_rise:A", "cell_fall:A", "cell_fall:A"]);
+        let figure = |source: &str| match purpose(&Cell::parse(source).unwrap()).unwrap() {
+            Some(Purpose::Figure(figure, _)) => figure,
+            other => panic!("{other:?}"),
+        };
+        assert_eq!([HI, LO, NAND].map(figure), ["cell_rise:A", "cell_fall:A", "cell_fall:A"]);
         let plain = NAND.replace("arrival = [\"RESET_B\", \"A\"]\n", "").replace("asym = \"A=3/2\"\n", "");
         assert_eq!(purpose(&Cell::parse(&plain).unwrap()).unwrap(), None);
         let reversed = NAND.replace("arrival = [\"RESET_B\", \"A\"]", "arrival = [\"A\", \"RESET_B\"]").replace("asym = \"A=3/2\"\n", "");
-        assert_eq!(purpose(&Cell::parse(&reversed).unwrap()).unwrap().unwrap().0, "cell_fall:RESET_B");
+        assert_eq!(figure(&reversed), "cell_fall:RESET_B");
     }
 
     #[test]
@@ -523,7 +567,7 @@ mod tests {
         assert_eq!(kit_arcs, [plain.clone(), plain]);
         assert_eq!(
             purpose(&cell).unwrap().unwrap(),
-            ("delay:A when TRIM".to_string(), "the slower output edge with TRIM high".to_string())
+            Purpose::Step { input: "A".into(), low: "!TRIM".into(), high: "TRIM".into() }
         );
 
         // the cell's states !A&!TRIM, A&!TRIM, !A&TRIM and A&TRIM against the inverter's !A and A
@@ -531,6 +575,45 @@ mod tests {
         assert_eq!((0..4).map(|row| kit_state(&cell, &device_inputs, row)).collect::<Vec<_>>(), [0, 1, 0, 1]);
         let error = kit_subject(&cell, ports("Y A TRIM VDD VSS")).unwrap_err();
         assert!(format!("{error:#}").contains("has the ports Y A TRIM VDD VSS"), "{error:#}");
+    }
+
+    fn step_rows(rise: (f64, f64), fall: (f64, f64)) -> Vec<Row> {
+        let row = |figure: &str, value: f64| Row {
+            cell: "gs_dcotrim_1".into(),
+            kit_cell: "sg13g2_inv_1".into(),
+            corner: "typ_1p20V_27C".into(),
+            figure: figure.into(),
+            unit: "ps",
+            cell_value: value,
+            kit_value: Some(60.0),
+            at: Some((0.05, 0.0124)),
+            note: String::new(),
+        };
+        vec![
+            row("cell_rise:A when !TRIM", rise.0),
+            row("cell_fall:A when !TRIM", fall.0),
+            row("cell_rise:A when TRIM", rise.1),
+            row("cell_fall:A when TRIM", fall.1),
+        ]
+    }
+
+    #[test]
+    fn the_trim_purpose_is_the_step_of_the_edge_that_moves_more() {
+        let step = Purpose::Step { input: "A".into(), low: "!TRIM".into(), high: "TRIM".into() };
+        let found = purpose_row(&step, &step_rows((60.0, 63.0), (66.0, 66.2))).unwrap();
+        assert_eq!((found.figure.as_str(), found.cell_value, found.kit_value), ("purpose", 3.0, None));
+        assert!(found.note.starts_with("cell_rise:A when TRIM minus when !TRIM"), "{}", found.note);
+        assert!(found.note.ends_with("5 % of 60 ps"), "{}", found.note);
+
+        // the same edges exchanged
+        let found = purpose_row(&step, &step_rows((66.0, 66.2), (60.0, 63.0))).unwrap();
+        assert!(found.note.starts_with("cell_fall:A"), "{}", found.note);
+        assert_eq!(found.cell_value, 3.0);
+        assert_eq!(compare_line(&found, "d").split(',').skip(6).take(3).collect::<Vec<_>>(), ["3", "", ""]);
+
+        let mut missing = step_rows((60.0, 63.0), (66.0, 66.2));
+        missing.remove(3);
+        assert!(format!("{:#}", purpose_row(&step, &missing).unwrap_err()).contains("no figure cell_fall:A when TRIM"));
     }
 
     #[test]
@@ -558,7 +641,7 @@ mod tests {
             figure: "cell_rise:A".into(),
             unit: "ps",
             cell_value: 30.0,
-            kit_value: 40.0,
+            kit_value: Some(40.0),
             at: Some((0.0512, 0.0115)),
             note: "a, b".into(),
         };

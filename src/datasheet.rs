@@ -5,7 +5,8 @@ use anyhow::{bail, Context, Result};
 
 use crate::cell::Cell;
 use crate::char::Corner;
-use crate::libcheck::{LibertyCell, Library, Table};
+use crate::compare::{purpose, Purpose};
+use crate::libcheck::{LibertyCell, Library, OutputPin, Table};
 use crate::liberty::{lef_size, number};
 use crate::template::Template;
 
@@ -95,6 +96,18 @@ struct CornerFigures {
     /// pW, for each state
     leakage: Vec<f64>,
     cell_leakage: f64,
+    /// the last input's purpose edge against each earlier input's
+    order: Vec<InputOrder>,
+}
+
+/// Where on the slew index the last input's delay of one edge is the smaller, against one other input.
+#[derive(Debug, Clone, PartialEq)]
+struct InputOrder {
+    other: String,
+    /// ns, slews at which the last input is faster at every load, the other input is, or either is
+    last_faster: Vec<f64>,
+    other_faster: Vec<f64>,
+    either: Vec<f64>,
 }
 
 /// The parts of the Liberty that every corner shares.
@@ -316,8 +329,67 @@ fn corner_figures(
         bail!("no leakage_power group");
     }
     let cell_leakage = found.cell_leakage_power.context("no cell_leakage_power")?;
+    let order = input_order(cell, output)?;
 
-    Ok(CornerFigures { corner: corner.clone(), capacitance, max_capacitance, arcs: tables, leakage, cell_leakage })
+    Ok(CornerFigures { corner: corner.clone(), capacitance, max_capacitance, arcs: tables, leakage, cell_leakage, order })
+}
+
+/// The purpose edge of the input that arrives last against the same edge of each earlier input, at
+/// every index point of the last input's table.
+fn input_order(cell: &Cell, output: &OutputPin) -> Result<Vec<InputOrder>> {
+    let (Some(arrival), Some(Purpose::Figure(figure, _))) = (&cell.arrival, purpose(cell)?) else {
+        return Ok(Vec::new());
+    };
+    let Some((edge, last)) = figure.split_once(':') else {
+        bail!("purpose figure {figure} names no input");
+    };
+    let table = |input: &str| -> Result<&Table> {
+        let timing = output
+            .timing
+            .iter()
+            .find(|timing| timing.related_pin == input)
+            .with_context(|| format!("no timing group from {input}, which key arrival names"))?;
+        Ok(if edge == "cell_rise" { &timing.cell_rise } else { &timing.cell_fall })
+    };
+    let mine = table(last)?;
+    let mut order = Vec::new();
+    for other in arrival.iter().filter(|input| *input != last) {
+        let theirs = table(other)?;
+        let mut found = InputOrder { other: other.clone(), last_faster: Vec::new(), other_faster: Vec::new(), either: Vec::new() };
+        for (i, slew) in mine.index_1.iter().enumerate() {
+            let mut signs = Vec::new();
+            for (j, load) in mine.index_2.iter().enumerate() {
+                let there = interpolate(theirs, *slew, *load)
+                    .with_context(|| format!("{edge} from {other} at {} ns and {} pF", number(*slew), number(*load)))?;
+                signs.push(mine.values[i][j] < there);
+            }
+            if signs.iter().all(|faster| *faster) {
+                found.last_faster.push(*slew);
+            } else if signs.iter().all(|faster| !faster) {
+                found.other_faster.push(*slew);
+            } else {
+                found.either.push(*slew);
+            }
+        }
+        order.push(found);
+    }
+    Ok(order)
+}
+
+/// Bilinear interpolation of a table inside its index range.
+fn interpolate(table: &Table, slew: f64, load: f64) -> Result<f64> {
+    fn bracket(index: &[f64], point: f64) -> Result<(usize, f64)> {
+        let last = index.len().checked_sub(1).context("the table has an empty index")?;
+        if last == 0 || point < index[0] - 1e-12 || point > index[last] + 1e-12 {
+            bail!("{} lies outside the index {}", number(point), list(index));
+        }
+        let k = (0..last).find(|&k| point <= index[k + 1]).unwrap_or(last - 1);
+        Ok((k, (point - index[k]) / (index[k + 1] - index[k])))
+    }
+    let (i, u) = bracket(&table.index_1, slew)?;
+    let (j, v) = bracket(&table.index_2, load)?;
+    let at = |a: usize, b: usize| table.values[a][b];
+    Ok((1.0 - u) * (1.0 - v) * at(i, j) + u * (1.0 - v) * at(i + 1, j) + (1.0 - u) * v * at(i, j + 1) + u * v * at(i + 1, j + 1))
 }
 
 fn position(index: &[f64], point: f64) -> Option<usize> {
@@ -755,6 +827,13 @@ fn write_rst(
         list_table(&mut out, &format!("``{}``", figures.corner.name), &header, &rows);
     }
 
+    // input order
+    if let (Some(arrival), Some(Purpose::Figure(figure, _))) = (&cell.arrival, purpose(cell)?) {
+        if let Some(first) = liberty.corners.first().filter(|figures| !figures.order.is_empty()) {
+            write_input_order(&mut out, cell, arrival, &figure, liberty, comparisons, first)?;
+        }
+    }
+
     // leakage
     title(&mut out, "Leakage", '-');
     paragraph(&mut out, "Leakage power is given in pW for each input state, and ``cell_leakage_power`` is the mean of the states.");
@@ -773,13 +852,22 @@ fn write_rst(
 
     // comparison with the kit
     title(&mut out, &format!("Comparison with {}", cell.nearest_kit_cell), '-');
+    let purpose_text = match purpose(cell)? {
+        Some(Purpose::Step { input, low, high }) => format!(
+            " The ``purpose`` row is the figure the cell exists for, the step of the delay from {input} between \
+             ``{low}`` and ``{high}`` on the output edge that moves more, which its note names. The kit cell has no \
+             such step, so the row gives no kit value or ratio, and the cell is compared with the kit cell in each \
+             state."
+        ),
+        Some(Purpose::Figure(..)) => " The ``purpose`` row repeats the figure the cell exists for, which its note names.".to_string(),
+        None => String::new(),
+    };
     paragraph(
         &mut out,
         &format!(
             "``geslice compare`` simulates the cell and ``{}`` alike after extraction, each driven by the same ramp \
              (the kit cell's output slew at a fan-out of four) into the same load (four input capacitances of the kit \
-             cell). The ratio is the cell's value over the kit cell's. The ``purpose`` row repeats the figure the cell \
-             exists for, which its note names.",
+             cell). The ratio is the cell's value over the kit cell's.{purpose_text}",
             cell.nearest_kit_cell
         ),
     );
@@ -894,6 +982,107 @@ fn edge_word(edge: Edge) -> &'static str {
         Edge::Rise => "rising",
         Edge::Fall => "falling",
     }
+}
+
+fn slews(values: &[f64]) -> String {
+    if values.is_empty() {
+        "none".to_string()
+    } else {
+        values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
+    }
+}
+
+/// The section on the input that arrives last: in which sense it is fast, and where its purpose edge
+/// is the slower one.
+fn write_input_order(
+    out: &mut String,
+    cell: &Cell,
+    arrival: &[String],
+    figure: &str,
+    liberty: &Liberty,
+    comparisons: &[CornerComparison],
+    first: &CornerFigures,
+) -> Result<()> {
+    let (edge, last) = figure.split_once(':').context("purpose figure names no input")?;
+    let others: Vec<String> = first.order.iter().map(|order| order.other.clone()).collect();
+    let index = |input: &str| cell.inputs.iter().position(|name| name == input).context("arrival names an unknown input");
+    let last_index = index(last)?;
+    title(out, "Input order", '-');
+
+    let mut capacitances = Vec::new();
+    let mut smallest_everywhere = true;
+    for other in &others {
+        let k = index(other)?;
+        capacitances.push(format!("{} fF on {other}", number(first.capacitance[k])));
+        smallest_everywhere &= liberty.corners.iter().all(|figures| figures.capacitance[last_index] < figures.capacitance[k]);
+    }
+    let sense = if smallest_everywhere {
+        format!(
+            "{last} is the fast input in the sense of logical effort, because it has the smaller input capacitance at \
+             every corner ({} fF against {} at ``{}``) and so loads its driver less for the same drive.",
+            number(first.capacitance[last_index]),
+            words(&capacitances),
+            first.corner.name
+        )
+    } else {
+        format!(
+            "{last} has an input capacitance of {} fF against {} at ``{}``.",
+            number(first.capacitance[last_index]),
+            words(&capacitances),
+            first.corner.name
+        )
+    };
+    paragraph(
+        out,
+        &format!(
+            "The inputs arrive in the order {} (key ``arrival``), and {last}, which arrives last, is placed on the \
+             inner transistor of the stack next to {}. {sense} Its ``{edge}`` is not the smaller one at every input \
+             slew. The table gives the input slews of the Liberty index (ns) at which the ``{edge}`` of each input \
+             is the smaller at every load, and those at which the order changes with the load.",
+            words(arrival),
+            cell.output
+        ),
+    );
+    let mut header = vec!["Corner".to_string(), "Against".to_string(), format!("{last} faster")];
+    header.push("other input faster".to_string());
+    header.push("depends on the load".to_string());
+    let mut rows = Vec::new();
+    for figures in &liberty.corners {
+        for order in &figures.order {
+            rows.push(vec![
+                format!("``{}``", figures.corner.name),
+                order.other.clone(),
+                slews(&order.last_faster),
+                slews(&order.other_faster),
+                slews(&order.either),
+            ]);
+        }
+    }
+    list_table(out, "", &header, &rows);
+
+    // the same edges at the comparison's drive
+    let mut drives = Vec::new();
+    for comparison in comparisons {
+        let value = |input: &str| comparison.rows.iter().find(|row| row.figure == format!("{edge}:{input}")).map(|row| row.cell_value.clone());
+        let Some(mine) = value(last) else { continue };
+        let mut parts = vec![format!("{mine} ps from {last}")];
+        for other in &others {
+            if let Some(theirs) = value(other) {
+                parts.push(format!("{theirs} ps from {other}"));
+            }
+        }
+        drives.push(format!(
+            "{} at ``{}`` ({} ns, {} pF)",
+            words(&parts),
+            comparison.corner,
+            number(comparison.slew_ns),
+            number(comparison.load_pf)
+        ));
+    }
+    if !drives.is_empty() {
+        paragraph(out, &format!("At the drive of the comparison with the kit cell, ``{edge}`` is {}.", words(&drives)));
+    }
+    Ok(())
 }
 
 fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
@@ -1133,6 +1322,76 @@ mod tests {
         assert!(rst.contains(&rows(&["``purpose`` (cell\\_fall:A, the fast input)", "ps", "6.31", "6.32", "6.33"])), "{rst}");
         assert!(!rst.contains("9.91"), "a row of another cell");
         assert!(rst.ends_with("\n.. image:: gs_nand2rst_1.svg\n"), "{rst}");
+    }
+
+    fn delay_table(rows: &[[f64; 2]]) -> Table {
+        Table { index_1: vec![0.02, 0.1, 0.3][..rows.len()].to_vec(), index_2: vec![0.001, 0.1], values: rows.iter().map(|row| row.to_vec()).collect() }
+    }
+
+    fn nand_output(a_fall: Table, reset_fall: Table) -> OutputPin {
+        let timing = |pin: &str, fall: Table| crate::libcheck::Timing {
+            related_pin: pin.into(),
+            when: None,
+            timing_sense: Some("negative_unate".into()),
+            cell_rise: fall.clone(),
+            cell_fall: fall.clone(),
+            rise_transition: fall.clone(),
+            fall_transition: fall,
+        };
+        OutputPin {
+            name: "Y".into(),
+            function: Some("!(A&RESET_B)".into()),
+            max_capacitance: Some(0.1),
+            timing: vec![timing("A", a_fall), timing("RESET_B", reset_fall)],
+            power: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn input_order_finds_where_each_input_falls_faster() {
+        let cell = Cell::parse(NAND).unwrap();
+        let a = delay_table(&[[0.010, 0.050], [0.020, 0.060], [0.040, 0.090]]);
+        let reset = delay_table(&[[0.012, 0.055], [0.019, 0.061], [0.030, 0.080]]);
+        let order = input_order(&cell, &nand_output(a.clone(), reset.clone())).unwrap();
+        assert_eq!(
+            order,
+            [InputOrder { other: "RESET_B".into(), last_faster: vec![0.02], other_faster: vec![0.3], either: vec![0.1] }]
+        );
+
+        // the same tables exchanged
+        let order = input_order(&cell, &nand_output(reset, a)).unwrap();
+        assert_eq!((order[0].last_faster.clone(), order[0].other_faster.clone()), (vec![0.3], vec![0.02]));
+
+        // a table on another index is interpolated, and one that ends sooner fails
+        let finer = Table { index_1: vec![0.02, 0.06, 0.3], index_2: vec![0.001, 0.05, 0.1], values: vec![vec![0.02, 0.03, 0.04]; 3] };
+        assert!((interpolate(&finer, 0.1, 0.075).unwrap() - 0.035).abs() < 1e-12);
+        let short = delay_table(&[[0.012, 0.055], [0.019, 0.061]]);
+        let error = input_order(&cell, &nand_output(delay_table(&[[0.01, 0.05], [0.02, 0.06], [0.04, 0.09]]), short)).unwrap_err();
+        assert!(format!("{error:#}").contains("cell_fall from RESET_B at 0.3 ns and 0.001 pF: 0.3 lies outside the index 0.02, 0.1"), "{error:#}");
+
+        // an input that key arrival names must have a timing group
+        let mut output = nand_output(delay_table(&[[0.01, 0.05]]), delay_table(&[[0.01, 0.05]]));
+        output.timing.pop();
+        assert!(format!("{:#}", input_order(&cell, &output).unwrap_err()).contains("no timing group from RESET_B"));
+
+        // a cell without key arrival has no input order
+        let plain = NAND.replace("arrival = [\"RESET_B\", \"A\"]\n", "").replace("asym = \"A=3/2\"\n", "");
+        assert!(input_order(&Cell::parse(&plain).unwrap(), &output).unwrap().is_empty());
+    }
+
+    #[test]
+    fn the_page_says_in_which_sense_the_last_input_is_fast() {
+        let rst = sheet(&sources(&cases())).unwrap().rst;
+        let flat = rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(rst.contains("Input order\n-----------\n"), "{rst}");
+        assert!(flat.contains("A is the fast input in the sense of logical effort, because it has the smaller input capacitance at every corner (1.1 fF against 1.2 fF on RESET_B at ``typ_1p20V_27C``)"), "{flat}");
+        assert!(rst.contains(&rows(&["``slow_1p08V_125C``", "RESET_B", "0.0186, 0.0966, 0.174", "none", "none"])), "{rst}");
+        assert!(flat.contains("``cell_fall`` is 3.11 ps from A at ``typ_1p20V_27C`` (0.051 ns, 0.011 pF), 3.21 ps"), "{flat}");
+
+        // RESET_B's fall the faster at every point once the two arcs' tables are exchanged
+        let (_folder, changed) = changed("order", "sheet_slow.lib", |text| text.replace("0.221", "swap").replace("0.222", "0.221").replace("swap", "0.222"));
+        let rst = sheet(&changed).unwrap().rst;
+        assert!(rst.contains(&rows(&["``slow_1p08V_125C``", "RESET_B", "none", "0.0186, 0.0966, 0.174", "none"])), "{rst}");
     }
 
     #[test]

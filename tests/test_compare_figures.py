@@ -120,6 +120,10 @@ def test_compare_rows_are_complete():
     assert cells == {"gs_invhs_1", "gs_invls_1", "gs_nand2rst_1", "gs_dcotrim_1"}, cells
     for each in found:
         assert each["corner"] in {"typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C"}, each
+        if each["kit_value"] == "":
+            # the trim stage's step has no kit figure
+            assert each["figure"] == "purpose" and each["ratio"] == "" and each["cell"] == "gs_dcotrim_1", each
+            continue
         assert float(each["kit_value"]) != 0 and abs(float(each["ratio"]) - float(each["cell_value"]) / float(each["kit_value"])) < 1e-4 * abs(float(each["ratio"])) + 1e-6, each
     purposes = {(each["cell"], each["corner"]) for each in found if each["figure"] == "purpose"}
     assert len(purposes) == 12

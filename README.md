@@ -62,7 +62,7 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS and extra
 | `signoff` | sign-off |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), with its OpenROAD, Yosys and KLayout | the routed block |
 
-`GESLICE_PYTHON` names the Python that runs the bridge (default `python3`). `GESLICE_JOBS` sets how many ngspice runs go at once (default: the core count). `.ci/run` installs the Python packages and fetches the crates, then runs `make` and `make check`.
+`GESLICE_PYTHON` names the Python that runs the bridge (default `python3`). `GESLICE_JOBS` sets how many ngspice runs go at once (default: the core count). `.ci/run` installs the Debian and Python packages and fetches the crates, then runs `make check`, which builds everything it signs off.
 
 ## Layout of the repository
 
