@@ -5,11 +5,11 @@ The estimator sizes every cell before it is placed. It follows two sets of
 lecture notes: Microelectronics, Lecture 6: Combinational Circuits (logical
 effort, input ordering, asymmetric and skewed gates, best P/N ratio) and ECE520
 VLSI Design, Lecture 11: Combinational Static Logic (Elmore delay with internal
-nodes, input ordering). ``src/effort.rs`` holds the gate model, logical effort
-and path effort, ``src/elmore.rs`` the Elmore model and ``src/order.rs`` the
-input ordering. Sizes, logical effort, parasitic delay and the path figures G,
-B, H, F and P are exact rationals. Only the stage effort and the path delay,
-which hold an N-th root, are floating point.
+nodes, input ordering). ``src/gate.rs`` holds the gate model, ``src/effort.rs``
+logical effort and path effort, ``src/elmore.rs`` the Elmore model and
+``src/order.rs`` the input ordering. Sizes, logical effort, parasitic delay
+and the path figures G, B, H, F and P are exact rationals. Only the stage
+effort and the path delay, which hold an N-th root, are floating point.
 
 Gate model
 ----------
@@ -153,8 +153,8 @@ Elmore delays in ps.
 The notes' figures
 ------------------
 
-The unit tests in ``src/effort.rs`` and ``src/elmore.rs`` reproduce these
-figures of the notes exactly (``cargo test``).
+The unit tests in ``src/gate.rs``, ``src/effort.rs`` and ``src/elmore.rs``
+reproduce these figures of the notes exactly (``cargo test``).
 
 .. list-table::
    :header-rows: 1

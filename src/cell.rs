@@ -3,8 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-pub use crate::effort::{Kind, Skew};
-use crate::effort::{decimal, parse_function, parse_q, Gate, Network, Sizing, Technology, OUTPUT, Q};
+pub use crate::gate::{Kind, Skew};
+use crate::gate::{decimal, parse_function, parse_q, Gate, Network, Sizing, Technology, OUTPUT, Q};
 use crate::order;
 use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::cell::Cell;
-use crate::effort::{parse_function, Network};
+use crate::gate::{parse_function, Network};
 use crate::ngspice::{jobs, kit_spiceinit, pool, run_ngspice};
 
 /// The kit's index grid: input slew from 20 to 80 % in ns, and output load in pF.

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 use num_traits::{One, Zero};
 
-use crate::effort::{Gate, Kind, Technology, GROUND, OUTPUT, Q, SUPPLY};
+use crate::gate::{Gate, Kind, Technology, GROUND, OUTPUT, Q, SUPPLY};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Edge {
@@ -266,8 +266,8 @@ fn solve(mut matrix: Vec<Vec<Q>>, mut right: Vec<Q>) -> Result<Vec<Q>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::effort::Skew;
-    use crate::effort::{int, parse_function, q, Sizing};
+    use crate::gate::Skew;
+    use crate::gate::{int, parse_function, q, Sizing};
 
     fn gate(text: &str) -> Gate {
         Gate::size(&parse_function(text).unwrap(), &Sizing::unskewed(int(2))).unwrap()

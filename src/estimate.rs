@@ -3,7 +3,8 @@ use std::fmt::Write as _;
 use anyhow::{bail, Context, Result};
 
 use crate::cell::{Kind, Skew};
-use crate::effort::{self, decimal, int, parse_function, parse_q, Gate, Sizing, Technology, Q};
+use crate::effort;
+use crate::gate::{self, decimal, int, parse_function, parse_q, Gate, Sizing, Technology, Q};
 use crate::elmore::{self, Edge};
 use crate::order;
 
@@ -109,7 +110,7 @@ pub fn path_table(path: &str, design: &str, c_in: &str, load: &str, fitted: Opti
     let _ = writeln!(out, "f {}", columns.iter().map(|(_, p)| rounded(p.stage_effort())).collect::<Vec<_>>().join(" "));
     let _ = writeln!(out, "D {}", columns.iter().map(|(_, p)| rounded(p.delay())).collect::<Vec<_>>().join(" "));
     if let Some((technology, path)) = columns.get(1) {
-        let tau_ps = effort::to_f64(&technology.tau()) / 1000.0;
+        let tau_ps = gate::to_f64(&technology.tau()) / 1000.0;
         let _ = writeln!(out, "tau_ps {tau_ps:.3}");
         let _ = writeln!(out, "D_ps {:.2}", path.delay() * tau_ps);
     }
@@ -222,7 +223,7 @@ mod tests {
         let fields: Vec<&str> = fall.split(' ').collect();
         assert_eq!(fields[1], "B");
         assert_eq!(fields[3], "A");
-        assert_eq!(effort::parse_q(fields[5]).unwrap(), effort::parse_q(fields[2]).unwrap() - effort::parse_q(fields[4]).unwrap());
+        assert_eq!(gate::parse_q(fields[5]).unwrap(), gate::parse_q(fields[2]).unwrap() - gate::parse_q(fields[4]).unwrap());
         assert!(elmore_table("!(A&B)", "C", &plain(), None).is_err());
 
         // arriving last, B is moved next to the output and pays no penalty

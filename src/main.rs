@@ -7,6 +7,7 @@ mod effort;
 mod elmore;
 mod estimate;
 mod fit;
+mod gate;
 mod lef;
 mod libcheck;
 mod liberty;
@@ -333,7 +334,7 @@ fn run_bridge(root: &Path, script: &str, request: &str) -> Result<String> {
 }
 
 /// The fitted SG13G2 process that --tech names, with the unit inverter's nMOS as width unit.
-fn fitted_technology(root: &Path, options: &TechOptions) -> Result<Option<effort::Technology>> {
+fn fitted_technology(root: &Path, options: &TechOptions) -> Result<Option<gate::Technology>> {
     match options.tech.as_deref() {
         None => Ok(None),
         Some("sg13g2") => {
@@ -342,7 +343,7 @@ fn fitted_technology(root: &Path, options: &TechOptions) -> Result<Option<effort
             let fit = devices.at(&options.process, options.temp)?;
             let rules = Rules::load(&root.join("tech/rules.toml"))?;
             let template = Template::derive(&rules).context("deriving the row template from tech/rules.toml")?;
-            let technology = effort::Technology::from_fit(fit, template.pmos_band.len())
+            let technology = gate::Technology::from_fit(fit, template.pmos_band.len())
                 .with_context(|| format!("in device constants {}", path.display()))?;
             Ok(Some(technology))
         }

@@ -1,6 +1,6 @@
 use anyhow::{bail, Result};
 
-use crate::effort::Network;
+use crate::gate::Network;
 
 /// Orders every stack by arrival: in each series stack of the pull-down the factor holding the
 /// latest input goes next to the output, and the pull-up, whose stacks are the pull-down's
@@ -45,8 +45,8 @@ fn sorted(network: &Network, rank: &dyn Fn(&str) -> usize) -> Network {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::effort::Kind;
-    use crate::effort::{int, Gate, Sizing, OUTPUT};
+    use crate::gate::Kind;
+    use crate::gate::{int, Gate, Sizing, OUTPUT};
 
     fn arrival(names: &[&str]) -> Vec<String> {
         names.iter().map(|name| name.to_string()).collect()

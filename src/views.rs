@@ -3,7 +3,7 @@ use std::fmt::Write;
 use anyhow::{bail, Context, Result};
 
 use crate::cell::{Cell, Sizes};
-use crate::effort::{parse_function, Network};
+use crate::gate::{parse_function, Network};
 use crate::libcheck::{Library, Timing};
 use crate::tech::nm_to_um;
 
