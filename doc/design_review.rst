@@ -313,7 +313,7 @@ here.
        ``gs_tmpaoi21ls_1`` (6), ``gs_tmpnand3_1`` (9) and ``gs_tmpnor3_1``
        (9), which pass drc, lvs, lef, pex and abutment in
        ``signoff/template.toml`` (run of 2026-12-20), and by
-       ``place::check_metal1`` on every drawn cell.
+       ``draw::check_metal1`` on every drawn cell.
    * - R22
      - major
      - A Metal2 run may start from a one-contact nMOS station, and its strap

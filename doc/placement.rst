@@ -116,7 +116,7 @@ with one owner a lane.
 
 A pin is centred on its lane's track where the placement allows, and otherwise
 on its own strap at the station. The reply gives each trunk's and pin's x in
-nm, which the drawing uses. ``place::check_metal1`` checks the drawn Metal1
+nm, which the drawing uses. ``draw::check_metal1`` checks the drawn Metal1
 again (M1.b between nets and as a notch, M1.d of each piece, the outline), and
 ``geslice place`` refuses a reply that breaks one of them.
 

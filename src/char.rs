@@ -802,7 +802,7 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
             match collect(root, build, cell, corner, &mine) {
                 Ok(result) => {
                     let path = root.join(build).join(format!("char/{}/{}.json", corner.name, cell.name));
-                    crate::write_atomic(&path, &serde_json::to_string_pretty(&result)?)?;
+                    crate::files::write_atomic(&path, &serde_json::to_string_pretty(&result)?)?;
                 }
                 Err(error) => failures.push(format!("{} at {}: {error:#}", cell.name, corner.name)),
             }
@@ -814,7 +814,7 @@ pub fn characterise(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner
             let (runs, transients, points) = run_counts(cell)?;
             let _ = writeln!(counts, "{},{},{runs},{transients},{points}", cell.name, corner.name);
         }
-        crate::write_atomic(&root.join(build).join(format!("char/{}/runs.csv", corner.name)), &counts)?;
+        crate::files::write_atomic(&root.join(build).join(format!("char/{}/runs.csv", corner.name)), &counts)?;
     }
     if !failures.is_empty() {
         bail!("{} of {} cell characterisations failed:\n  {}", failures.len(), cells.len() * corners.len(), failures.join("\n  "));

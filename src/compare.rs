@@ -405,8 +405,8 @@ pub fn compare(root: &Path, build: &Path, cells: &[Cell], corners: &[Corner], da
     let kept_sweep = kept_lines(&sweep_path, SWEEP_HEADER, &names)?;
     let compare_text = csv(COMPARE_HEADER, kept, rows.iter().map(|row| compare_line(row, date)));
     let sweep_text = csv(SWEEP_HEADER, kept_sweep, sweep.iter().map(sweep_line));
-    crate::write_atomic(&compare_path, &compare_text)?;
-    crate::write_atomic(&sweep_path, &sweep_text)
+    crate::files::write_atomic(&compare_path, &compare_text)?;
+    crate::files::write_atomic(&sweep_path, &sweep_text)
 }
 
 fn csv(header: &str, kept: Vec<String>, new: impl Iterator<Item = String>) -> String {

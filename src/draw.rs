@@ -162,7 +162,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
         .filter(|shape| shape.layer == "Metal1")
         .map(|shape| (shape.net.clone().unwrap_or_default(), shape.rect))
         .collect();
-    place::check_metal1(&cell.name, &metal1, width, rules)?;
+    check_metal1(&cell.name, &metal1, width, rules)?;
     Ok(drawing)
 }
 
@@ -441,6 +441,103 @@ fn check_grid(drawing: &Drawing, grid: Nm) -> Result<()> {
     Ok(())
 }
 
+/// Metal1 of a drawn cell against the rules that the placement model states: M1.b between nets and as a
+/// notch within one, M1.d for each piece, and every shape but the rails half of M1.b inside the outline.
+pub fn check_metal1(cell: &str, shapes: &[(String, Rect)], width: Nm, rules: &Rules) -> Result<()> {
+    let space = rules.nm("M1.b")?;
+    let area = (rules.value("M1.d")? * 1.0e6).round() as Nm;
+    let um = |value: Nm| crate::tech::nm_to_um(value);
+    let gaps = |a: &Rect, b: &Rect| (a.x0.max(b.x0) - a.x1.min(b.x1), a.y0.max(b.y0) - a.y1.min(b.y1));
+    for (i, (net_a, a)) in shapes.iter().enumerate() {
+        for (net_b, b) in &shapes[i + 1..] {
+            let (across, up) = gaps(a, b);
+            if net_a != net_b {
+                if across < space && up < space {
+                    bail!("{cell}: Metal1 of {net_a} at {a:?} and of {net_b} at {b:?} are {} um apart, under M1.b", um(across.max(up)));
+                }
+                continue;
+            }
+
+            // two shapes of one net facing each other across less than M1.b, unless a third fills the gap
+            let facing = (across > 0 && across < space && up < 0) || (up > 0 && up < space && across < 0);
+            if facing {
+                let gap = Rect { x0: a.x1.min(b.x1), y0: a.y1.min(b.y1), x1: a.x0.max(b.x0), y1: a.y0.max(b.y0) };
+                let gap = if across > 0 {
+                    Rect { y0: a.y0.max(b.y0), y1: a.y1.min(b.y1), ..gap }
+                } else {
+                    Rect { x0: a.x0.max(b.x0), x1: a.x1.min(b.x1), ..gap }
+                };
+                let filled = shapes.iter().any(|(net, r)| {
+                    net == net_a && r.x0 <= gap.x0 && r.x1 >= gap.x1 && r.y0 <= gap.y0 && r.y1 >= gap.y1
+                });
+                if !filled {
+                    bail!("{cell}: Metal1 of {net_a} at {a:?} and {b:?} leave a notch of {} um, under M1.b", um(across.max(up)));
+                }
+            }
+        }
+    }
+
+    // pieces: shapes of one net that touch
+    let mut piece: Vec<usize> = (0..shapes.len()).collect();
+    fn root(piece: &mut Vec<usize>, i: usize) -> usize {
+        let mut i = i;
+        while piece[i] != i {
+            piece[i] = piece[piece[i]];
+            i = piece[i];
+        }
+        i
+    }
+    for i in 0..shapes.len() {
+        for j in i + 1..shapes.len() {
+            let (across, up) = gaps(&shapes[i].1, &shapes[j].1);
+            if shapes[i].0 == shapes[j].0 && across <= 0 && up <= 0 {
+                let (a, b) = (root(&mut piece, i), root(&mut piece, j));
+                piece[a] = b;
+            }
+        }
+    }
+    let mut members: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+    for i in 0..shapes.len() {
+        let r = root(&mut piece, i);
+        members.entry(r).or_default().push(shapes[i].1);
+    }
+    for rects in members.values() {
+        let covered = union_area(rects);
+        if covered < area {
+            bail!("{cell}: a Metal1 piece at {:?} covers {} um2, under M1.d", rects[0], covered as f64 / 1.0e6);
+        }
+    }
+
+    // outline
+    let edge = space / 2;
+    for (net, r) in shapes {
+        let rail = r.x0 <= 0 && r.x1 >= width;
+        if !rail && (r.x0 < edge || r.x1 > width - edge) {
+            bail!("{cell}: Metal1 of {net} at {r:?} comes within half of M1.b of the outline, 0 to {} um", um(width));
+        }
+    }
+    Ok(())
+}
+
+/// Area covered by rectangles, on the grid their edges make.
+fn union_area(rects: &[Rect]) -> Nm {
+    let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<Nm> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    let mut total = 0;
+    for x in xs.windows(2) {
+        for y in ys.windows(2) {
+            if rects.iter().any(|r| r.x0 <= x[0] && r.x1 >= x[1] && r.y0 <= y[0] && r.y1 >= y[1]) {
+                total += (x[1] - x[0]) * (y[1] - y[0]);
+            }
+        }
+    }
+    total
+}
+
 #[derive(Serialize)]
 struct GdsBox {
     layer: u16,
@@ -493,7 +590,17 @@ pub fn gds_request(drawing: &Drawing, output: &str, rules: &Rules) -> Result<Str
 #[cfg(test)]
 pub mod tests {
     use super::*;
-    use crate::fixtures::{placed, project, CELLS};
+    use crate::bridge::run_bridge;
+    use crate::fixtures::{project, CELLS};
+
+    /// A placement from the bridge, as geslice place makes it.
+    fn placed(cell: &Cell, sizes: &Sizes) -> Result<Placement> {
+        let (rules, template, _) = project();
+        let request = place::request(cell, sizes, &template, &rules)?;
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let reply = run_bridge(root, "bridge/place.py", &request)?;
+        place::read_reply(cell, sizes, &reply)
+    }
 
     pub fn drawn(source: &str) -> (Cell, Sizes, Drawing) {
         let (rules, template, devices) = project();
@@ -629,5 +736,54 @@ pub mod tests {
         let texts: Vec<_> = request["texts"].as_array().unwrap().iter().map(|t| t["text"].as_str().unwrap().to_string()).collect();
         assert_eq!(texts, vec!["A", "Y", "VDD", "VSS"]);
         assert!(request["texts"].as_array().unwrap().iter().all(|t| t["layer"] == 8 && t["datatype"] == 25));
+    }
+
+    fn rect(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        Rect { x0, y0, x1, y1 }
+    }
+
+    #[test]
+    fn metal1_keeps_m1b_between_nets_in_both_orders() {
+        let (rules, _, _) = project();
+        let a = ("A".to_string(), rect(400, 1000, 700, 1300));
+        for (offset, clean) in [(179, false), (180, true)] {
+            let b = ("Y".to_string(), rect(700 + offset, 1000, 1000 + offset, 1300));
+            for shapes in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+                let result = check_metal1("gs_test_1", &shapes, 2400, &rules);
+                assert_eq!(result.is_ok(), clean, "{offset} nm: {result:?}");
+            }
+        }
+        // one net: a notch under M1.b is refused unless a third shape fills it, and a wire across
+        // part of it leaves notches on both sides
+        let notch = vec![a.clone(), ("A".to_string(), rect(879, 1000, 1179, 1300))];
+        assert!(format!("{:#}", check_metal1("gs_test_1", &notch, 2400, &rules).unwrap_err()).contains("notch"));
+        let mut wired = notch.clone();
+        wired.push(("A".to_string(), rect(600, 1100, 900, 1200)));
+        assert!(check_metal1("gs_test_1", &wired, 2400, &rules).is_err());
+        let mut filled = notch.clone();
+        filled.push(("A".to_string(), rect(600, 1000, 900, 1300)));
+        assert!(check_metal1("gs_test_1", &filled, 2400, &rules).is_ok());
+    }
+
+    #[test]
+    fn metal1_pieces_keep_m1d() {
+        let (rules, _, _) = project();
+        let at = vec![("A".to_string(), rect(400, 1000, 700, 1300))];
+        assert!(check_metal1("gs_test_1", &at, 2400, &rules).is_ok());
+        let under = vec![("A".to_string(), rect(400, 1000, 700, 1295))];
+        let error = format!("{:#}", check_metal1("gs_test_1", &under, 2400, &rules).unwrap_err());
+        assert!(error.contains("M1.d"), "{error}");
+    }
+
+    #[test]
+    fn metal1_stays_inside_the_outline() {
+        let (rules, _, _) = project();
+        // a pin on track 4 of a five-site cell ends 0.195 um inside; one lane further it leaves the cell
+        let pin = |x: Nm| vec![("A".to_string(), rect(x - 105, 1000, x + 105, 1500))];
+        assert!(check_metal1("gs_test_1", &pin(1920), 2400, &rules).is_ok());
+        let error = format!("{:#}", check_metal1("gs_test_1", &pin(2400), 2400, &rules).unwrap_err());
+        assert!(error.contains("outline"), "{error}");
+        assert!(check_metal1("gs_test_1", &pin(2205), 2400, &rules).is_ok());
+        assert!(check_metal1("gs_test_1", &pin(2210), 2400, &rules).is_err());
     }
 }

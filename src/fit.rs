@@ -75,7 +75,7 @@ pub fn fit_devices(root: &Path, build: &Path) -> Result<String> {
     let spiceinit = kit_spiceinit().with_context(|| format!("{deck} cannot run"))?;
     let bench = std::fs::canonicalize(root.join(deck)).with_context(|| format!("cannot find {deck}"))?;
     let version = ngspice_version().with_context(|| format!("{deck} cannot run"))?;
-    let day = crate::today()?;
+    let day = crate::files::today()?;
 
     let points = device_points();
     let results: Vec<Result<Vec<f64>>> = pool(&points, jobs()?, |&point| {

@@ -1,3 +1,4 @@
+mod bridge;
 mod cell;
 mod char;
 mod compare;
@@ -6,7 +7,10 @@ mod draw;
 mod effort;
 mod elmore;
 mod estimate;
+mod files;
 mod fit;
+#[cfg(test)]
+mod fixtures;
 mod gate;
 mod lef;
 mod libcheck;
@@ -18,14 +22,14 @@ mod tech;
 mod template;
 mod views;
 
-use std::io::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
+use bridge::run_bridge;
 use cell::{Cell, Sizes};
+use files::{read_json, today, write_atomic};
 use place::Placement;
 use tech::{nm_to_um, Devices, Rules};
 use template::Template;
@@ -204,7 +208,10 @@ impl Project {
         let sizes = self.sizes(cell)?;
         let request = place::request(cell, &sizes, &self.template, &self.rules)?;
         let reply = run_bridge(&self.root, "bridge/place.py", &request).with_context(|| format!("{}: placing", cell.name))?;
-        let placement = place::read_reply(cell, &sizes, &reply, &self.template, &self.rules)?;
+        let placement = place::read_reply(cell, &sizes, &reply)?;
+
+        // Draw the placement once, so that a reply whose Metal1 breaks M1.b, M1.d or the outline is never written.
+        draw::draw(cell, &sizes, &placement, &self.template, &self.rules)?;
         write_atomic(
             &self.build(&format!("{}/placement.json", cell.name)),
             &serde_json::to_string_pretty(&placement)?,
@@ -284,53 +291,6 @@ impl Project {
         write_atomic(&self.build(&format!("spice/{}.spice", cell.name)), &spice)?;
         write_atomic(&self.build(&format!("verilog/{}.v", cell.name)), &verilog)
     }
-}
-
-fn read_json<T: serde::de::DeserializeOwned>(path: &Path, maker: &str) -> Result<T> {
-    let text = std::fs::read_to_string(path)
-        .with_context(|| format!("cannot read {} (run {maker} first)", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("malformed {}", path.display()))
-}
-
-/// Writes a whole file or nothing, so a failed step never leaves a partial view.
-fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    let folder = path.parent().context("output path has no folder")?;
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let name = path.file_name().and_then(|name| name.to_str()).context("output path has no file name")?;
-    let temporary = folder.join(format!(".{name}.partial"));
-    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot replace {}", path.display()))
-}
-
-/// The date of a run, for its record.
-fn today() -> Result<String> {
-    let output = Command::new("date").arg("+%F").output().context("cannot run date for the run record")?;
-    let day = String::from_utf8_lossy(&output.stdout).trim().to_string();
-    if day.is_empty() {
-        bail!("date printed nothing for the run record");
-    }
-    Ok(day)
-}
-
-fn python() -> String {
-    std::env::var("GESLICE_PYTHON").unwrap_or_else(|_| "python3".to_string())
-}
-
-fn run_bridge(root: &Path, script: &str, request: &str) -> Result<String> {
-    let mut child = Command::new(python())
-        .arg(script)
-        .current_dir(root)
-        .stdin(Stdio::piped())
-        .stdout(Stdio::piped())
-        .stderr(Stdio::piped())
-        .spawn()
-        .with_context(|| format!("cannot start {} {script} (set GESLICE_PYTHON)", python()))?;
-    child.stdin.take().context("bridge has no standard input")?.write_all(request.as_bytes())?;
-    let output = child.wait_with_output()?;
-    if !output.status.success() {
-        bail!("{script} failed: {}", String::from_utf8_lossy(&output.stderr).trim());
-    }
-    Ok(String::from_utf8_lossy(&output.stdout).into_owned())
 }
 
 /// The fitted SG13G2 process that --tech names, with the unit inverter's nMOS as width unit.
@@ -462,50 +422,4 @@ fn main() {
         eprintln!("geslice: {error:#}");
         std::process::exit(1);
     }
-}
-
-#[cfg(test)]
-mod fixtures {
-    use anyhow::Result;
-
-    use crate::cell::{Cell, Sizes};
-    use crate::place::{self, Placement};
-    use crate::tech::{Devices, Rules};
-    use crate::template::Template;
-
-    /// A placement from the bridge, as geslice place makes it.
-    pub fn placed(cell: &Cell, sizes: &Sizes) -> Result<Placement> {
-        let (rules, template, _) = project();
-        let request = place::request(cell, sizes, &template, &rules)?;
-        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let reply = super::run_bridge(root, "bridge/place.py", &request)?;
-        place::read_reply(cell, sizes, &reply, &template, &rules)
-    }
-
-    pub fn project() -> (Rules, Template, Devices) {
-        let rules = Rules::parse(include_str!("../tech/rules.toml")).unwrap();
-        let template = Template::derive(&rules).unwrap();
-        let devices = Devices::parse(include_str!("../tests/cases/devices.toml"), "tests/cases/devices.toml").unwrap();
-        (rules, template, devices)
-    }
-
-    /// The NAND's source turned into a compound gate, Y = !((C|B)&A|D), written in another order.
-    pub fn compound_gate() -> String {
-        include_str!("../cells/gs_nand2rst_1.toml")
-            .split("\n[[widen]]")
-            .next()
-            .unwrap_or_default()
-            .replace("function = \"!(A&RESET_B)\"", "function = \"!((C|B)&A|D)\"")
-            .replace("inputs = [\"A\", \"RESET_B\"]", "inputs = [\"A\", \"B\", \"C\", \"D\"]")
-            .replace("pull_down = \"RESET_B&A\"", "pull_down = \"D|A&(B|C)\"")
-            .replace("arrival = [\"RESET_B\", \"A\"]\n", "")
-            .replace("kit_pins = { RESET_B = \"B\" }\n", "")
-            .replace("asym = \"A=3/2\"\n", "")
-    }
-
-    pub const CELLS: [&str; 3] = [
-        include_str!("../cells/gs_invhs_1.toml"),
-        include_str!("../cells/gs_invls_1.toml"),
-        include_str!("../tests/cases/gs_tmplinv_1.toml"),
-    ];
 }
