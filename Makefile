@@ -47,11 +47,24 @@ block: lib
 	mkdir -p $(BLOCK_DIR)
 	$(BLOCK_FLOW) finish
 
-# runs/block-timing.txt and runs/block.csv from the last make block
+# block/timing.tcl on the routed block: $(1) names the report, $(2) lists the Liberty set, kit first, and
+# $(3) the TRIM states whose ring arcs are reported
+BLOCK_STA = cd $(BLOCK_DIR) && RESULTS_DIR=$(BLOCK_DIR)/results TIMING_REPORT=$(BLOCK_DIR)/reports/$(1).rpt \
+  TIMING_LIBS="$(2)" TIMING_TRIM_STATES="$(3)" openroad -no_init -exit $(CURDIR)/block/timing.tcl > $(BLOCK_DIR)/logs/$(1).log
+KIT_TYP_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GESLICE_TYP_LIB := $(CURDIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib
+TRIM_LIBS := $(BLOCK_DIR)/trim_libs
+RING_JOBS ?= 2
+
+# runs/block-timing.txt and runs/block.csv from the last make block. The Liberty copies of
+# block/trim_liberty.py check the typical ring arcs of each TRIM state, and block/ring.py runs
+# the ring in ngspice at every corner.
 block-report:
-	cd $(BLOCK_DIR) && RESULTS_DIR=$(BLOCK_DIR)/results REPORTS_DIR=$(BLOCK_DIR)/reports \
-	  GESLICE_LIB=$(CURDIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib FLOW_HOME=$(FLOW_HOME) \
-	  openroad -no_init -exit $(CURDIR)/block/timing.tcl > $(BLOCK_DIR)/logs/6_cells.log
+	$(PYTHON) block/trim_liberty.py $(GESLICE_TYP_LIB) $(TRIM_LIBS)
+	$(call BLOCK_STA,6_cells_typ_1p20V_27C,$(KIT_TYP_LIB) $(GESLICE_TYP_LIB),low high first)
+	$(call BLOCK_STA,6_cells_typ_1p20V_27C_trim_low,$(KIT_TYP_LIB) $(TRIM_LIBS)/geslice_typ_1p20V_27C_trim_low.lib,low)
+	$(call BLOCK_STA,6_cells_typ_1p20V_27C_trim_high,$(KIT_TYP_LIB) $(TRIM_LIBS)/geslice_typ_1p20V_27C_trim_high.lib,high)
+	$(PYTHON) block/ring.py --block-dir build/block --extracted build/extracted --jobs $(RING_JOBS)
 	$(PYTHON) block/figures.py --block-dir build/block --timing runs/block-timing.txt --figures runs/block.csv
 
 # runs/compare.csv and runs/compare-sweep.csv; CI never runs this

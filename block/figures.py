@@ -4,24 +4,44 @@ import json
 import pathlib
 import re
 
+import ring
+
 RING = ["ring_enable"] + [f"ring_stage{i}" for i in range(7)] + ["ring_close"]
+TRIM_STAGES = [f"ring_stage{i}" for i in range(7)]
 LINE = [f"line_stage{i}" for i in range(8)]
+TYPICAL = "typ_1p20V_27C"
+STATE_NAMES = {"low": "every TRIM low", "high": "every TRIM high", "first": "the TRIM of ring_stage0 high"}
+COPY_TOLERANCE_NS = 0.0001
 
 
-def read_arcs(report):
+def read_report(report):
+    """The line's arcs, the ring's arcs in each TRIM state and the paths of a report of block/timing.tcl."""
     arcs = {}
+    rings = {}
     paths = []
     title = None
-    for line in report.read_text().splitlines():
-        if line.startswith("arc "):
-            _, inst, cell, condition, rise, fall = line.split()
-            arcs[(inst, condition)] = (cell, float(rise), float(fall))
+    for number, line in enumerate(report.read_text().splitlines(), 1):
+        if line.startswith("libs "):
+            continue
+        if line.startswith(("arc ", "ring ")):
+            fields = line.split()
+            try:
+                *key, cell, condition, rise, fall = fields[1:]
+                arc = (cell, float(rise), float(fall))
+            except ValueError:
+                raise ValueError(f"{report}:{number}: cannot read the arc {line!r}") from None
+            if len(key) != (1 if fields[0] == "arc" else 2):
+                raise ValueError(f"{report}:{number}: cannot read the arc {line!r}")
+            if fields[0] == "arc":
+                arcs[(key[0], condition)] = arc
+            else:
+                rings.setdefault(key[0], {})[(key[1], condition)] = arc
         elif line.startswith("path "):
             title = line[len("path "):]
             paths.append((title, []))
         elif title is not None:
             paths[-1][1].append(line)
-    return arcs, paths
+    return arcs, rings, paths
 
 
 def stage_arc(arcs, inst, trim):
@@ -32,8 +52,32 @@ def stage_arc(arcs, inst, trim):
     raise KeyError(inst)
 
 
-def ring_period(arcs, trim):
-    return sum(rise + fall for _, (_, rise, fall) in (stage_arc(arcs, inst, trim) for inst in RING))
+def ring_stages(rings, state, report):
+    """Each ring stage's arc in a TRIM state, every trim stage on the arc of its own TRIM level."""
+    if state not in rings:
+        raise KeyError(f"{report} has no ring arcs with {STATE_NAMES[state]}")
+    arcs = rings[state]
+    stages = []
+    for inst in RING:
+        trim = inst in TRIM_STAGES and ring.STATES[state][TRIM_STAGES.index(inst)] == 1
+        other = "!TRIM" if trim else "TRIM"
+        if (inst, other) in arcs:
+            raise ValueError(f"{report} times {inst} on its {other} arc too with {STATE_NAMES[state]},"
+                             " so its slews are the worse of both arcs")
+        stages.append((inst, *stage_arc(arcs, inst, trim)))
+    return stages
+
+
+def ring_period(rings, state, report):
+    return sum(rise + fall for _, _, (_, rise, fall) in ring_stages(rings, state, report))
+
+
+def check_copies(periods, copies):
+    """Fails when a Liberty copy of one TRIM state gives another period than the disabled arcs."""
+    for state, (period, report) in copies.items():
+        if abs(period - periods[state]) > COPY_TOLERANCE_NS:
+            raise ValueError(f"{report} gives {period:.5f} ns with {STATE_NAMES[state]}, the ring with the other"
+                             f" arcs disabled {periods[state]:.5f} ns")
 
 
 def line_total(arcs, first_rise):
@@ -62,6 +106,41 @@ def violations(route_metrics):
     return rows
 
 
+def step(period, base):
+    return (period / base - 1) * 100
+
+
+def sta_ring(rings, report):
+    """The ring's table in ns with each TRIM state on its own arcs, and the periods."""
+    stages = {state: ring_stages(rings, state, report) for state in STATE_NAMES}
+    out = [(f"  {'':<28}" + "".join(f"   {name:<22}" for name in ("every TRIM low", "every TRIM high", "ring_stage0 high"))).rstrip(),
+           f"  {'instance':<13} {'cell':<14}" + f"   {'arc':<6} {'rise':>7} {'fall':>7}" * len(STATE_NAMES)]
+    for index, inst in enumerate(RING):
+        line = f"  {inst:<13} {stages['low'][index][2][0]:<14}"
+        for state in STATE_NAMES:
+            _, arc, (_, rise, fall) = stages[state][index]
+            line += f"   {arc:<6} {rise:7.4f} {fall:7.4f}"
+        out.append(line)
+    periods = {state: ring_period(rings, state, report) for state in STATE_NAMES}
+    for state, name in STATE_NAMES.items():
+        line = f"  ring period with {name}: {periods[state]:.4f} ns ({1 / periods[state]:.3f} GHz)"
+        if state != "low":
+            line += f", step {step(periods[state], periods['low']):.2f} %"
+        out.append(line)
+    return out, periods
+
+
+def spice_ring(periods, sta_periods):
+    """The ngspice periods in ns at each corner and their steps, beside the typical STA step."""
+    out = [f"  {'corner':<17} {'TRIM low':>9} {'TRIM high':>10} {'step':>8} {'stage0 high':>12} {'step':>8}"]
+    for corner, *_ in ring.CORNERS:
+        low, high, first = (periods[(corner, state)] / 1000 for state in ("low", "high", "first"))
+        out.append(f"  {corner:<17} {low:9.5f} {high:10.5f} {step(high, low):6.2f} % {first:12.5f} {step(first, low):6.2f} %")
+    low, high, first = (sta_periods[state] for state in ("low", "high", "first"))
+    out.append(f"  {'STA ' + TYPICAL:<17} {low:9.4f} {high:10.4f} {step(high, low):6.2f} % {first:12.4f} {step(first, low):6.2f} %")
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block-dir", default="build/block")
@@ -69,33 +148,48 @@ def main():
     parser.add_argument("--figures", default="runs/block.csv")
     args = parser.parse_args()
     block = pathlib.Path(args.block_dir)
+    reports = block / "reports"
 
     final = json.loads((block / "logs/6_report.json").read_text())
     route = json.loads((block / "logs/5_2_route.json").read_text())
     date = datetime.date.fromtimestamp((block / "logs/6_report.json").stat().st_mtime).isoformat()
-    arcs, paths = read_arcs(block / "reports/6_cells.rpt")
+    report = reports / f"6_cells_{TYPICAL}.rpt"
+    arcs, rings, paths = read_report(report)
+    ring_lines, sta_periods = sta_ring(rings, report)
+    copies = {}
+    for state in ("low", "high"):
+        copy = reports / f"6_cells_{TYPICAL}_trim_{state}.rpt"
+        copies[state] = (ring_period(read_report(copy)[1], state, copy), copy)
+    check_copies(sta_periods, copies)
+    sta_date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
+    spice_periods, spice_date = ring.read_results(block / "ring/ring.csv")
 
     # timing
     out = [f"# Generated by make block-report (block/figures.py) from build/block, flow run of {date} (make block)",
-           "Typical corner: kit cells at typ 1.20 V 25 C, geslice cells at typ_1p20V_27C,"
+           f"Typical corner: kit cells at typ 1.20 V 25 C, geslice cells at {TYPICAL},"
            " wiring from the flow's OpenRCX extraction of the routed block.",
            "",
            "Final report of the flow (reports/6_finish.rpt)"]
     out += ["  " + line for line in finish_summary(block / "reports/6_finish.rpt")]
     out += ["",
-            "Ring stage delays in ns, Liberty arcs at the routed slews and loads (block/timing.tcl)",
-            f"  {'instance':<13} {'cell':<14} {'arc':<6} {'rise':>7} {'fall':>7}"]
-    for trim in (False, True):
-        for inst in RING:
-            condition, (cell, rise, fall) = stage_arc(arcs, inst, trim)
-            if trim and condition != "TRIM":
-                continue
-            out.append(f"  {inst:<13} {cell:<14} {condition:<6} {rise:7.4f} {fall:7.4f}")
-    for trim, name in ((False, "low"), (True, "high")):
-        period = ring_period(arcs, trim)
-        out.append(f"  ring period with every TRIM {name}: {period:.4f} ns ({1 / period:.3f} GHz)")
+            f"Ring stage delays in ns, Liberty arcs at the routed slews and loads (block/timing.tcl), run of {sta_date}",
+            "  Each TRIM state is timed with the other state's A to Y arc of every trim stage disabled on that",
+            "  instance, because OpenSTA takes a pin's slew as the worse of the arcs that drive it. With both arcs",
+            "  every TRIM low would be timed at the TRIM slews. Copies of the Liberty in which gs_dcotrim_1 holds",
+            "  the !TRIM or the TRIM arc alone (block/trim_liberty.py) give the same periods with every TRIM low",
+            f"  ({copies['low'][0]:.5f} ns) and every TRIM high ({copies['high'][0]:.5f} ns)."]
+    out += ring_lines
     out.append("  The NAND's A arc is disabled in the SDC and computed by report_dcalc. The first trim stage")
     out.append("  sees the slew that the NAND's RESET_B arc gives, because the loop is broken at A.")
+    out += ["",
+            f"Ring period in ns from ngspice (block/ring.py), run of {spice_date}",
+            "  The extracted cells of the ring (build/extracted) with the resistance and capacitance of its nets",
+            "  from the SPEF, coupling capacitance to ground, and the two tap buffers from the kit's netlist.",
+            f"  The period is taken over {ring.PERIODS} periods after the first {ring.SETTLE_PERIODS} at ring_close/Y.",
+            "  The Liberty's tables understate a trim step in the ring, because a trimmed stage's falling output",
+            "  has a slow tail that delays the next stage's rise more than a ramp of the same 20-80 % slew.",
+            "  The last row is the typical STA above."]
+    out += spice_ring(spice_periods, sta_periods)
     out += ["",
             "Line stage delays in ns",
             f"  {'instance':<13} {'cell':<14} {'rise':>7} {'fall':>7}"]
@@ -110,28 +204,42 @@ def main():
         out.append("")
         out.append(f"-- {title}")
         out += [line for line in text if line.strip()]
-    pathlib.Path(args.timing).write_text("\n".join(out) + "\n")
 
     # figures
     rows = [
-        ("die_area", final["finish__design__die__area"], "um2"),
-        ("core_area", final["finish__design__core__area"], "um2"),
-        ("instance_area", final["finish__design__instance__area"], "um2"),
-        ("utilisation", round(100 * final["finish__design__instance__utilization"], 1), "%"),
-        ("instances", final["finish__design__instance__count"], ""),
-        ("fill_cells", final.get("finish__design__instance__count__class:fill_cell", 0), ""),
-        ("wire_length", route["detailedroute__route__wirelength"], "um"),
-        ("vias", route["detailedroute__route__vias"], ""),
-        ("setup_worst_slack", round(final["finish__timing__setup__ws"], 3), "ns"),
-        ("hold_worst_slack", round(final["finish__timing__hold__ws"], 3), "ns"),
+        (date, "die_area", final["finish__design__die__area"], "um2"),
+        (date, "core_area", final["finish__design__core__area"], "um2"),
+        (date, "instance_area", final["finish__design__instance__area"], "um2"),
+        (date, "utilisation", round(100 * final["finish__design__instance__utilization"], 1), "%"),
+        (date, "instances", final["finish__design__instance__count"], ""),
+        (date, "fill_cells", final.get("finish__design__instance__count__class:fill_cell", 0), ""),
+        (date, "wire_length", route["detailedroute__route__wirelength"], "um"),
+        (date, "vias", route["detailedroute__route__vias"], ""),
+        (date, "setup_worst_slack", round(final["finish__timing__setup__ws"], 3), "ns"),
+        (date, "hold_worst_slack", round(final["finish__timing__hold__ws"], 3), "ns"),
     ]
     for iteration, count, length in violations(route):
-        rows.append((f"drt_violations_iteration{iteration}", count, ""))
-        rows.append((f"drt_wire_length_iteration{iteration}", length, "um"))
-    rows.append(("drt_violations", route["detailedroute__route__drc_errors"], ""))
-    csv = [f"# Generated by make block-report (block/figures.py) from the logs of make block in build/block",
+        rows.append((date, f"drt_violations_iteration{iteration}", count, ""))
+        rows.append((date, f"drt_wire_length_iteration{iteration}", length, "um"))
+    rows.append((date, "drt_violations", route["detailedroute__route__drc_errors"], ""))
+    for state in STATE_NAMES:
+        rows.append((sta_date, f"sta_ring_period_{TYPICAL}_trim_{state}", f"{sta_periods[state]:.4f}", "ns"))
+    for state in ("high", "first"):
+        rows.append((sta_date, f"sta_ring_step_{TYPICAL}_trim_{state}",
+                     f"{step(sta_periods[state], sta_periods['low']):.2f}", "%"))
+    for corner, *_ in ring.CORNERS:
+        for state in STATE_NAMES:
+            rows.append((spice_date, f"spice_ring_period_{corner}_trim_{state}",
+                         f"{spice_periods[(corner, state)] / 1000:.5f}", "ns"))
+        for state in ("high", "first"):
+            change = step(spice_periods[(corner, state)], spice_periods[(corner, "low")])
+            rows.append((spice_date, f"spice_ring_step_{corner}_trim_{state}", f"{change:.2f}", "%"))
+    csv = ["# Generated by make block-report (block/figures.py) from the logs of make block in build/block,"
+           " block/timing.tcl and block/ring.py",
            "date,figure,value,unit"]
-    csv += [f"{date},{name},{value},{unit}" for name, value, unit in rows]
+    csv += [f"{row_date},{name},{value},{unit}" for row_date, name, value, unit in rows]
+
+    pathlib.Path(args.timing).write_text("\n".join(out) + "\n")
     pathlib.Path(args.figures).write_text("\n".join(csv) + "\n")
 
 

@@ -1,15 +1,17 @@
-# typical corner of the routed block, with the cells' arcs through it
+# the routed block at one corner, with the cells' arcs through it
 
-set platform_lib $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the corner's Liberty set, the kit's file first
 set results $::env(RESULTS_DIR)
-read_liberty $platform_lib
-read_liberty $::env(GESLICE_LIB)
+foreach lib $::env(TIMING_LIBS) {
+  read_liberty $lib
+}
 read_db $results/6_final.odb
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
-set out [open $::env(REPORTS_DIR)/6_cells.rpt w]
+set out [open $::env(TIMING_REPORT) w]
+puts $out "libs $::env(TIMING_LIBS)"
 
 # stage arcs
 # The enable NAND's A arc is disabled in the SDC, so its delays come from
@@ -23,23 +25,54 @@ proc nand_arc {inst} {
   return [list [lindex $delays 3] [lindex $delays 1]]
 }
 
-proc stage_arcs {out inst} {
+proc stage_arcs {out inst {prefix arc} {keep {}}} {
   set cell [get_property [get_cells $inst] ref_name]
   foreach edge [get_timing_edges -from [get_pins $inst/A] -to [get_pins $inst/Y]] {
     # the edge's name ends in its when condition, if it has one
     set condition [lindex [get_property $edge full_name] end]
     if {$condition eq "combinational"} { set condition "-" }
+    if {$keep ne {} && $condition ne $keep} { continue }
     set rise [get_property $edge delay_max_rise]
     set fall [get_property $edge delay_max_fall]
-    puts $out [format "arc %s %s %s %.5f %.5f" $inst $cell $condition $rise $fall]
+    puts $out [format "%s %s %s %s %.5f %.5f" $prefix $inst $cell $condition $rise $fall]
   }
 }
 
-lassign [nand_arc ring_enable] rise fall
-puts $out [format "arc ring_enable gs_nand2rst_1 A %.5f %.5f" $rise $fall]
-foreach inst {ring_stage0 ring_stage1 ring_stage2 ring_stage3 ring_stage4 ring_stage5 ring_stage6 ring_close} {
-  stage_arcs $out $inst
+# ring arcs in each TRIM state
+# OpenSTA takes a pin's slew as the worse of the arcs that drive it, whatever their
+# when conditions or the case analysis. So each state is timed with the other
+# state's A to Y edge of every trim stage disabled on that instance. A disabled
+# edge keeps the delay it last had, so only the kept arc is reported.
+set trim_stages {ring_stage0 ring_stage1 ring_stage2 ring_stage3 ring_stage4 ring_stage5 ring_stage6}
+set trim_states {low {0 0 0 0 0 0 0} high {1 1 1 1 1 1 1} first {1 0 0 0 0 0 0}}
+
+proc ring_arcs {out state trims} {
+  set disabled {}
+  foreach inst $::trim_stages bit $trims {
+    set other [expr {$bit ? "!TRIM" : "TRIM"}]
+    foreach edge [get_timing_edges -from [get_pins $inst/A] -to [get_pins $inst/Y]] {
+      if {[lindex [get_property $edge full_name] end] eq $other} {
+        set_disable_timing $edge
+        lappend disabled $edge
+      }
+    }
+  }
+  lassign [nand_arc ring_enable] rise fall
+  puts $out [format "ring %s ring_enable gs_nand2rst_1 A %.5f %.5f" $state $rise $fall]
+  foreach inst $::trim_stages bit $trims {
+    stage_arcs $out $inst "ring $state" [expr {$bit ? "TRIM" : "!TRIM"}]
+  }
+  stage_arcs $out ring_close "ring $state"
+  foreach edge $disabled {
+    unset_disable_timing $edge
+  }
 }
+
+foreach state $::env(TIMING_TRIM_STATES) {
+  ring_arcs $out $state [dict get $trim_states $state]
+}
+
+# line arcs
 foreach inst {line_stage0 line_stage1 line_stage2 line_stage3 line_stage4 line_stage5 line_stage6 line_stage7} {
   stage_arcs $out $inst
 }
