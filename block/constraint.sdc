@@ -9,9 +9,9 @@ set_disable_timing -from A -to Y [get_cells ring_enable]
 # The dco clock starts at the divider's tap buffer, not on the ring, because
 # clock tree synthesis buffers every net downstream of a clock source and would
 # cut into the ring and the line. The line starts at the same edge from its own
-# tap buffer. Its period is set a little under the ring's at typ with every TRIM
-# low (0.668 ns), which runs/block-timing.txt sums from the Liberty arcs of the
-# routed block, so the divider is timed faster than the ring runs.
+# tap buffer. Its period is set under the ring's at typ with every TRIM low
+# (0.659 ns from the Liberty arcs of the routed block and 0.708 ns in ngspice,
+# runs/block-timing.txt), so the divider is timed faster than the ring runs.
 create_clock -name dco -period 0.64 [get_pins dco_buffer/X]
 set_input_delay 0.0 -clock dco [get_pins line_buffer/X]
 

@@ -51,7 +51,7 @@ Flow
 .. code-block:: text
 
    make block          # check_views.py, then the flow into build/block
-   make block-report   # runs/block-timing.txt and runs/block.csv from build/block
+   make block-report   # timing and ngspice runs of the ring, runs/block-timing.txt and runs/block.csv
 
 ``make block`` depends on ``make lib`` and first runs ``block/check_views.py``
 on the block's Verilog and the built views. It then runs the installed flow
@@ -137,12 +137,13 @@ are asynchronous groups and the line's paths are reported as unconstrained.
 Figures
 -------
 
-The figures are from the run of 2026-12-20, ``make -o lib block
-BLOCK_CORES=4`` on the library built by ``make lib``, followed by ``make
-block-report``. The flow took 123.3 s on four cores. ``runs/block.csv`` holds
-the figures, and ``runs/block-timing.txt`` the timing. In ``make bench`` of
-2026-12-21 the same stage took 107.9 s with a peak of 588 MB
-(``runs/ci-times.csv``), inside its budget of 6 minutes.
+The figures are from the run of 2026-12-21, ``make all block`` on four cores
+(``BLOCK_CORES=4``), followed by ``make block-report``. The flow gave the same
+figures as in the run of 2026-12-20 (``make -o lib block BLOCK_CORES=4``), in
+which it took 123.3 s on four cores. ``runs/block.csv`` holds the figures, and
+``runs/block-timing.txt`` the timing. In ``make bench`` of 2026-12-21 the same
+stage took 107.9 s with a peak of 588 MB (``runs/ci-times.csv``), inside its
+budget of 6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -205,16 +206,93 @@ The detailed router reached no violation in four iterations.
      - 0
      - 825
 
-At the routed slews and loads the Liberty arcs give a ring period of
-0.6685 ns with every ``TRIM`` low and 0.6822 ns with every ``TRIM`` high. A
-trim stage takes 57 ps to 72 ps for both edges together, the NAND 99 ps and
-the closing ``gs_invhs_1`` 131 ps. The trim bench's ring of seven stages,
-simulated with ngspice on the extracted cell, runs at 408.55 ps at
-``typ_1p20V_27C`` (Benches and specification rows, Trim bench), which is
-58.4 ps a stage for both edges, at the low end of the block's 57 ps to 72 ps,
-where the stages also drive routed wires. The eight line stages take 0.2372 ns when
-the first stage's output falls, each stage switching on its fast edge, and
-0.4566 ns when it rises.
+The eight line stages take 0.2372 ns when the first stage's output falls,
+each stage switching on its fast edge, and 0.4566 ns when it rises.
 
-``signoff run signoff/geslice.toml --only routed`` passed on this run, with
-578 devices matched in LVS and no KLayout DRC violation.
+Ring period and trim step
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make block-report`` gives the ring's period from static timing and from
+ngspice, each with every ``TRIM`` low, with every ``TRIM`` high, and with only
+the ``TRIM`` of ``ring_stage0`` (``trim[0]``) high. The step is the relative
+change of the period from every ``TRIM`` low, in percent.
+
+The static timing (``block/timing.tcl``) sums the Liberty arcs of the nine
+stages at the routed slews and loads at ``typ_1p20V_27C``. OpenSTA takes a
+pin's slew as the worse of the arcs that drive it, whatever their ``when``
+conditions or the case analysis, so a ring timed with both arcs of
+``gs_dcotrim_1`` sees the ``TRIM`` slews in every state. Each state is
+therefore timed with the other state's ``A`` to ``Y`` edge disabled on each
+trim stage. Copies of the typical Liberty in which ``gs_dcotrim_1`` holds only
+the ``!TRIM`` or only the ``TRIM`` arc (``block/trim_liberty.py``, written
+under ``build/block/trim_libs``) are timed as well, and ``block/figures.py``
+fails unless they give the same periods within 0.1 ps.
+
+``block/ring.py`` simulates the routed ring with ngspice. The deck holds the
+extracted ``gs_nand2rst_1``, seven ``gs_dcotrim_1`` and ``gs_invhs_1``
+(``build/extracted``), the two tap buffers from the kit's netlist with their
+outputs open, and the resistance and capacitance of the nine ring nets from
+``build/block/results/6_final.spef``, with each coupling capacitor taken to
+ground. ``en`` rises at 100 ps from the operating point, and the period is
+measured at ``ring_close/Y`` over 20 periods after the first eight. The nine
+runs (three corners, three states) are kept in ``build/block/ring``, one
+folder each, and run two at a time with one ngspice thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 12 16 12
+
+   * - Corner
+     - Every ``TRIM`` low (ns)
+     - Every ``TRIM`` high (ns)
+     - Step (%)
+     - ``trim[0]`` high (ns)
+     - Step (%)
+   * - ``typ_1p20V_27C``
+     - 0.70829
+     - 0.74229
+     - 4.80
+     - 0.71304
+     - 0.67
+   * - ``slow_1p08V_125C``
+     - 1.14993
+     - 1.20008
+     - 4.36
+     - 1.15694
+     - 0.61
+   * - ``fast_1p32V_m40C``
+     - 0.46114
+     - 0.48567
+     - 5.32
+     - 0.46454
+     - 0.74
+   * - Static timing, ``typ_1p20V_27C``
+     - 0.6589
+     - 0.6822
+     - 3.54
+     - 0.6622
+     - 0.50
+
+The ring's figures are from the run of 2026-12-21, ``make block-report`` on
+the block above, which took 1 min 43 s in all with two ngspice runs at a time.
+At ``typ_1p20V_27C`` a trimmed stage adds 4.86 ps to the period when every
+``TRIM`` is high and 4.75 ps when only ``trim[0]`` is. The trim bench gives
+4.45 ps for one stage of its unloaded ring of seven (Benches and
+specification rows, Trim bench), and ``tests/test_block_ring.py`` compares the
+two within a factor of 1.25.
+
+The Liberty understates the step in the ring by a factor of about 1.36 at
+``typ_1p20V_27C``, although its tables hold at their own input ramps and loads.
+A trimmed stage's falling output has a slow tail, which delays the next stage's
+rise more than a straight ramp of the same 20 % to 80 % slew would. The trim
+step of the block is therefore taken from the ngspice runs. The static periods
+are 7.0 % to 8.1 % shorter than the ngspice periods at ``typ_1p20V_27C``.
+
+With each state on its own arcs, a trim stage takes 55.6 ps to 68.8 ps for
+both edges together with every ``TRIM`` low, the NAND 98.6 ps and the closing
+``gs_invhs_1`` 129.9 ps. The trim bench's ring runs at 408.55 ps at
+``typ_1p20V_27C``, which is 58.4 ps a stage for both edges, near the low end
+of that range.
+
+``signoff run signoff/geslice.toml --only routed`` passed on the run of
+2026-12-20, with 578 devices matched in LVS and no KLayout DRC violation.
