@@ -133,7 +133,7 @@ def sta_ring(rings, report):
 def spice_ring(periods, sta_periods):
     """The ngspice periods in ns at each corner and their steps, beside the typical STA step."""
     out = [f"  {'corner':<17} {'TRIM low':>9} {'TRIM high':>10} {'step':>8} {'stage0 high':>12} {'step':>8}"]
-    for corner, *_ in ring.CORNERS:
+    for corner, *_ in ring.corners():
         low, high, first = (periods[(corner, state)] / 1000 for state in ("low", "high", "first"))
         out.append(f"  {corner:<17} {low:9.5f} {high:10.5f} {step(high, low):6.2f} % {first:12.5f} {step(first, low):6.2f} %")
     low, high, first = (sta_periods[state] for state in ("low", "high", "first"))
@@ -227,7 +227,7 @@ def main():
     for state in ("high", "first"):
         rows.append((sta_date, f"sta_ring_step_{TYPICAL}_trim_{state}",
                      f"{step(sta_periods[state], sta_periods['low']):.2f}", "%"))
-    for corner, *_ in ring.CORNERS:
+    for corner, *_ in ring.corners():
         for state in STATE_NAMES:
             rows.append((spice_date, f"spice_ring_period_{corner}_trim_{state}",
                          f"{spice_periods[(corner, state)] / 1000:.5f}", "ns"))

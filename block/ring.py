@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 RING = ["ring_enable"] + [f"ring_stage{i}" for i in range(7)] + ["ring_close"]
 TRIM_STAGES = [f"ring_stage{i}" for i in range(7)]
@@ -16,12 +17,7 @@ TRIM_STAGES = [f"ring_stage{i}" for i in range(7)]
 RING_PINS = ("A", "Y")
 PROBE = ("ring_close", "Y")
 
-# the locked corners: name, model section, supply and temperature
-CORNERS = [
-    ("typ_1p20V_27C", "tt", 1.2, 27),
-    ("slow_1p08V_125C", "ss", 1.08, 125),
-    ("fast_1p32V_m40C", "ff", 1.32, -40),
-]
+LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "geslice.limits.toml"
 
 # TRIM of ring_stage0 to ring_stage6 in each state
 STATES = {
@@ -50,6 +46,27 @@ TROUBLE = re.compile(r"(?im)^.*(\bfailed\b|^\s*(error|fatal)\b).*$")
 
 class RingError(Exception):
     pass
+
+
+def corners(path=LIMITS):
+    """The locked corners as (name, model section, supply, temperature), in the order of the limits file."""
+    path = pathlib.Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RingError(f"cannot read the corners of {path}: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append((str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise RingError(f"{path}: cannot read the corner {entry}") from None
+    if not found:
+        raise RingError(f"{path} has no [[corner]]")
+    missing = [name for name, *_ in found if name not in STOP_NS]
+    if missing:
+        raise RingError(f"{path} has the corners {', '.join(missing)}, for which block/ring.py has no stop time")
+    return found
 
 
 def unescape(name):
@@ -338,16 +355,21 @@ class Ring:
     def pin_node(self, instance, pin):
         return self.node(self.cells.get(instance, self.loads.get(instance))[1][pin], f"{instance}{self.delimiter}{pin}")
 
+    def instance_line(self, instance, cell, signal):
+        supplies = {"VDD": "vdd", "VSS": "0"}
+        nodes = [supplies[port] if port in supplies else signal(port) for port in self.ports[cell]]
+        return f"x{node_name(instance)} {' '.join(nodes)} {cell}"
+
     def deck(self, corner, state):
         name, process, vdd, temp = corner
         trims = STATES[state]
         word = "".join(str(bit) for bit in reversed(trims))
-        lines = [f"* routed ring of adpll_core at {name} ({process} {vdd} V {temp} C), trim[6:0] = {word},"
+        lines = [f"* routed ring of adpll_core at {name} ({process} {vdd:g} V {temp:g} C), trim[6:0] = {word},"
                  f" written by block/ring.py from {self.spef.name} and {self.netlist.name}",
                  "",
                  f".lib cornerMOSlv.lib mos_{process}",
-                 f".param vdd={vdd}",
-                 f".temp {temp}",
+                 f".param vdd={vdd:g}",
+                 f".temp {temp:g}",
                  ""]
         cells = sorted({cell for cell, _ in self.cells.values()}) + sorted({cell for cell, _ in self.loads.values()})
         for path in dict.fromkeys(str(self.cell_files[cell]) for cell in cells):
@@ -359,36 +381,21 @@ class Ring:
                   "",
                   "* ring"]
         for instance in RING:
-            cell, pins = self.cells[instance]
-            nodes = []
-            for port in self.ports[cell]:
-                if port == "VDD":
-                    nodes.append("vdd")
-                elif port == "VSS":
-                    nodes.append("0")
-                elif port in RING_PINS:
-                    nodes.append(self.pin_node(instance, port))
-                elif port == "TRIM" and instance in TRIM_STAGES:
-                    nodes.append("vdd" if trims[TRIM_STAGES.index(instance)] else "0")
-                elif port == "RESET_B" and instance == "ring_enable":
-                    nodes.append("en")
-                else:
-                    raise RingError(f"the deck has no node for {instance}/{port} ({cell})")
-            lines.append(f"x{instance} {' '.join(nodes)} {cell}")
+            def signal(port, instance=instance):
+                if port in RING_PINS:
+                    return self.pin_node(instance, port)
+                if port == "TRIM" and instance in TRIM_STAGES:
+                    return "vdd" if trims[TRIM_STAGES.index(instance)] else "0"
+                if port == "RESET_B" and instance == "ring_enable":
+                    return "en"
+                raise RingError(f"the deck has no node for {instance}/{port} ({self.cells[instance][0]})")
+            lines.append(self.instance_line(instance, self.cells[instance][0], signal))
         if self.loads:
             lines += ["", "* loads on the ring, their other pins open"]
         for instance, (cell, pins) in sorted(self.loads.items()):
-            nodes = []
-            for port in self.ports[cell]:
-                if port == "VDD":
-                    nodes.append("vdd")
-                elif port == "VSS":
-                    nodes.append("0")
-                elif port in pins:
-                    nodes.append(self.pin_node(instance, port))
-                else:
-                    nodes.append(node_name(f"{instance}_{port}"))
-            lines.append(f"x{node_name(instance)} {' '.join(nodes)} {cell}")
+            def signal(port, instance=instance, pins=pins):
+                return self.pin_node(instance, port) if port in pins else node_name(f"{instance}_{port}")
+            lines.append(self.instance_line(instance, cell, signal))
 
         for net in self.ring_nets:
             lines += ["", f"* {net}, {self.nets[net].total * 1e15:.4g} fF in the SPEF, coupling to ground"]
@@ -491,7 +498,7 @@ def read_results(path):
             dates.add(row["date"])
         except (KeyError, TypeError, ValueError):
             raise RingError(f"{path}: cannot read the row {row}") from None
-    wanted = [(corner[0], state) for corner in CORNERS for state in STATES]
+    wanted = [(corner[0], state) for corner in corners() for state in STATES]
     missing = [f"{corner} {state}" for corner, state in wanted if (corner, state) not in periods]
     if missing or len(dates) != 1:
         raise RingError(f"{path} has no period for {', '.join(missing)}" if missing else f"{path} has more than one date")
@@ -512,7 +519,7 @@ def main():
         ring = Ring(block / "results/6_final.v", block / "results/6_final.spef", cells, kit_file(KIT_CELLS))
         spiceinit = kit_file(KIT_SPICEINIT)
 
-        runs = [(corner, state) for corner in CORNERS for state in STATES]
+        runs = [(corner, state) for corner in corners() for state in STATES]
         folder = block / "ring"
         # no results of an earlier run are left beside a failed one
         (folder / "ring.csv").unlink(missing_ok=True)

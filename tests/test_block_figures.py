@@ -74,7 +74,7 @@ def test_a_copy_timed_in_the_other_state_fails():
 
 
 def test_spice_steps_are_relative_to_every_trim_low():
-    periods = {(corner, state): value for corner, *_ in figures.ring.CORNERS
+    periods = {(corner, state): value for corner, *_ in figures.ring.corners()
                for state, value in (("low", 800.0), ("high", 840.0), ("first", 804.0))}
     lines = figures.spice_ring(periods, {"low": 0.5, "high": 0.51, "first": 0.5})
     assert lines[1].split() == ["typ_1p20V_27C", "0.80000", "0.84000", "5.00", "%", "0.80400", "0.50", "%"]

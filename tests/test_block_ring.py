@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "ring"
 NETLIST = CASES / "core.v"
 SPEF = CASES / "ring.spef.txt"
 CELL_FILES = {cell: CASES / "cells.spice" for cell in ("gs_nand2rst_1", "gs_dcotrim_1", "gs_invhs_1", "sg13g2_buf_1")}
-SLOW = ring.CORNERS[1]
+SLOW = ring.corners()[1]
 
 BLOCK = ROOT / "build" / "block" / "results"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -55,7 +55,7 @@ def test_the_small_ring_gives_its_deck_lines():
 
 
 def test_every_trim_high_ties_every_trim_to_vdd():
-    deck = ring.Ring(NETLIST, SPEF, CELL_FILES).deck(ring.CORNERS[0], "high").splitlines()
+    deck = ring.Ring(NETLIST, SPEF, CELL_FILES).deck(ring.corners()[0], "high").splitlines()
     trims = [line.split()[2] for line in deck if line.startswith("xring_stage")]
     assert trims == ["vdd"] * 7
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 27" in deck
@@ -129,7 +129,7 @@ def test_a_measure_that_ngspice_cannot_take_fails(tmp_path):
 
 def test_a_results_file_without_every_run_fails(tmp_path):
     results = tmp_path / "ring.csv"
-    rows = [(corner[0], state, 700.0) for corner in ring.CORNERS for state in ring.STATES]
+    rows = [(corner[0], state, 700.0) for corner in ring.corners() for state in ring.STATES]
     ring.write_results(results, rows[:-1], "2026-12-21")
     with pytest.raises(ring.RingError, match="ring.csv has no period for fast_1p32V_m40C first"):
         ring.read_results(results)
@@ -154,7 +154,7 @@ def test_the_routed_ring_steps_as_the_trim_bench_scaled(tmp_path):
 
     # two ngspice runs at once
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {state: pool.submit(ring.simulate, tmp_path / state, routed.deck(ring.CORNERS[0], state), spiceinit)
+        runs = {state: pool.submit(ring.simulate, tmp_path / state, routed.deck(ring.corners()[0], state), spiceinit)
                 for state in ring.STATES}
         bench = pool.submit(simulate, bench_folder, bench_deck(bench_folder), BENCH_NAMES).result()
         periods = {state: run.result() for state, run in runs.items()}
@@ -166,3 +166,17 @@ def test_the_routed_ring_steps_as_the_trim_bench_scaled(tmp_path):
     for state, stages in [("first", 1), ("high", len(ring.TRIM_STAGES))]:
         ratio = (periods[state] - periods["low"]) / stages / bench_step
         assert 1 / FACTOR <= ratio <= FACTOR, f"{state} is {ratio:.3f} of the bench's step: {summary}"
+
+
+def test_the_corners_are_the_locked_ones_and_a_garbled_entry_fails(tmp_path):
+    assert ring.corners() == [("typ_1p20V_27C", "tt", 1.2, 27.0), ("slow_1p08V_125C", "ss", 1.08, 125.0),
+                              ("fast_1p32V_m40C", "ff", 1.32, -40.0)]
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "typ_1p20V_27C"\nprocess = "tt"\nvdd = 1.2\n')
+    with pytest.raises(ring.RingError, match="limits.toml: cannot read the corner"):
+        ring.corners(limits)
+    limits.write_text('[[corner]]\nname = "other_1p00V_0C"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(ring.RingError, match="limits.toml has the corners other_1p00V_0C, for which block/ring.py has no stop time"):
+        ring.corners(limits)
+    with pytest.raises(ring.RingError, match="cannot read the corners of .*nothing.toml"):
+        ring.corners(tmp_path / "nothing.toml")
