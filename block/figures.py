@@ -2,12 +2,10 @@ import argparse
 import datetime
 import json
 import pathlib
-import re
 
 import ring
+from ring import RING, TRIM_STAGES
 
-RING = ["ring_enable"] + [f"ring_stage{i}" for i in range(7)] + ["ring_close"]
-TRIM_STAGES = [f"ring_stage{i}" for i in range(7)]
 LINE = [f"line_stage{i}" for i in range(8)]
 TYPICAL = "typ_1p20V_27C"
 STATE_NAMES = {"low": "every TRIM low", "high": "every TRIM high", "first": "the TRIM of ring_stage0 high"}
