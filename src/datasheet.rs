@@ -33,6 +33,8 @@ pub struct Sources {
     pub lef: PathBuf,
     pub compare: PathBuf,
     pub sweep: PathBuf,
+    /// the routed block's figures, read for a cell whose purpose is a delay step
+    pub block: PathBuf,
 }
 
 impl Sources {
@@ -51,6 +53,7 @@ impl Sources {
             lef: build.join(format!("lef/{cell}.lef")),
             compare: PathBuf::from("runs/compare.csv"),
             sweep: PathBuf::from("runs/compare-sweep.csv"),
+            block: PathBuf::from("runs/block.csv"),
         }
     }
 
@@ -170,6 +173,10 @@ pub fn datasheet(cell: &Cell, sources: &Sources, site: &Site) -> Result<Sheet> {
     let lef = read_width(cell, sources, liberty.area)?;
     let comparisons = read_comparison(cell, sources)?;
     let panels = read_sweep(cell, sources)?;
+    let ring = match purpose(cell)? {
+        Some(Purpose::Step { .. }) => Some(read_ring(sources)?),
+        _ => None,
+    };
 
     let mut inputs = vec![format!("cells/{}.toml", cell.name)];
     for (corner, path) in &sources.libraries {
@@ -183,7 +190,10 @@ pub fn datasheet(cell: &Cell, sources: &Sources, site: &Site) -> Result<Sheet> {
     }
     inputs.push(sources.compare.display().to_string());
     inputs.push(sources.sweep.display().to_string());
-    let rst = write_rst(cell, &liberty, lef, site, &comparisons, &inputs)?;
+    if ring.is_some() {
+        inputs.push(sources.block.display().to_string());
+    }
+    let rst = write_rst(cell, &liberty, lef, site, &comparisons, ring.as_ref(), &inputs)?;
     let svg = write_svg(cell, &panels, &sources.sweep);
     Ok(Sheet { rst, svg })
 }
@@ -542,8 +552,12 @@ fn read_comparison(cell: &Cell, sources: &Sources) -> Result<Vec<CornerCompariso
         let mut comparison =
             CornerComparison { corner: corner.name.clone(), dates: Vec::new(), slew_ns: 0.0, load_pf: 0.0, rows: Vec::new() };
         let mut drive: Option<(f64, f64, usize)> = None;
+        let step = matches!(purpose(cell)?, Some(Purpose::Step { .. }));
         for (line, row) in mine {
-            for at in [cell_value, kit_value, ratio] {
+            // a delay step has no kit figure, so its purpose row leaves the kit value and ratio empty
+            let no_kit = step && row[figure] == "purpose" && row[kit_value].is_empty() && row[ratio].is_empty();
+            let numbers: &[usize] = if no_kit { &[cell_value] } else { &[cell_value, kit_value, ratio] };
+            for &at in numbers {
                 csv.number(*line, &csv.columns[at], &row[at])?;
             }
             if !row[slew].is_empty() || !row[load].is_empty() {
@@ -730,6 +744,7 @@ fn write_rst(
     lef_width: Option<f64>,
     site: &Site,
     comparisons: &[CornerComparison],
+    ring: Option<&Ring>,
     inputs: &[String],
 ) -> Result<String> {
     let mut out = String::new();
@@ -832,6 +847,10 @@ fn write_rst(
         if let Some(first) = liberty.corners.first().filter(|figures| !figures.order.is_empty()) {
             write_input_order(&mut out, cell, arrival, &figure, liberty, comparisons, first)?;
         }
+    }
+
+    if let Some(ring) = ring {
+        write_ring(&mut out, cell, ring);
     }
 
     // leakage
@@ -1085,6 +1104,105 @@ fn write_input_order(
     Ok(())
 }
 
+/// The routed block's ring at transistor level and in static timing, one row a corner.
+struct Ring {
+    date: String,
+    /// corner, periods in ns with every TRIM low, every TRIM high and the first TRIM high
+    spice: Vec<(String, [f64; 3])>,
+    /// the typical corner's periods from static timing, each state on its own arcs
+    sta: (String, [f64; 3]),
+}
+
+const RING_STATES: [&str; 3] = ["low", "high", "first"];
+
+fn read_ring(sources: &Sources) -> Result<Ring> {
+    let path = sources.path(&sources.block);
+    let csv = Csv::load(&path, "make block-report")?;
+    let [date, figure, value] = csv.columns(["date", "figure", "value"])?;
+    let find = |name: &str| -> Result<(f64, String)> {
+        let (line, row) = csv
+            .rows
+            .iter()
+            .find(|(_, row)| row[figure] == name)
+            .with_context(|| format!("{} has no row {name}", path.display()))?;
+        Ok((csv.number(*line, "value", &row[value])?, row[date].clone()))
+    };
+    let periods = |source: &str, corner: &str| -> Result<([f64; 3], String)> {
+        let mut found = [0.0; 3];
+        let mut day = String::new();
+        for (k, state) in RING_STATES.iter().enumerate() {
+            let (period, date) = find(&format!("{source}_ring_period_{corner}_trim_{state}"))?;
+            if !(period > 0.0) {
+                bail!("{}: {source}_ring_period_{corner}_trim_{state} is {period}, not a period", path.display());
+            }
+            found[k] = period;
+            day = date;
+        }
+        Ok((found, day))
+    };
+    let mut spice = Vec::new();
+    let mut date_seen = String::new();
+    for (corner, _) in &sources.libraries {
+        let (found, day) = periods("spice", &corner.name)?;
+        spice.push((corner.name.clone(), found));
+        date_seen = day;
+    }
+    let typical = sources.libraries.first().map(|(corner, _)| corner.name.clone()).context("no corner")?;
+    let (sta, _) = periods("sta", &typical)?;
+    Ok(Ring { date: date_seen, spice, sta: (typical, sta) })
+}
+
+fn percent_step(periods: &[f64; 3], k: usize) -> f64 {
+    100.0 * (periods[k] / periods[0] - 1.0)
+}
+
+fn write_ring(out: &mut String, cell: &Cell, ring: &Ring) {
+    title(out, "Trim step in the routed ring", '-');
+    paragraph(
+        out,
+        &format!(
+            "The ring of the routed block (``doc/block.rst``) is made of {} stages behind a NAND. \
+             ``make block-report`` simulates it at transistor level with ngspice, from the extracted cells and the resistance and capacitance of the \
+             ring's nets in the block's SPEF, and times it with OpenSTA at ``{}`` with each TRIM state on its own \
+             arcs (run of {}). The table gives the period with every TRIM low, the step with every TRIM high and the \
+             step with the first TRIM high, as a percentage of the first period, with the first step also in ps.",
+            cell.name, ring.sta.0, ring.date
+        ),
+    );
+    let header: Vec<String> =
+        ["Corner", "Source", "Period (ns)", "Every TRIM high (%)", "First TRIM high (%)", "First TRIM high (ps)"].map(String::from).to_vec();
+    let mut rows = Vec::new();
+    let mut row = |corner: &str, source: &str, periods: &[f64; 3]| {
+        rows.push(vec![
+            format!("``{corner}``"),
+            source.to_string(),
+            number(periods[0]),
+            format!("{:.2}", percent_step(periods, 1)),
+            format!("{:.2}", percent_step(periods, 2)),
+            format!("{:.2}", 1000.0 * (periods[2] - periods[0])),
+        ]);
+    };
+    for (corner, periods) in &ring.spice {
+        row(corner, "ngspice", periods);
+        if *corner == ring.sta.0 {
+            row(corner, "OpenSTA", &ring.sta.1);
+        }
+    }
+    list_table(out, "", &header, &rows);
+    let (spice, sta) = (ring.spice.iter().find(|(corner, _)| *corner == ring.sta.0).map(|(_, periods)| periods), &ring.sta.1);
+    let ratio = spice.map(|periods| percent_step(periods, 1) / percent_step(sta, 1)).unwrap_or(f64::NAN);
+    paragraph(
+        out,
+        &format!(
+            "The Liberty's tables understate a trim step in a ring (here {:.2} times at ``{}``), because the trimmed \
+             stage's falling output has a slow tail that delays the next stage more than a straight ramp of the same \
+             20 to 80 % slew does. The tables are right at their own conditions, so the step of a ring is taken from \
+             SPICE.",
+            ratio, ring.sta.0
+        ),
+    );
+}
+
 fn write_svg(cell: &Cell, panels: &[Panel], sweep: &Path) -> String {
     let (least, greatest, load) = extent(panels);
     let delay_axis = Axis::spanning(least, greatest);
@@ -1240,6 +1358,7 @@ mod tests {
             lef: FIXTURES[3].into(),
             compare: FIXTURES[4].into(),
             sweep: FIXTURES[5].into(),
+            block: "sheet_block.csv".into(),
         }
     }
 
@@ -1458,6 +1577,9 @@ mod tests {
             text.lines().filter(|line| !line.contains("fast_1p32V_m40C")).map(|line| format!("{line}\n")).collect()
         });
         assert!(error.contains("sheet_compare.csv has no row for gs_nand2rst_1 at fast_1p32V_m40C"), "{error}");
+        // only a delay step may leave the kit value and ratio of its purpose row empty
+        let error = failure("blank-kit", "sheet_compare.csv", |text| text.replace("purpose,ps,6.21,6.22,6.23", "purpose,ps,6.21,,"));
+        assert!(error.contains("kit_value \"\" is not a number"), "{error}");
         let error = failure("no-purpose", "sheet_compare.csv", |text| text.replace("slow_1p08V_125C,purpose", "slow_1p08V_125C,delay"));
         assert!(error.contains("sheet_compare.csv has no purpose row for gs_nand2rst_1 at slow_1p08V_125C"), "{error}");
         let error = failure("no-sweep", "sheet_sweep.csv", |text| text.replace(",typ_1p20V_27C,", ",tt_1p20V_27C,"));
@@ -1567,7 +1689,7 @@ mod tests {
             let name = &corner.name;
             compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when !TRIM,ps,50,45,1.11,0.05,0.01,\n"));
             compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},delay:A when TRIM,ps,55,45,1.22,0.05,0.01,\n"));
-            compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},purpose,ps,55,45,1.22,0.05,0.01,delay:A when TRIM\n"));
+            compare.push_str(&format!("2026-12-20,gs_dcotrim_1,sg13g2_inv_1,{name},purpose,ps,5,,,0.05,0.01,cell_rise:A when TRIM minus when !TRIM\n"));
             for (when, delay) in [("!TRIM", 50), ("TRIM", 55)] {
                 for edge in ["rise", "fall"] {
                     sweep.push_str(&format!("gs_dcotrim_1,sg13g2_inv_1,{name},A when {when},{edge},0.05,0.0234,{delay},45\n"));
@@ -1576,8 +1698,32 @@ mod tests {
         }
         std::fs::write(root.join(FIXTURES[4]), compare).unwrap();
         std::fs::write(root.join(FIXTURES[5]), sweep).unwrap();
+
+        // the routed ring's periods, and a file without it or without one of its rows
+        let missing = format!("{:#}", datasheet(&cell, &sources(&root), &SITE).err().unwrap());
+        assert!(missing.contains("sheet_block.csv"), "{missing}");
+        let mut block = String::from("# generated\ndate,figure,value,unit\n2026-12-21,core_area,1322.7,um2\n");
+        for (source, corner, low) in
+            [("spice", "typ_1p20V_27C", 0.7), ("spice", "slow_1p08V_125C", 1.1), ("spice", "fast_1p32V_m40C", 0.5), ("sta", "typ_1p20V_27C", 0.64)]
+        {
+            let high = if source == "spice" { low * 1.05 } else { low * 1.035 };
+            for (state, period) in [("low", low), ("high", high), ("first", low + 0.005)] {
+                block.push_str(&format!("2026-12-21,{source}_ring_period_{corner}_trim_{state},{period},ns\n"));
+            }
+        }
+        std::fs::write(root.join("sheet_block.csv"), block.replace("spice_ring_period_slow_1p08V_125C_trim_first", "other")).unwrap();
+        let missing = format!("{:#}", datasheet(&cell, &sources(&root), &SITE).err().unwrap());
+        assert!(missing.contains("sheet_block.csv has no row spice_ring_period_slow_1p08V_125C_trim_first"), "{missing}");
+        std::fs::write(root.join("sheet_block.csv"), block.replace("0.64,ns", "zero,ns")).unwrap();
+        assert!(datasheet(&cell, &sources(&root), &SITE).is_err());
+        std::fs::write(root.join("sheet_block.csv"), &block).unwrap();
         let sheet = datasheet(&cell, &sources(&root), &SITE).unwrap();
         std::fs::remove_dir_all(&root).unwrap();
+        let flat = sheet.rst.split_whitespace().collect::<Vec<_>>().join(" ");
+        assert!(sheet.rst.contains(&rows(&["``typ_1p20V_27C``", "ngspice", "0.7", "5.00", "0.71", "5.00"])), "{}", sheet.rst);
+        assert!(sheet.rst.contains(&rows(&["``typ_1p20V_27C``", "OpenSTA", "0.64", "3.50", "0.78", "5.00"])), "{}", sheet.rst);
+        assert!(sheet.rst.contains(&rows(&["``fast_1p32V_m40C``", "ngspice", "0.5", "5.00", "1.00", "5.00"])), "{}", sheet.rst);
+        assert!(flat.contains("understate a trim step in a ring (here 1.43 times at ``typ_1p20V_27C``)"), "{flat}");
 
         // TRIM's capacitance is the larger of both states of A, 0.545 fF as the mean of both edges
         assert!(sheet.rst.contains(&rows(&["``TRIM``", "input", "0.545", "0.545", "0.545"])), "{}", sheet.rst);
@@ -1585,6 +1731,8 @@ mod tests {
             assert!(sheet.rst.contains(&rows(&[label, "``cell_rise`` (ps)", "40", "50", "60"])), "{label}: {}", sheet.rst);
         }
         assert!(sheet.rst.contains(&rows(&["``delay:A when TRIM``", "ps", "55", "45", "1.22"])), "{}", sheet.rst);
+        assert!(sheet.rst.contains(&rows(&["``purpose`` (cell\\_rise:A when TRIM minus when !TRIM)", "ps", "5", "", ""])), "{}", sheet.rst);
+        assert!(flat.contains("The kit cell has no such step, so the row gives no kit value or ratio"), "{flat}");
         for label in ["A to Y rising when !TRIM", "A to Y falling when TRIM"] {
             assert!(sheet.svg.contains(&format!(">{label}</text>")), "{label}: {}", sheet.svg);
         }
