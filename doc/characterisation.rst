@@ -202,11 +202,12 @@ Second figures
 
 signoff's arcs check simulates the delay and slew tables again, but judges
 pin capacitance, internal energy and leakage only within a factor of 1.35 and
-does not judge ``max_capacitance``. ``tests/test_char_figures.py`` compares one
-value of each of these kinds with a hand calculation or a second simulation of
+does not judge ``max_capacitance``. ``tests/test_char_figures.py`` compares
+values of each of these kinds with a hand calculation or a second simulation of
 the extracted netlist, in decks of its own (``tests/cases/char_leakage.sp``, a
 DC operating point, and ``tests/cases/char_edges.sp``, a transient with a
-straight PWL ramp). A missing Liberty or netlist fails the test.
+straight PWL ramp). A missing Liberty, power table or netlist fails the test,
+and the error names the file.
 
 .. list-table::
    :header-rows: 1
@@ -221,12 +222,11 @@ straight PWL ramp). A missing Liberty or netlist fails the test.
        to VDD
      - 295.134 and 295.134 pW
      - 1.05 either way
-   * - ``rise_power`` of ``gs_invhs_1``, A to Y, at 0.0966 ns and 0.001 pF,
-       typical
-     - Supply times the charge of the rising output's window, less the
-       leakage and C\ :sub:`L` vdd\ :sup:`2`
-     - 3.32616 and 3.32621 fJ
-     - 1.15 either way
+   * - ``rise_power`` and ``fall_power`` at three entries, typical
+     - Supply times the charge of each output edge's window, less the leakage,
+       and for the rising output less C\ :sub:`L` vdd\ :sup:`2`
+     - In the table below
+     - 1.05 either way, of the same sign
    * - ``capacitance`` of ``gs_nand2rst_1`` pin A, typical
      - ``c_g_n_ff_um`` and ``c_g_p_ff_um`` of ``tech/devices.toml`` (tt, 27 C)
        times the width of each gate on A, plus every extracted ``Cw`` between
@@ -238,24 +238,74 @@ straight PWL ramp). A missing Liberty or netlist fails the test.
      - 0.204336 pF, falling slew 2.502 ns against the 2.5074 ns limit
      - 1.05 of the limit
 
-The values are those of the run of ``tests/test_char_figures.py`` on the
-libraries committed with this page. The energy band is wider than the
-difference of the two integrals, because the decks differ in window and time
-step. Leaving C\ :sub:`L` vdd\ :sup:`2` in would read 1.43 times the value, and
-the falling output's energy at that entry is negative, so exchanged edges fail
-as well, and the test checks both. The hand sum of pin capacitance leaves out
-the Miller charge through the gate-drain overlaps and the wiring to Y, which
-is why its band is 1.3. It still fails a factor of two, and the test also
-checks that the hand sum of the other input (RESET_B, 1.89 times that of A)
-lies outside the band. ``max_capacitance`` is interpolated linearly along the
-load axis, where the slew grows almost linearly with the load.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Arc
+     - Entry
+     - ``rise_power``, Liberty and transient
+     - ``fall_power``, Liberty and transient
+   * - ``gs_invhs_1``, A to Y
+     - 0.0966 ns, 0.001 pF
+     - 3.32616 and 3.3262 fJ
+     - -0.709052 and -0.7079 fJ
+   * - ``gs_invhs_1``, A to Y
+     - 1.263 ns, 0.0234 pF
+     - 4.64426 and 4.6436 fJ
+     - 0.631769 and 0.6321 fJ
+   * - ``gs_nand2rst_1``, A to Y with RESET_B high
+     - 0.0966 ns, 0.0234 pF
+     - 6.04398 and 6.0481 fJ
+     - 0.327492 and 0.3281 fJ
+
+The values are those of the libraries committed with this page and of the
+test's decks, read on 21 December 2026 with the functions of
+``tests/test_char_figures.py``. The transient's falling energy is its cycle
+less its rising window, and its printed digits limit it to four decimals.
+
+The energy decks differ from the characteriser's in their ramp source, window
+(14.8 ns), time step (2 ps at most) and leakage correction, which uses the
+settled supply current at the end of each window. At the three entries the two
+agree within 0.2 %, so the band of 1.05 fails a change of 13 % in either
+table. The falling output's energy is negative at fast ramps and positive
+where the short-circuit current dominates, and entries of both signs are
+taken. Leaving C\ :sub:`L` vdd\ :sup:`2` in and exchanging the edges both fall
+outside the band, and the test checks both. The test's deck holds a side input
+high from a source of its own, as the characteriser does. Tied to VDD instead,
+the gate charge of RESET_B moved 1.08 fJ from the rising to the falling output
+of ``gs_nand2rst_1`` at the entry above and left the cycle's energy unchanged.
+
+The test takes no entry past 0.1 pF, where the internal energy is a small
+difference of two large terms. The test's deck was also run at all 96 index
+points of ``gs_invhs_1`` at the typical corner on 21 December 2026. It read
+``fall_power`` within 0.008 fJ of the Liberty everywhere, and ``rise_power``
+within 2.5 %. The largest differences lie at 0.18 and 0.3 pF, where the
+Liberty reads lower (3.513 against 3.602 fJ at 0.4851 ns and 0.3 pF). The
+characteriser's time step there is a four-hundredth of the window, 27 ps at
+0.3294 ns and 0.3 pF, and the test's deck with that step read 3.505 fJ at that
+entry, against 3.510 fJ in the Liberty and 3.595 fJ with its own step.
+
+Entries close to the zero crossing of ``fall_power`` cannot be compared. At
+0.4851 ns and 0.001 pF the Liberty holds 0.00038 fJ, which the test's deck
+moves by about 0.001 fJ as its time step goes from 0.2 to 8 ps, and moving the
+characteriser's first input edge from 0.1 to 0.2 ns changes it by 13 %.
+
+The hand sum of pin capacitance leaves out the Miller charge through the
+gate-drain overlaps and the wiring to Y, which is why its band is 1.3. It
+still fails a factor of two, and the test also checks that the hand sum of the
+other input (RESET_B, 1.89 times that of A) lies outside the band.
+``max_capacitance`` is interpolated linearly along the load axis, where the
+slew grows almost linearly with the load.
 
 The test reads the Liberty with a small reader of its own, which stops on an
 unclosed group, string or comment, a statement that is not an attribute, a
 value that is not a number, a table whose rows do not match its index, a
 missing or repeated attribute or group, and an entry that is not an index
 point. It is tested on a sample in the project's layout, garbled in twelve
-ways and cut short in three places, and on the built Liberty cut in half.
+ways and cut short in three places, and on the built Liberty cut in half. A
+missing file and a missing ``rise_power``, ``fall_power`` or ``internal_power``
+group must fail with the file named.
 
 Before the project's libraries existed, the test was run against the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` on kit cells extracted by ``signoff

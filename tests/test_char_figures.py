@@ -20,8 +20,14 @@ FIT = ("tt", 27)
 # cell and input levels
 LEAKAGE = ("gs_nand2rst_1", {"A": 1, "RESET_B": 1})
 
-# cell, input, output, side input levels, input slew (ns) and load (pF)
-ENERGY = ("gs_invhs_1", "A", "Y", {}, 0.0966, 0.001)
+# cell, input, output, side input levels, input slew (ns) and load (pF): a falling
+# output whose energy is negative, one where the short-circuit current makes it
+# positive, and an arc with a side input
+ENERGY = [
+    ("gs_invhs_1", "A", "Y", {}, 0.0966, 0.001),
+    ("gs_invhs_1", "A", "Y", {}, 1.263, 0.0234),
+    ("gs_nand2rst_1", "A", "Y", {"RESET_B": 1}, 0.0966, 0.0234),
+]
 
 # cell and input
 PIN = ("gs_nand2rst_1", "A")
@@ -34,12 +40,13 @@ MAX_CAPACITANCE = ("gs_invhs_1", "A", "Y", {})
 # printed digits and the solver's tolerance separate the two.
 LEAKAGE_FACTOR = 1.05
 
-# Both simulations integrate the same supply current and differ only in their
-# window, time step and leakage correction. At 0.001 pF the load's C_L vdd^2
-# is about 30 % of the supply energy of the rising output, so leaving it in
-# reads about 1.4 times, and the falling output's energy is negative here.
-# At larger loads the internal energy is a small difference of two large terms.
-ENERGY_FACTOR = 1.15
+# Both simulations integrate the same supply current and differ in their ramp
+# source, window, time step and leakage correction, which moves these entries
+# by 0.2 % at most. The band fails a change of 13 % in either edge's table.
+# Past 0.1 pF the internal energy is a small difference of two large terms, and
+# the characteriser's coarser step there reads up to 2.5 % lower, so no entry
+# is taken from there.
+ENERGY_FACTOR = 1.05
 
 # The hand sum counts each gate and wire once and leaves out the Miller charge
 # through the gate-drain overlaps and the wiring to Y, which swings against the
@@ -267,8 +274,8 @@ def fixture(text, cell, nodes):
     return f"Xcell {' '.join(nodes[port] for port in order)} {cell}\n"
 
 
-def held(side):
-    return {pin: "vdd" if level else "0" for pin, level in side.items()}
+def held(side, high="vdd"):
+    return {pin: high if level else "0" for pin, level in side.items()}
 
 
 def deck(folder, name, text, nodes, cell, parameters=None, corner=(PROCESS, VDD, TEMP)):
@@ -294,7 +301,7 @@ def deck(folder, name, text, nodes, cell, parameters=None, corner=(PROCESS, VDD,
 
 def edges(tmp_path, label, cell, pin, output, side, slew, load, corner=(PROCESS, VDD, TEMP)):
     folder = run_folder(tmp_path, label)
-    nodes = {pin: "in", output: "out"} | held(side)
+    nodes = {pin: "in", output: "out"} | held(side, "high")
     path = deck(folder, "char_edges.sp", netlist(cell), nodes, cell, (slew, load), corner)
     figures = simulate(folder, path, EDGE_NAMES)
     assert math.isclose(figures["in_slew_ns"], slew, rel_tol=1e-3), \
@@ -316,11 +323,25 @@ def test_leakage_of_one_state(tmp_path):
     check_figure(f"leakage of {cell} at {levels}", value, ngspice, "ngspice operating point", "pW", LEAKAGE_FACTOR)
 
 
-def test_rise_energy_of_one_entry(tmp_path):
-    cell, pin, output, side, slew, load = ENERGY
-    library = read_liberty(LIBERTY)
+def liberty_energy(library, cell, pin, output, slew, load):
+    """rise_power and fall_power of the arc from the pin at one index point, in fJ."""
     power = library.group("cell", cell).group("pin", output).group("internal_power", related_pin=pin)
-    value = entry(power.group("rise_power"), slew, load) * 1e3
+    return [entry(power.group(kind), slew, load) * 1e3 for kind in ("rise_power", "fall_power")]
+
+
+def energy_problem(value, second, factor):
+    """What is wrong with a Liberty energy against its second figure, or None. Either may be negative."""
+    if value * second <= 0:
+        return "the two differ in sign or one is zero"
+    if not within(abs(value), abs(second), factor):
+        return f"the ratio {value / second:.4g} lies outside {factor} either way"
+    return None
+
+
+@pytest.mark.parametrize("cell, pin, output, side, slew, load", ENERGY)
+def test_energy_of_both_edges(tmp_path, cell, pin, output, side, slew, load):
+    library = read_liberty(LIBERTY)
+    rise_power, fall_power = liberty_energy(library, cell, pin, output, slew, load)
 
     figures = edges(tmp_path, "energy", cell, pin, output, side, slew, load)
     load_fj = load * VDD ** 2 * 1e3
@@ -328,13 +349,37 @@ def test_rise_energy_of_one_entry(tmp_path):
     fall = figures["cycle_supply_fj"] - figures["rise_supply_fj"]
 
     # the entry must tell a swapped edge and a missing C_L vdd^2 from the right value
-    assert not within(fall, rise, ENERGY_FACTOR), \
-        f"{cell} at {slew} ns, {load} pF: falling {fall:.4g} fJ and rising {rise:.4g} fJ lie within {ENERGY_FACTOR}"
-    assert not within(rise + load_fj, rise, ENERGY_FACTOR), \
-        f"{cell} at {slew} ns, {load} pF: C_L vdd^2 of {load_fj:.4g} fJ is too small against {rise:.4g} fJ"
+    where = f"{cell} {pin} to {output} at {slew} ns, {load} pF"
+    assert energy_problem(fall, rise, ENERGY_FACTOR), \
+        f"{where}: falling {fall:.4g} fJ and rising {rise:.4g} fJ lie within {ENERGY_FACTOR}"
+    assert energy_problem(rise + load_fj, rise, ENERGY_FACTOR), \
+        f"{where}: C_L vdd^2 of {load_fj:.4g} fJ is too small against {rise:.4g} fJ"
 
-    check_figure(f"rise_power of {cell} {pin} to {output} at {slew} ns, {load} pF", value, rise,
-                 "ngspice transient", "fJ", ENERGY_FACTOR)
+    problems = []
+    for kind, value, second in (("rise_power", rise_power, rise), ("fall_power", fall_power, fall)):
+        problem = energy_problem(value, second, ENERGY_FACTOR)
+        if problem:
+            problems.append(f"{kind}: Liberty {value:.5g} fJ, ngspice transient {second:.5g} fJ, {problem}")
+    assert not problems, f"{where}: " + "; ".join(problems)
+
+
+@pytest.mark.parametrize("value, second, fails", [
+    (1.0, 1.0, False),
+    (1.049, 1.0, False),
+    (1.0, 1.049, False),
+    (1.051, 1.0, True),
+    (1.0, 1.051, True),
+    (1.13, 1.0, True),
+    (0.87, 1.0, True),
+    (-1.049, -1.0, False),
+    (-1.13, -1.0, True),
+    (-0.87, -1.0, True),
+    (-1.0, 1.0, True),
+    (1.0, -1.0, True),
+    (0.0, 1.0, True),
+])
+def test_energy_judge(value, second, fails):
+    assert (energy_problem(value, second, ENERGY_FACTOR) is not None) == fails
 
 
 def gate_capacitance_per_um():
@@ -532,6 +577,26 @@ def test_reader_refuses_a_garbled_copy(old, new, message):
         cell.group("pin", "A").value("capacitance")
         power = cell.group("pin", "Y").group("internal_power", related_pin="A")
         entry(power.group("rise_power"), 0.0966, 0.0234)
+
+
+def test_reader_names_a_missing_liberty(tmp_path):
+    path = tmp_path / "geslice_typ_1p20V_27C.lib"
+    with pytest.raises(pytest.fail.Exception, match=re.escape(str(path))):
+        read_liberty(path)
+
+
+# the sample holds no fall_power as it stands
+@pytest.mark.parametrize("old, new, message", [
+    ("", "", "0 groups fall_power"),
+    ("rise_power (energy_2x3)", "fall_power (energy_2x3)", "0 groups rise_power"),
+    ('related_pin : "A";', 'related_pin : "RESET_B";', "0 groups internal_power() related_pin=A"),
+])
+def test_reader_names_the_file_of_a_missing_power_table(tmp_path, old, new, message):
+    path = tmp_path / "sample.lib"
+    path.write_text(SAMPLE.replace(old, new, 1))
+    library = read_liberty(path)
+    with pytest.raises(LibertyError, match=r"^sample\.lib/.*" + re.escape(message)):
+        liberty_energy(library, "gs_nand2rst_1", "A", "Y", 0.0966, 0.0234)
 
 
 def test_reader_refuses_the_built_liberty_cut_short():

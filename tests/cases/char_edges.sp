@@ -15,6 +15,11 @@
 * the transient of sg13g2_inv_1 at its last step (timestep too small).
 Vdd vdd 0 {vdd}
 
+* Side inputs held high are tied to a source of their own, as in the
+* characteriser's decks, because the charge that the switching input couples
+* into their gates is not the supply's.
+Vhigh high 0 {vdd}
+
 * The input rises at 0.2 ns and falls at 15 ns. Each 14.8 ns window holds the
 * slowest ramp of the tables (4.18 ns rail to rail) and its output edge.
 Vin in 0 pwl(0 0 0.2n 0 {0.2n + ramp} {vdd} 15n {vdd} {15n + ramp} 0)
