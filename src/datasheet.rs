@@ -1161,7 +1161,7 @@ fn write_ring(out: &mut String, cell: &Cell, ring: &Ring) {
     paragraph(
         out,
         &format!(
-            "The ring of the routed block (``doc/block.rst``) is made of {} stages behind a NAND. \
+            "The ring of the routed block (``doc/block.rst``) is made of ``{}`` stages behind a NAND. \
              ``make block-report`` simulates it at transistor level with ngspice, from the extracted cells and the resistance and capacitance of the \
              ring's nets in the block's SPEF, and times it with OpenSTA at ``{}`` with each TRIM state on its own \
              arcs (run of {}). The table gives the period with every TRIM low, the step with every TRIM high and the \
