@@ -8,18 +8,17 @@ export VERILOG_FILES = $(GESLICE_DIR)/block/adpll_core.v
 export SDC_FILE = $(GESLICE_DIR)/block/constraint.sdc
 
 # library views
-GESLICE_CELLS = gs_invhs_1 gs_invls_1 gs_nand2rst_1 gs_dcotrim_1
-export ADDITIONAL_LEFS = $(foreach cell,$(GESLICE_CELLS),$(GESLICE_DIR)/build/lef/$(cell).lef)
-export ADDITIONAL_GDS = $(foreach cell,$(GESLICE_CELLS),$(GESLICE_DIR)/build/gds/$(cell).gds)
-export ADDITIONAL_LIBS = $(GESLICE_DIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib
-# the platform builds LIB_FILES from its typical list, not from ADDITIONAL_LIBS
-export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+# Signoff's routed item compares the block with the cells as now built, so the
+# block reads the views of build/ and not the committed ones.
+GESLICE_LEF_DIR = $(GESLICE_DIR)/build/lef
+GESLICE_TYP_LIB = $(GESLICE_DIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib
+GESLICE_SLOW_LIB = $(GESLICE_DIR)/build/lib/slow_1p08V_125C/geslice_slow_1p08V_125C.lib
+GESLICE_FAST_LIB = $(GESLICE_DIR)/build/lib/fast_1p32V_m40C/geslice_fast_1p32V_m40C.lib
+include $(GESLICE_DIR)/flow/geslice.mk
 
-# The ring, the line and the ring's two tap buffers are set dont_touch before the
-# floorplan's first repair, so no resizer step swaps or buffers them.
+# The library's instances are protected by the fragment's hook, which this
+# script calls before it sets the ring's tap buffers and nets dont_touch.
 export PRE_FLOORPLAN_TCL = $(GESLICE_DIR)/block/dont_touch.tcl
-# the library cells are placed only by name
-export DONT_USE_CELLS += $(GESLICE_CELLS)
 
 # floorplan
 export CORE_UTILIZATION = 55

@@ -1,7 +1,7 @@
-# Global connections skip dont_touch instances, so the rails are joined first.
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-global_connect
+source $::env(GESLICE_DIR)/flow/protect.tcl
+geslice_protect
 
-set_dont_touch [get_cells {ring_enable ring_stage* ring_close line_stage* dco_buffer line_buffer}]
+# The ring's two tap buffers and the ring's and line's nets are set dont_touch
+# with the library's instances, so no resizer step buffers the ring or the line.
+set_dont_touch [get_cells {dco_buffer line_buffer}]
 set_dont_touch [get_nets {ring[*] ring_out line[*]}]

@@ -62,9 +62,12 @@ views are ``build/block/results/6_final.odb`` and ``6_final.gds``, which the
 ``[routed]`` table of ``signoff/geslice.toml`` names. The flow's own
 ``make lvs`` fails as installed and is not used.
 
-The library's LEF, GDS and typical Liberty (``typ_1p20V_27C``) are given to the
-flow as additional views. The platform reads its Liberty files from
-``ADDITIONAL_TYP_LIBS``, which is set to the same file as ``ADDITIONAL_LIBS``.
+``block/config.mk`` includes ``flow/geslice.mk``, the fragment that a design
+of one's own includes as well (Using the cells in a design). It gives the flow
+the library's LEF, GDS and Liberty as additional views and sets the cells
+dont_use. The block points the fragment at the LEF and Liberty of ``build/``
+in place of the committed copies, because the ``routed`` item compares the
+block with the cells as now built.
 
 .. list-table::
    :header-rows: 1
@@ -93,18 +96,18 @@ flow as additional views. The platform reads its Liberty files from
      - ``sg13g2_fill_1``, ``sg13g2_fill_2``
      - Fill without decap cells.
    * - ``DONT_USE_CELLS``
-     - the four library cells
-     - The resizer never picks them for glue.
+     - the four library cells, from the fragment
+     - Synthesis and the resizer never pick them for glue.
    * - ``PRE_FLOORPLAN_TCL``
      - ``block/dont_touch.tcl``
-     - Joins the rails, then sets the ring, the line and the two tap buffers
-       dont_touch.
+     - Calls the fragment's ``geslice_protect``, then sets the two tap
+       buffers and the ring's and line's nets dont_touch.
 
-The library's cells are instantiated by name. ``block/dont_touch.tcl`` sets
-them, the two tap buffers and the ring's and line's nets dont_touch before the
-floorplan's first timing repair, so no resizer or clock tree step resizes,
-swaps or buffers them. Because global connections skip dont_touch instances,
-the script connects ``VDD`` and ``VSS`` first. The fill cells are placed after
+The library's cells are instantiated by name. ``geslice_protect`` joins the
+rails and then sets every instance of a library cell dont_touch, and
+``block/dont_touch.tcl`` adds the two tap buffers and the ring's and line's
+nets, all before the floorplan's first timing repair. No resizer or clock tree
+step resizes, swaps or buffers them. The fill cells are placed after
 routing and are connected to ``VDD`` and ``VSS`` by the ``global_connect`` of
 the flow's final report, which writes the final ODB.
 

@@ -1,6 +1,8 @@
 # geslice
 
-geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G2, and signs them off with the kit's tools. The cells are row cells on the kit's CoreSite and sit beside the kit's standard cells.
+geslice sizes, places and draws timing cells for an all-digital PLL on IHP SG13G2, and signs them off with the kit's tools. The cells are row cells on the kit's CoreSite and sit beside the kit's standard cells. A design of one's own on the `ihp-sg13g2` platform of OpenROAD-flow-scripts uses them through one line of its `config.mk`, `include $(GESLICE_DIR)/flow/geslice.mk`, as the user's guide [Using the cells in a design](doc/guide.rst) describes.
+
+The GDS of the cells is not committed. `make` builds it into `build/gds`, and `make library` builds the GDS alone, in about two minutes including the Rust build. The GDS needs Rust 1.95 and a Python with `bridge/requirements.txt` (klayout and z3-solver). The rest of `make` (extraction, characterisation and the row template's test cells) also needs the kit in `$PDK_ROOT`, ngspice and `signoff`, and takes several minutes more.
 
 | cell | function | nearest kit cell | status |
 |---|---|---|---|
@@ -14,6 +16,7 @@ Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1
 ## Commands
 
     make          # builds the library, its Liberty and Verilog models into build/
+    make library  # the program, then the GDS, LEF and SPICE of every cell into build/gds, build/lef and build/spice
     make lib      # extraction, characterisation at three corners, Liberty and Verilog models
     make block    # the routed block, an ADPLL core of the cells and kit cells, into build/block
     make block-report # runs/block-timing.txt and runs/block.csv from build/block
@@ -75,6 +78,7 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS and extra
 | `lef/`, `spice/`, `verilog/`, `lib/` | committed views, copies of `build/` made by `make views` |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `flow/` | `geslice.mk`, the fragment that gives a design's flow the library's views and protects its instances, its hook `protect.tcl`, and `cells.mk`, the list of cells |
 | `block/` | the routed block: Verilog, SDC, the flow's configuration and power grid, its timing report script |
 | `tests/` | integration tests, `cases/` (inputs written here), `faults/` (deliberate test bugs as patches) |
 | `doc/` | reference manual |
