@@ -20,6 +20,18 @@ impl Rect {
     pub fn new(x: Span, y: Span) -> Rect {
         Rect { x0: x.lo, y0: y.lo, x1: x.hi, y1: y.hi }
     }
+
+    /// The overlap across x and y where two rectangles touch or overlap at a corner, neither spanning
+    /// the other in x or in y. Their union then narrows to the diagonal of that overlap.
+    pub fn corner(&self, other: &Rect) -> Option<(Nm, Nm)> {
+        let across = self.x1.min(other.x1) - self.x0.max(other.x0);
+        let up = self.y1.min(other.y1) - self.y0.max(other.y0);
+        let spans = |a0: Nm, a1: Nm, b0: Nm, b1: Nm| (a0 <= b0 && a1 >= b1) || (b0 <= a0 && b1 >= a1);
+        if across < 0 || up < 0 || spans(self.x0, self.x1, other.x0, other.x1) || spans(self.y0, self.y1, other.y0, other.y1) {
+            return None;
+        }
+        Some((across, up))
+    }
 }
 
 /// A rectangle on a layer named as in `tech/rules.toml`, with the net it carries where that matters.
@@ -142,7 +154,7 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
     poly(&sheet, &mut shapes)?;
     let mut features = Features::new();
     let (runs, drain_area) = straps(&sheet, &mut shapes, &mut features)?;
-    metal2_runs(&sheet, &mut shapes, &runs);
+    metal2_runs(&sheet, &mut shapes, &runs)?;
     let (mut pins, mut labels) = signal_pins(&sheet, &mut shapes, &mut features)?;
     trunks(&sheet, &mut shapes, features)?;
 
@@ -341,19 +353,42 @@ fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result
     Ok((runs, drain_area))
 }
 
-fn metal2_runs(sheet: &Sheet, shapes: &mut Shapes, runs: &[Run]) {
-    let Sheet { template, grid, .. } = *sheet;
+fn metal2_runs(sheet: &Sheet, shapes: &mut Shapes, runs: &[Run]) -> Result<()> {
+    let Sheet { template, rules, grid, .. } = *sheet;
+    let least = rules.nm("M1.a")?;
 
     // Metal2 runs on the lane's track, with a Via1 and a Metal1 landing at each end
     for run in runs {
         let net = run.net.as_str();
         let x = grid.track(run.lane, template);
         for y in [run.from, run.to] {
+            let landing = Rect::new(around(x, grid.via_landing.0), around(y, grid.via_landing.1));
+            join_straps(&mut shapes.0, net, &landing, least);
             shapes.add("Via1", around(x, grid.via_half), around(y, grid.via_half), Some(net));
             shapes.add("Metal1", around(x, grid.via_landing.0), around(y, grid.via_landing.1), Some(net));
         }
         let span = Span { lo: run.from.min(run.to) - grid.metal2_end, hi: run.from.max(run.to) + grid.metal2_end };
         shapes.add("Metal2", around(x, grid.metal2_half), span, Some(net));
+    }
+    Ok(())
+}
+
+/// Runs each strap of the net that meets the landing at a corner M1.a into it. The station and the
+/// track are offset, so the diagonal of their overlap can be under M1.a. The strap then still ends
+/// short of the next row, inside the rows the model gave it.
+fn join_straps(shapes: &mut [Shape], net: &str, landing: &Rect, least: Nm) {
+    for shape in shapes.iter_mut().filter(|s| s.layer == "Metal1" && s.net.as_deref() == Some(net)) {
+        let strap = &mut shape.rect;
+        match strap.corner(landing) {
+            Some((across, up)) if across * across + up * up < least * least => {
+                if strap.y0 < landing.y0 {
+                    strap.y1 = (landing.y0 + least).min(landing.y1);
+                } else {
+                    strap.y0 = (landing.y1 - least).max(landing.y0);
+                }
+            }
+            _ => {}
+        }
     }
 }
 
@@ -618,6 +653,39 @@ pub mod tests {
         let sizes = cell.size(&devices, &template, &rules).unwrap();
         let error = format!("{:#}", crate::place::request(&cell, &sizes, &template, &rules).unwrap_err());
         assert!(error.contains("MN0 is 290 nm wide") && error.contains("contact"), "{error}");
+    }
+
+    fn metal1(net: &str, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Shape {
+        Shape { layer: "Metal1", rect: Rect { x0, y0, x1, y1 }, net: Some(net.to_string()) }
+    }
+
+    #[test]
+    fn a_strap_meeting_its_landing_at_a_corner_runs_m1a_into_it() {
+        // the OAI21's output landing on track 6 and its strap on station 5, 30 nm deep into it
+        let landing = Rect { x0: 2735, y0: 735, x1: 3025, y1: 945 };
+        let mut shapes = vec![metal1("Y", 2900, 505, 3100, 765), metal1("n1", 2900, 505, 3100, 765)];
+        join_straps(&mut shapes, "Y", &landing, 160);
+        assert_eq!(shapes[0].rect, Rect { x0: 2900, y0: 505, x1: 3100, y1: 895 });
+        assert_eq!(shapes[1].rect.y1, 765, "a strap of another net is left alone");
+
+        // a 96 nm by 128 nm overlap is 160 nm across and stays; one nm less is run in
+        for (top, joined) in [(863, 863), (862, 895)] {
+            let mut shapes = vec![metal1("Y", 2929, 505, 3129, top)];
+            join_straps(&mut shapes, "Y", &landing, 160);
+            assert_eq!(shapes[0].rect.y1, joined, "strap to {top} nm");
+        }
+
+        // a pMOS strap above its landing runs down into it
+        let mut shapes = vec![metal1("Y", 2900, 2990, 3100, 3280)];
+        let landing = Rect { x0: 2735, y0: 2835, x1: 3025, y1: 3045 };
+        join_straps(&mut shapes, "Y", &landing, 160);
+        assert_eq!(shapes[0].rect.y0, 2885);
+
+        // a strap inside the landing's x, or one that misses it, is left alone
+        let mut shapes = vec![metal1("Y", 860, 505, 1060, 765), metal1("Y", 3300, 505, 3500, 765)];
+        join_straps(&mut shapes, "Y", &Rect { x0: 815, y0: 735, x1: 1105, y1: 945 }, 160);
+        join_straps(&mut shapes, "Y", &landing, 160);
+        assert_eq!((shapes[0].rect.y1, shapes[1].rect.y1), (765, 765));
     }
 
     #[test]

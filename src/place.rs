@@ -52,10 +52,14 @@ impl Grid {
         let pitch = 2 * gate_offset + gate_length;
         let activ_half = cont / 2 + in_activ;
 
+        // A diffusion at either end keeps half of Act.b to the cell edge, and a pMOS one also keeps
+        // pSD.c inside the pSD, which ends pSD.c1 past the edge.
+        let edge_room = (rules.nm("Act.b")? / 2).max(rules.nm("pSD.c")? - template.psd_overhang);
+
         // the first station is the source contact of the one-column inverter, left of track 2
         let first_station = 2 * template.pitch_x - gate_offset - gate_length - gate_offset;
-        if first_station - activ_half < rules.nm("Act.b")? / 2 {
-            bail!("the first diffusion comes within half of Act.b of the cell edge");
+        if first_station - activ_half < edge_room {
+            bail!("the first diffusion comes within half of Act.b, or pSD.c of the pSD, of the cell edge");
         }
         if gate_offset + gate_offset - rules.nm("Gat.d")? < rules.nm("Act.c")? {
             bail!("the diffusion beyond a gate is shorter than Act.c");
@@ -105,7 +109,7 @@ impl Grid {
             gate_row,
             gate_contact,
             gate_pad,
-            edge_room: rules.nm("Act.b")? / 2,
+            edge_room,
             min_finger: cont + 2 * in_activ,
             via_half,
             via_landing: (via_half + rules.nm("V1.c1")?, via_half + rules.nm("V1.c")?),
@@ -472,9 +476,11 @@ pub fn read_reply(cell: &Cell, sizes: &Sizes, text: &str, template: &Template, r
 }
 
 /// Metal1 of a drawn cell against the rules that the placement model states: M1.b between nets and as a
-/// notch within one, M1.d for each piece, and every shape but the rails half of M1.b inside the outline.
+/// notch within one, M1.a where two shapes of one net meet at a corner, M1.d for each piece, and every
+/// shape but the rails half of M1.b inside the outline.
 pub fn check_metal1(cell: &str, shapes: &[(String, Rect)], width: Nm, rules: &Rules) -> Result<()> {
     let space = rules.nm("M1.b")?;
+    let least = rules.nm("M1.a")?;
     let area = (rules.value("M1.d")? * 1.0e6).round() as Nm;
     let um = |value: Nm| crate::tech::nm_to_um(value);
     let gaps = |a: &Rect, b: &Rect| (a.x0.max(b.x0) - a.x1.min(b.x1), a.y0.max(b.y0) - a.y1.min(b.y1));
@@ -486,6 +492,14 @@ pub fn check_metal1(cell: &str, shapes: &[(String, Rect)], width: Nm, rules: &Ru
                     bail!("{cell}: Metal1 of {net_a} at {a:?} and of {net_b} at {b:?} are {} um apart, under M1.b", um(across.max(up)));
                 }
                 continue;
+            }
+
+            // A corner junction narrower than M1.a is refused even where a third shape might widen it.
+            if let Some((x, y)) = a.corner(b) {
+                if x * x + y * y < least * least {
+                    let across = ((x * x + y * y) as f64).sqrt() as Nm;
+                    bail!("{cell}: Metal1 of {net_a} at {a:?} and {b:?} meet at a corner {} um across, under M1.a", um(across));
+                }
             }
 
             // two shapes of one net facing each other across less than M1.b, unless a third fills the gap
@@ -624,6 +638,22 @@ mod tests {
     }
 
     #[test]
+    fn width_keeps_psd_c_around_the_last_pmos_diffusion() {
+        let (rules, template, _) = project();
+        let grid = Grid::derive(&template, &rules).unwrap();
+        let enclosure = |columns: usize, sites: Nm| {
+            template.width(sites) + template.psd_overhang - (grid.station(columns) + grid.activ_half)
+        };
+        // seven columns end their diffusion at 4.17 um, and nine sites leave pSD.c (0.18 um) to the pSD
+        assert_eq!(grid.width_tracks(7, &template), 9);
+        assert_eq!(enclosure(7, 9), rules.nm("pSD.c").unwrap());
+        // eight end at 4.68 um, where ten sites would leave 0.15 um, so the cell takes eleven
+        assert_eq!(enclosure(8, 10), rules.nm("pSD.c").unwrap() - 30);
+        assert_eq!(grid.width_tracks(8, &template), 11);
+        assert!(enclosure(8, 11) >= rules.nm("pSD.c").unwrap());
+    }
+
+    #[test]
     fn supply_straps_keep_the_contacts_clear_of_the_next_row() {
         let (rules, template, _) = project();
         let grid = Grid::derive(&template, &rules).unwrap();
@@ -683,6 +713,27 @@ mod tests {
         let mut filled = notch.clone();
         filled.push(("A".to_string(), rect(600, 1000, 900, 1300)));
         assert!(check_metal1("gs_test_1", &filled, 2400, &rules).is_ok());
+    }
+
+    #[test]
+    fn metal1_of_one_net_meeting_at_a_corner_keeps_m1a_in_both_orders() {
+        let (rules, _, _) = project();
+        // a 96 nm by 128 nm overlap is 160 nm across its diagonal, and one nm less is under M1.a
+        let a = ("A".to_string(), rect(400, 1000, 700, 1300));
+        for (low, clean) in [(1172, true), (1173, false)] {
+            let b = ("A".to_string(), rect(604, low, 1000, 1600));
+            for shapes in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+                let result = check_metal1("gs_test_1", &shapes, 2400, &rules);
+                assert_eq!(result.is_ok(), clean, "{low}: {result:?}");
+                if !clean {
+                    assert!(format!("{:#}", result.unwrap_err()).contains("M1.a"));
+                }
+            }
+        }
+        // a strap standing inside the x of a landing meets it along its full width
+        let landing = ("A".to_string(), rect(815, 1000, 1105, 1210));
+        let strap = ("A".to_string(), rect(860, 700, 1060, 1010));
+        assert!(check_metal1("gs_test_1", &[landing, strap], 2400, &rules).is_ok());
     }
 
     #[test]
