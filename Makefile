@@ -1,6 +1,7 @@
 CELLS := gs_invhs_1 gs_invls_1 gs_nand2rst_1 gs_dcotrim_1
 TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml tests/cases/gs_tmpnand3hs_1.toml tests/cases/gs_tmpnor2_1.toml \
-  tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml tests/cases/gs_tmpnor3_1.toml
+  tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml tests/cases/gs_tmpnor3_1.toml \
+  tests/cases/gs_tmpnor3ls_1.toml tests/cases/gs_tmpoai21hs_1.toml
 # test cells whose placement model is unsat, listed in signoff/pending; make bench still times them
 TEMPLATE_MISSES := tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml
 VIEWS := lef spice verilog

@@ -120,6 +120,19 @@ nm, which the drawing uses. ``place::check_metal1`` checks the drawn Metal1
 again (M1.b between nets and as a notch, M1.d of each piece, the outline), and
 ``geslice place`` refuses a reply that breaks one of them.
 
+Where a Metal2 run starts, its landing on the track and its strap on the
+station overlap at a corner from lane 3 on, where the station lies 60 nm or
+more right of the track. The union of two such rectangles narrows to the
+diagonal of their overlap, which the kit's DRC measures against M1.a. The
+OAI21 HI-skew test cell ``gs_tmpoai21hs_1`` has its output's landing on track 6
+(2.735 to 3.025 um) over its strap on station 5 (2.90 to 3.10 um), 0.125 um
+across and 0.03 um deep, 0.129 um along the diagonal. Where the diagonal is
+under M1.a, the drawing runs the strap M1.a into its landing. That ends the
+strap 55 nm past the centre of the landing's row, inside the rows the model
+gave it, so no feature of the model moves. The check of the drawn Metal1 also
+refuses two shapes of one net that meet at a corner under M1.a, without looking
+for a third shape that might widen the junction.
+
 Objective
 ---------
 
@@ -128,8 +141,16 @@ their tracks, the number of Metal2 runs, the contacts that signal straps leave
 out, and the wire (the lanes each trunk spans and the rows each signal strap
 climbs), and then maximises the contacts that the supply straps keep. The
 width of a placement is the number of sites that holds its last station with
-0.15 um of diffusion and half of Act.b beyond it, and no less than two more
-than the columns, so that every pin track lies inside the cell.
+0.15 um of diffusion and 0.15 um of room beyond it, and no less than two more
+than the columns, so that every pin track lies inside the cell. The room is
+the larger of half of Act.b (0.105 um) and what a pMOS diffusion needs to stay
+pSD.c (0.18 um) inside the pSD, which ends pSD.c1 (0.03 um) past the cell
+side. Half of Act.b alone let the NOR3 LO-skew test cell ``gs_tmpnor3ls_1``
+end its pMOS diffusion at 4.68 um in ten sites, 0.15 um inside the pSD. The
+room applies to both rows because the model has one width for each count of
+columns, so it takes a site more at 8 and 24 columns, where half of Act.b
+would have left less than 0.15 um. The other counts up to 32 keep their
+widths.
 
 z3 runs with seed 1 and a resource limit of 2,000,000,000 steps, or the
 ``rlimit`` count of the cell source, in a context of its own, so the same request gives the same placement in one process and on
@@ -188,6 +209,18 @@ Cells
      - 0
      - template test cell, three pMOS fingers a device, six contacts left out
        of signal straps
+   * - ``gs_tmpnor3ls_1``
+     - 8
+     - 5.28 um
+     - 2
+     - template test cell, LO-skew, its pMOS diffusion ending at station 8,
+       one contact left out of a signal strap
+   * - ``gs_tmpoai21hs_1``
+     - 7
+     - 4.32 um
+     - 2
+     - template test cell, HI-skew, both Y nMOS stations reach the Y trunk on
+       row 5 through Metal2, the strap of station 5 run into its landing
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -245,6 +278,25 @@ exact-geometry tests in ``bridge/tests`` cover features one nanometre inside and
 and under M1.d, a feature past the outline, and a strap and another net's pin
 on one lane, on either side of its station, placed at M1.b and refused one
 nanometre inside it.
+
+The tests of ``src/place.rs`` fit seven columns in nine sites, which leaves
+exactly pSD.c from the last pMOS diffusion to the pSD, and eight in eleven,
+because ten would leave 0.15 um. Those of ``src/draw.rs`` leave a strap at a
+corner overlap of 96 nm by 128 nm with its landing (0.160 um across) and run it
+in at one nanometre less, and those of ``src/place.rs`` accept and refuse the
+same two overlaps in both orders. In the build of 2026-12-21 (two placements at
+a time on eight cores), with eleven sites for eight columns, the NOR3 LO-skew
+placed in 78,625,884 steps and the OAI21 HI-skew in 250,526,073. Every test
+cell request of eight or more columns changed with that entry.
+``gs_tmpnand3hs_1`` kept its placement in 19,629,665 steps, and
+``gs_tmpnor2_1`` (23,464,196 steps), ``gs_tmpaoi21ls_1`` (72,782,309),
+``gs_tmpnand3_1`` (191,139,197) and ``gs_tmpnor3_1`` (113,268,406) returned
+other placements of the same cost in every objective term. The ``rlimit`` of
+each of these seven test cells is twice its count in that build, rounded up to
+a multiple of 5,000,000, and each placed the same with it. The requests of the
+library cells hold fewer than eight columns and are unchanged, and so are their
+GDS files. Signoff's drc, lvs, lef, pex and abutment checks pass on the eight
+placed test cells (run of 2026-12-21).
 
 In ``make bench`` of 2026-12-21, which places one cell at a time after the
 build, the build of every library and test cell took 152.2 s. The trim stage

@@ -82,6 +82,11 @@ Wells and gate bands
        edge at 1.75 um.
        Upper edge by SG13G2 Layout Rules Rev. 0.4, section 5.10 pSD, rule
        pSD.i (0.30) from the pSD edge at 3.60 um.
+   * - pMOS diffusion at the cell ends
+     - At least 0.15 um inside each cell side
+     - SG13G2 Layout Rules Rev. 0.4, section 5.10 pSD, rule pSD.c (0.18) from
+       the pSD edge 0.03 um past the side. The placement model sets the cell
+       width from it (Placement model).
    * - Largest single finger
      - 0.96 um (nMOS), 1.24 um (pMOS)
      - The band heights
@@ -187,58 +192,84 @@ Sign-off
 
 ``signoff run signoff/template.toml --only drc,lvs,lef,pex,abutment`` signs off
 the test cells, and ``signoff run signoff/geslice.toml`` the library cells.
-Both passed drc, lvs, lef, pex and abutment on every cell below in the runs of
-2026-12-20, and the library run also passed original. The areas are
-signoff's ``area_um2`` figures of those runs.
+Both passed drc, lvs, lef, pex and abutment on every cell below in the runs
+named in the table, and the library run also passed original. The areas are
+signoff's ``area_um2`` figures of those runs. The template run of 2026-12-21
+followed the pSD.c and M1.a mends of the placement model and the drawing
+(Placement model), which gave the NOR3 LO-skew eleven sites and four other
+test cells other placements of the same width. The library cells built on
+2026-12-21 after the mends have GDS files byte-identical to a build from the
+sources before them, so their run of 2026-12-20 stands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 20 20
+   :widths: 26 18 12 16 28
 
    * - Cell
      - Configuration
      - Sites
      - Area (um2)
+     - Sign-off run
    * - ``gs_tmplinv_1``
      - template
      - 3
      - 5.4432
+     - 2026-12-21
    * - ``gs_tmpnand3hs_1``
      - template
      - 5
      - 9.072
+     - 2026-12-21
    * - ``gs_tmpnor2_1``
      - template
      - 6
      - 10.886
+     - 2026-12-21
    * - ``gs_tmpaoi21ls_1``
      - template
      - 8
      - 14.515
+     - 2026-12-21
    * - ``gs_tmpnand3_1``
      - template
      - 12
      - 21.773
+     - 2026-12-21
    * - ``gs_tmpnor3_1``
      - template
      - 12
      - 21.773
+     - 2026-12-21
+   * - ``gs_tmpnor3ls_1``
+     - template
+     - 11
+     - 19.958
+     - 2026-12-21
+   * - ``gs_tmpoai21hs_1``
+     - template
+     - 9
+     - 16.33
+     - 2026-12-21
    * - ``gs_invhs_1``
      - library
      - 3
      - 5.4432
+     - 2026-12-20
    * - ``gs_invls_1``
      - library
      - 3
      - 5.4432
+     - 2026-12-20
    * - ``gs_nand2rst_1``
      - library
      - 5
      - 9.072
+     - 2026-12-20
    * - ``gs_dcotrim_1``
      - library
      - 6
      - 10.886
+     - 2026-12-20
 
 The AOI22 and NAND4 test cells are not placed and stand in
 ``signoff/pending`` (Placement model).

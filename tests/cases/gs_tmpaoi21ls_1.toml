@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A&B|C"
 skew = "lo"
 nearest_kit_cell = "sg13g2_a21oi_1"
-# twice the 71,221,847 steps its placement took with seed 1
-rlimit = 145000000
+# twice the 72,782,309 steps its placement took with seed 1
+rlimit = 150000000

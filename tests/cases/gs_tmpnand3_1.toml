@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A&B&C"
 skew = "none"
 nearest_kit_cell = "sg13g2_nand3_1"
-# twice the 180,442,182 steps its placement took with seed 1
-rlimit = 365000000
+# twice the 191,139,197 steps its placement took with seed 1
+rlimit = 385000000

@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A&B&C"
 skew = "hi"
 nearest_kit_cell = "sg13g2_nand3_1"
-# twice the 19,320,164 steps its placement took with seed 1
+# twice the 19,629,665 steps its placement took with seed 1
 rlimit = 40000000

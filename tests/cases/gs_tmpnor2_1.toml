@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A|B"
 skew = "none"
 nearest_kit_cell = "sg13g2_nor2_1"
-# twice the 24,466,205 steps its placement took with seed 1
+# twice the 23,464,196 steps its placement took with seed 1
 rlimit = 50000000

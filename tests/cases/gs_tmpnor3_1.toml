@@ -6,5 +6,5 @@ output = "Y"
 pull_down = "A|B|C"
 skew = "none"
 nearest_kit_cell = "sg13g2_nor3_1"
-# twice the 88,767,649 steps its placement took with seed 1
-rlimit = 180000000
+# twice the 113,268,406 steps its placement took with seed 1
+rlimit = 230000000
