@@ -51,10 +51,14 @@ impl Grid {
         let pitch = 2 * gate_offset + gate_length;
         let activ_half = cont / 2 + in_activ;
 
+        // A diffusion at either end keeps half of Act.b to the cell edge, and a pMOS one also keeps
+        // pSD.c inside the pSD, which ends pSD.c1 past the edge.
+        let edge_room = (rules.nm("Act.b")? / 2).max(rules.nm("pSD.c")? - template.psd_overhang);
+
         // the first station is the source contact of the one-column inverter, left of track 2
         let first_station = 2 * template.pitch_x - gate_offset - gate_length - gate_offset;
-        if first_station - activ_half < rules.nm("Act.b")? / 2 {
-            bail!("the first diffusion comes within half of Act.b of the cell edge");
+        if first_station - activ_half < edge_room {
+            bail!("the first diffusion comes within half of Act.b, or pSD.c of the pSD, of the cell edge");
         }
         if gate_offset + gate_offset - rules.nm("Gat.d")? < rules.nm("Act.c")? {
             bail!("the diffusion beyond a gate is shorter than Act.c");
@@ -104,7 +108,7 @@ impl Grid {
             gate_row,
             gate_contact,
             gate_pad,
-            edge_room: rules.nm("Act.b")? / 2,
+            edge_room,
             min_finger: cont + 2 * in_activ,
             via_half,
             via_landing: (via_half + rules.nm("V1.c1")?, via_half + rules.nm("V1.c")?),
@@ -523,6 +527,22 @@ mod tests {
         let grid = Grid::derive(&template, &rules).unwrap();
         let widths: Vec<_> = (1..=5).map(|c| grid.width_tracks(c, &template)).collect();
         assert_eq!(widths, vec![3, 4, 5, 6, 7]);
+    }
+
+    #[test]
+    fn width_keeps_psd_c_around_the_last_pmos_diffusion() {
+        let (rules, template, _) = project();
+        let grid = Grid::derive(&template, &rules).unwrap();
+        let enclosure = |columns: usize, sites: Nm| {
+            template.width(sites) + template.psd_overhang - (grid.station(columns) + grid.activ_half)
+        };
+        // seven columns end their diffusion at 4.17 um, and nine sites leave pSD.c (0.18 um) to the pSD
+        assert_eq!(grid.width_tracks(7, &template), 9);
+        assert_eq!(enclosure(7, 9), rules.nm("pSD.c").unwrap());
+        // eight end at 4.68 um, where ten sites would leave 0.15 um, so the cell takes eleven
+        assert_eq!(enclosure(8, 10), rules.nm("pSD.c").unwrap() - 30);
+        assert_eq!(grid.width_tracks(8, &template), 11);
+        assert!(enclosure(8, 11) >= rules.nm("pSD.c").unwrap());
     }
 
     #[test]
