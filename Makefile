@@ -61,19 +61,29 @@ block: lib
 # $(3) the TRIM states whose ring arcs are reported
 BLOCK_STA = cd $(BLOCK_DIR) && RESULTS_DIR=$(BLOCK_DIR)/results TIMING_REPORT=$(BLOCK_DIR)/reports/$(1).rpt \
   TIMING_LIBS="$(2)" TIMING_TRIM_STATES="$(3)" openroad -no_init -exit $(CURDIR)/block/timing.tcl > $(BLOCK_DIR)/logs/$(1).log
-KIT_TYP_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# block/corner_timing.tcl on the routed block: $(1) names the corner, $(2) the check (setup or hold) and
+# $(3) the Liberty set, kit first
+CORNER_STA = cd $(BLOCK_DIR) && RESULTS_DIR=$(BLOCK_DIR)/results TIMING_REPORT=$(BLOCK_DIR)/reports/6_$(2)_$(1).rpt \
+  TIMING_LIBS="$(3)" TIMING_CORNER=$(1) TIMING_CHECK=$(2) openroad -no_init -exit $(CURDIR)/block/corner_timing.tcl \
+  > $(BLOCK_DIR)/logs/6_$(2)_$(1).log
+KIT_LIB_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+KIT_TYP_LIB := $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 GESLICE_TYP_LIB := $(CURDIR)/build/lib/typ_1p20V_27C/geslice_typ_1p20V_27C.lib
+SLOW_LIBS := $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(CURDIR)/build/lib/slow_1p08V_125C/geslice_slow_1p08V_125C.lib
+FAST_LIBS := $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib $(CURDIR)/build/lib/fast_1p32V_m40C/geslice_fast_1p32V_m40C.lib
 TRIM_LIBS := $(BLOCK_DIR)/trim_libs
 RING_JOBS ?= 2
 
 # runs/block-timing.txt and runs/block.csv from the last make block. The Liberty copies of
-# block/trim_liberty.py check the typical ring arcs of each TRIM state, and block/ring.py runs
-# the ring in ngspice at every corner.
+# block/trim_liberty.py check the typical ring arcs of each TRIM state, setup is timed at slow
+# and hold at fast on the typical SPEF, and block/ring.py runs the ring in ngspice at every corner.
 block-report:
 	$(PYTHON) block/trim_liberty.py $(GESLICE_TYP_LIB) $(TRIM_LIBS)
 	$(call BLOCK_STA,6_cells_typ_1p20V_27C,$(KIT_TYP_LIB) $(GESLICE_TYP_LIB),low high first)
 	$(call BLOCK_STA,6_cells_typ_1p20V_27C_trim_low,$(KIT_TYP_LIB) $(TRIM_LIBS)/geslice_typ_1p20V_27C_trim_low.lib,low)
 	$(call BLOCK_STA,6_cells_typ_1p20V_27C_trim_high,$(KIT_TYP_LIB) $(TRIM_LIBS)/geslice_typ_1p20V_27C_trim_high.lib,high)
+	$(call CORNER_STA,slow_1p08V_125C,setup,$(SLOW_LIBS))
+	$(call CORNER_STA,fast_1p32V_m40C,hold,$(FAST_LIBS))
 	$(PYTHON) block/ring.py --block-dir build/block --extracted build/extracted --jobs $(RING_JOBS)
 	$(PYTHON) block/figures.py --block-dir build/block --timing runs/block-timing.txt --figures runs/block.csv
 

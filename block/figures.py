@@ -10,6 +10,11 @@ LINE = [f"line_stage{i}" for i in range(8)]
 TYPICAL = "typ_1p20V_27C"
 STATE_NAMES = {"low": "every TRIM low", "high": "every TRIM high", "first": "the TRIM of ring_stage0 high"}
 COPY_TOLERANCE_NS = 0.0001
+# setup at the slow corner and hold at the fast one, from block/corner_timing.tcl
+CORNER_CHECKS = (("slow_1p08V_125C", "setup"), ("fast_1p32V_m40C", "hold"))
+# The paths are printed to 0.1 ps, so a slack recomputed from the required and
+# arrival times can be off by up to 0.15 ps.
+SLACK_TOLERANCE_NS = 0.0002
 
 
 def read_report(report):
@@ -40,6 +45,86 @@ def read_report(report):
         elif title is not None:
             paths[-1][1].append(line)
     return arcs, rings, paths
+
+
+def read_corner_report(report):
+    """The Liberty files and the sections of a report of block/corner_timing.tcl, each section as
+    {(corner, check): (worst slack, paths, text)}."""
+    libs = []
+    sections = {}
+    key = None
+    for number, line in enumerate(report.read_text().splitlines(), 1):
+        where = f"{report}:{number}"
+        if line.startswith("libs "):
+            libs = line.split()[1:]
+            continue
+        if line.startswith("spef "):
+            continue
+        if line.startswith("slack "):
+            fields = line.split()
+            try:
+                _, corner, check, worst = fields
+                worst = float(worst)
+            except ValueError:
+                raise ValueError(f"{where}: cannot read the worst slack {line!r}") from None
+            key = (corner, check)
+            if key in sections:
+                raise ValueError(f"{where}: a second {check} section at {corner}")
+            sections[key] = (worst, [], [])
+            continue
+        if key is None:
+            if line.strip() and not line.startswith("#"):
+                raise ValueError(f"{where}: {line!r} lies outside a slack section")
+            continue
+        _, paths, text = sections[key]
+        text.append(line)
+        stripped = line.strip()
+        if stripped.startswith(("Startpoint:", "Endpoint:", "Path Group:")):
+            label, value = stripped.split(":", 1)
+            if not value.split():
+                raise ValueError(f"{where}: cannot read the {label.lower()} {line!r}")
+            if label == "Startpoint":
+                paths.append({"startpoint": value.split()[0]})
+            elif not paths:
+                raise ValueError(f"{where}: {line!r} comes before any Startpoint")
+            else:
+                paths[-1][{"Endpoint": "endpoint", "Path Group": "group"}[label]] = value.split()[0]
+        elif stripped.endswith(("data required time", "data arrival time")) or "slack (" in stripped:
+            name = "slack" if "slack (" in stripped else stripped.split()[-2]
+            try:
+                value = float(stripped.split()[0])
+            except ValueError:
+                raise ValueError(f"{where}: cannot read the {name} {line!r}") from None
+            if not paths:
+                raise ValueError(f"{where}: {line!r} comes before any Startpoint")
+            # the first required and arrival time of a path, the summary repeats them
+            paths[-1].setdefault(name, value)
+    return libs, sections
+
+
+def corner_slacks(sections, corner, check, report):
+    """The worst path of one corner's section and its paths, each slack checked against its times and the
+    least against OpenSTA's worst slack."""
+    if (corner, check) not in sections:
+        raise ValueError(f"{report} has no {check} section at {corner}")
+    worst, paths, text = sections[(corner, check)]
+    if not paths:
+        raise ValueError(f"{report} has no path in its {check} section at {corner}")
+    for path in paths:
+        missing = [name for name in ("group", "endpoint", "required", "arrival", "slack") if name not in path]
+        if missing:
+            raise ValueError(f"{report}: the {check} path from {path['startpoint']} at {corner} has no"
+                             f" {', '.join(missing)}")
+        # a hold path's slack is its arrival less its required time
+        recomputed = path["required"] - path["arrival"] if check == "setup" else path["arrival"] - path["required"]
+        if abs(recomputed - path["slack"]) > SLACK_TOLERANCE_NS:
+            raise ValueError(f"{report}: the {check} path to {path['endpoint']} at {corner} gives a slack of"
+                             f" {path['slack']:.4f} ns, its required and arrival times {recomputed:.4f} ns")
+    least = min(paths, key=lambda path: path["slack"])
+    if abs(least["slack"] - worst) > SLACK_TOLERANCE_NS:
+        raise ValueError(f"{report} gives a worst {check} slack of {worst:.5f} ns at {corner}, its least path"
+                         f" {least['slack']:.4f} ns")
+    return least, paths, text
 
 
 def stage_arc(arcs, inst, trim):
@@ -161,6 +246,14 @@ def main():
     check_copies(sta_periods, copies)
     sta_date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
     spice_periods, spice_date = ring.read_results(block / "ring/ring.csv")
+    corners = []
+    for corner, check in CORNER_CHECKS:
+        corner_report = reports / f"6_{check}_{corner}.rpt"
+        libs, sections = read_corner_report(corner_report)
+        corner_date = datetime.date.fromtimestamp(corner_report.stat().st_mtime).isoformat()
+        least, corner_paths, text = corner_slacks(sections, corner, check, corner_report)
+        corners.append({"corner": corner, "check": check, "libs": libs, "date": corner_date, "least": least,
+                        "paths": corner_paths, "text": text})
 
     # timing
     out = [f"# Generated by make block-report (block/figures.py) from build/block, flow run of {date} (make block)",
@@ -202,6 +295,32 @@ def main():
         out.append("")
         out.append(f"-- {title}")
         out += [line for line in text if line.strip()]
+    corner_dates = sorted({entry["date"] for entry in corners})
+    out += ["",
+            f"Setup at slow and hold at fast (block/corner_timing.tcl), run of {', '.join(corner_dates)}",
+            "  The kit's cells and the geslice cells are timed from the Liberty files of each corner, listed",
+            "  below, with the flow's SDC. The wiring is the same SPEF as at the typical corner, extracted once",
+            "  by the flow with the platform's single OpenRCX model, so its resistance and capacitance are not",
+            "  scaled to the corner. Each slack is checked against its path's required and arrival times, and the",
+            "  worst against OpenSTA's worst slack."]
+    for entry in corners:
+        out.append(f"  {entry['corner']}: {' '.join(pathlib.Path(lib).name for lib in entry['libs'])}")
+    out.append(f"  {'corner':<17} {'check':<6} {'group':<9} {'endpoint':<12} {'slack (ns)':>10}")
+    for entry in corners:
+        for path in entry["paths"]:
+            state = "MET" if path["slack"] >= 0 else "VIOLATED"
+            out.append(f"  {entry['corner']:<17} {entry['check']:<6} {path['group']:<9} {path['endpoint']:<12}"
+                       f" {path['slack']:10.4f} {state}")
+    for entry in corners:
+        out.append(f"  worst {entry['check']} slack at {entry['corner']}: {entry['least']['slack']:.4f} ns"
+                   f" ({entry['least']['group']}, {entry['least']['endpoint']})")
+    for entry in corners:
+        out.append("")
+        out.append(f"-- {entry['corner']}, {entry['check']}")
+        for index, line in enumerate(line for line in entry["text"] if line.strip()):
+            if index and line.startswith("Startpoint:"):
+                out.append("")
+            out.append(line)
 
     # figures
     rows = [
@@ -225,6 +344,14 @@ def main():
     for state in ("high", "first"):
         rows.append((sta_date, f"sta_ring_step_{TYPICAL}_trim_{state}",
                      f"{step(sta_periods[state], sta_periods['low']):.2f}", "%"))
+    for entry in corners:
+        name = f"sta_{entry['check']}"
+        rows.append((entry["date"], f"{name}_worst_slack_{entry['corner']}", f"{entry['least']['slack']:.4f}", "ns"))
+        rows.append((entry["date"], f"{name}_worst_group_{entry['corner']}", entry["least"]["group"], ""))
+        rows.append((entry["date"], f"{name}_worst_endpoint_{entry['corner']}", entry["least"]["endpoint"], ""))
+        for path in entry["paths"]:
+            rows.append((entry["date"], f"{name}_slack_{entry['corner']}_{path['group']}", f"{path['slack']:.4f}",
+                         "ns"))
     for corner, *_ in ring.corners():
         for state in STATE_NAMES:
             rows.append((spice_date, f"spice_ring_period_{corner}_trim_{state}",
@@ -233,7 +360,7 @@ def main():
             change = step(spice_periods[(corner, state)], spice_periods[(corner, "low")])
             rows.append((spice_date, f"spice_ring_step_{corner}_trim_{state}", f"{change:.2f}", "%"))
     csv = ["# Generated by make block-report (block/figures.py) from the logs of make block in build/block,"
-           " block/timing.tcl and block/ring.py",
+           " block/timing.tcl, block/corner_timing.tcl and block/ring.py",
            "date,figure,value,unit"]
     csv += [f"{row_date},{name},{value},{unit}" for row_date, name, value, unit in rows]
 

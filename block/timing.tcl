@@ -1,14 +1,6 @@
 # the routed block at one corner, with the cells' arcs through it
 
-# the corner's Liberty set, the kit's file first
-set results $::env(RESULTS_DIR)
-foreach lib $::env(TIMING_LIBS) {
-  read_liberty $lib
-}
-read_db $results/6_final.odb
-read_sdc $results/6_final.sdc
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] read_block.tcl]
 
 set out [open $::env(TIMING_REPORT) w]
 puts $out "libs $::env(TIMING_LIBS)"

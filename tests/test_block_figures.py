@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +12,7 @@ import figures  # noqa: E402
 REPORT = ROOT / "tests" / "cases" / "block" / "cells.rpt"
 LOW = ROOT / "tests" / "cases" / "block" / "cells_trim_low.rpt"
 HIGH = ROOT / "tests" / "cases" / "block" / "cells_trim_high.rpt"
+CORNERS = ROOT / "tests" / "cases" / "block" / "corners.rpt"
 
 
 def test_ring_period_sums_both_edges_of_every_stage_in_each_state():
@@ -107,3 +110,90 @@ def test_a_garbled_arc_line_fails(tmp_path):
                                                  "arc line_stage3 gs_invhs_1 - 0.01000 fast"))
     with pytest.raises(ValueError, match=r"cells.rpt:\d+: cannot read the arc 'arc line_stage3"):
         figures.read_report(report)
+
+
+def corner_paths(report):
+    _, sections = figures.read_corner_report(report)
+    return {(corner, check): figures.corner_slacks(sections, corner, check, report)
+            for corner, check in figures.CORNER_CHECKS}
+
+
+def test_corner_slacks_take_the_least_path_in_either_order():
+    found = corner_paths(CORNERS)
+    # the least path first at slow and second at fast
+    least, paths, _ = found[("slow_1p08V_125C", "setup")]
+    assert (least["group"], least["endpoint"], least["slack"]) == ("dco", "count_reg3", -0.3)
+    assert [path["group"] for path in paths] == ["dco", "ref_clk"]
+    least, paths, _ = found[("fast_1p32V_m40C", "hold")]
+    assert (least["group"], least["endpoint"], least["slack"]) == ("dco", "count_reg0", 0.12)
+    assert [path["group"] for path in paths] == ["ref_clk", "dco"]
+    assert figures.read_corner_report(CORNERS)[0] == ["kit_slow.lib", "geslice_slow_1p08V_125C.lib"]
+
+
+def without_section(text, corner):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"slack {corner}"))
+    end = next((index for index, line in enumerate(lines[start + 1:], start + 1) if line.startswith("slack ")),
+               len(lines))
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+@pytest.mark.parametrize("corner, check", [("slow_1p08V_125C", "setup"), ("fast_1p32V_m40C", "hold")])
+def test_a_report_without_a_corner_section_fails(tmp_path, corner, check):
+    report = tmp_path / "corners.rpt"
+    report.write_text(without_section(CORNERS.read_text(), corner))
+    with pytest.raises(ValueError, match=f"corners.rpt has no {check} section at {corner}"):
+        corner_paths(report)
+
+
+def test_a_garbled_slack_line_fails(tmp_path):
+    report = tmp_path / "corners.rpt"
+    report.write_text(CORNERS.read_text().replace("slack slow_1p08V_125C setup -0.30000",
+                                                  "slack slow_1p08V_125C setup -0.3O000"))
+    with pytest.raises(ValueError, match=r"corners.rpt:4: cannot read the worst slack"):
+        figures.read_corner_report(report)
+
+    report.write_text(CORNERS.read_text().replace("-0.3000   slack (VIOLATED)", "-0.3O00   slack (VIOLATED)"))
+    with pytest.raises(ValueError, match=r"corners.rpt:29: cannot read the slack"):
+        figures.read_corner_report(report)
+
+    report.write_text(CORNERS.read_text().replace("4.2500   slack (MET)", "4.2500   slak (MET)"))
+    with pytest.raises(ValueError, match="the hold path from tap_reg5 at fast_1p32V_m40C has no slack"):
+        corner_paths(report)
+
+
+def test_a_slack_off_its_times_fails(tmp_path):
+    report = tmp_path / "corners.rpt"
+    # just past the tolerance and just inside it, a setup and a hold path
+    for old, new, fails in (("15.4000   slack", "15.4003   slack", True), ("15.4000   slack", "15.3999   slack", False),
+                            ("0.1200   slack", "0.1197   slack", True), ("0.1200   slack", "0.1201   slack", False)):
+        report.write_text(CORNERS.read_text().replace(old, new))
+        if fails:
+            with pytest.raises(ValueError, match="gives a slack of .* its required and arrival times"):
+                corner_paths(report)
+        else:
+            corner_paths(report)
+
+
+def test_a_worst_slack_off_the_least_path_fails(tmp_path):
+    report = tmp_path / "corners.rpt"
+    report.write_text(CORNERS.read_text().replace("hold 0.12000", "hold 0.12030"))
+    with pytest.raises(ValueError, match="gives a worst hold slack of 0.12030 ns at fast_1p32V_m40C, its least path"
+                                         " 0.1200 ns"):
+        corner_paths(report)
+    report.write_text(CORNERS.read_text().replace("hold 0.12000", "hold 0.11990"))
+    corner_paths(report)
+
+
+@pytest.mark.parametrize("text", [None, "library (garbled) { cell (a) {\n"])
+def test_the_corner_script_fails_on_a_liberty_it_cannot_read(tmp_path, text):
+    liberty = tmp_path / "geslice_slow_1p08V_125C.lib"
+    if text is not None:
+        liberty.write_text(text)
+    env = dict(os.environ, RESULTS_DIR=str(tmp_path), TIMING_REPORT=str(tmp_path / "slow.rpt"),
+               TIMING_LIBS=str(liberty), TIMING_CORNER="slow_1p08V_125C", TIMING_CHECK="setup")
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(ROOT / "block" / "corner_timing.tcl")], env=env,
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert f"cannot read the Liberty file {liberty}" in run.stderr
+    assert not (tmp_path / "slow.rpt").exists()
