@@ -51,7 +51,7 @@ Flow
 .. code-block:: text
 
    make block          # check_views.py, then the flow into build/block
-   make block-report   # timing and ngspice runs of the ring, runs/block-timing.txt and runs/block.csv
+   make block-report   # timing at three corners and ngspice runs of the ring, runs/block-timing.txt and runs/block.csv
 
 ``make block`` depends on ``make lib`` and first runs ``block/check_views.py``
 on the block's Verilog and the built views. It then runs the installed flow
@@ -134,6 +134,9 @@ are asynchronous groups and the line's paths are reported as unconstrained.
 ``en`` and ``rst_n`` are false paths, because ``rst_n`` is released while
 ``en`` holds the ring stopped.
 
+The slow and fast corners are timed with the same SDC (Slow and fast corners,
+below), so the ``dco`` period set for the typical corner applies at both.
+
 Figures
 -------
 
@@ -173,10 +176,10 @@ budget of 6 minutes.
    * - Wire length
      - 825
      - um
-   * - Worst setup slack (``dco``)
+   * - Worst setup slack at the typical corner (``dco``)
      - 0.055
      - ns
-   * - Worst hold slack
+   * - Worst hold slack at the typical corner
      - 0.195
      - ns
 
@@ -208,6 +211,103 @@ The detailed router reached no violation in four iterations.
 
 The eight line stages take 0.2372 ns when the first stage's output falls,
 each stage switching on its fast edge, and 0.4566 ns when it rises.
+
+Slow and fast corners
+~~~~~~~~~~~~~~~~~~~~~
+
+The client's PLL must hold its timing from -40 C to 125 C, so ``make
+block-report`` also times the routed block with ``block/corner_timing.tcl``
+for setup at ``slow_1p08V_125C`` and for hold at ``fast_1p32V_m40C``. Each run
+reads the kit's and the library's Liberty of its corner, the routed ODB, and
+the flow's SDC and SPEF, and reports the worst path of each path group. The
+flow's own figures above are at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 36 30
+
+   * - Corner
+     - Check
+     - Kit Liberty
+     - Library Liberty
+   * - ``typ_1p20V_27C``
+     - setup, hold
+     - ``sg13g2_stdcell_typ_1p20V_25C.lib``
+     - ``geslice_typ_1p20V_27C.lib``
+   * - ``slow_1p08V_125C``
+     - setup
+     - ``sg13g2_stdcell_slow_1p08V_125C.lib``
+     - ``geslice_slow_1p08V_125C.lib``
+   * - ``fast_1p32V_m40C``
+     - hold
+     - ``sg13g2_stdcell_fast_1p32V_m40C.lib``
+     - ``geslice_fast_1p32V_m40C.lib``
+
+The kit's files are read from the platform's ``lib`` folder under
+``FLOW_HOME`` and the library's from ``build/lib``. The SPEF is extracted once,
+by the flow at the typical corner with the platform's single OpenRCX model.
+The same wire resistance and capacitance are therefore used at the slow and
+fast corners, and only the cells follow the corner.
+
+A Liberty file that is missing, cannot be parsed, lacks a cell of the block or
+holds a library of another corner stops ``make block-report`` with the file
+named. ``block/figures.py`` fails when a report lacks the section of its
+corner, when a path's slack differs from its required and arrival times by
+more than 0.2 ps, or when the least slack differs from OpenSTA's worst slack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 16 16 22
+
+   * - Corner
+     - Check
+     - Path group
+     - Startpoint
+     - Endpoint
+     - Worst slack (ns)
+   * - ``slow_1p08V_125C``
+     - setup
+     - ``dco``
+     - ``count_reg1``
+     - ``count_reg3``
+     - -0.3026 (violated)
+   * - ``slow_1p08V_125C``
+     - setup
+     - ``ref_clk``
+     - ``tap_reg2``
+     - ``taps[2]``
+     - 15.3525
+   * - ``fast_1p32V_m40C``
+     - hold
+     - ``dco``
+     - ``count_reg0``
+     - ``count_reg0``
+     - 0.1282
+   * - ``fast_1p32V_m40C``
+     - hold
+     - ``ref_clk``
+     - ``tap_reg5``
+     - ``taps[5]``
+     - 4.2589
+
+The figures are from ``make block-report`` of 2026-12-21 on the block of the
+same date, which took 1 min 30 s in all with two ngspice runs at a time. Setup fails at ``slow_1p08V_125C`` by 0.303 ns on the divider's
+path from ``count_reg1`` through ``count_carry3`` and ``count_toggle3`` to
+``count_reg3``, whose data arrive at 0.967 ns against a required time of
+0.665 ns. The ``dco`` period of 0.64 ns in ``block/constraint.sdc`` is set
+under the ring's period at the typical corner and is used unchanged at the
+slow corner. The path would meet setup at a period of 0.943 ns or more, and
+the ring runs at 1.150 ns at ``slow_1p08V_125C`` with every ``TRIM`` low in
+ngspice (Ring period and trim step, below). Whether the SDC sets a ``dco``
+period for each corner is the client's decision, and the constraint has not
+been changed. Hold is met at ``fast_1p32V_m40C``, with 0.128 ns on the
+divider's first flip-flop, which feeds its own ``Q_N`` back to ``D``.
+
+The two worst slacks were read a second time on 2026-12-21 with the standalone
+OpenSTA 3.1.0 (``sta``) from the routed Verilog netlist (``6_final.v``) in place
+of the ODB, with the same Liberty files, SDC and SPEF. It reported the same
+paths with -0.3026 ns at ``slow_1p08V_125C`` and 0.1282 ns at
+``fast_1p32V_m40C``. This check is not part of ``make block-report``.
 
 Ring period and trim step
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -16,7 +16,7 @@ Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1
     make          # builds the library, its Liberty and Verilog models into build/
     make lib      # extraction, characterisation at three corners, Liberty and Verilog models
     make block    # the routed block, an ADPLL core of the cells and kit cells, into build/block
-    make block-report # timing and ngspice runs of the block's ring: runs/block-timing.txt and runs/block.csv
+    make block-report # the block's timing at three corners and ngspice runs of its ring: runs/block-timing.txt and runs/block.csv
     make check    # unit tests, bridge tests, the skew edge check, signoff, then prints signoff/pending
     make compare  # each cell beside its nearest kit cell at three corners: runs/compare.csv
     make datasheets # doc/cells/CELL.rst and CELL.svg for each cell, from build/lib and runs/compare*.csv
