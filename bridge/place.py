@@ -13,11 +13,14 @@ except ImportError as error:
 NONE = -1
 KINDS = ("nmos", "pmos")
 STRAP, PIN, STRAP_PIN, LANDING, CONTACT, COLUMN_CONTACT = "strap", "pin", "strap pin", "landing", "contact", "column contact"
+# metal kept for the joining model, as wide as a pin: on a track, or on a station above a pin on its strap
+LEAD, STRAP_LEAD = "lead", "strap lead"
 # a lane holds two vertical positions, its station and its track, each with an owner on every row
 STATION, TRACK = "station", "track"
 BOTH = (STATION, TRACK)
 POSITION = {
     STRAP: STATION, STRAP_PIN: STATION, PIN: TRACK, LANDING: TRACK, CONTACT: TRACK, COLUMN_CONTACT: TRACK,
+    LEAD: TRACK, STRAP_LEAD: STATION,
 }
 REQUEST_KEYS = (
     "cell", "seed", "rlimit", "rows", "gate_row", "band_rows", "supplies", "inputs", "output",
@@ -31,6 +34,13 @@ GEOMETRY_KEYS = (
     "pad_half", "space", "poly_space", "area", "edge",
 )
 GEOMETRY_SIZES = ("site", "strap_half", "pin_half", "contact_half", "pad_half", "space", "poly_space", "area", "edge")
+# a stage of a cell of several stages: its lane in the cell, the nets it shares, and its left neighbour
+STAGE_KEYS = ("name", "lane", "terminals", "left", "fixed", "reach", "metal2", "leads")
+LEAD_KEYS = ("net", "side", "row")
+SIDES = ("left", "right", "through")
+FIXED_KEYS = ("net", "row", "x", "lane", "position")
+REACH_KEYS = ("net", "kind", "x", "rows")
+RUN_KEYS = ("net", "lane", "rows")
 
 
 def check_name(value, where):
@@ -93,8 +103,64 @@ def check_geometry(geometry, request):
     return geometry
 
 
-def check_request(request):
-    check_keys(request, REQUEST_KEYS, "request")
+def check_stage(stage, request):
+    check_keys(stage, STAGE_KEYS, "stage")
+    check_name(stage["name"], "stage.name")
+    check_integer(stage["lane"], "stage.lane", 0, 1000)
+    terminals = stage["terminals"]
+    if not isinstance(terminals, list):
+        raise RequestError("stage.terminals: expected an array of names")
+    diffusion = {device[key] for device in request["devices"] for key in ("drain", "source")}
+    for i, name in enumerate(terminals):
+        check_name(name, f"stage.terminals[{i}]")
+        if name not in diffusion or name in request["inputs"] + [request["output"]]:
+            raise RequestError(f"stage.terminals[{i}]: {name} is a port or on no drain or source of the stage")
+    left = stage["left"]
+    check_keys(left, KINDS, "stage.left")
+    for kind in KINDS:
+        if left[kind] is not None:
+            check_keys(left[kind], ("net", "height"), f"stage.left.{kind}")
+            check_name(left[kind]["net"], f"stage.left.{kind}.net")
+            check_integer(left[kind]["height"], f"stage.left.{kind}.height", 1, 10**6)
+    rows = request["rows"]
+    if not isinstance(stage["leads"], list):
+        raise RequestError("stage.leads: expected an array")
+    pins = request["inputs"] + [request["output"]] + terminals
+    for i, lead in enumerate(stage["leads"]):
+        where = f"stage.leads[{i}]"
+        check_keys(lead, LEAD_KEYS, where)
+        check_name(lead["net"], f"{where}.net")
+        if lead["side"] not in SIDES:
+            raise RequestError(f"{where}.side: expected left, right or through")
+        if (lead["side"] == "through") == (lead["net"] in pins):
+            raise RequestError(f"{where}: a lead to a side starts on a pin of the stage, and one through it does not")
+        if lead["row"] is not None:
+            check_integer(lead["row"], f"{where}.row", 0, rows - 1)
+    for key, keys in (("fixed", FIXED_KEYS), ("reach", REACH_KEYS), ("metal2", RUN_KEYS)):
+        if not isinstance(stage[key], list):
+            raise RequestError(f"stage.{key}: expected an array")
+        for i, item in enumerate(stage[key]):
+            where = f"stage.{key}[{i}]"
+            check_keys(item, keys, where)
+            check_name(item["net"], f"{where}.net")
+            if "x" in item:
+                check_span(item["x"], f"{where}.x")
+            if "row" in item:
+                check_integer(item["row"], f"{where}.row", 0, rows - 1)
+            if "rows" in item:
+                check_rows(item["rows"], f"{where}.rows", rows)
+            if key == "fixed" and item["position"] not in (STATION, TRACK, "both"):
+                raise RequestError(f"{where}.position: expected station, track or both")
+            if key == "reach" and item["kind"] not in (PIN, LANDING):
+                raise RequestError(f"{where}.kind: expected pin or landing")
+            if "lane" in item:
+                check_integer(item["lane"], f"{where}.lane", -1000, 1000)
+    return stage
+
+
+def check_request(request, staged=False):
+    """A placement request; a cell of several stages (staged) may drive gates from its output."""
+    check_keys({key: value for key, value in request.items() if key != "stage"}, REQUEST_KEYS, "request")
     check_name(request["cell"], "cell")
     check_integer(request["seed"], "seed", 0, 2**32 - 1)
     check_integer(request["rlimit"], "rlimit", 1, 2**32 - 1)
@@ -116,7 +182,7 @@ def check_request(request):
     for kind in KINDS:
         check_name(supplies[kind], f"supplies.{kind}")
     inputs = request["inputs"]
-    if not isinstance(inputs, list) or not inputs:
+    if not isinstance(inputs, list) or not (inputs or "stage" in request):
         raise RequestError("inputs: expected a non-empty array of names")
     for i, name in enumerate(inputs):
         check_name(name, f"inputs[{i}]")
@@ -129,7 +195,7 @@ def check_request(request):
     if not isinstance(widths, list) or len(widths) != columns:
         raise RequestError(f"width_tracks: expected one width for each of 1 to {columns} columns")
     for i, width in enumerate(widths):
-        check_integer(width, f"width_tracks[{i}]", i + 3, 10 * columns + 10)
+        check_integer(width, f"width_tracks[{i}]", i + 3, 10000)
     if widths != sorted(widths):
         raise RequestError("width_tracks: widths must not shrink as columns are added")
 
@@ -182,7 +248,8 @@ def check_request(request):
         for key in ("gate", "drain", "source"):
             check_name(device[key], f"{where}.{key}")
         diffusion = {other[key] for other in devices if isinstance(other, dict) for key in ("drain", "source")}
-        internal = device["gate"] in diffusion and device["gate"] not in ports + list(supplies.values())
+        outside = list(supplies.values()) + ([] if "stage" in request or staged else ports)
+        internal = device["gate"] in diffusion and device["gate"] not in outside
         if device["gate"] not in inputs and not internal:
             raise RequestError(f"{where}.gate: {device['gate']} is neither an input nor an internal net on a drain or source")
         options = device["options"]
@@ -199,11 +266,17 @@ def check_request(request):
         if not any(device["gate"] == name for device in devices):
             raise RequestError(f"inputs: {name} drives no device")
     check_geometry(request["geometry"], request)
+    if "stage" in request:
+        check_stage(request["stage"], request)
     return request
 
 
 def parse_request(data):
-    return check_request(load(data))
+    request = load(data)
+    if isinstance(request, dict) and "stages" in request:
+        import join
+        return join.check_cell(request)
+    return check_request(request)
 
 
 def gap(a, b):
@@ -249,6 +322,9 @@ class Model:
         self.output = request["output"]
         self.devices = request["devices"]
         self.geometry = request["geometry"]
+        # a stage stands between neighbours: as if gates stood beyond both its edges, beside the features of those placed before
+        self.stage = request.get("stage")
+        self.terminals = self.stage["terminals"] if self.stage else []
 
         nets = [self.supplies["nmos"], self.supplies["pmos"], *self.inputs, self.output]
         for device in self.devices:
@@ -258,9 +334,17 @@ class Model:
         self.nets = nets
         self.id = {net: i for i, net in enumerate(nets)}
         self.signals = [net for net in nets if net not in self.supplies.values()]
-        self.internal = [net for net in self.signals if net not in self.inputs and net != self.output]
+        self.ports = self.inputs + [self.output] + self.terminals
+        self.internal = [net for net in self.signals if net not in self.ports]
         # nets with a gate contact: the inputs, and internal nets that drive a gate
-        self.gated = self.inputs + [net for net in self.internal if any(d["gate"] == net for d in self.devices)]
+        drives = lambda net: any(d["gate"] == net for d in self.devices)
+        if self.stage:
+            self.gated = self.inputs + [net for net in self.signals if net not in self.inputs and drives(net)]
+        else:
+            self.gated = self.inputs + [net for net in self.internal if drives(net)]
+        # nets of neighbouring stages only, for the owners of the features they left
+        for item in self.stage_items():
+            self.id.setdefault(item["net"], len(self.id))
         for device in self.devices:
             if device["drain"] in self.inputs or device["source"] in self.inputs:
                 raise RequestError(f"device {device['name']}: an input net is on a drain or source")
@@ -277,6 +361,11 @@ class Model:
         self.optimizer.set("rlimit", request["rlimit"])
         self.add = self.optimizer.add
         self.build()
+
+    def stage_items(self):
+        if not self.stage:
+            return []
+        return self.stage["fixed"] + self.stage["reach"] + self.stage["metal2"] + self.stage["leads"]
 
     def Int(self, name):
         return z3.Int(name, self.context)
@@ -371,13 +460,22 @@ class Model:
                             net == z3.If(f["flip"], drain, source), right_height == f["height"])))
                 self.add(z3.Implies(z3.Not(z3.Or(left, right)), net == NONE))
                 self.net_at[kind, j] = net
+                neighbour = self.stage["left"][kind] if self.stage and j == 0 else None
+                if neighbour is not None:
+                    # a station is shared with the stage on the left only where both carry its supply
+                    if neighbour["net"] == self.supplies[kind]:
+                        self.add(z3.Or(net == NONE, net == self.id[neighbour["net"]]))
+                        self.add(z3.Implies(net != NONE, left_height == neighbour["height"]))
+                        left = net != NONE
+                    else:
+                        self.add(net == NONE)
                 self.height_at[kind, j] = z3.If(
                     z3.And(left, right),
                     z3.If(left_height < right_height, left_height, right_height),
                     z3.If(left, left_height, right_height),
                 )
-                for name, i in self.id.items():
-                    count[name].append(z3.If(net == i, 1, 0))
+                for name in self.nets:
+                    count[name].append(z3.If(net == self.id[name], 1, 0))
 
         # an internal node on one shared diffusion needs no contact
         for (kind, j), net in self.net_at.items():
@@ -404,6 +502,9 @@ class Model:
 
     def empty_column(self, column):
         """True where a column index holds no gate, or lies outside the columns."""
+        if self.stage:
+            # a stage's neighbours may hold gates beyond both its edges
+            return z3.Or([z3.And(column == c, self.gate_at[c] == NONE, c < self.used) for c in range(self.columns)])
         return z3.Or(
             [z3.And(column == c, self.gate_at[c] == NONE) for c in range(self.columns)]
             + [column < 0, column >= self.columns]
@@ -427,12 +528,15 @@ class Model:
             STRAP: lambda: g["stations"][anchor],
             STRAP_PIN: lambda: g["stations"][anchor],
             PIN: lambda: g["tracks"][anchor],
+            LEAD: lambda: g["tracks"][anchor],
+            STRAP_LEAD: lambda: g["stations"][anchor],
             LANDING: lambda: g["tracks"][anchor],
             CONTACT: lambda: g["tracks"][anchor],
             COLUMN_CONTACT: lambda: sum(g["gates"][anchor]) // 2,
         }[kind]()
         half = {
             STRAP: g["strap_half"], STRAP_PIN: g["pin_half"], PIN: g["pin_half"], LANDING: g["landing"][0],
+            LEAD: g["pin_half"], STRAP_LEAD: g["pin_half"],
             CONTACT: g["contact_half"], COLUMN_CONTACT: g["contact_half"],
         }[kind]
         return centre - half, centre + half
@@ -471,6 +575,16 @@ class Model:
                 for position in BOTH:
                     self.owner[position].append(shared)
         self.metal2_owner = [[self.Int(f"metal2_lane{l}_row{r}") for r in rows] for l in range(self.lanes)]
+        if self.stage:
+            for item in self.stage["fixed"]:
+                if 0 <= item["lane"] < self.lanes:
+                    positions = BOTH if item["position"] == "both" else (item["position"],)
+                    for position in positions:
+                        self.add(self.owner[position][item["lane"]][item["row"]] == self.id[item["net"]])
+            for item in self.stage["metal2"]:
+                if 0 <= item["lane"] < self.lanes:
+                    for r in range(item["rows"][0], item["rows"][-1] + 1):
+                        self.add(self.metal2_owner[item["lane"]][r] == self.id[item["net"]])
         self.shown = {}
         self.present = {}
         self.trunk = {}
@@ -629,7 +743,7 @@ class Model:
 
         # pins cover two rows inside the cell and touch their trunk, on a vertical track or on their own strap
         self.pins = {}
-        for name in self.inputs + [self.output]:
+        for name in self.ports:
             lane, row = self.Int(f"{name}_pin_lane"), self.Int(f"{name}_pin_row")
             on_strap = self.Bool(f"{name}_pin_on_strap")
             trunk_row = self.trunk[name][0]
@@ -650,6 +764,8 @@ class Model:
                         self.add(z3.Implies(z3.And(here, on_strap), self.has(STRAP, l, covered)))
             self.pins[name] = (lane, row, on_strap)
 
+        if self.stage:
+            self.leads()
         self.spacing()
 
         # a trunk ends on features of its net on its row, which set its x
@@ -665,9 +781,51 @@ class Model:
             need = least_width(self.extent(kind, anchor), geometry)
             self.add(z3.Not(flag) if need is None else z3.Implies(flag, self.width >= need))
 
+    def leads(self):
+        """Rows kept for the joining model: from a shared net's pin to the side of its partner, or through the stage.
+        A lead runs on one row to the edge lane, and the pin is drawn up or down to that row."""
+        self.lead_rows = []
+        zero = z3.IntVal(0, self.context)
+        for lead in self.stage["leads"]:
+            net, side = lead["net"], lead["side"]
+            row = self.Int(f"{net}_{side}_lead_row")
+            self.add(0 <= row, row < self.rows)
+            meet = lead["row"]
+            if meet is not None and side == "left":
+                # the lead of the stage on the left ends on the edge lane's track, and a jog there joins the two
+                for r in range(self.rows):
+                    here = z3.Or(z3.And(row <= r, r <= meet), z3.And(meet <= r, r <= row))
+                    self.occupy(here, (TRACK,), 0, r, net)
+                    self.show(here, LEAD, 0, r)
+            elif meet is not None:
+                self.add(row == meet)
+            if side == "through":
+                low, high = zero, self.used
+                edges = [zero, self.used]
+            else:
+                lane, pin_row, on_strap = self.pins[net]
+                low, high = (zero, lane) if side == "left" else (lane, self.used)
+                edges = [low if side == "left" else high]
+                for l in range(self.lanes):
+                    for r in range(self.rows):
+                        beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
+                        for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
+                            here = z3.And(lane == l, flag, beyond)
+                            self.occupy(here, (position,), l, r, net)
+                            self.show(here, kind, l, r)
+            for l in range(self.lanes):
+                for r in range(self.rows):
+                    self.occupy(z3.And(row == r, low <= l, l <= high), BOTH, l, r, net)
+                    for edge in edges:
+                        here = z3.And(row == r, edge == l)
+                        self.occupy(here, (TRACK,), l, r, net)
+                        self.show(here, LEAD, l, r)
+            self.lead_rows.append((net, side, row, low, high))
+
     def features_at(self, lane, row):
         """Features whose metal stands on a lane and row: its own, and a contact on the column to its left."""
-        flags = [flag for (kind, anchor, r), flag in self.present.items() if r == row and anchor == lane]
+        flags = [flag for (kind, anchor, r), flag in self.present.items()
+                 if r == row and anchor == lane and kind not in (LEAD, STRAP_LEAD)]
         flags += [flag for (kind, anchor, r), flag in self.present.items()
                   if r == row and kind == COLUMN_CONTACT and anchor == lane - 1]
         return flags
@@ -738,6 +896,50 @@ class Model:
                                 # its own pin joins the landing only where they overlap
                                 near = z3.Or(row == via_row - 2, row == via_row + 1)
                             self.add(z3.Not(z3.And(condition, lane == l, flag, near)))
+        if self.stage:
+            self.beside_fixed(keys, near_x)
+
+    def beside_fixed(self, keys, near_x):
+        """M1.b to the features that the stages on the left left on each row, and their pins' and landings' reach."""
+        space = self.geometry["space"]
+        for key in keys:
+            kind, anchor, row = key
+            for item in self.stage["fixed"]:
+                if item["row"] != row:
+                    continue
+                apart = gap(self.extent(kind, anchor), item["x"])
+                if 0 < apart < space:
+                    self.add(z3.Not(self.present[key]))
+                elif apart <= 0:
+                    self.add(z3.Implies(self.present[key], self.owner_of(*key) == self.id[item["net"]]))
+        lanes = range(self.lanes)
+        for item in self.stage["reach"]:
+            low = item["rows"][0]
+            for name, (lane, row, on_strap) in self.pins.items():
+                for kind, flag in ((PIN, z3.Not(on_strap)), (STRAP_PIN, on_strap)):
+                    for l in lanes:
+                        if gap(self.extent(kind, l), item["x"]) >= space:
+                            continue
+                        if item["kind"] == PIN:
+                            near = z3.And(row >= low - 2, row <= low + 2)
+                        elif item["net"] == name:
+                            near = z3.Or(row == low - 2, row == low + 1)
+                        else:
+                            near = z3.And(row >= low - 2, row <= low + 1)
+                        self.add(z3.Not(z3.And(lane == l, flag, near)))
+            if item["kind"] != PIN:
+                continue
+            for condition, j, name, via_rows in self.vias:
+                if gap(self.extent(LANDING, j), item["x"]) >= space:
+                    continue
+                for via_row in via_rows:
+                    if not z3.is_expr(via_row):
+                        via_row = z3.IntVal(via_row, self.context)
+                    if item["net"] == name:
+                        near = z3.Or(via_row == low + 2, via_row == low - 1)
+                    else:
+                        near = z3.And(via_row <= low + 2, via_row >= low - 1)
+                    self.add(z3.Implies(condition, z3.Not(near)))
 
     @staticmethod
     def strap_options(heights):
@@ -753,6 +955,12 @@ class Model:
         self.contacts = self.sum(self.kept)
         self.off_track = self.sum([z3.If(on_strap, 1, 0) for _, _, on_strap in self.pins.values()])
         self.optimizer.minimize(self.width)
+        if self.stage:
+            # a supply on the last station lets the stage on the right share it
+            signal = lambda kind, j: z3.And(self.net_at[kind, j] != NONE, self.net_at[kind, j] != self.id[self.supplies[kind]])
+            self.optimizer.minimize(self.sum([
+                z3.If(z3.And(self.used == j, signal(kind, j)), 1, 0) for kind in KINDS for j in range(1, self.lanes)
+            ]))
         self.optimizer.minimize(self.off_track)
         self.optimizer.minimize(self.metal2_count)
         self.optimizer.minimize(self.sum(self.dropped))
@@ -831,7 +1039,7 @@ class Model:
                 "net": name, "lane": value(lane), "rows": [value(row), value(row) + 1],
                 "on_strap": true(on_strap), "x": list(self.extent(kind, value(lane))),
             })
-        return {
+        placement = {
             "cell": self.request["cell"],
             "width_tracks": value(self.width),
             "columns": value(self.used),
@@ -849,11 +1057,52 @@ class Model:
                 "contacts": value(self.contacts),
             },
         }
+        if self.stage:
+            placement["features"] = self.left_behind(model, trunks, pins)
+        return placement
+
+    def left_behind(self, model, trunks, pins):
+        """The Metal1 and Metal2 of a placed stage, in lanes of the cell, for the stages placed after it."""
+        value = lambda term: model.eval(term, model_completion=True).as_long()
+        true = lambda term: z3.is_true(model.eval(term, model_completion=True))
+        name_of = {i: net for net, i in self.id.items()}
+        base = self.stage["lane"]
+        fixed, reach, metal2 = [], [], []
+        for (kind, anchor, row), flag in sorted(self.present.items()):
+            if not true(flag):
+                continue
+            net = name_of[value(self.owner_of(kind, anchor, row))]
+            x = list(self.extent(kind, anchor))
+            if kind == COLUMN_CONTACT:
+                fixed.append({"net": net, "row": row, "x": x, "lane": base + anchor, "position": TRACK})
+                fixed.append({"net": net, "row": row, "x": x, "lane": base + anchor + 1, "position": "both"})
+            else:
+                fixed.append({"net": net, "row": row, "x": x, "lane": base + anchor, "position": POSITION[kind]})
+        for trunk in trunks:
+            for lane in range(trunk["lanes"][0], trunk["lanes"][1] + 1):
+                fixed.append({"net": trunk["net"], "row": trunk["row"], "x": trunk["x"], "lane": base + lane, "position": "both"})
+        for pin in pins:
+            reach.append({"net": pin["net"], "kind": PIN, "x": pin["x"], "rows": pin["rows"]})
+        for condition, j, name, via_rows in self.vias:
+            if not true(condition):
+                continue
+            rows = sorted(value(row) if z3.is_expr(row) else row for row in via_rows)
+            for row in rows:
+                reach.append({"net": name, "kind": LANDING, "x": list(self.extent(LANDING, j)), "rows": [row]})
+            metal2.append({"net": name, "lane": base + j, "rows": list(range(rows[0], rows[1] + 1))})
+        leads = [
+            {"net": net, "side": side, "row": value(row), "lanes": [base + value(low), base + value(high)]}
+            for net, side, row, low, high in self.lead_rows
+        ]
+        return {"fixed": fixed, "reach": reach, "metal2": metal2, "leads": leads}
 
 
 def place(request):
     if z3 is None:
         raise RequestError(f"module z3 is not available ({IMPORT_ERROR}); install it with pip install -r bridge/requirements.txt")
+    if "stages" in request:
+        import join
+        return join.place_stages(request)
     return Model(request).solve()
 
 

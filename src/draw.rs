@@ -153,10 +153,12 @@ pub fn draw(cell: &Cell, sizes: &Sizes, placement: &Placement, template: &Templa
     diffusion(&sheet, &mut shapes);
     poly(&sheet, &mut shapes)?;
     let mut features = Features::new();
-    let (runs, drain_area) = straps(&sheet, &mut shapes, &mut features)?;
+    let (mut runs, drain_area) = straps(&sheet, &mut shapes, &mut features)?;
+    runs.extend(joining_runs(&sheet)?);
     metal2_runs(&sheet, &mut shapes, &runs)?;
     let (mut pins, mut labels) = signal_pins(&sheet, &mut shapes, &mut features)?;
     trunks(&sheet, &mut shapes, features)?;
+    wires(&sheet, &mut shapes)?;
 
     // outline
     shapes.add("prBoundary", full, Span { lo: 0, hi: height }, None);
@@ -246,25 +248,32 @@ fn poly(sheet: &Sheet, shapes: &mut Shapes) -> Result<()> {
         }
     }
     for input in gated {
-        let columns: Vec<usize> = fingers.iter().filter(|f| f.device.gate == *input).map(|f| f.column).collect();
-        let (Some(first), Some(last)) = (columns.iter().min(), columns.iter().max()) else {
-            bail!("{}: gate net {input} has no finger in the placement", cell.name);
-        };
-        let contact = placement
-            .gate_contacts
-            .iter()
-            .find(|c| c.net == *input)
-            .with_context(|| format!("{}: placement has no gate contact for {input}", cell.name))?;
-        let bar = Span { lo: grid.gate(*first).lo, hi: grid.gate(*last).hi };
-        let x = if contact.on_column {
-            let gate = grid.gate(contact.position);
-            (gate.lo + gate.hi) / 2
-        } else {
-            grid.track(contact.position, template)
-        };
-        let pad_half = cont / 2 + rules.nm("Cnt.d")?;
-        shapes.add("GatPoly", union(bar, around(x, pad_half)), grid.gate_pad, Some(input));
-        shapes.add("Cont", around(x, cont / 2), grid.gate_contact, Some(input));
+        let contacts: Vec<_> = placement.gate_contacts.iter().filter(|c| c.net == *input).collect();
+        if contacts.is_empty() {
+            bail!("{}: placement has no gate contact for {input}", cell.name);
+        }
+        // one contact and one bar for each stage that the net drives gates in
+        for contact in contacts {
+            let [low, high] = placement.stage_columns(contact);
+            let columns: Vec<usize> = fingers
+                .iter()
+                .filter(|f| f.device.gate == *input && low <= f.column && f.column <= high)
+                .map(|f| f.column)
+                .collect();
+            let (Some(first), Some(last)) = (columns.iter().min(), columns.iter().max()) else {
+                bail!("{}: gate net {input} has no finger in the placement", cell.name);
+            };
+            let bar = Span { lo: grid.gate(*first).lo, hi: grid.gate(*last).hi };
+            let x = if contact.on_column {
+                let gate = grid.gate(contact.position);
+                (gate.lo + gate.hi) / 2
+            } else {
+                grid.track(contact.position, template)
+            };
+            let pad_half = cont / 2 + rules.nm("Cnt.d")?;
+            shapes.add("GatPoly", union(bar, around(x, pad_half)), grid.gate_pad, Some(input));
+            shapes.add("Cont", around(x, cont / 2), grid.gate_contact, Some(input));
+        }
     }
     Ok(())
 }
@@ -324,10 +333,12 @@ fn straps(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> Result
                 Kind::Pmos => Span { lo: strap.lo, hi: height },
             };
         } else {
+            // the trunk over the station, of the stage that holds it
             let trunk = placement
                 .trunks
                 .iter()
-                .find(|t| t.net == station.net)
+                .find(|t| t.net == station.net && t.lanes[0] <= station.lane && station.lane <= t.lanes[1])
+                .or_else(|| placement.trunks.iter().find(|t| t.net == station.net))
                 .with_context(|| format!("{}: net {} has no trunk", cell.name, station.net))?;
             if trunk.row >= rows || station.lane < trunk.lanes[0] || station.lane > trunk.lanes[1] {
                 bail!("{}: the trunk of {} misses station {}", cell.name, station.net, station.lane);
@@ -421,6 +432,24 @@ fn signal_pins(sheet: &Sheet, shapes: &mut Shapes, features: &mut Features) -> R
         pins.push((port.clone(), Rect::new(pin_x, pin_y)));
         labels.push(Label { text: port.clone(), x, y: (pin_y.lo + pin_y.hi) / 2 / rules.grid * rules.grid });
     }
+
+    // terminals of nets that stages share, drawn as pins are but without a pin or label
+    for terminal in &placement.terminals {
+        if terminal.rows[1] != terminal.rows[0] + 1 || terminal.rows[1] >= rows || terminal.lane > placement.columns + 1 {
+            bail!("{}: the terminal of {} has rows {:?} on lane {}", cell.name, terminal.net, terminal.rows, terminal.lane);
+        }
+        let x = if terminal.on_strap { grid.station(terminal.lane) } else { grid.track(terminal.lane, template) };
+        let terminal_x = around(x, template.pin_width / 2);
+        if [terminal_x.lo, terminal_x.hi] != terminal.x {
+            bail!("{}: the terminal of {} spans x {:?}, and its lane puts it at {:?}", cell.name, terminal.net, terminal.x, [terminal_x.lo, terminal_x.hi]);
+        }
+        let terminal_y = Span {
+            lo: template.tracks_y[terminal.rows[0]] - template.via_room,
+            hi: template.tracks_y[terminal.rows[1]] + template.via_room,
+        };
+        shapes.add("Metal1", terminal_x, terminal_y, Some(&terminal.net));
+        features.entry(terminal.net.clone()).or_default().push((terminal_x, terminal_y));
+    }
     Ok((pins, labels))
 }
 
@@ -447,11 +476,12 @@ fn trunks(sheet: &Sheet, shapes: &mut Shapes, mut features: Features) -> Result<
             bail!("{}: the trunk of {} has row {} and lanes {:?}", cell.name, trunk.net, trunk.row, trunk.lanes);
         }
         let y = template.tracks_y[trunk.row];
+        // features of other stages on the row may hold the same net, so only those the trunk spans count
         let spans: Vec<Span> = features
             .get(&trunk.net)
             .into_iter()
             .flatten()
-            .filter(|(_, rows)| rows.lo <= y && y <= rows.hi)
+            .filter(|(x, rows)| rows.lo <= y && y <= rows.hi && x.lo <= trunk.x[1] && x.hi >= trunk.x[0])
             .map(|(x, _)| *x)
             .collect();
         let Some(first) = spans.first() else {
@@ -462,6 +492,38 @@ fn trunks(sheet: &Sheet, shapes: &mut Shapes, mut features: Features) -> Result<
             bail!("{}: the trunk of {} spans x {:?}, and its features on row {} span {:?}", cell.name, trunk.net, trunk.x, trunk.row, [x.lo, x.hi]);
         }
         shapes.add("Metal1", x, around(y, grid.wire_half), Some(&trunk.net));
+    }
+    Ok(())
+}
+
+/// The joining model's Metal2 runs, drawn as the stages' own.
+fn joining_runs(sheet: &Sheet) -> Result<Vec<Run>> {
+    let Sheet { cell, placement, template, .. } = *sheet;
+    let rows = template.tracks_y.len();
+    let mut runs = Vec::new();
+    for run in &placement.runs {
+        if run.rows[0] >= run.rows[1] || run.rows[1] >= rows || run.lane > placement.columns + 1 {
+            bail!("{}: the joining's Metal2 run of {} has rows {:?} on lane {}", cell.name, run.net, run.rows, run.lane);
+        }
+        runs.push(Run {
+            net: run.net.clone(),
+            lane: run.lane,
+            from: template.tracks_y[run.rows[0]],
+            to: template.tracks_y[run.rows[1]],
+        });
+    }
+    Ok(runs)
+}
+
+/// The joining model's Metal1.
+fn wires(sheet: &Sheet, shapes: &mut Shapes) -> Result<()> {
+    let Sheet { cell, placement, .. } = *sheet;
+    for wire in &placement.wires {
+        let [x0, y0, x1, y1] = wire.rect;
+        if x0 >= x1 || y0 >= y1 {
+            bail!("{}: the joining's Metal1 of {} at {:?} is empty", cell.name, wire.net, wire.rect);
+        }
+        shapes.add("Metal1", Span { lo: x0, hi: x1 }, Span { lo: y0, hi: y1 }, Some(&wire.net));
     }
     Ok(())
 }

@@ -287,7 +287,63 @@ pub struct Objective {
     pub contacts: u32,
 }
 
-/// What `geslice place` writes to `build/CELL/placement.json`, as `bridge/place.py` returns it.
+/// A placed stage of a cell of several stages: its gate columns in the cell, and its time.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StageSpan {
+    pub name: String,
+    pub columns: [usize; 2],
+    pub milliseconds: u64,
+    /// z3's resource count for the stage's placement
+    pub steps: u64,
+}
+
+/// A Metal1 rectangle of the joining model, in nm.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Wire {
+    pub net: String,
+    pub rect: [Nm; 4],
+}
+
+/// A Metal2 run of the joining model on a lane's track, between landings on two rows.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct JoinRun {
+    pub net: String,
+    pub lane: usize,
+    pub rows: [usize; 2],
+}
+
+/// A vertical piece of a net that reaches or passes the gate row.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Piece {
+    pub by: String,
+    pub lane: usize,
+    pub rows: [usize; 2],
+}
+
+/// A net with metal in both bands, and how it crosses between them.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Crossing {
+    pub net: String,
+    pub pieces: Vec<Piece>,
+}
+
+/// The joining model's time and the nets it joined.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Joining {
+    pub milliseconds: u64,
+    pub steps: u64,
+    pub nets: Vec<String>,
+    pub crossings: Vec<Crossing>,
+}
+
+/// What `geslice place` writes to `build/CELL/placement.json`, as `bridge/place.py` returns it. A cell
+/// of several stages also has its stages, the terminals of nets its stages share and the joining's metal.
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Placement {
@@ -300,6 +356,52 @@ pub struct Placement {
     pub gate_contacts: Vec<GateContact>,
     pub pins: Vec<Pin>,
     pub objective: Objective,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub stages: Vec<StageSpan>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub terminals: Vec<Pin>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub wires: Vec<Wire>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub runs: Vec<JoinRun>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub joining: Option<Joining>,
+}
+
+impl Placement {
+    /// The columns of the stage that holds a gate contact, or every column of a one-stage cell.
+    pub fn stage_columns(&self, contact: &GateContact) -> [usize; 2] {
+        let inside = |span: &[usize; 2]| {
+            if contact.on_column {
+                span[0] <= contact.position && contact.position <= span[1]
+            } else {
+                span[0] < contact.position && contact.position <= span[1]
+            }
+        };
+        self.stages.iter().map(|stage| stage.columns).find(inside).unwrap_or([0, self.columns.saturating_sub(1)])
+    }
+}
+
+/// The stages of a cell as `geslice size` writes them into `build/CELL/sizes.json`: each stage in
+/// left-to-right order, and the stage of each device. One-stage cells have neither.
+#[derive(Debug, Clone, Default, Deserialize)]
+pub struct Staging {
+    #[serde(default)]
+    pub stages: Vec<StageInfo>,
+    #[serde(default)]
+    pub devices: Vec<DeviceStage>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct StageInfo {
+    pub name: String,
+    pub output: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct DeviceStage {
+    pub name: String,
+    pub stage: Option<String>,
 }
 
 #[derive(Serialize)]
@@ -335,6 +437,17 @@ struct Geometry {
     poly_space: Nm,
     area: Nm,
     edge: Nm,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    wire_half: Option<Nm>,
+}
+
+/// A stage of the request: its devices and the columns it may take.
+#[derive(Serialize)]
+struct StageRequest {
+    name: String,
+    output: String,
+    devices: Vec<String>,
+    columns: usize,
 }
 
 #[derive(Serialize)]
@@ -353,6 +466,8 @@ struct Request {
     devices: Vec<DeviceRequest>,
     heights: BTreeMap<&'static str, BTreeMap<String, HeightEntry>>,
     geometry: Geometry,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    stages: Option<Vec<StageRequest>>,
 }
 
 fn kind_key(kind: Kind) -> &'static str {
@@ -377,11 +492,20 @@ fn most_finger(kind: Kind, template: &Template) -> Nm {
 }
 
 /// The JSON request that `bridge/place.py` turns into a placement.
+#[cfg(test)]
 pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -> Result<String> {
+    staged_request(cell, sizes, &Staging::default(), template, rules)
+}
+
+/// The request of a cell of one or several stages. Each stage may take every finger of its fuller row
+/// and two empty columns.
+pub fn staged_request(cell: &Cell, sizes: &Sizes, staging: &Staging, template: &Template, rules: &Rules) -> Result<String> {
     let grid = Grid::derive(template, rules)?;
     let mut devices = Vec::new();
     let mut heights: BTreeMap<&'static str, BTreeMap<String, HeightEntry>> = BTreeMap::new();
     let mut most = [0usize, 0usize];
+    // fingers of each gate net of each stage, in each row
+    let mut stage_gates: BTreeMap<(String, String), [usize; 2]> = BTreeMap::new();
     for device in &sizes.devices {
         let widest = most_finger(device.kind, template);
         let fewest = (device.w + widest - 1) / widest;
@@ -399,7 +523,11 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
             );
         }
         let index = if device.kind == Kind::Nmos { 0 } else { 1 };
-        most[index] += options.iter().map(Vec::len).max().unwrap_or(0);
+        let fingers = options.iter().map(Vec::len).max().unwrap_or(0);
+        most[index] += fingers;
+        if let Some(stage) = staging.devices.iter().find(|d| d.name == device.name).and_then(|d| d.stage.clone()) {
+            stage_gates.entry((stage, device.gate.clone())).or_default()[index] += fingers;
+        }
         for option in &options {
             for height in option {
                 let table = heights.entry(kind_key(device.kind)).or_default();
@@ -428,7 +556,40 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
     }
 
     // room for every finger of the fuller row and two empty columns
-    let columns = most[0].max(most[1]) + 2;
+    let mut columns = most[0].max(most[1]) + 2;
+    let stages = if staging.stages.is_empty() {
+        None
+    } else {
+        let mut stages = Vec::new();
+        for stage in &staging.stages {
+            // a column holds one gate net, so a stage may need the fuller row of each of its gate nets
+            let fingers: usize = stage_gates
+                .iter()
+                .filter(|((name, _), _)| *name == stage.name)
+                .map(|(_, count)| count[0].max(count[1]))
+                .sum();
+            let devices: Vec<String> = staging
+                .devices
+                .iter()
+                .filter(|d| d.stage.as_deref() == Some(stage.name.as_str()))
+                .map(|d| d.name.clone())
+                .collect();
+            if devices.is_empty() {
+                bail!("{}: stage {} holds no device", cell.name, stage.name);
+            }
+            stages.push(StageRequest {
+                name: stage.name.clone(),
+                output: stage.output.clone(),
+                devices,
+                columns: fingers + 2,
+            });
+        }
+        if let Some(device) = sizes.devices.iter().find(|d| !staging.devices.iter().any(|s| s.name == d.name && s.stage.is_some())) {
+            bail!("{}: device {} stands in no stage", cell.name, device.name);
+        }
+        columns = stages.iter().map(|stage| stage.columns).sum();
+        Some(stages)
+    };
     let request = Request {
         cell: cell.name.clone(),
         seed: SEED,
@@ -461,9 +622,37 @@ pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -
             poly_space: rules.nm("Gat.b")?,
             area: grid.metal1_area,
             edge: rules.nm("M1.b")? / 2,
+            wire_half: stages.as_ref().map(|_| grid.wire_half),
         },
+        stages,
     };
     Ok(serde_json::to_string_pretty(&request)?)
+}
+
+/// Lines on the stages and the joining of a cell of several stages: times, step counts and crossings.
+pub fn report(placement: &Placement) -> Vec<String> {
+    let mut lines = Vec::new();
+    for stage in &placement.stages {
+        lines.push(format!(
+            "stage {} on columns {} to {} placed in {:.1} s ({} steps)",
+            stage.name, stage.columns[0], stage.columns[1], stage.milliseconds as f64 / 1000.0, stage.steps
+        ));
+    }
+    if let Some(joining) = &placement.joining {
+        lines.push(format!(
+            "joining of {} in {:.1} s ({} steps)",
+            joining.nets.join(", "), joining.milliseconds as f64 / 1000.0, joining.steps
+        ));
+        for crossing in &joining.crossings {
+            let pieces: Vec<String> = crossing
+                .pieces
+                .iter()
+                .map(|p| format!("{} on lane {} rows {} to {}", p.by, p.lane, p.rows[0], p.rows[1]))
+                .collect();
+            lines.push(format!("{} crosses the bands by {}", crossing.net, pieces.join(", ")));
+        }
+    }
+    lines
 }
 
 /// Reads the bridge's reply and checks it against the sizes.
