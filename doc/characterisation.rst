@@ -194,8 +194,14 @@ libraries.
 
 The fault ``tests/faults/skew_sizes_exchanged.patch`` makes the sizing halve
 the pMOS network of a HI-skew cell and the nMOS network of a LO-skew cell.
-signoff plants it, rebuilds with ``make lib`` and runs ``make libcheck``,
-which must report a swapped edge.
+signoff plants it, rebuilds the two skew cells alone with ``make lib-cells
+LIB_CELLS='gs_invhs_1 gs_invls_1'`` and runs ``make libcheck``, which must
+report a swapped edge. ``make lib-cells`` places, extracts and characterises
+only the cells it names and merges them with the last characterisation of the
+others, so a fault's build does not repeat the whole library. The faults check
+took 169 s of wall time on eight cores for all four faults (``signoff run
+signoff/geslice.toml --only faults``, 2026-12-21), and ``make bench`` records
+it as the stage ``signoff-faults``.
 
 Second figures
 --------------

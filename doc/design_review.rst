@@ -3,8 +3,9 @@ Design review findings
 
 Findings R1 to R9 were raised against the plan of geslice by three reviewers,
 and R10 and R11 were found when the specification rows were simulated. R12 to
-R19 come from a second review and R20 to R28 from a third, each given in its
-own section. Each finding led to
+R19 come from a second review, R20 to R28 from a third, R29 to R33 from a
+fourth review of the plan for cells of several stages, and R34 to R39 from a
+review that measured the landed library, each given in its own section. Each finding led to
 the change of the plan given as its fix. The last column names what covers the
 fix at this commit.
 
@@ -410,3 +411,152 @@ here.
        libraries. signoff's faults check passes each fault's command or item
        on a clean copy before it plants the fault, and catches all four.
 
+Fourth review: cells of several stages
+--------------------------------------
+
+The plan for cells of several stages and for ``gs_dfrq_1`` was given, with the
+specification, to a reviewer who worked the flip-flop's netlist through the
+placement rules and simulated two flip-flop topologies with ngspice at three
+process corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 11 28 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - blocker
+     - With the reset only in the two clocked feedback gates, Q peaks at 0.41
+       to 0.43 V (34 to 36 % of the swing) during reset with the clock
+       running, against 0.011 to 0.045 V for ``sg13g2_dfrbpq_1``.
+     - The reset gates the data in the input stage (a NAND of D and RESET_B)
+       and forces both latches through devices that no clock gates.
+     - Open until ``gs_dfrq_1`` is drawn (``plan:cell:gs_dfrq_1``).
+   * - R30
+     - blocker
+     - Metal1 rows reserved across the cell for the clock phases and the
+       reset cut every Metal1 path between the bands.
+     - No row is reserved. The joining model routes the clock phases and the
+       reset as ordinary nets.
+     - Open until the joining model lands with the latch test cell.
+   * - R31
+     - major
+     - A column holding two gate nets leaves 0.04 um between a gate pad and
+       the other net's poly, against Gat.b 0.18 um.
+     - One gate net per column. A transmission gate's devices stand beside
+       devices of the other kind on the same clock phase.
+     - One gate net per column holds in the placement model for every cell
+       placed today. The transmission gate's pairing is open until the latch
+       test cell places.
+   * - R32
+     - major
+     - A stage placed alone may put a gate pad on the lane beside its edge
+       gate, which comes 0.04 um from a neighbour's first gate after joining.
+     - Each stage is placed as if the columns beyond its edges held gates.
+     - Open until stage placement lands.
+   * - R33
+     - major
+     - The skew fault's build was ``make lib``, which with ``gs_dfrq_1`` in
+       the library would repeat its placement and characterisation inside the
+       faults check.
+     - Each fault's build names the cells its patch touches, and ``make
+       bench`` records the faults check's time.
+     - Covered. The skew fault builds ``make lib-cells LIB_CELLS='gs_invhs_1
+       gs_invls_1'``, the other faults build ``gs_nand2rst_1`` or the program
+       alone, and signoff's faults check caught all four for their stated
+       reasons in 169 s on eight cores (``--only faults``, 2026-12-21).
+       ``make bench`` records the stage ``signoff-faults``.
+
+Review of the landed library
+----------------------------
+
+A review measured the landed library from a clean clone, ran a transistor-level
+copy of the routed block's ring, compared the cells with the kit's cells a
+second time, built ten one-stage cells that the project had not seen and drew
+eight mutants at random from the product code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 11 28 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R34
+     - major
+     - The block report gave a trim step of 2.0 % for the ring, where a
+       transistor-level run of the same routed ring gave 4.80 %. OpenSTA took
+       both ``when`` arcs of a trim stage at the worse slews, and the Liberty
+       tables miss the trimmed stage's slow falling tail.
+     - The report times each TRIM state on its own arcs, and ``make
+       block-report`` simulates the routed ring with ngspice at the three
+       corners with every TRIM low, every TRIM high and one TRIM high. The
+       step of a ring is taken from SPICE.
+     - Covered by ``runs/block.csv`` of ``make block-report`` (2026-12-21):
+       4.80, 4.36 and 5.32 % at typ, slow and fast in ngspice against 3.54 %
+       in OpenSTA at typ. ``tests/test_block_ring.py`` fails the deck writer
+       on a ring net missing from the SPEF and on a garbled SPEF line, each
+       naming the file, and compares the routed ring with the trim bench. The
+       block page and the datasheet of ``gs_dcotrim_1`` give both steps.
+   * - R35
+     - major
+     - ``src/place.rs`` and ``src/draw.rs`` imported each other again, and so
+       did ``src/effort.rs`` and ``src/elmore.rs``.
+     - The Metal1 check runs where the cell is drawn, and the gate model
+       lives in ``src/gate.rs``, which both estimator modules import.
+     - Covered by ``tests/modules.rs``, which fails on any two modules of
+       ``src/`` that name each other. The four library cells and six test
+       cells built byte-identical GDS, LEF, sizes, placements and schematics
+       before and after (``cmp``, 2026-12-21).
+   * - R36
+     - major
+     - The skew fault's build was the whole library (R33).
+     - Each fault's build names its cells.
+     - Covered as R33.
+   * - R37
+     - minor
+     - The NAND's datasheet called A the fast input, but RESET_B falls 4 %
+       faster at the Liberty's 0.0966 ns and at the comparison's slews. The
+       trim stage's purpose row was its slower edge, which TRIM barely moves.
+       The README said that ``.ci/run`` runs ``make``.
+     - The NAND's datasheet says that A is fast in the sense of logical
+       effort and gives, at each corner, the input slews at which each
+       input's fall is the faster. The trim stage's purpose row is the step of
+       its delay between the TRIM states on the edge that moves more.
+     - Covered by the datasheet tests in ``src/datasheet.rs`` (both orders of
+       the two inputs' tables) and ``src/compare.rs`` (the step of either
+       edge), and by the regenerated datasheets and ``runs/compare.csv``
+       (2026-12-21).
+   * - R38
+     - major
+     - A NOR3 LO-skew failed pSD.c at the cell's right edge, and an OAI21
+       HI-skew failed M1.a where a Via1 landing met its strap only at a
+       corner.
+     - The width keeps pSD.c around the last pMOS diffusion, and the drawing
+       runs a strap into its landing where the corner junction is under
+       M1.a. The Metal1 check refuses a corner junction under M1.a.
+     - Covered by the test cells ``gs_tmpnor3ls_1`` and ``gs_tmpoai21hs_1``,
+       which pass drc, lvs, lef, pex and abutment in
+       ``signoff/template.toml`` (2026-12-21), and by unit tests one
+       nanometre each side of both limits. The library cells kept their GDS,
+       and four test cells of eight or more columns took other placements of
+       the same cost.
+   * - R39
+     - minor
+     - A mutant that moved the first edge of the characteriser's decks
+       changed ``fall_power`` by up to 13 % and was caught only by signoff's
+       rebuilt check.
+     - The internal energy of both edges is compared with a second
+       transient within a factor of 1.05.
+     - Covered for a 13 % change of ``rise_power`` or ``fall_power`` at the
+       three entries of ``test_energy_of_both_edges`` in
+       ``tests/test_char_figures.py``. The mutant itself is not caught by it.
+       Its largest change is 0.024 fJ, and its 13 % lies at one entry near
+       zero (0.00038 to 0.00033 fJ), which a second transient cannot resolve,
+       so the rebuilt check remains what catches it.
