@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 pub use crate::gate::{Kind, Skew};
-use crate::gate::{decimal, parse_function, parse_q, Gate, Network, Sizing, Technology, OUTPUT, Q};
+use crate::gate::{decimal, int, parse_function, parse_q, q, Gate, Network, Sizing, Technology, GROUND, OUTPUT, Q, SUPPLY};
 use crate::order;
 use crate::tech::{nm_to_um, um_to_nm, Devices, Nm, Rules};
 use crate::template::Template;
@@ -22,10 +22,12 @@ pub struct FixedSizes {
 pub struct Cell {
     pub name: String,
     pub about: String,
-    pub function: String,
+    /// output function of a one-stage cell, such as "!(A&RESET_B)"
+    pub function: Option<String>,
     pub inputs: Vec<String>,
     pub output: String,
-    pub pull_down: String,
+    /// pull-down network of a one-stage cell
+    pub pull_down: Option<String>,
     /// inputs from the earliest to the latest; the latest goes next to the output
     pub arrival: Option<Vec<String>>,
     /// downsized critical input and its width in unit nMOS widths, such as "A=3/2"
@@ -47,14 +49,38 @@ pub struct Cell {
     /// devices outside the gate's two networks, each at a fixed width with its reason
     #[serde(default, rename = "device")]
     pub devices: Vec<FixedDevice>,
+    /// stages of a cell of several stages, from left to right
+    #[serde(default, rename = "stage")]
+    pub stages: Vec<Stage>,
+    /// sequential function of a flip-flop, read and checked here and not yet written to any view
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub clear: Option<String>,
     #[serde(skip)]
     pub source: PathBuf,
+}
+
+/// One stage of a cell of several stages: a static CMOS gate, or a clocked one that drives its
+/// output only while `clock` is high and `clock_bar` low.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Stage {
+    pub name: String,
+    pub output: String,
+    pub pull_down: String,
+    pub clock: Option<String>,
+    pub clock_bar: Option<String>,
+    /// a stage that holds a state against the forward path, kept at minimum widths
+    #[serde(default)]
+    pub feedback: bool,
 }
 
 /// One input's devices of one kind, grown by a factor after the estimator has sized the gate.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Widen {
+    /// the stage whose devices grow, in a cell of several stages
+    pub stage: Option<String>,
     pub input: String,
     pub kind: Kind,
     pub factor: String,
@@ -66,6 +92,8 @@ pub struct Widen {
 #[serde(deny_unknown_fields)]
 pub struct FixedDevice {
     pub name: String,
+    /// the stage it is placed with, in a cell of several stages
+    pub stage: Option<String>,
     pub kind: Kind,
     pub gate: String,
     pub drain: String,
@@ -93,6 +121,19 @@ pub struct Device {
     pub bulk: String,
     pub w: Nm,
     pub l: Nm,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub stage: Option<String>,
+}
+
+/// The nets of one stage, as the placement reads them.
+#[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
+pub struct StageNets {
+    pub name: String,
+    pub output: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub clock: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub clock_bar: Option<String>,
 }
 
 /// What `geslice size` writes to `build/CELL/sizes.json`.
@@ -101,6 +142,9 @@ pub struct Sizes {
     pub cell: String,
     pub rule: String,
     pub devices: Vec<Device>,
+    /// the stages in source order, for a cell of several stages
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub stages: Vec<StageNets>,
 }
 
 impl Sizes {
@@ -186,70 +230,94 @@ impl Cell {
         if cell.inputs.len() > MAX_INPUTS {
             bail!("key inputs: {} inputs, and the estimator takes at most {MAX_INPUTS}", cell.inputs.len());
         }
-
-        // inputs against the pull-down
-        let network = Network::parse(&cell.pull_down).context("key pull_down")?;
-        let used = network.inputs();
-        for name in &used {
-            if !cell.inputs.contains(name) {
-                bail!("key inputs does not list {name}, which key pull_down {:?} uses", cell.pull_down);
+        if cell.stages.is_empty() {
+            cell.check_one_stage()?;
+        } else {
+            cell.check_stages()?;
+        }
+        if let Some(count) = cell.rlimit {
+            if count == 0 || count > u64::from(u32::MAX) {
+                bail!("key rlimit: {count} is outside 1 to {}, the counts z3 takes", u32::MAX);
             }
         }
-        cell.check_devices()?;
-        for name in &cell.inputs {
-            if !used.contains(name) && !cell.devices.iter().any(|device| device.gate == *name) {
-                bail!("key inputs lists {name}, which neither key pull_down {:?} nor a [[device]] uses", cell.pull_down);
+        Ok(cell)
+    }
+
+    /// Checks a cell without [[stage]] entries: one static gate, its function and its sizing keys.
+    fn check_one_stage(&self) -> Result<()> {
+        let (Some(pull_down), Some(function)) = (&self.pull_down, &self.function) else {
+            bail!("keys function and pull_down are required in a cell without [[stage]] entries");
+        };
+        for (key, value) in [("clocked_on", &self.clocked_on), ("next_state", &self.next_state), ("clear", &self.clear)] {
+            if value.is_some() {
+                bail!("key {key}: a sequential function needs [[stage]] entries");
+            }
+        }
+        if let Some(device) = self.devices.iter().find(|device| device.stage.is_some()) {
+            bail!("[[device]] {}: key stage names a stage, and the cell has no [[stage]] entries", device.name);
+        }
+        if let Some(entry) = self.widen.iter().find(|entry| entry.stage.is_some()) {
+            bail!("key widen: the widening of {} names a stage, and the cell has no [[stage]] entries", entry.input);
+        }
+
+        // inputs against the pull-down
+        let network = Network::parse(pull_down).context("key pull_down")?;
+        let used = network.inputs();
+        for name in &used {
+            if !self.inputs.contains(name) {
+                bail!("key inputs does not list {name}, which key pull_down {pull_down:?} uses");
+            }
+        }
+        self.check_devices()?;
+        for name in &self.inputs {
+            if !used.contains(name) && !self.devices.iter().any(|device| device.gate == *name) {
+                bail!("key inputs lists {name}, which neither key pull_down {pull_down:?} nor a [[device]] uses");
             }
         }
 
         // function against the pull-down, row by row of the truth table
-        let function = parse_function(&cell.function).context("key function")?;
-        for name in function.inputs() {
-            if !cell.inputs.contains(&name) {
-                bail!("key function: {:?} reads {name}, which is not in inputs", cell.function);
+        let parsed = parse_function(function).context("key function")?;
+        for name in parsed.inputs() {
+            if !self.inputs.contains(&name) {
+                bail!("key function: {function:?} reads {name}, which is not in inputs");
             }
         }
-        for row in 0u32..(1 << cell.inputs.len()) {
-            let high = |name: &str| cell.inputs.iter().position(|input| input == name).is_some_and(|bit| row >> bit & 1 == 1);
-            if function.conducts(&high) != network.conducts(&high) {
+        for row in 0u32..(1 << self.inputs.len()) {
+            let high = |name: &str| self.inputs.iter().position(|input| input == name).is_some_and(|bit| row >> bit & 1 == 1);
+            if parsed.conducts(&high) != network.conducts(&high) {
                 let levels: Vec<String> =
-                    cell.inputs.iter().enumerate().map(|(bit, name)| format!("{name}={}", row >> bit & 1)).collect();
-                bail!(
-                    "key function: {:?} differs from pull_down {:?} at {}",
-                    cell.function,
-                    cell.pull_down,
-                    levels.join(" ")
-                );
+                    self.inputs.iter().enumerate().map(|(bit, name)| format!("{name}={}", row >> bit & 1)).collect();
+                bail!("key function: {function:?} differs from pull_down {pull_down:?} at {}", levels.join(" "));
             }
         }
 
-        for (port, kit_port) in &cell.kit_pins {
-            if !cell.inputs.contains(port) && *port != cell.output {
+        self.check_kit_pins()?;
+        if let Some(arrival) = &self.arrival {
+            order::order(&network, arrival).context("key arrival")?;
+        }
+        self.asymmetry()?;
+        self.widening()?;
+        if let Some(sizes) = &self.sizes {
+            if self.inputs.len() != 1 {
+                bail!("key sizes: fixed widths are for single-input cells, and {} has {} inputs", self.name, self.inputs.len());
+            }
+            if !(sizes.nmos_w_um > 0.0 && sizes.nmos_w_um.is_finite() && sizes.pmos_w_um > 0.0 && sizes.pmos_w_um.is_finite()) {
+                bail!("key sizes: widths must be positive");
+            }
+        }
+        Ok(())
+    }
+
+    fn check_kit_pins(&self) -> Result<()> {
+        for (port, kit_port) in &self.kit_pins {
+            if !self.inputs.contains(port) && *port != self.output {
                 bail!("key kit_pins: {port} is not a signal port of the cell");
             }
             if !is_name(kit_port) {
                 bail!("key kit_pins: {kit_port:?} is not a port name");
             }
         }
-        if let Some(arrival) = &cell.arrival {
-            order::order(&network, arrival).context("key arrival")?;
-        }
-        cell.asymmetry()?;
-        cell.widening()?;
-        if let Some(count) = cell.rlimit {
-            if count == 0 || count > u64::from(u32::MAX) {
-                bail!("key rlimit: {count} is outside 1 to {}, the counts z3 takes", u32::MAX);
-            }
-        }
-        if let Some(sizes) = &cell.sizes {
-            if cell.inputs.len() != 1 {
-                bail!("key sizes: fixed widths are for single-input cells, and {} has {} inputs", cell.name, cell.inputs.len());
-            }
-            if !(sizes.nmos_w_um > 0.0 && sizes.nmos_w_um.is_finite() && sizes.pmos_w_um > 0.0 && sizes.pmos_w_um.is_finite()) {
-                bail!("key sizes: widths must be positive");
-            }
-        }
-        Ok(cell)
+        Ok(())
     }
 
     /// Checks the [[device]] entries and the internal nets they use.
@@ -295,6 +363,9 @@ impl Cell {
                 bail!("{entry}: a fixed width needs a reason");
             }
         }
+        if !self.stages.is_empty() {
+            return Ok(());
+        }
         for net in &self.internal {
             let gates = self.devices.iter().filter(|device| device.gate == *net).count();
             let ends = self.devices.iter().filter(|device| device.drain == *net || device.source == *net).count();
@@ -305,9 +376,184 @@ impl Cell {
         Ok(())
     }
 
+    /// Checks the [[stage]] entries of a cell of several stages and the nets between them.
+    fn check_stages(&self) -> Result<()> {
+        for (key, given) in [
+            ("function", self.function.is_some()),
+            ("pull_down", self.pull_down.is_some()),
+            ("arrival", self.arrival.is_some()),
+            ("asym", self.asym.is_some()),
+            ("sizes", self.sizes.is_some()),
+        ] {
+            if given {
+                bail!("key {key}: a cell of several stages gives its networks in its [[stage]] entries");
+            }
+        }
+        if self.skew != Skew::None {
+            bail!("key skew: the stages are sized unskewed, so a cell of several stages takes skew = \"none\"");
+        }
+        self.check_devices()?;
+        self.check_kit_pins()?;
+
+        // each stage on signal nets of its own
+        let signal = |net: &str| self.inputs.iter().chain(&self.internal).any(|name| name == net) || net == self.output;
+        for (index, stage) in self.stages.iter().enumerate() {
+            let entry = format!("[[stage]] {}", stage.name);
+            if !is_name(&stage.name) {
+                bail!("{entry}: the name must be a name such as forward");
+            }
+            if self.stages[..index].iter().any(|other| other.name == stage.name) {
+                bail!("{entry}: the name is used twice");
+            }
+            if !signal(&stage.output) {
+                bail!("{entry}: output {:?} is neither a signal port nor in key internal", stage.output);
+            }
+            if self.inputs.contains(&stage.output) {
+                bail!("{entry}: output {} is an input of the cell", stage.output);
+            }
+            if let Some(other) = self.stages[..index].iter().find(|other| other.output == stage.output) {
+                bail!("{entry}: output {} is driven by [[stage]] {} too", stage.output, other.name);
+            }
+            let network = Network::parse(&stage.pull_down).with_context(|| format!("{entry}: pull_down"))?;
+            for net in network.inputs() {
+                if !signal(&net) {
+                    bail!("{entry}: pull_down {:?} reads {net:?}, which is neither a signal port nor in key internal", stage.pull_down);
+                }
+                if net == stage.output {
+                    bail!("{entry}: pull_down {:?} reads the stage's own output", stage.pull_down);
+                }
+            }
+            match (&stage.clock, &stage.clock_bar) {
+                (None, None) => {}
+                (Some(clock), None) => bail!("{entry}: clock {clock} needs its partner clock_bar"),
+                (None, Some(bar)) => bail!("{entry}: clock_bar {bar} needs its partner clock"),
+                (Some(clock), Some(bar)) => {
+                    for (key, net) in [("clock", clock), ("clock_bar", bar)] {
+                        if !signal(net) {
+                            bail!("{entry}: {key} {net:?} is neither a signal port nor in key internal");
+                        }
+                        if *net == stage.output || network.inputs().contains(net) {
+                            bail!("{entry}: {key} {net} is also the stage's output or in its pull_down");
+                        }
+                    }
+                    if clock == bar {
+                        bail!("{entry}: clock and clock_bar are both {clock}");
+                    }
+                }
+            }
+        }
+
+        // devices and widening name their stages
+        for device in &self.devices {
+            match &device.stage {
+                None => bail!("[[device]] {}: key stage is missing, and a cell of several stages places each device with a stage", device.name),
+                Some(name) if !self.stages.iter().any(|stage| stage.name == *name) => {
+                    bail!("[[device]] {}: stage {name:?} is not a [[stage]] of the cell", device.name)
+                }
+                Some(_) => {}
+            }
+        }
+        self.stage_widening()?;
+
+        // the estimator's names in each stage
+        let reserved = |name: &str| {
+            self.stages.iter().find(|stage| {
+                name.strip_prefix(stage.name.as_str())
+                    .and_then(|rest| rest.strip_prefix('_'))
+                    .is_some_and(|rest| is_internal_node(rest) || is_estimator_name(rest))
+            })
+        };
+        for net in self.ports().iter().chain(&self.internal) {
+            if let Some(stage) = reserved(net) {
+                bail!("net {net} has the form of a device or stack node of [[stage]] {}, such as {0}_n1", stage.name);
+            }
+        }
+        for device in &self.devices {
+            if let Some(stage) = reserved(&device.name) {
+                bail!("[[device]] {}: the name has the form of a device of [[stage]] {}, such as {1}_MN0", device.name, stage.name);
+            }
+        }
+
+        // every net a gate reads is driven
+        let driven = |net: &str| {
+            net == "VDD"
+                || net == "VSS"
+                || self.inputs.iter().any(|input| input == net)
+                || self.stages.iter().any(|stage| stage.output == net)
+                || self.devices.iter().any(|device| device.drain == net || device.source == net)
+        };
+        let mut reads: Vec<(String, String)> = Vec::new();
+        for stage in &self.stages {
+            for net in stage_gate_nets(stage)? {
+                reads.push((format!("[[stage]] {}", stage.name), net));
+            }
+        }
+        for device in &self.devices {
+            reads.push((format!("[[device]] {}", device.name), device.gate.clone()));
+        }
+        for (entry, net) in &reads {
+            if !driven(net) {
+                bail!("{entry}: it reads {net}, which no [[stage]] output and no [[device]] drain or source drives");
+            }
+        }
+        if !self.stages.iter().any(|stage| stage.output == self.output) {
+            bail!("key output: {} is the output of no [[stage]]", self.output);
+        }
+        for net in &self.internal {
+            let read = reads.iter().filter(|(_, other)| other == net).count();
+            let ends = self.devices.iter().filter(|device| device.drain == *net || device.source == *net).count();
+            match self.stages.iter().find(|stage| stage.output == *net) {
+                Some(stage) if read + ends == 0 => bail!("[[stage]] {}: output {net} drives nothing", stage.name),
+                Some(_) => {}
+                None if ends == 0 => bail!("key internal: {net} is no [[stage]] output and on no [[device]] drain or source"),
+                None if read + ends < 2 => bail!("key internal: {net} needs one more terminal"),
+                None => {}
+            }
+        }
+        for input in &self.inputs {
+            if !reads.iter().any(|(_, net)| net == input) {
+                bail!("key inputs lists {input}, which no [[stage]] or [[device]] reads");
+            }
+        }
+
+        for (key, value) in [("clocked_on", &self.clocked_on), ("next_state", &self.next_state), ("clear", &self.clear)] {
+            if let Some(text) = value {
+                self.check_sequential(key, text)?;
+            }
+        }
+        self.sizing_order()?;
+        Ok(())
+    }
+
+    /// Checks a Liberty expression of the inputs, such as "!RESET_B".
+    fn check_sequential(&self, key: &str, text: &str) -> Result<()> {
+        if let Some(c) = text.chars().find(|c| !(c.is_ascii_alphanumeric() || "_!&|^()' ".contains(*c))) {
+            bail!("key {key}: {text:?} holds {c:?}, which a Liberty expression of the inputs does not");
+        }
+        let names: Vec<&str> = text
+            .split(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+            .filter(|word| !word.is_empty())
+            .collect();
+        if names.is_empty() {
+            bail!("key {key}: {text:?} names no input");
+        }
+        for name in names {
+            if !self.inputs.iter().any(|input| input == name) {
+                bail!("key {key}: {text:?} reads {name}, which is not in inputs");
+            }
+        }
+        Ok(())
+    }
+
+    /// The function of a one-stage cell, such as "!(A&RESET_B)".
+    pub fn function(&self) -> Result<&str> {
+        self.function.as_deref().with_context(|| format!("{}: a cell of several stages has no key function", self.name))
+    }
+
     /// The pull-down network with its stacks in arrival order, or as written without an arrival list.
     pub fn network(&self) -> Result<Network> {
-        let network = Network::parse(&self.pull_down).context("key pull_down")?;
+        let text = self.pull_down.as_deref().with_context(|| format!("{}: a cell of several stages has no key pull_down", self.name))?;
+        let network = Network::parse(text).context("key pull_down")?;
         match &self.arrival {
             Some(arrival) => order::order(&network, arrival).context("key arrival"),
             None => Ok(network),
@@ -317,7 +563,15 @@ impl Cell {
     /// Inputs that gate [[device]] entries and no device of the gate's networks, such as a trim
     /// input. They switch the output in no state.
     pub fn device_inputs(&self) -> Result<Vec<String>> {
-        let used = Network::parse(&self.pull_down).context("key pull_down")?.inputs();
+        let used = if self.stages.is_empty() {
+            self.network()?.inputs()
+        } else {
+            let mut nets = Vec::new();
+            for stage in &self.stages {
+                nets.extend(stage_gate_nets(stage)?);
+            }
+            nets
+        };
         Ok(self
             .inputs
             .iter()
@@ -354,16 +608,144 @@ impl Cell {
             if out.iter().any(|(input, kind, _)| *input == entry.input && *kind == entry.kind) {
                 bail!("key widen: the {:?} devices of {} are widened twice", entry.kind, entry.input);
             }
-            let factor = parse_q(&entry.factor).with_context(|| format!("key widen: factor {:?}", entry.factor))?;
-            if factor <= Q::from_integer(1) {
-                bail!("key widen: factor {:?} of {} must exceed 1", entry.factor, entry.input);
-            }
-            if entry.reason.trim().is_empty() {
-                bail!("key widen: the widening of {} needs a reason", entry.input);
-            }
-            out.push((entry.input.clone(), entry.kind, factor));
+            out.push((entry.input.clone(), entry.kind, widen_factor(entry)?));
         }
         Ok(out)
+    }
+
+    /// The widen entries of a cell of several stages, each naming one stage's devices of one kind
+    /// on one gate net: stage, net, kind and factor.
+    fn stage_widening(&self) -> Result<Vec<(String, String, Kind, Q)>> {
+        let mut out: Vec<(String, String, Kind, Q)> = Vec::new();
+        for entry in &self.widen {
+            let Some(name) = &entry.stage else {
+                bail!("key widen: the widening of {} names no stage, and a cell of several stages widens the devices of one stage", entry.input);
+            };
+            let stage = self
+                .stages
+                .iter()
+                .find(|stage| stage.name == *name)
+                .with_context(|| format!("key widen: stage {name:?} is not a [[stage]] of the cell"))?;
+            let network = Network::parse(&stage.pull_down).with_context(|| format!("[[stage]] {name}: pull_down"))?;
+            let clock = match entry.kind {
+                Kind::Nmos => &stage.clock,
+                Kind::Pmos => &stage.clock_bar,
+            };
+            if !network.inputs().contains(&entry.input) && clock.as_ref() != Some(&entry.input) {
+                bail!("key widen: no {:?} device of [[stage]] {name} has its gate on {}", entry.kind, entry.input);
+            }
+            if out.iter().any(|(other, input, kind, _)| other == name && *input == entry.input && *kind == entry.kind) {
+                bail!("key widen: the {:?} devices of {} in [[stage]] {name} are widened twice", entry.kind, entry.input);
+            }
+            out.push((name.clone(), entry.input.clone(), entry.kind, widen_factor(entry)?));
+        }
+        Ok(out)
+    }
+
+    /// The net and the nets that [[device]] entries off the supplies join to it, such as the far
+    /// side of a transmission gate. A stage that drives the net charges the gates on all of them.
+    fn pass_group(&self, net: &str) -> Vec<String> {
+        let supply = |name: &str| name == "VDD" || name == "VSS";
+        let mut group = vec![net.to_string()];
+        let mut at = 0;
+        while at < group.len() {
+            for device in self.devices.iter().filter(|device| !supply(&device.drain) && !supply(&device.source)) {
+                for (from, to) in [(&device.drain, &device.source), (&device.source, &device.drain)] {
+                    if *from == group[at] && !group.contains(to) {
+                        group.push(to.clone());
+                    }
+                }
+            }
+            at += 1;
+        }
+        group
+    }
+
+    /// The stages sized for their load, by index, each after every stage that reads its output.
+    /// Feedback stages take minimum widths and break the loops of a latch.
+    fn sizing_order(&self) -> Result<Vec<usize>> {
+        let mut readers: Vec<Vec<usize>> = Vec::new();
+        for stage in &self.stages {
+            let group = self.pass_group(&stage.output);
+            let mut found = Vec::new();
+            for (index, other) in self.stages.iter().enumerate().filter(|(_, other)| !other.feedback) {
+                if stage_gate_nets(other)?.iter().any(|net| group.contains(net)) {
+                    found.push(index);
+                }
+            }
+            readers.push(found);
+        }
+        let mut done: Vec<bool> = self.stages.iter().map(|stage| stage.feedback).collect();
+        let mut order = Vec::new();
+        while let Some(index) = (0..self.stages.len()).rev().find(|&index| !done[index] && readers[index].iter().all(|&other| done[other] && other != index)) {
+            done[index] = true;
+            order.push(index);
+        }
+        let left: Vec<&str> = self.stages.iter().zip(&done).filter(|(_, done)| !**done).map(|(stage, _)| stage.name.as_str()).collect();
+        if !left.is_empty() {
+            bail!(
+                "[[stage]] {}: the stages {} read each other's outputs in a loop that no feedback stage breaks; the stage that holds the state takes feedback = true",
+                left[0],
+                left.join(", ")
+            );
+        }
+        Ok(order)
+    }
+
+    /// Each stage's gate in unit nMOS widths. A feedback stage has every device at Act.a. Every
+    /// other stage, from the output back, is the unit gate scaled by its load over four unit
+    /// inverters, so that it bears a stage effort of 4, and scaled up no further than its
+    /// narrowest device at Act.a.
+    fn size_each_stage(&self, technology: &Technology, min_width: Nm) -> Result<Vec<SizedStage>> {
+        let pn = technology.m();
+        let unit_nm = technology.unit * int(1000);
+        let act_a = int(min_width as i128) / unit_nm;
+        let inverters = int(4) * (int(1) + pn);
+        let widening = self.stage_widening()?;
+        let widen = |stage: &Stage, gate: &mut Gate| {
+            for (_, input, kind, factor) in widening.iter().filter(|(name, ..)| *name == stage.name) {
+                for transistor in gate.transistors.iter_mut().filter(|t| t.input == *input && t.kind == *kind) {
+                    transistor.width *= *factor;
+                }
+            }
+        };
+
+        let mut sized: Vec<Option<SizedStage>> = vec![None; self.stages.len()];
+        for (stage, slot) in self.stages.iter().zip(sized.iter_mut()) {
+            if stage.feedback {
+                let mut gate = stage_gate(stage, pn)?;
+                for transistor in &mut gate.transistors {
+                    transistor.width = act_a;
+                }
+                widen(stage, &mut gate);
+                *slot = Some(SizedStage { gate, load: None, drive: None, raised: false });
+            }
+        }
+        for index in self.sizing_order()? {
+            let stage = &self.stages[index];
+            let group = self.pass_group(&stage.output);
+            let mut load = if group.contains(&self.output) { inverters } else { int(0) };
+            for reader in sized.iter().flatten() {
+                load += reader.gate.transistors.iter().filter(|t| group.contains(&t.input)).map(|t| t.width).sum::<Q>();
+            }
+            for device in self.devices.iter().filter(|device| group.contains(&device.gate)) {
+                load += int(um_to_nm(device.width_um) as i128) / unit_nm;
+            }
+
+            let mut gate = stage_gate(stage, pn)?;
+            let narrowest = gate.transistors.iter().map(|t| t.width).min().context("a stage without devices")?;
+            let mut drive = load / inverters;
+            let raised = drive * narrowest < act_a;
+            if raised {
+                drive = act_a / narrowest;
+            }
+            for transistor in &mut gate.transistors {
+                transistor.width *= drive;
+            }
+            widen(stage, &mut gate);
+            sized[index] = Some(SizedStage { gate, load: Some(load), drive: Some(drive), raised });
+        }
+        Ok(sized.into_iter().flatten().collect())
     }
 
     /// Ports in the schematic's order: inputs, output, supplies.
@@ -379,6 +761,9 @@ impl Cell {
     /// is one full finger of the pMOS band and its nMOS is narrower by the equal-delay ratio m.
     pub fn size(&self, devices: &Devices, template: &Template, rules: &Rules) -> Result<Sizes> {
         let technology = Technology::from_fit(devices.at("tt", 27.0)?, template.pmos_band.len())?;
+        if !self.stages.is_empty() {
+            return self.size_stages(&technology, template, rules);
+        }
         let m = technology.m();
         let network = self.network()?;
         let asym = self.asymmetry()?;
@@ -471,27 +856,173 @@ impl Cell {
                 bulk: if transistor.kind == Kind::Nmos { "VSS".into() } else { "VDD".into() },
                 w: width,
                 l: gate_length,
+                stage: None,
             });
             counts[index] += 1;
         }
         for device in &self.devices {
-            let width = um_to_nm(device.width_um);
-            if width < min_width || width % step != 0 || (device.width_um * 1000.0 - width as f64).abs() > 1e-6 {
-                bail!("{}: [[device]] {} width {} um is below Act.a or off the 10 nm step", self.name, device.name, device.width_um);
+            devices_out.push(self.fixed_device(device, rules)?);
+        }
+        Ok(Sizes { cell: self.name.clone(), rule, devices: devices_out, stages: Vec::new() })
+    }
+
+    /// A [[device]] entry at its width from the cell file.
+    fn fixed_device(&self, device: &FixedDevice, rules: &Rules) -> Result<Device> {
+        let width = um_to_nm(device.width_um);
+        let step = 2 * rules.grid;
+        if width < rules.nm("Act.a")? || width % step != 0 || (device.width_um * 1000.0 - width as f64).abs() > 1e-6 {
+            bail!("{}: [[device]] {} width {} um is below Act.a or off the 10 nm step", self.name, device.name, device.width_um);
+        }
+        Ok(Device {
+            name: device.name.clone(),
+            kind: device.kind,
+            drain: device.drain.clone(),
+            gate: device.gate.clone(),
+            source: device.source.clone(),
+            bulk: if device.kind == Kind::Nmos { "VSS".into() } else { "VDD".into() },
+            w: width,
+            l: rules.nm("Gat.a")?,
+            stage: device.stage.clone(),
+        })
+    }
+
+    /// Sizes a cell of several stages. Each stage's devices are named and its stack nodes
+    /// prefixed with the stage's name, such as forward_MN0 and input_n1, and its [[device]]
+    /// entries follow them.
+    fn size_stages(&self, technology: &Technology, template: &Template, rules: &Rules) -> Result<Sizes> {
+        let min_width = rules.nm("Act.a")?;
+        let sized = self.size_each_stage(technology, min_width)?;
+
+        // widths on the 10 nm step, half up
+        let step = 2 * rules.grid;
+        let unit_nm = technology.unit * int(1000);
+        let on_step = |width: Q| -> Nm {
+            let steps = (width * unit_nm / int(step as i128) + q(1, 2)).floor();
+            *steps.numer() as Nm * step
+        };
+
+        let mut devices = Vec::new();
+        for (stage, sized) in self.stages.iter().zip(&sized) {
+            let node = |name: &str| -> String {
+                match name {
+                    OUTPUT => stage.output.clone(),
+                    GROUND | SUPPLY => name.to_string(),
+                    other => format!("{}_{other}", stage.name),
+                }
+            };
+            let mut counts = [0, 0];
+            for transistor in &sized.gate.transistors {
+                let (prefix, index, kind_name) = match transistor.kind {
+                    Kind::Nmos => ("MN", 0, "nMOS"),
+                    Kind::Pmos => ("MP", 1, "pMOS"),
+                };
+                let width = on_step(transistor.width);
+                if width < min_width {
+                    bail!("{}: [[stage]] {} {kind_name} width {width} nm is below Act.a", self.name, stage.name);
+                }
+                // the pull-down's top is its drain, the pull-up's top its source
+                let (drain, source) = match transistor.kind {
+                    Kind::Nmos => (node(&transistor.top), node(&transistor.bottom)),
+                    Kind::Pmos => (node(&transistor.bottom), node(&transistor.top)),
+                };
+                devices.push(Device {
+                    name: format!("{}_{prefix}{}", stage.name, counts[index]),
+                    kind: transistor.kind,
+                    drain,
+                    gate: transistor.input.clone(),
+                    source,
+                    bulk: if transistor.kind == Kind::Nmos { GROUND.into() } else { SUPPLY.into() },
+                    w: width,
+                    l: rules.nm("Gat.a")?,
+                    stage: Some(stage.name.clone()),
+                });
+                counts[index] += 1;
             }
-            devices_out.push(Device {
-                name: device.name.clone(),
-                kind: device.kind,
-                drain: device.drain.clone(),
-                gate: device.gate.clone(),
-                source: device.source.clone(),
-                bulk: if device.kind == Kind::Nmos { "VSS".into() } else { "VDD".into() },
-                w: width,
-                l: gate_length,
+            for device in self.devices.iter().filter(|device| device.stage.as_ref() == Some(&stage.name)) {
+                devices.push(self.fixed_device(device, rules)?);
+            }
+        }
+
+        // the rule names each stage's drive and load
+        let mut parts = vec![format!(
+            "estimator: stages sized from {} back for a stage effort of 4, in unit gates for their load in unit nMOS widths",
+            self.output
+        )];
+        for (stage, sized) in self.stages.iter().zip(&sized) {
+            parts.push(match (sized.drive, sized.load) {
+                (Some(drive), Some(load)) if sized.raised => {
+                    format!("{} {} for {}, raised to Act.a", stage.name, decimal(&drive, 3), decimal(&load, 2))
+                }
+                (Some(drive), Some(load)) => format!("{} {} for {}", stage.name, decimal(&drive, 3), decimal(&load, 2)),
+                _ => format!("{} at Act.a as a feedback stage", stage.name),
             });
         }
-        Ok(Sizes { cell: self.name.clone(), rule, devices: devices_out })
+        for entry in &self.widen {
+            let kind = if entry.kind == Kind::Nmos { "nMOS" } else { "pMOS" };
+            parts.push(format!("{} {kind} on {} widened {} times", entry.stage.as_deref().unwrap_or_default(), entry.input, entry.factor));
+        }
+        if let Some((last, rest)) = self.devices.split_last() {
+            let names: Vec<&str> = rest.iter().map(|device| device.name.as_str()).collect();
+            let names = if names.is_empty() { last.name.clone() } else { format!("{} and {}", names.join(", "), last.name) };
+            parts.push(format!("{names} at fixed widths from the cell file"));
+        }
+        parts.push(format!(
+            "unit inverter of a {} um pMOS and m = {} at {}",
+            nm_to_um(template.pmos_band.len()),
+            decimal(&technology.m(), 4),
+            technology.name
+        ));
+
+        let stages = self
+            .stages
+            .iter()
+            .map(|stage| StageNets {
+                name: stage.name.clone(),
+                output: stage.output.clone(),
+                clock: stage.clock.clone(),
+                clock_bar: stage.clock_bar.clone(),
+            })
+            .collect();
+        Ok(Sizes { cell: self.name.clone(), rule: parts.join(", "), devices, stages })
     }
+}
+
+/// A stage's gate after sizing, with the load and drive it was sized for; a feedback stage has neither.
+#[derive(Debug, Clone)]
+struct SizedStage {
+    gate: Gate,
+    load: Option<Q>,
+    drive: Option<Q>,
+    raised: bool,
+}
+
+/// The nets on the gates of a stage's devices: its pull-down's inputs and its clocks.
+fn stage_gate_nets(stage: &Stage) -> Result<Vec<String>> {
+    let mut nets = Network::parse(&stage.pull_down).with_context(|| format!("[[stage]] {}: pull_down", stage.name))?.inputs();
+    nets.extend(stage.clock.iter().chain(&stage.clock_bar).cloned());
+    Ok(nets)
+}
+
+/// A stage's unit gate, unskewed at P/N `pn`: static, or clocked at the output end of both networks.
+fn stage_gate(stage: &Stage, pn: Q) -> Result<Gate> {
+    let network = Network::parse(&stage.pull_down).with_context(|| format!("[[stage]] {}: pull_down", stage.name))?;
+    let sizing = Sizing::unskewed(pn);
+    match (&stage.clock, &stage.clock_bar) {
+        (Some(clock), Some(bar)) => Gate::clocked(&network, clock, bar, &sizing).with_context(|| format!("[[stage]] {}", stage.name)),
+        _ => Gate::size(&network, &sizing),
+    }
+}
+
+/// The factor of a widen entry, which must exceed 1, and its reason.
+fn widen_factor(entry: &Widen) -> Result<Q> {
+    let factor = parse_q(&entry.factor).with_context(|| format!("key widen: factor {:?}", entry.factor))?;
+    if factor <= Q::from_integer(1) {
+        bail!("key widen: factor {:?} of {} must exceed 1", entry.factor, entry.input);
+    }
+    if entry.reason.trim().is_empty() {
+        bail!("key widen: the widening of {} needs a reason", entry.input);
+    }
+    Ok(factor)
 }
 
 #[cfg(test)]
@@ -882,5 +1413,118 @@ reason = "test width"
         assert!(parse_error(&TRIM.replace("gate = \"TRIM\"", "gate = \"A\"")).contains("key inputs lists TRIM"));
         assert!(parse_error(&TRIM.replace("width_um = 0.3", "width_um = -0.3")).contains("width_um must be positive"));
         assert!(parse_error(&TRIM.replace("reason = \"test width\"\n\n", "\n")).contains("reason"));
+    }
+
+    const BUFFER: &str = include_str!("../tests/cases/gs_tmpbuf_1.toml");
+    const AND2: &str = include_str!("../tests/cases/gs_tmpand2_1.toml");
+    const LATCH: &str = include_str!("../tests/cases/gs_tmplatr_1.toml");
+
+    fn technology(devices: &Devices) -> Technology {
+        Technology::from_fit(devices.at("tt", 27.0).unwrap(), Template::derive(&rules()).unwrap().pmos_band.len()).unwrap()
+    }
+
+    #[test]
+    fn stage_devices_carry_their_stage_and_keep_unique_names() {
+        let sizes = size(LATCH, &devices(2.0)).unwrap();
+        let stages: Vec<Option<&str>> = sizes.devices.iter().map(|device| device.stage.as_deref()).collect();
+        assert_eq!(
+            stages,
+            [["clock"; 2].as_slice(), &["input"; 4], &["feedback"; 7], &["forward"; 2]]
+                .concat()
+                .into_iter()
+                .map(Some)
+                .collect::<Vec<_>>()
+        );
+        let mut names: Vec<&str> = sizes.devices.iter().map(|device| device.name.as_str()).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), sizes.devices.len());
+
+        // the clocked feedback stage, its clock devices at the output end, then its [[device]] entries
+        let feedback: Vec<_> = terminals(&sizes).into_iter().filter(|(name, ..)| name.starts_with("feedback") || name.starts_with("MT") || name == "MR").collect();
+        assert_eq!(
+            feedback,
+            owned(&[
+                ("feedback_MN0", "Q_B", "CLK", "feedback_n1"),
+                ("feedback_MN1", "feedback_n1", "Q", "VSS"),
+                ("feedback_MP0", "feedback_p2", "Q", "VDD"),
+                ("feedback_MP1", "Q_B", "CLK_B", "feedback_p2"),
+                ("MTN", "Q_B", "CLK_B", "D_B"),
+                ("MTP", "Q_B", "CLK", "D_B"),
+                ("MR", "Q_B", "RESET_B", "VDD"),
+            ])
+        );
+        let nets = |name: &str, output: &str, clock: Option<&str>, clock_bar: Option<&str>| StageNets {
+            name: name.into(),
+            output: output.into(),
+            clock: clock.map(String::from),
+            clock_bar: clock_bar.map(String::from),
+        };
+        assert_eq!(
+            sizes.stages,
+            [
+                nets("clock", "CLK_B", None, None),
+                nets("input", "D_B", None, None),
+                nets("feedback", "Q_B", Some("CLK"), Some("CLK_B")),
+                nets("forward", "Q", None, None),
+            ]
+        );
+    }
+
+    #[test]
+    fn sizes_json_holds_stage_keys_only_for_stages() {
+        let text = serde_json::to_string(&size(AND2, &devices(2.0)).unwrap()).unwrap();
+        assert!(text.contains(r#""name":"nand_MN0","kind":"nmos","drain":"X_B","gate":"A","source":"nand_n1","bulk":"VSS","w":310,"l":130,"stage":"nand"}"#), "{text}");
+        assert!(text.ends_with(r#""stages":[{"name":"nand","output":"X_B"},{"name":"inverter","output":"X"}]}"#), "{text}");
+        let latch = serde_json::to_string(&size(LATCH, &devices(2.0)).unwrap()).unwrap();
+        assert!(latch.contains(r#"{"name":"feedback","output":"Q_B","clock":"CLK","clock_bar":"CLK_B"}"#), "{latch}");
+
+        for source in [HS, NAND, TRIM] {
+            let sizes = size(source, &devices(2.0)).unwrap();
+            let text = serde_json::to_string_pretty(&sizes).unwrap();
+            assert!(!text.contains("\"stage\"") && !text.contains("\"stages\""), "{text}");
+            assert_eq!(serde_json::from_str::<Sizes>(&text).unwrap(), sizes);
+        }
+        let sizes = size(LATCH, &devices(2.0)).unwrap();
+        assert_eq!(serde_json::from_str::<Sizes>(&serde_json::to_string(&sizes).unwrap()).unwrap(), sizes);
+    }
+
+    #[test]
+    fn buffer_stages_bear_a_stage_effort_of_four() {
+        // m = 2: the unit inverter is 620 and 1240 nm, and the first stage drives one of them
+        let sizes = size(BUFFER, &devices(2.0)).unwrap();
+        let widths: Vec<(&str, Nm)> = sizes.devices.iter().map(|device| (device.name.as_str(), device.w)).collect();
+        assert_eq!(widths, [("first_MN0", 160), ("first_MP0", 310), ("second_MN0", 620), ("second_MP0", 1240)]);
+        assert!(sizes.rule.contains("first 0.250 for 3.00, second 1.000 for 12.00"), "{}", sizes.rule);
+        // the NAND2 of the AND2 is a quarter of the unit NAND2 of two 1240 nm nMOS in series
+        let sizes = size(AND2, &devices(2.0)).unwrap();
+        assert_eq!((device(&sizes, "nand_MN0").w, device(&sizes, "nand_MN1").w, device(&sizes, "nand_MP0").w), (310, 310, 310));
+        assert_eq!(device(&sizes, "nand_MN0").source, "nand_n1");
+    }
+
+    #[test]
+    fn stage_load_is_the_gate_width_it_drives() {
+        let devices = devices(2.0);
+        let cell = Cell::parse(LATCH).unwrap();
+        let stages = cell.size_each_stage(&technology(&devices), 150).unwrap();
+        let load = |name: &str| stages[cell.stages.iter().position(|stage| stage.name == name).unwrap()].load;
+
+        // CLK_B gates MTN (320 nm) and the feedback stage's clock_bar pMOS (150 nm); a unit is 620 nm
+        assert_eq!(load("clock"), Some(q(320 + 150, 620)));
+        // Q: four unit inverters of 1 + 2 units, and the feedback stage's two 150 nm devices on Q
+        assert_eq!(load("forward"), Some(int(12) + q(2 * 150, 620)));
+        // D_B reaches the forward stage's input through the transmission gate
+        let forward = &stages[3].gate.transistors;
+        assert_eq!(load("input"), Some(forward[0].width + forward[1].width));
+        assert_eq!(load("feedback"), None);
+        assert!(stages[2].gate.transistors.iter().all(|t| t.width == q(150, 620)));
+    }
+
+    #[test]
+    fn a_stage_too_small_for_act_a_keeps_its_proportions() {
+        // the clock stage's load asks for 0.063 unit gates; its nMOS is raised to Act.a and its pMOS follows
+        let sizes = size(LATCH, &devices(2.0)).unwrap();
+        assert_eq!((device(&sizes, "clock_MN0").w, device(&sizes, "clock_MP0").w), (150, 300));
+        assert!(sizes.rule.contains("clock 0.242 for 0.76, raised to Act.a"), "{}", sizes.rule);
     }
 }

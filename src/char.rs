@@ -107,7 +107,7 @@ fn output_high(function: &Network, inputs: &[String], row: u32) -> bool {
 
 /// Every arc of a cell: each input with each side state in which it switches the output.
 pub fn arcs(cell: &Cell) -> Result<Vec<Arc>> {
-    let function = parse_function(&cell.function).with_context(|| format!("{}: key function", cell.name))?;
+    let function = parse_function(cell.function()?).with_context(|| format!("{}: key function", cell.name))?;
     let mut found = Vec::new();
     for (bit, input) in cell.inputs.iter().enumerate() {
         for row in 0u32..(1 << cell.inputs.len()) {
@@ -498,7 +498,7 @@ fn charge_over_swing(charge: [f64; 2], vdd: f64) -> Result<[f64; 2]> {
 
 /// The result of a pin run, with the leakage of every state (W) subtracted from the supply energy.
 fn pin_result(cell: &Cell, input: &str, corner: &Corner, points: &[PinPoint], leakage: &[f64]) -> Result<PinResult> {
-    let function = parse_function(&cell.function).with_context(|| format!("{}: key function", cell.name))?;
+    let function = parse_function(cell.function()?).with_context(|| format!("{}: key function", cell.name))?;
     let window = window_s(CAP_SLEW_NS, CAP_LOAD_PF);
     let vdd = corner.vdd;
     let mut states = Vec::new();
@@ -1000,14 +1000,14 @@ pub mod tests {
         // each input drives one device of each network, so a parsed source always switches the
         // output with it, and the function is changed after parsing
         let mut cell = Cell::parse(NAND).unwrap();
-        cell.function = "!A".into();
+        cell.function = Some("!A".into());
         let error = arcs(&cell).unwrap_err();
         assert!(format!("{error:#}").contains("input RESET_B switches the output in no state, so it has no arc"), "{error:#}");
 
         // so is an input of the pull-down that gates a [[device]] too
         let mut cell = Cell::parse(TRIM).unwrap();
         cell.devices[0].gate = "A".into();
-        cell.function = "!TRIM".into();
+        cell.function = Some("!TRIM".into());
         assert!(cell.device_inputs().unwrap().is_empty());
         assert!(format!("{:#}", arcs(&cell).unwrap_err()).contains("input A switches the output in no state"));
     }

@@ -279,8 +279,8 @@ fn corner_figures(
     }
     let output = found.output(&cell.output).with_context(|| format!("no output pin {}, which the cell source has", cell.output))?;
     let function = output.function.as_deref().with_context(|| format!("output pin {} has no function", cell.output))?;
-    if function.replace(' ', "") != cell.function.replace(' ', "") {
-        bail!("output pin {} has function {function:?}, and the cell source has {:?}", cell.output, cell.function);
+    if function.replace(' ', "") != cell.function()?.replace(' ', "") {
+        bail!("output pin {} has function {function:?}, and the cell source has {:?}", cell.output, cell.function()?);
     }
     let max_capacitance =
         output.max_capacitance.with_context(|| format!("output pin {} has no max_capacitance", cell.output))?;
@@ -758,7 +758,7 @@ fn write_rst(
          area of {} um\\ :sup:`2`.",
         sentence(&cell.about),
         cell.output,
-        cell.function,
+        cell.function()?,
         number(sites),
         number(site.width),
         number(width),

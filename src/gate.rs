@@ -430,12 +430,7 @@ impl Gate {
         if !sizing.pn.is_positive() {
             bail!("P/N ratio {} must be positive", sizing.pn);
         }
-        let inputs = pull_down.inputs();
-        let mut transistors = Vec::new();
-        let mut counter = 0;
-        build(pull_down, Kind::Nmos, OUTPUT, GROUND, int(1), &mut counter, &mut transistors);
-        build(&pull_down.dual(), Kind::Pmos, SUPPLY, OUTPUT, sizing.pn, &mut counter, &mut transistors);
-        let mut gate = Gate { pull_down: pull_down.clone(), inputs, transistors };
+        let mut gate = Gate::networks(pull_down, &pull_down.dual(), sizing.pn);
 
         let halve = match sizing.skew {
             Skew::None => None,
@@ -450,6 +445,34 @@ impl Gate {
             gate.make_asymmetric(input, *width)?;
         }
         Ok(gate)
+    }
+
+    /// A clocked gate: an nMOS on `clock` at the output end of the pull-down and a pMOS on
+    /// `clock_bar` at the output end of the pull-up, both sized as factors of their series stacks.
+    pub fn clocked(pull_down: &Network, clock: &str, clock_bar: &str, sizing: &Sizing) -> Result<Gate> {
+        if !sizing.pn.is_positive() {
+            bail!("P/N ratio {} must be positive", sizing.pn);
+        }
+        if sizing.skew != Skew::None || sizing.asym.is_some() {
+            bail!("a clocked gate is sized unskewed and without an asymmetric input");
+        }
+        if pull_down.inputs().iter().any(|name| name == clock || name == clock_bar) {
+            bail!("the pull-down {pull_down} reads its own clock {clock} or {clock_bar}");
+        }
+        let nmos = Network::Series(vec![Network::Input(clock.to_string()), pull_down.clone()]).flattened();
+        let pmos = Network::Series(vec![pull_down.dual(), Network::Input(clock_bar.to_string())]).flattened();
+        Ok(Gate::networks(&nmos, &pmos, sizing.pn))
+    }
+
+    /// The pull-down and pull-up at unit resistance, the pull-up listed from the supply.
+    fn networks(nmos: &Network, pmos: &Network, pn: Q) -> Gate {
+        let mut inputs = nmos.inputs();
+        inputs.extend(pmos.inputs().into_iter().filter(|name| !inputs.contains(name)).collect::<Vec<_>>());
+        let mut transistors = Vec::new();
+        let mut counter = 0;
+        build(nmos, Kind::Nmos, OUTPUT, GROUND, int(1), &mut counter, &mut transistors);
+        build(pmos, Kind::Pmos, SUPPLY, OUTPUT, pn, &mut counter, &mut transistors);
+        Gate { pull_down: nmos.clone(), inputs, transistors }
     }
 
     pub fn check_input(&self, input: &str) -> Result<()> {

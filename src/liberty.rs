@@ -159,7 +159,7 @@ fn write_cell(out: &mut String, corner: &Corner, entry: &LibraryCell) -> Result<
         bail!("{}: no arc was characterised", cell.name);
     }
     let _ = writeln!(out, "    pin ({}) {{\n      direction : output;", cell.output);
-    let _ = writeln!(out, "      function : \"{}\";", cell.function);
+    let _ = writeln!(out, "      function : \"{}\";", cell.function()?);
     let _ = writeln!(out, "      max_capacitance : {};", number(max_capacitance));
     for arc in &result.arcs {
         let several = result.arcs.iter().filter(|other| other.arc.input == arc.arc.input).count() > 1;
