@@ -257,6 +257,16 @@ def joined(request, placed, fixed, reach, metal2, columns):
     pin_lanes = sorted({pin["lane"] for pin in pins if not pin["on_strap"]})
     start = time.monotonic()
     joining = Joining(request, columns, width, nets, fixed, reach, metal2, pin_lanes)
+    verdict = joining.check()
+    if verdict != z3.sat:
+        # name the nets that cannot be joined even alone, or every net where only all of them together fail
+        alone = [
+            net for net in sorted(nets)
+            if Joining(request, columns, width, {net: nets[net]}, fixed, reach, metal2, pin_lanes).check() != z3.sat
+        ]
+        reason = "unsat" if verdict == z3.unsat else f"unknown ({joining.optimizer.reason_unknown()}) within rlimit {request['rlimit']}"
+        which = ", ".join(alone) if alone else f"{', '.join(sorted(nets))} together"
+        raise RequestError(f"{cell}: the joining model is {reason}; it cannot connect {which}")
     wires, runs, count = joining.solve()
     milliseconds = elapsed(start)
     placement = {
@@ -445,11 +455,10 @@ class Joining:
                     if apart < space and (net_a != net_b or apart > 0):
                         self.add(z3.Not(z3.And(flag_a, flag_b)))
 
+    def check(self):
+        return self.optimizer.check()
+
     def solve(self):
-        verdict = self.optimizer.check()
-        if verdict != z3.sat:
-            reason = "unsat" if verdict == z3.unsat else f"unknown ({self.optimizer.reason_unknown()}) within rlimit {self.rlimit}"
-            raise RequestError(f"{self.cell}: the joining model is {reason}; it cannot connect {', '.join(sorted(self.nets))}")
         model = self.optimizer.model()
         true = lambda term: z3.is_true(model.eval(term, model_completion=True))
         w = self.wire

@@ -37,7 +37,7 @@ GEOMETRY_SIZES = ("site", "strap_half", "pin_half", "contact_half", "pad_half", 
 # a stage of a cell of several stages: its lane in the cell, the nets it shares, and its left neighbour
 STAGE_KEYS = ("name", "lane", "terminals", "left", "fixed", "reach", "metal2", "leads")
 LEAD_KEYS = ("net", "side", "row")
-SIDES = ("left", "right", "through")
+SIDES = ("left", "right")
 FIXED_KEYS = ("net", "row", "x", "lane", "position")
 REACH_KEYS = ("net", "kind", "x", "rows")
 RUN_KEYS = ("net", "lane", "rows")
@@ -131,9 +131,9 @@ def check_stage(stage, request):
         check_keys(lead, LEAD_KEYS, where)
         check_name(lead["net"], f"{where}.net")
         if lead["side"] not in SIDES:
-            raise RequestError(f"{where}.side: expected left, right or through")
-        if (lead["side"] == "through") == (lead["net"] in pins):
-            raise RequestError(f"{where}: a lead to a side starts on a pin of the stage, and one through it does not")
+            raise RequestError(f"{where}.side: expected left or right")
+        if lead["net"] not in pins:
+            raise RequestError(f"{where}: a lead starts on a pin of the stage, and {lead['net']} has none")
         if lead["row"] is not None:
             check_integer(lead["row"], f"{where}.row", 0, rows - 1)
     for key, keys in (("fixed", FIXED_KEYS), ("reach", REACH_KEYS), ("metal2", RUN_KEYS)):
@@ -782,45 +782,39 @@ class Model:
             self.add(z3.Not(flag) if need is None else z3.Implies(flag, self.width >= need))
 
     def leads(self):
-        """Rows kept for the joining model: from a shared net's pin to the side of its partner, or through the stage.
-        A lead runs on one row to the edge lane, and the pin is drawn up or down to that row."""
+        """Rows kept for the joining model, from the pin of a net shared with a neighbouring stage to the edge lane on
+        that side. The pin is drawn up or down to the lead's row. A lead that does not fit is left to the joining model."""
         self.lead_rows = []
+        self.leads_kept = []
         zero = z3.IntVal(0, self.context)
         for lead in self.stage["leads"]:
             net, side = lead["net"], lead["side"]
+            kept = self.Bool(f"{net}_{side}_lead")
             row = self.Int(f"{net}_{side}_lead_row")
             self.add(0 <= row, row < self.rows)
             meet = lead["row"]
-            if meet is not None and side == "left":
+            if meet is not None:
                 # the lead of the stage on the left ends on the edge lane's track, and a jog there joins the two
                 for r in range(self.rows):
-                    here = z3.Or(z3.And(row <= r, r <= meet), z3.And(meet <= r, r <= row))
+                    here = z3.And(kept, z3.Or(z3.And(row <= r, r <= meet), z3.And(meet <= r, r <= row)))
                     self.occupy(here, (TRACK,), 0, r, net)
                     self.show(here, LEAD, 0, r)
-            elif meet is not None:
-                self.add(row == meet)
-            if side == "through":
-                low, high = zero, self.used
-                edges = [zero, self.used]
-            else:
-                lane, pin_row, on_strap = self.pins[net]
-                low, high = (zero, lane) if side == "left" else (lane, self.used)
-                edges = [low if side == "left" else high]
-                for l in range(self.lanes):
-                    for r in range(self.rows):
-                        beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
-                        for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
-                            here = z3.And(lane == l, flag, beyond)
-                            self.occupy(here, (position,), l, r, net)
-                            self.show(here, kind, l, r)
+            lane, pin_row, on_strap = self.pins[net]
+            low, high = (zero, lane) if side == "left" else (lane, self.used)
+            edge = low if side == "left" else high
             for l in range(self.lanes):
                 for r in range(self.rows):
-                    self.occupy(z3.And(row == r, low <= l, l <= high), BOTH, l, r, net)
-                    for edge in edges:
-                        here = z3.And(row == r, edge == l)
-                        self.occupy(here, (TRACK,), l, r, net)
-                        self.show(here, LEAD, l, r)
-            self.lead_rows.append((net, side, row, low, high))
+                    beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
+                    for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
+                        here = z3.And(kept, lane == l, flag, beyond)
+                        self.occupy(here, (position,), l, r, net)
+                        self.show(here, kind, l, r)
+                    self.occupy(z3.And(kept, row == r, low <= l, l <= high), BOTH, l, r, net)
+                    here = z3.And(kept, row == r, edge == l)
+                    self.occupy(here, (TRACK,), l, r, net)
+                    self.show(here, LEAD, l, r)
+            self.lead_rows.append((net, side, kept, row, low, high))
+            self.leads_kept.append(z3.If(kept, 1, 0))
 
     def features_at(self, lane, row):
         """Features whose metal stands on a lane and row: its own, and a contact on the column to its left."""
@@ -954,6 +948,9 @@ class Model:
         self.wire = self.sum(spans + self.rises)
         self.contacts = self.sum(self.kept)
         self.off_track = self.sum([z3.If(on_strap, 1, 0) for _, _, on_strap in self.pins.values()])
+        if self.stage:
+            # a stage widens before it leaves a shared net without a row to its neighbour
+            self.optimizer.maximize(self.sum(self.leads_kept))
         self.optimizer.minimize(self.width)
         if self.stage:
             # a supply on the last station lets the stage on the right share it
@@ -1092,7 +1089,7 @@ class Model:
             metal2.append({"net": name, "lane": base + j, "rows": list(range(rows[0], rows[1] + 1))})
         leads = [
             {"net": net, "side": side, "row": value(row), "lanes": [base + value(low), base + value(high)]}
-            for net, side, row, low, high in self.lead_rows
+            for net, side, kept, row, low, high in self.lead_rows if true(kept)
         ]
         return {"fixed": fixed, "reach": reach, "metal2": metal2, "leads": leads}
 

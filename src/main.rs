@@ -206,8 +206,7 @@ impl Project {
 
     fn place(&self, cell: &Cell) -> Result<()> {
         let sizes = self.sizes(cell)?;
-        let staging: place::Staging = read_json(&self.build(&format!("{}/sizes.json", cell.name)), "geslice size")?;
-        let request = place::staged_request(cell, &sizes, &staging, &self.template, &self.rules)?;
+        let request = place::request(cell, &sizes, &self.template, &self.rules)?;
         let reply = run_bridge(&self.root, "bridge/place.py", &request).with_context(|| format!("{}: placing", cell.name))?;
         let placement = place::read_reply(cell, &sizes, &reply)?;
         for line in place::report(&placement) {

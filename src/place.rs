@@ -382,28 +382,6 @@ impl Placement {
     }
 }
 
-/// The stages of a cell as `geslice size` writes them into `build/CELL/sizes.json`: each stage in
-/// left-to-right order, and the stage of each device. One-stage cells have neither.
-#[derive(Debug, Clone, Default, Deserialize)]
-pub struct Staging {
-    #[serde(default)]
-    pub stages: Vec<StageInfo>,
-    #[serde(default)]
-    pub devices: Vec<DeviceStage>,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-pub struct StageInfo {
-    pub name: String,
-    pub output: String,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-pub struct DeviceStage {
-    pub name: String,
-    pub stage: Option<String>,
-}
-
 #[derive(Serialize)]
 struct DeviceRequest {
     name: String,
@@ -491,15 +469,8 @@ fn most_finger(kind: Kind, template: &Template) -> Nm {
     }
 }
 
-/// The JSON request that `bridge/place.py` turns into a placement.
-#[cfg(test)]
+/// The JSON request that `bridge/place.py` turns into a placement, for a cell of one or several stages.
 pub fn request(cell: &Cell, sizes: &Sizes, template: &Template, rules: &Rules) -> Result<String> {
-    staged_request(cell, sizes, &Staging::default(), template, rules)
-}
-
-/// The request of a cell of one or several stages. Each stage may take every finger of its fuller row
-/// and two empty columns.
-pub fn staged_request(cell: &Cell, sizes: &Sizes, staging: &Staging, template: &Template, rules: &Rules) -> Result<String> {
     let grid = Grid::derive(template, rules)?;
     let mut devices = Vec::new();
     let mut heights: BTreeMap<&'static str, BTreeMap<String, HeightEntry>> = BTreeMap::new();
@@ -525,8 +496,8 @@ pub fn staged_request(cell: &Cell, sizes: &Sizes, staging: &Staging, template: &
         let index = if device.kind == Kind::Nmos { 0 } else { 1 };
         let fingers = options.iter().map(Vec::len).max().unwrap_or(0);
         most[index] += fingers;
-        if let Some(stage) = staging.devices.iter().find(|d| d.name == device.name).and_then(|d| d.stage.clone()) {
-            stage_gates.entry((stage, device.gate.clone())).or_default()[index] += fingers;
+        if let Some(stage) = &device.stage {
+            stage_gates.entry((stage.clone(), device.gate.clone())).or_default()[index] += fingers;
         }
         for option in &options {
             for height in option {
@@ -557,18 +528,19 @@ pub fn staged_request(cell: &Cell, sizes: &Sizes, staging: &Staging, template: &
 
     // room for every finger of the fuller row and two empty columns
     let mut columns = most[0].max(most[1]) + 2;
-    let stages = if staging.stages.is_empty() {
+    let stages = if sizes.stages.is_empty() {
         None
     } else {
         let mut stages = Vec::new();
-        for stage in &staging.stages {
-            // a column holds one gate net, so a stage may need the fuller row of each of its gate nets
+        for stage in &sizes.stages {
+            // a column holds one gate net, so a stage may need the fuller row of each of its gate nets, and a
+            // column more than a one-stage cell where it cannot share its first station
             let fingers: usize = stage_gates
                 .iter()
                 .filter(|((name, _), _)| *name == stage.name)
                 .map(|(_, count)| count[0].max(count[1]))
                 .sum();
-            let devices: Vec<String> = staging
+            let devices: Vec<String> = sizes
                 .devices
                 .iter()
                 .filter(|d| d.stage.as_deref() == Some(stage.name.as_str()))
@@ -581,10 +553,10 @@ pub fn staged_request(cell: &Cell, sizes: &Sizes, staging: &Staging, template: &
                 name: stage.name.clone(),
                 output: stage.output.clone(),
                 devices,
-                columns: fingers + 2,
+                columns: fingers + 3,
             });
         }
-        if let Some(device) = sizes.devices.iter().find(|d| !staging.devices.iter().any(|s| s.name == d.name && s.stage.is_some())) {
+        if let Some(device) = sizes.devices.iter().find(|d| d.stage.is_none()) {
             bail!("{}: device {} stands in no stage", cell.name, device.name);
         }
         columns = stages.iter().map(|stage| stage.columns).sum();
