@@ -30,7 +30,14 @@ done
 # a test cell that does not place is a listed miss, and its time is still recorded
 for source in $(make -s print-template-cells); do
   build/target/release/geslice --build build/template size $source > /dev/null
-  stage place-$(basename $source .toml) build/target/release/geslice --build build/template place $source || true
+  name=$(basename $source .toml)
+  stage place-$name build/target/release/geslice --build build/template place $source || true
+  # each stage and the joining of a cell of several stages, as geslice place prints them, with the peak of the whole placement
+  sed -n -E -e "s/^$name: stage ([^ ]+) on .* placed in ([0-9.]+) s .*/\1 \2/p" \
+    -e "s/^$name: joining of .* in ([0-9.]+) s .*/joining \1/p" build/bench-place-$name.txt |
+    while read -r part seconds; do
+      echo "place-$name-$part,$seconds,$(( $(tail -n 1 build/bench-place-$name.rss) / 1024 )),$cores,$(date +%F)" >> "$partial"
+    done
 done
 stage extract signoff extract signoff/geslice.toml
 for corner in $(make -s print-corners); do

@@ -72,14 +72,18 @@ def spans(request):
 
 
 def stage_leads(request, index, meet):
-    """A stage's leads: from the pin of each net it shares with a neighbouring stage to the side of that neighbour."""
+    """A stage's leads: from the pin of each shared net towards the other stages that use it, and across the stage
+    for a net of stages on both sides."""
     leads = []
     for net, (first, last, used) in sorted(spans(request).items()):
-        if index not in used:
+        if not first <= index <= last:
             continue
-        if index - 1 in used:
+        if index not in used:
+            leads.append({"net": net, "side": "through", "row": meet.get(net)})
+            continue
+        if first < index:
             leads.append({"net": net, "side": "left", "row": meet.get(net)})
-        if index + 1 in used:
+        if last > index:
             leads.append({"net": net, "side": "right", "row": None})
     return leads
 
@@ -193,7 +197,7 @@ def place_stages(request):
         fixed += features["fixed"]
         reach += features["reach"]
         metal2 += features["metal2"]
-        # rows kept for the joining model reach the next stage on the same row
+        # the next stage meets each lead that reaches its first lane, and keeps its lanes clear of other nets
         meet = {}
         for lead in features["leads"]:
             if lead["side"] != "left":

@@ -37,7 +37,7 @@ GEOMETRY_SIZES = ("site", "strap_half", "pin_half", "contact_half", "pad_half", 
 # a stage of a cell of several stages: its lane in the cell, the nets it shares, and its left neighbour
 STAGE_KEYS = ("name", "lane", "terminals", "left", "fixed", "reach", "metal2", "leads")
 LEAD_KEYS = ("net", "side", "row")
-SIDES = ("left", "right")
+SIDES = ("left", "right", "through")
 FIXED_KEYS = ("net", "row", "x", "lane", "position")
 REACH_KEYS = ("net", "kind", "x", "rows")
 RUN_KEYS = ("net", "lane", "rows")
@@ -131,9 +131,9 @@ def check_stage(stage, request):
         check_keys(lead, LEAD_KEYS, where)
         check_name(lead["net"], f"{where}.net")
         if lead["side"] not in SIDES:
-            raise RequestError(f"{where}.side: expected left or right")
-        if lead["net"] not in pins:
-            raise RequestError(f"{where}: a lead starts on a pin of the stage, and {lead['net']} has none")
+            raise RequestError(f"{where}.side: expected left, right or through")
+        if (lead["side"] == "through") == (lead["net"] in pins):
+            raise RequestError(f"{where}: a lead to a side starts on a pin of the stage, and one through it on none")
         if lead["row"] is not None:
             check_integer(lead["row"], f"{where}.row", 0, rows - 1)
     for key, keys in (("fixed", FIXED_KEYS), ("reach", REACH_KEYS), ("metal2", RUN_KEYS)):
@@ -782,8 +782,9 @@ class Model:
             self.add(z3.Not(flag) if need is None else z3.Implies(flag, self.width >= need))
 
     def leads(self):
-        """Rows kept for the joining model, from the pin of a net shared with a neighbouring stage to the edge lane on
-        that side. The pin is drawn up or down to the lead's row. A lead that does not fit is left to the joining model."""
+        """Rows kept for the joining model, from the pin of a shared net to the edge lane on the side of the stages
+        that share it, or across the stage for a net of stages on both sides. The pin is drawn up or down to the
+        lead's row. A lead that does not fit is left to the joining model."""
         self.lead_rows = []
         self.leads_kept = []
         zero = z3.IntVal(0, self.context)
@@ -799,20 +800,26 @@ class Model:
                     here = z3.And(kept, z3.Or(z3.And(row <= r, r <= meet), z3.And(meet <= r, r <= row)))
                     self.occupy(here, (TRACK,), 0, r, net)
                     self.show(here, LEAD, 0, r)
-            lane, pin_row, on_strap = self.pins[net]
-            low, high = (zero, lane) if side == "left" else (lane, self.used)
-            edge = low if side == "left" else high
+            if side == "through":
+                low, high = zero, self.used
+                edges = [low, high]
+            else:
+                lane, pin_row, on_strap = self.pins[net]
+                low, high = (zero, lane) if side == "left" else (lane, self.used)
+                edges = [low if side == "left" else high]
             for l in range(self.lanes):
                 for r in range(self.rows):
-                    beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
-                    for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
-                        here = z3.And(kept, lane == l, flag, beyond)
-                        self.occupy(here, (position,), l, r, net)
-                        self.show(here, kind, l, r)
+                    if side != "through":
+                        beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
+                        for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
+                            here = z3.And(kept, lane == l, flag, beyond)
+                            self.occupy(here, (position,), l, r, net)
+                            self.show(here, kind, l, r)
                     self.occupy(z3.And(kept, row == r, low <= l, l <= high), BOTH, l, r, net)
-                    here = z3.And(kept, row == r, edge == l)
-                    self.occupy(here, (TRACK,), l, r, net)
-                    self.show(here, LEAD, l, r)
+                    for edge in edges:
+                        here = z3.And(kept, row == r, edge == l)
+                        self.occupy(here, (TRACK,), l, r, net)
+                        self.show(here, LEAD, l, r)
             self.lead_rows.append((net, side, kept, row, low, high))
             self.leads_kept.append(z3.If(kept, 1, 0))
 

@@ -158,6 +158,89 @@ any machine. An unsat model is an error that names the cell. A model that
 runs out of its resource limit is also an error naming the cell; the limit is
 a count, never a time.
 
+Cells of several stages
+-----------------------
+
+A cell whose ``sizes.json`` lists stages is placed stage by stage, from left
+to right, and the stages are then joined. The request holds every device, the
+stages in order with their devices and output, and ``wire_half`` (half of the
+0.16 um Metal1 wire) in its geometry. Each stage may take the fuller row of
+each of its gate nets and three empty columns, and the columns of the stages
+add up to those of the request. ``bridge/join.py`` builds the request of each
+stage from it and places the stages one after another with the model above,
+each in a z3 context of its own with the seed and resource limit of the cell.
+
+Each stage is placed on the lanes it takes in the cell, so its exact geometry
+is that of the joined row. Its first station is the last station of the stage
+on its left. The two stages share that station where it carries the supply of
+its row on both sides. Otherwise the station stays empty on the right, which
+leaves Act.b between the two diffusions. A supply strap of a shared station
+reaches as far as the further of the two straps. Only the cell is rounded to
+whole sites, from the width of its last stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Rule
+     - Constraint in the stage's model
+   * - Edge gates
+     - The stage is placed as if the columns beyond both its edges held
+       gates. No gate contact stands beside a gate on the first or the last
+       lane of the stage, where the first gate of a neighbour would come
+       within Gat.b of its pad (design review R32). A column holds one gate
+       net, as in a one-stage cell (R31).
+   * - Terminals
+     - Every net that a stage shares with another stage, and every port of
+       the cell in it, ends on a terminal: a pin on a track inside the stage,
+       drawn as Metal1 without a pin shape where the net is no port, or where
+       another stage already holds the port's pin.
+   * - Features on the left
+     - The Metal1 features, pins, landings and Metal2 runs of the stages
+       already placed are fixed. The stage keeps M1.b and the notch rule to
+       each of them on its rows, the pin and landing rules to their pins and
+       landings, and their owners on its first lane.
+   * - Leads
+     - For a net shared with the neighbour on either side, a lead keeps one
+       row from the net's terminal to the edge lane on that side, both
+       positions of every lane between, and the terminal is extended on its
+       track to that row. A lead on the left side meets the lead of the
+       neighbour on the edge lane's track, with a jog between their rows. A
+       lead that does not fit is left out, and the joining model then has to
+       find its own way.
+
+A stage maximises the leads it keeps before it minimises its width, and then
+prefers a supply on its last station, so that the stage on its right can
+share it. The rest of the objective is that of a one-stage cell.
+
+The joining model connects the terminals of every net that two or more stages
+share, the clock phases and the reset included. No row is reserved across the
+cell (design review R30). A net runs in Metal1 along any row between the
+tracks of neighbouring lanes, changes row on a lane's track where a Metal1 jog
+fits, or through a Metal2 run between two landings on a lane's track, never on
+the track of a cell pin. Every piece keeps M1.b to the features of the stages
+and of the other nets on its rows, at the exact x of each, and the notch rule
+to those of its own net. A landing keeps off the pins of the rows beside it,
+and a Metal2 run keeps off the Metal2 of other nets on its track. Each used
+point of a net reaches its first terminal through points nearer to it, so
+every terminal is connected. z3 minimises the Metal1 pieces, with a Metal2
+run counted as three, with seed 1 and the cell's resource limit. An unsat or
+unknown joining is an error that names the cell and the nets that cannot be
+joined even alone, or every net where only all of them together fail.
+
+The reply of a cell of several stages adds its stages (name, columns, time in
+ms and the z3 resource count), the terminals, the joining's Metal1 rectangles
+(``wires``) and Metal2 runs (``runs``), and the joining's time, resource
+count, nets and crossings. A crossing lists, for each net with metal in both
+bands, the pieces that reach or pass the gate row: signal straps with the rows
+they climb to their trunk, Metal2 runs from straps, pins, the joining's jogs
+and Metal2 runs, and the poly of a column that holds both an nMOS and a pMOS
+gate of the net. ``geslice place`` prints the stages, the joining and the
+crossings, and ``draw::check_metal1`` with the drawing's other checks runs on
+the joined cell before the placement is written. A cell of one stage gives
+the same request, reply and drawing as before. The library cells rebuilt with
+``make library`` on 2026-12-21 gave byte-identical placements and GDS files.
+
 Cells
 -----
 
@@ -221,6 +304,16 @@ Cells
      - 2
      - template test cell, HI-skew, both Y nMOS stations reach the Y trunk on
        row 5 through Metal2, the strap of station 5 run into its landing
+   * - ``gs_tmpand2_1``
+     - 5
+     - 3.36 um
+     - 1
+     - template test cell of two stages. The NAND takes columns 0 to 2 with
+       column 1 empty, because neither gate contact may stand beside a gate on
+       the stage's edge lanes, and shares VSS and VDD on station 3 with the
+       inverter, whose nMOS is split into two fingers. The joining model runs
+       X_B on row 4 from its terminal on track 1 to the inverter's on track 4
+       and jogs down to it on rows 2 to 4
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -278,6 +371,37 @@ exact-geometry tests in ``bridge/tests`` cover features one nanometre inside and
 and under M1.d, a feature past the outline, and a strap and another net's pin
 on one lane, on either side of its station, placed at M1.b and refused one
 nanometre inside it.
+
+``bridge/tests/test_join.py`` places written cells of several stages: a pair
+of inverters in both orders, in which no gate pad comes within Gat.b of the
+other stage's gates and no pad beside a gate stands on a stage's edge lane,
+while the same inverter placed as a cell of its own puts its pad on lane 0,
+70 nm from the gate that a stage on its left would have there. It also joins
+a pair that shares its supplies, places the same request twice with the same
+result apart from the times, names n0 as the net that cannot be joined past a
+middle stage whose straps, pins and contacts fill every row of a lane, names
+a stage that is unsat, and refuses malformed stages. The tests of
+``src/place.rs`` check the stages of the AND2's request and the stage that
+holds each gate contact of a joined placement.
+
+The template test cells of several stages are ``gs_tmpbuf_1`` (two
+inverters), ``gs_tmpand2_1`` (a NAND2 and an inverter) and ``gs_tmplatr_1`` (a
+latch of a clock inverter, a NAND input stage, a clocked feedback stage with a
+transmission gate and a reset device, and a forward inverter). In ``make
+library template`` of 2026-12-21 (four placements at a time, run with nice on
+eight cores) the AND2's NAND placed in 6.0 s (5,193,805 steps), its inverter
+in 2.6 s (2,051,334) and the joining in 0.2 s (52,556). Its drc, lvs, lef, pex
+and abutment checks pass (``signoff run`` of a configuration listing only it,
+2026-12-21). The buffer and the latch are not placed, because their sizes hold
+devices under the 300 nm that a finger needs for a contact, and they stand in
+``signoff/pending`` with the times of their stages when every width is raised
+to 300 nm by hand. The latch's feedback stage then takes 116.0 s and keeps two
+of its six leads, and the joining model cannot connect CLK_B, D_B, Q and Q_B.
+In the same build the other test cells and the library cells gave the same
+placements and GDS files as a build of the sources before stages were placed
+(the library cells compared with the build of 2026-12-21, and the NOR2,
+AOI21 LO-skew, NAND3, NOR3, NOR3 LO-skew and OAI21 HI-skew test cells with
+placements of the preceding commit on the same day).
 
 The tests of ``src/place.rs`` fit seven columns in nine sites, which leaves
 exactly pSD.c from the last pMOS diffusion to the pSD, and eight in eleven,

@@ -742,6 +742,70 @@ mod tests {
     }
 
     #[test]
+    fn a_cell_of_stages_asks_for_each_stage_with_its_devices_and_columns() {
+        let (rules, template, devices) = project();
+        let cell = Cell::parse(include_str!("../tests/cases/gs_tmpand2_1.toml")).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
+        let asked: serde_json::Value = serde_json::from_str(&request(&cell, &sizes, &template, &rules).unwrap()).unwrap();
+        let stages = asked["stages"].as_array().unwrap();
+        let names: Vec<&str> = stages.iter().map(|stage| stage["name"].as_str().unwrap()).collect();
+        assert_eq!(names, ["nand", "inverter"]);
+        assert_eq!(stages[1]["output"], "X");
+        assert_eq!(stages[1]["devices"], serde_json::json!(["inverter_MN0", "inverter_MP0"]));
+        // the NAND's two gate nets take a column each, the inverter's 0.63 um nMOS may take two fingers, and
+        // each stage has three columns more
+        assert_eq!((stages[0]["columns"].as_u64(), stages[1]["columns"].as_u64()), (Some(5), Some(5)));
+        assert_eq!(asked["columns"], 10);
+        assert_eq!(asked["geometry"]["wire_half"], 80);
+
+        // a one-stage cell asks as before, without stages or the wire
+        let cell = Cell::parse(crate::fixtures::CELLS[0]).unwrap();
+        let sizes = cell.size(&devices, &template, &rules).unwrap();
+        let asked: serde_json::Value = serde_json::from_str(&request(&cell, &sizes, &template, &rules).unwrap()).unwrap();
+        assert!(asked.get("stages").is_none() && asked["geometry"].get("wire_half").is_none());
+    }
+
+    #[test]
+    fn a_device_outside_every_stage_is_refused() {
+        let (rules, template, devices) = project();
+        let cell = Cell::parse(include_str!("../tests/cases/gs_tmpand2_1.toml")).unwrap();
+        let mut sizes = cell.size(&devices, &template, &rules).unwrap();
+        sizes.devices[1].stage = None;
+        let error = format!("{:#}", request(&cell, &sizes, &template, &rules).unwrap_err());
+        assert!(error.contains("nand_MN1 stands in no stage"), "{error}");
+    }
+
+    #[test]
+    fn a_placement_finds_the_stage_of_each_gate_contact() {
+        let stage = |name: &str, columns: [usize; 2]| StageSpan { name: name.into(), columns, milliseconds: 0, steps: 0 };
+        let contact = |on_column, position| GateContact { net: "A".into(), on_column, position };
+        let mut placement = Placement {
+            cell: "gs_test_1".into(),
+            width_tracks: 7,
+            columns: 5,
+            fingers: vec![],
+            stations: vec![],
+            trunks: vec![],
+            gate_contacts: vec![],
+            pins: vec![],
+            objective: Objective { width_tracks: 7, off_track: 0, metal2: 0, dropped_contacts: 0, wire: 0, contacts: 0 },
+            stages: vec![],
+            terminals: vec![],
+            wires: vec![],
+            runs: vec![],
+            joining: None,
+        };
+        assert_eq!(placement.stage_columns(&contact(false, 3)), [0, 4]);
+        placement.stages = vec![stage("first", [0, 2]), stage("second", [3, 4])];
+        // lane j lies left of column j, so a contact beside a gate on lane 3 would stand on the joint, which the
+        // stages keep free of pads
+        assert_eq!(placement.stage_columns(&contact(false, 2)), [0, 2]);
+        assert_eq!(placement.stage_columns(&contact(false, 4)), [3, 4]);
+        assert_eq!(placement.stage_columns(&contact(true, 3)), [3, 4]);
+        assert_eq!(placement.stage_columns(&contact(true, 2)), [0, 2]);
+    }
+
+    #[test]
     fn splits_stay_on_the_grid_and_add_up() {
         assert_eq!(split(1240, 3, 5), vec![415, 415, 410]);
         assert_eq!(split(1900, 2, 5), vec![950, 950]);
