@@ -681,7 +681,13 @@ impl Cell {
             done[index] = true;
             order.push(index);
         }
-        let left: Vec<&str> = self.stages.iter().zip(&done).filter(|(_, done)| !**done).map(|(stage, _)| stage.name.as_str()).collect();
+
+        // the stages left wait on a loop; those that read no other stage left are outside it
+        let mut left: Vec<usize> = (0..self.stages.len()).filter(|&index| !done[index]).collect();
+        while let Some(at) = left.iter().position(|&index| !left.iter().any(|&other| readers[other].contains(&index))) {
+            left.remove(at);
+        }
+        let left: Vec<&str> = left.iter().map(|&index| self.stages[index].name.as_str()).collect();
         if !left.is_empty() {
             bail!(
                 "[[stage]] {}: the stages {} read each other's outputs in a loop that no feedback stage breaks; the stage that holds the state takes feedback = true",
@@ -1526,5 +1532,138 @@ reason = "test width"
         let sizes = size(LATCH, &devices(2.0)).unwrap();
         assert_eq!((device(&sizes, "clock_MN0").w, device(&sizes, "clock_MP0").w), (150, 300));
         assert!(sizes.rule.contains("clock 0.242 for 0.76, raised to Act.a"), "{}", sizes.rule);
+    }
+
+    #[test]
+    fn malformed_stages_name_the_file_and_the_entry() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        for (file, words) in [
+            ("stage_driven_twice", "[[stage]] again: output A_B is driven by [[stage]] first too"),
+            ("stage_unknown_stage", "[[device]] MS: stage \"third\" is not a [[stage]] of the cell"),
+        ] {
+            let error = format!("{:#}", Cell::find(root, &format!("tests/cases/{file}.toml")).unwrap_err());
+            assert!(error.contains(&format!("tests/cases/{file}.toml")) && error.contains(words), "{error}");
+        }
+        // with its stage named, the trim devices join the buffer's second stage
+        let text = std::fs::read_to_string(root.join("tests/cases/stage_unknown_stage.toml")).unwrap();
+        assert!(Cell::parse(&text.replace("stage = \"third\"", "stage = \"second\"")).is_ok());
+    }
+
+    #[test]
+    fn stages_read_and_drive_known_nets() {
+        let error = |from: &str, to: &str| {
+            let text = LATCH.replacen(from, to, 1);
+            assert_ne!(text, LATCH, "{from}");
+            parse_error(&text)
+        };
+        // an unknown net in a pull-down, an output or a clock
+        let says = error("pull_down = \"D&RESET_B\"", "pull_down = \"D&RESET\"");
+        assert!(says.contains("[[stage]] input: pull_down \"D&RESET\" reads \"RESET\", which is neither a signal port nor in key internal"), "{says}");
+        let says = error("output = \"D_B\"", "output = \"D_N\"");
+        assert!(says.contains("[[stage]] input: output \"D_N\" is neither a signal port nor in key internal"), "{says}");
+        let says = error("clock_bar = \"CLK_B\"", "clock_bar = \"CLK_N\"");
+        assert!(says.contains("[[stage]] feedback: clock_bar \"CLK_N\" is neither"), "{says}");
+        assert!(error("output = \"D_B\"", "output = \"VDD\"").contains("[[stage]] input: output \"VDD\" is neither"));
+
+        // an output driven twice, or an input driven
+        let says = error("output = \"D_B\"", "output = \"CLK_B\"");
+        assert!(says.contains("[[stage]] input: output CLK_B is driven by [[stage]] clock too"), "{says}");
+        assert!(error("output = \"D_B\"", "output = \"D\"").contains("[[stage]] input: output D is an input of the cell"));
+        assert!(error("pull_down = \"Q_B\"", "pull_down = \"Q\"").contains("[[stage]] forward: pull_down \"Q\" reads the stage's own output"));
+
+        // a net read and driven by nothing: the internal net, and the output
+        let unread = LATCH.replace("internal = [\"CLK_B\", \"D_B\", \"Q_B\"]", "internal = [\"CLK_B\", \"D_B\", \"Q_B\", \"S\"]");
+        let says = parse_error(&unread.replacen("pull_down = \"D&RESET_B\"", "pull_down = \"D&RESET_B&S\"", 1));
+        assert!(says.contains("[[stage]] input: it reads S, which no [[stage]] output and no [[device]] drain or source drives"), "{says}");
+        let says = parse_error(&unread);
+        assert!(says.contains("key internal: S is no [[stage]] output and on no [[device]] drain or source"), "{says}");
+        let says = parse_error(&BUFFER.replace("output = \"Y\"\npull_down = \"A_B\"", "output = \"A_B\"\npull_down = \"A\"").replace("name = \"second\"", "name = \"third\""));
+        assert!(says.contains("output A_B is driven by [[stage]] first too"), "{says}");
+        let says = parse_error(&BUFFER.replace("internal = [\"A_B\"]", "internal = [\"A_B\", \"Z\"]").replace("output = \"Y\"\npull_down", "output = \"Z\"\npull_down"));
+        assert!(says.contains("key output: Y is the output of no [[stage]]"), "{says}");
+        let says = parse_error(&AND2.replace("internal = [\"X_B\"]", "internal = [\"X_B\", \"Z\"]").replace("name = \"inverter\"\noutput = \"X\"\npull_down = \"X_B\"", "name = \"inverter\"\noutput = \"X\"\npull_down = \"A\"").replacen("output = \"X_B\"\npull_down = \"A&B\"", "output = \"X_B\"\npull_down = \"B\"", 1));
+        assert!(says.contains("[[stage]] nand: output X_B drives nothing"), "{says}");
+        let says = parse_error(&AND2.replace("pull_down = \"A&B\"", "pull_down = \"A\""));
+        assert!(says.contains("key inputs lists B, which no [[stage]] or [[device]] reads"), "{says}");
+    }
+
+    #[test]
+    fn a_clock_needs_its_partner() {
+        let says = parse_error(&LATCH.replace("clock_bar = \"CLK_B\"\n", ""));
+        assert!(says.contains("[[stage]] feedback: clock CLK needs its partner clock_bar"), "{says}");
+        let says = parse_error(&LATCH.replace("clock = \"CLK\"\n", ""));
+        assert!(says.contains("[[stage]] feedback: clock_bar CLK_B needs its partner clock"), "{says}");
+        let says = parse_error(&LATCH.replace("clock_bar = \"CLK_B\"", "clock_bar = \"CLK\""));
+        assert!(says.contains("[[stage]] feedback: clock and clock_bar are both CLK"), "{says}");
+        let says = parse_error(&LATCH.replace("clock = \"CLK\"", "clock = \"Q\""));
+        assert!(says.contains("[[stage]] feedback: clock Q is also the stage's output or in its pull_down"), "{says}");
+    }
+
+    #[test]
+    fn stage_devices_name_a_stage_and_keep_inputs_on_gates() {
+        let says = parse_error(&LATCH.replace("stage = \"feedback\"\nkind = \"pmos\"\ngate = \"RESET_B\"", "kind = \"pmos\"\ngate = \"RESET_B\""));
+        assert!(says.contains("[[device]] MR: key stage is missing"), "{says}");
+        let says = parse_error(&LATCH.replace("source = \"D_B\"", "source = \"D\""));
+        assert!(says.contains("[[device]] MTN: input D is on a drain or source"), "{says}");
+        let says = parse_error(&LATCH.replace("name = \"MR\"", "name = \"forward_MP1\""));
+        assert!(says.contains("[[device]] forward_MP1: the name has the form of a device of [[stage]] forward"), "{says}");
+        let says = parse_error(&BUFFER.replace("A_B", "first_n1"));
+        assert!(says.contains("net first_n1 has the form of a device or stack node of [[stage]] first"), "{says}");
+
+        // a one-stage cell names no stage
+        let says = parse_error(&TRIM.replace("name = \"MS\"", "name = \"MS\"\nstage = \"first\""));
+        assert!(says.contains("[[device]] MS: key stage names a stage, and the cell has no [[stage]] entries"), "{says}");
+        assert!(parse_error(&HS.replace("skew = \"hi\"", "skew = \"hi\"\nclear = \"!A\"")).contains("key clear: a sequential function needs [[stage]] entries"));
+        assert!(parse_error(&HS.replace("function = \"!A\"\n", "")).contains("keys function and pull_down are required"));
+    }
+
+    #[test]
+    fn a_cell_of_several_stages_takes_no_one_stage_keys() {
+        for (key, line) in [("function", "function = \"A\""), ("pull_down", "pull_down = \"A\""), ("arrival", "arrival = [\"A\"]"), ("asym", "asym = \"A=3/2\"")] {
+            let says = parse_error(&BUFFER.replace("skew = \"none\"", &format!("skew = \"none\"\n{line}")));
+            assert!(says.contains(&format!("key {key}: a cell of several stages gives its networks in its [[stage]] entries")), "{says}");
+        }
+        let says = parse_error(&BUFFER.replace("skew = \"none\"", "skew = \"hi\""));
+        assert!(says.contains("key skew"), "{says}");
+        let cell = Cell::parse(BUFFER).unwrap();
+        assert!(format!("{:#}", cell.function().unwrap_err()).contains("gs_tmpbuf_1: a cell of several stages has no key function"));
+        assert!(cell.device_inputs().unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_loop_of_stages_needs_a_feedback_stage() {
+        let says = parse_error(&LATCH.replace("feedback = true\n", ""));
+        assert!(says.contains("the stages feedback, forward read each other's outputs in a loop that no feedback stage breaks"), "{says}");
+        assert!(says.contains("feedback = true"), "{says}");
+    }
+
+    #[test]
+    fn sequential_keys_read_the_inputs() {
+        let with = |line: &str| LATCH.replace("skew = \"none\"", &format!("skew = \"none\"\n{line}"));
+        let cell = Cell::parse(&with("clocked_on = \"CLK\"\nnext_state = \"D\"\nclear = \"!RESET_B\"")).unwrap();
+        assert_eq!((cell.clocked_on.as_deref(), cell.next_state.as_deref(), cell.clear.as_deref()), (Some("CLK"), Some("D"), Some("!RESET_B")));
+        assert!(parse_error(&with("clear = \"!RESET\"")).contains("key clear: \"!RESET\" reads RESET, which is not in inputs"));
+        assert!(parse_error(&with("next_state = \"D+1\"")).contains("key next_state: \"D+1\" holds '+'"));
+        assert!(parse_error(&with("clocked_on = \"!\"")).contains("key clocked_on: \"!\" names no input"));
+    }
+
+    #[test]
+    fn stage_widening_names_a_stage_and_a_gate_net() {
+        let widen = |body: &str| format!("{LATCH}\n[[widen]]\n{body}\nreason = \"test widening\"\n");
+        let sizes = size(&widen("stage = \"feedback\"\ninput = \"Q\"\nkind = \"nmos\"\nfactor = \"2\""), &devices(2.0)).unwrap();
+        assert_eq!((device(&sizes, "feedback_MN1").w, device(&sizes, "feedback_MN0").w), (300, 150));
+        assert!(sizes.rule.contains("feedback nMOS on Q widened 2 times"), "{}", sizes.rule);
+        let sizes = size(&widen("stage = \"feedback\"\ninput = \"CLK_B\"\nkind = \"pmos\"\nfactor = \"3/2\""), &devices(2.0)).unwrap();
+        assert_eq!(device(&sizes, "feedback_MP1").w, 230);
+
+        for (body, says) in [
+            ("input = \"Q\"\nkind = \"nmos\"\nfactor = \"2\"", "names no stage"),
+            ("stage = \"latch\"\ninput = \"Q\"\nkind = \"nmos\"\nfactor = \"2\"", "stage \"latch\" is not a [[stage]]"),
+            ("stage = \"feedback\"\ninput = \"CLK_B\"\nkind = \"nmos\"\nfactor = \"2\"", "no Nmos device of [[stage]] feedback has its gate on CLK_B"),
+            ("stage = \"feedback\"\ninput = \"Q\"\nkind = \"nmos\"\nfactor = \"1\"", "must exceed 1"),
+        ] {
+            let error = parse_error(&widen(body));
+            assert!(error.contains(says), "{body}: {error}");
+        }
     }
 }

@@ -717,4 +717,27 @@ pub mod tests {
         assert_eq!(from_decimal(0.81234567).unwrap(), q(81235, 100000));
         assert!(from_decimal(0.0).is_err() && from_decimal(f64::NAN).is_err());
     }
+
+    #[test]
+    fn clocked_gate_puts_its_clocks_at_the_output_end() {
+        let gate = Gate::clocked(&Network::parse("A&B").unwrap(), "clk", "clkb", &Sizing::unskewed(int(2))).unwrap();
+        let rows: Vec<(Kind, &str, &str, &str, Q)> =
+            gate.transistors.iter().map(|t| (t.kind, t.input.as_str(), t.top.as_str(), t.bottom.as_str(), t.width)).collect();
+        // a three-high nMOS stack of 3 units each, and A | B in the pull-up behind clkb, 4 units each
+        assert_eq!(
+            rows,
+            [
+                (Kind::Nmos, "clk", OUTPUT, "n1", int(3)),
+                (Kind::Nmos, "A", "n1", "n2", int(3)),
+                (Kind::Nmos, "B", "n2", GROUND, int(3)),
+                (Kind::Pmos, "A", SUPPLY, "p3", int(4)),
+                (Kind::Pmos, "B", SUPPLY, "p3", int(4)),
+                (Kind::Pmos, "clkb", "p3", OUTPUT, int(4)),
+            ]
+        );
+        let sizing = Sizing { pn: int(2), skew: Skew::Hi, asym: None };
+        assert!(Gate::clocked(&Network::parse("A").unwrap(), "clk", "clkb", &sizing).is_err());
+        let error = format!("{:#}", Gate::clocked(&Network::parse("A&clk").unwrap(), "clk", "clkb", &Sizing::unskewed(int(2))).unwrap_err());
+        assert!(error.contains("reads its own clock"), "{error}");
+    }
 }

@@ -484,4 +484,48 @@ mod tests {
         let obstruction = text.split("  OBS\n").nth(1).unwrap();
         assert!(obstruction.contains("RECT 1.68 1 1.84 1.5 ;"), "{obstruction}");
     }
+
+    const LATCH: &str = include_str!("../tests/cases/gs_tmplatr_1.toml");
+
+    #[test]
+    fn spice_of_stages_lists_each_stage_under_its_comment() {
+        let (cell, sizes) = sized(LATCH);
+        let text = write_spice(&cell, &sizes, "geslice views");
+        let lines: Vec<_> = text.lines().collect();
+        assert!(lines[1].ends_with(", and is 0 while RESET_B is low, nearest kit cell sg13g2_dllrq_1"), "{}", lines[1]);
+        assert_eq!(lines[2], ".subckt gs_tmplatr_1 D CLK RESET_B Q VDD VSS");
+        let comments: Vec<&str> = lines.iter().copied().filter(|line| line.starts_with("* stage")).collect();
+        assert_eq!(
+            comments,
+            [
+                "* stage clock: CLK_B = !CLK",
+                "* stage input: D_B = !(D&RESET_B)",
+                "* stage feedback: Q_B = !Q while CLK is high and CLK_B low",
+                "* stage forward: Q = !Q_B",
+            ]
+        );
+        // each comment stands above its stage's devices, [[device]] entries included
+        let at = |line: &str| lines.iter().position(|each| each.starts_with(line)).unwrap();
+        assert!(at("* stage feedback") < at("Xfeedback_MN0") && at("XMR ") < at("* stage forward"), "{text}");
+        assert_eq!(lines.iter().filter(|line| line.starts_with('X')).count(), sizes.devices.len());
+        assert!(lines.contains(&"Xfeedback_MN0 Q_B CLK feedback_n1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"), "{text}");
+    }
+
+    #[test]
+    fn verilog_of_stages_declares_the_internal_nets() {
+        let buffer = Cell::parse(include_str!("../tests/cases/gs_tmpbuf_1.toml")).unwrap();
+        assert_eq!(model_body(&buffer).unwrap(), "  wire A_B;\n\n  not (A_B, A);\n  not (Y, A_B);\n");
+        let and2 = Cell::parse(include_str!("../tests/cases/gs_tmpand2_1.toml")).unwrap();
+        assert_eq!(model_body(&and2).unwrap(), "  wire X_B;\n\n  assign X_B = ~(A & B);\n  not (X, X_B);\n");
+        assert_eq!(model_body(&Cell::parse(NAND).unwrap()).unwrap(), "\n  assign Y = ~(A & RESET_B);\n");
+
+        // a clocked stage, and a pass device, are not written as gates
+        let error = format!("{:#}", model_body(&Cell::parse(LATCH).unwrap()).unwrap_err());
+        assert!(error.contains("gs_tmplatr_1: [[stage]] feedback is clocked") && error.contains("clocked_on"), "{error}");
+        let unclocked = LATCH.replace("clock = \"CLK\"\nclock_bar = \"CLK_B\"\n", "");
+        let error = format!("{:#}", model_body(&Cell::parse(&unclocked).unwrap()).unwrap_err());
+        assert!(error.contains("[[device]] MTN joins signal nets"), "{error}");
+        let error = format!("{:#}", write_verilog(&Cell::parse(LATCH).unwrap(), &typical(), "geslice views").unwrap_err());
+        assert!(error.contains("is clocked"), "{error}");
+    }
 }
