@@ -274,6 +274,100 @@ is the unit nMOS of 1.24 um / m, and each width is rounded to 10 nm.
 Both cells pass ``hs_edge`` and ``ls_edge`` at the three corners with these
 sizes (Benches and specification rows).
 
+Cells of several stages
+-----------------------
+
+Each stage of a cell of several stages is sized as a one-stage gate, unskewed,
+at a drive that its load sets. A clocked stage is the static gate with its
+clock nMOS and clock_bar pMOS as factors of the series stacks at the output
+end, so a clocked inverter has a two-high stack of twice the unit widths in
+each network. The unit
+gate, whose every path has the unit inverter's resistance, drives four unit
+inverters with a stage effort of 4 from each input, as a one-stage cell does.
+A stage of drive s is the unit gate with every width times s.
+
+The load of a stage is the sum of the gate widths, in unit nMOS widths, of
+every device whose gate is on the stage's output or on a net that a
+``[[device]]`` between two signal nets joins to it, because the stage charges
+the far side of a transmission gate too. Where these nets hold the cell's
+output, four unit inverters, 4 (1 + m) units, are added. A um of pMOS gate is
+counted as a um of nMOS gate, as in the notes. In SG13G2 the pMOS has 0.85 of
+the nMOS's gate capacitance per um. The drive is the load over 4 (1 + m), so
+that every stage bears the stage effort 4. Equal effort in every stage is the
+path method's condition for the least delay, and with it the path's input
+capacitance is what the drive of its first stage comes to. The output stage of
+a cell driving four unit inverters is the unit gate.
+
+The stages are sized from the output back, each after every stage that reads
+its output, because its load holds their widths. A stage whose drive would
+put a device below Act.a is scaled up until its narrowest device is at Act.a,
+and keeps its proportions. A stage marked ``feedback = true`` has every device
+at Act.a and is not sized for a load. It breaks the loop of a latch, whose
+forward and feedback stages read each other's outputs, and a loop without a
+feedback stage is refused. Feedback stages, reset devices and transmission
+gates grow past Act.a only through a ``widen`` entry or a ``[[device]]``
+width, each with its reason.
+
+``geslice size`` printed these sizes of the test cells of several stages on
+2026-12-21, from the tt, 27 C fit of ``tech/devices.toml`` (m = 1.9571, unit
+nMOS 0.634 um). Widths are in um, nMOS and pMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 34
+
+   * - Cell
+     - Stage
+     - Load, units
+     - Drive
+     - Widths
+   * - ``gs_tmpbuf_1``
+     - ``first``
+     - 2.96
+     - 0.250
+     - 0.16, 0.31
+   * -
+     - ``second``
+     - 11.83
+     - 1.000
+     - 0.63, 1.24
+   * - ``gs_tmpand2_1``
+     - ``nand``
+     - 2.96
+     - 0.250
+     - 0.32 each, 0.31 each
+   * -
+     - ``inverter``
+     - 11.83
+     - 1.000
+     - 0.63, 1.24
+   * - ``gs_tmplatr_1``
+     - ``clock``
+     - 0.74
+     - 0.237, raised from 0.063
+     - 0.15, 0.29
+   * -
+     - ``input``
+     - 3.08
+     - 0.260
+     - 0.33 each, 0.32 each
+   * -
+     - ``feedback``
+     - feedback
+     - Act.a
+     - 0.15 each
+   * -
+     - ``forward``
+     - 12.30
+     - 1.040
+     - 0.66, 1.29
+
+The latch's forward stage drives the feedback stage's two devices on Q
+besides the four unit inverters, and its pMOS of 1.29 um is wider than one
+finger of the pMOS band. The input stage's load is the forward stage's input,
+reached through the transmission gate. The clock stage drives the
+transmission gate's nMOS (0.32 um) and the feedback stage's clock_bar pMOS.
+
 Elmore model against ngspice
 ----------------------------
 
