@@ -260,18 +260,7 @@ def joined(request, placed, fixed, reach, metal2, columns):
     nets = {net: sorted(ends, key=lambda p: p["lane"]) for net, ends in nets.items() if len(ends) > 1}
     pin_lanes = sorted({pin["lane"] for pin in pins if not pin["on_strap"]})
     start = time.monotonic()
-    joining = Joining(request, columns, width, nets, fixed, reach, metal2, pin_lanes)
-    verdict = joining.check()
-    if verdict != z3.sat:
-        # name the nets that cannot be joined even alone, or every net where only all of them together fail
-        alone = [
-            net for net in sorted(nets)
-            if Joining(request, columns, width, {net: nets[net]}, fixed, reach, metal2, pin_lanes).check() != z3.sat
-        ]
-        reason = "unsat" if verdict == z3.unsat else f"unknown ({joining.optimizer.reason_unknown()}) within rlimit {request['rlimit']}"
-        which = ", ".join(alone) if alone else f"{', '.join(sorted(nets))} together"
-        raise RequestError(f"{cell}: the joining model is {reason}; it cannot connect {which}")
-    wires, runs, count = joining.solve()
+    wires, runs, count = join_nets(request, columns, width, nets, fixed, reach, metal2, pin_lanes)
     milliseconds = elapsed(start)
     placement = {
         "cell": cell,
@@ -293,6 +282,22 @@ def joined(request, placed, fixed, reach, metal2, columns):
         "crossings": crossings(request, placement, [s for _, s, _, _, _, _ in placed]),
     }
     return placement
+
+
+def join_nets(request, columns, width, nets, fixed, reach, metal2, pin_lanes):
+    """The joining model's wires and runs, or an error that names the nets it cannot connect."""
+    joining = Joining(request, columns, width, nets, fixed, reach, metal2, pin_lanes)
+    verdict = joining.check()
+    if verdict != z3.sat:
+        # name the nets that cannot be joined even alone, or every net where only all of them together fail
+        alone = [
+            net for net in sorted(nets)
+            if Joining(request, columns, width, {net: nets[net]}, fixed, reach, metal2, pin_lanes).check() != z3.sat
+        ]
+        reason = "unsat" if verdict == z3.unsat else f"unknown ({joining.optimizer.reason_unknown()}) within rlimit {request['rlimit']}"
+        which = ", ".join(alone) if alone else f"{', '.join(sorted(nets))} together"
+        raise RequestError(f"{request['cell']}: the joining model is {reason}; it cannot connect {which}")
+    return joining.solve()
 
 
 class Joining:

@@ -748,6 +748,9 @@ class Model:
             on_strap = self.Bool(f"{name}_pin_on_strap")
             trunk_row = self.trunk[name][0]
             self.add(0 <= lane, lane < self.lanes)
+            if self.stage:
+                # a stage's terminals stand on tracks, where the joining model reaches them
+                self.add(z3.Not(on_strap))
             self.add(0 <= row, row < self.rows - 1, z3.Or(trunk_row == row, trunk_row == row + 1))
             self.add(on_trunk(name, lane))
             for l in range(self.lanes):

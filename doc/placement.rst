@@ -307,13 +307,13 @@ Cells
    * - ``gs_tmpand2_1``
      - 5
      - 3.36 um
-     - 1
-     - template test cell of two stages. The NAND takes columns 0 to 2 with
-       column 1 empty, because neither gate contact may stand beside a gate on
-       the stage's edge lanes, and shares VSS and VDD on station 3 with the
-       inverter, whose nMOS is split into two fingers. The joining model runs
-       X_B on row 4 from its terminal on track 1 to the inverter's on track 4
-       and jogs down to it on rows 2 to 4
+     - 0
+     - template test cell of two stages. The NAND takes columns 0 to 2, with
+       A's nMOS and pMOS in columns 0 and 1, because neither gate contact may
+       stand beside a gate on the stage's edge lanes. It shares VSS on station
+       3 with the inverter, whose nMOS is split into two fingers in columns 3
+       and 4 and whose pMOS stands in column 4. The joining model runs X_B on
+       row 3 from its terminal on track 1 to the inverter's on track 5
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -387,21 +387,24 @@ holds each gate contact of a joined placement.
 The template test cells of several stages are ``gs_tmpbuf_1`` (two
 inverters), ``gs_tmpand2_1`` (a NAND2 and an inverter) and ``gs_tmplatr_1`` (a
 latch of a clock inverter, a NAND input stage, a clocked feedback stage with a
-transmission gate and a reset device, and a forward inverter). In ``make
-library template`` of 2026-12-21 (four placements at a time, run with nice on
-eight cores) the AND2's NAND placed in 6.0 s (5,193,805 steps), its inverter
-in 2.6 s (2,051,334) and the joining in 0.2 s (52,556). Its drc, lvs, lef, pex
-and abutment checks pass (``signoff run`` of a configuration listing only it,
-2026-12-21). The buffer and the latch are not placed, because their sizes hold
+transmission gate and a reset device, and a forward inverter). Built alone
+with ``geslice build`` on 2026-12-21, the AND2's NAND placed in 3.2 s
+(5,696,443 steps), its inverter in 1.6 s (2,069,344) and the joining in 0.1 s
+(52,500). ``signoff run signoff/template.toml --only
+drc,lvs,lef,pex,abutment`` passes on it and the eight other test cells
+(2026-12-21). The buffer and the latch are not placed, because their sizes hold
 devices under the 300 nm that a finger needs for a contact, and they stand in
 ``signoff/pending`` with the times of their stages when every width is raised
-to 300 nm by hand. The latch's feedback stage then takes 116.0 s and keeps two
-of its six leads, and the joining model cannot connect CLK_B, D_B, Q and Q_B.
-In the same build the other test cells and the library cells gave the same
-placements and GDS files as a build of the sources before stages were placed
-(the library cells compared with the build of 2026-12-21, and the NOR2,
-AOI21 LO-skew, NAND3, NOR3, NOR3 LO-skew and OAI21 HI-skew test cells with
-placements of the preceding commit on the same day).
+to 300 nm by hand. The latch's four stages then place in 1.7, 4.5, 94.9 and
+1.9 s, its feedback stage keeps two of its six leads, and the joining model
+cannot connect CLK_B, D_B, Q and Q_B, 108.3 s after the start.
+In ``make library template`` of 2026-12-21 (four placements at a time, run
+with nice on eight cores), the library cells and the one-stage test cells
+gave the same placements and GDS files as the sources before stages were
+placed. The library cells, ``gs_tmplinv_1`` and ``gs_tmpnand3hs_1`` were
+compared with the previous build of 2026-12-21, and the NOR2,
+AOI21 LO-skew, NAND3, NOR3, NOR3 LO-skew and OAI21 HI-skew test cells with a
+build of the same day by the sources before the stages.
 
 The tests of ``src/place.rs`` fit seven columns in nine sites, which leaves
 exactly pSD.c from the last pMOS diffusion to the pSD, and eight in eleven,

@@ -250,6 +250,11 @@ sources before them, so their run of 2026-12-20 stands.
      - 9
      - 16.33
      - 2026-12-21
+   * - ``gs_tmpand2_1``
+     - template
+     - 7
+     - 12.701
+     - 2026-12-21
    * - ``gs_invhs_1``
      - library
      - 3
@@ -271,5 +276,7 @@ sources before them, so their run of 2026-12-20 stands.
      - 10.886
      - 2026-12-20
 
-The AOI22 and NAND4 test cells are not placed and stand in
-``signoff/pending`` (Placement model).
+The AND2 test cell ``gs_tmpand2_1`` is placed in two stages and joined
+(Placement model). The AOI22 and NAND4 test cells, and the buffer and latch
+test cells of several stages, are not placed and stand in
+``signoff/pending``.

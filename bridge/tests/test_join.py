@@ -3,6 +3,7 @@ import json
 
 import pytest
 
+import join
 import place
 from test_place import device, request
 
@@ -110,17 +111,32 @@ def test_same_staged_request_gives_the_same_placement():
     assert steady(run(buffer())) == steady(run(buffer()))
 
 
-def test_a_net_that_cannot_be_joined_is_named():
-    # n0 runs from the first stage to the third, and the middle stage's straps, pins and contacts fill every
-    # row of a lane between them
-    devices = inverter("M0", "A", "n0") + inverter("M1", "B", "m1", 950, 1240) + inverter("M2", "n0", "Y", 475, 1240)
-    data = staged([
-        {"name": "first", "output": "n0", "devices": ["M0N", "M0P"], "columns": 3},
-        {"name": "wall", "output": "m1", "devices": ["M1N", "M1P"], "columns": 3},
-        {"name": "last", "output": "Y", "devices": ["M2N", "M2P"], "columns": 3},
-    ], devices, ["A", "B"])
-    with pytest.raises(place.RequestError, match="gs_test_1: the joining model is unsat; it cannot connect n0"):
-        run(data)
+def terminal(net, lane, rows):
+    centre = 480 * (lane + 1)
+    return {"net": net, "lane": lane, "rows": rows, "on_strap": False, "x": [centre - 105, centre + 105]}
+
+
+def test_the_joining_names_the_nets_it_cannot_connect():
+    # n0 and n1 each run from lane 0 to lane 3, and a wall of another net stands on lane 2
+    data = buffer()
+    nets = {
+        "n0": [terminal("n0", 0, [0, 1]), terminal("n0", 3, [0, 1])],
+        "n1": [terminal("n1", 0, [3, 4]), terminal("n1", 3, [3, 4])],
+    }
+    wall = [{"net": "m1", "row": r, "x": [1340, 1540], "lane": 2, "position": "both"} for r in range(6)]
+    join_nets = lambda nets, fixed: join.join_nets(data, 4, 6, nets, fixed, [], [], [])
+    with pytest.raises(place.RequestError, match="gs_test_1: the joining model is unsat; it cannot connect n0$"):
+        join_nets({"n0": nets["n0"]}, wall)
+    with pytest.raises(place.RequestError, match="it cannot connect n0, n1$"):
+        join_nets(nets, wall)
+
+    # with row 3 open, either net passes alone and the two together do not
+    gate = [item for item in wall if item["row"] != 3]
+    for net in nets:
+        wires, runs, count = join_nets({net: nets[net]}, gate)
+        assert {wire["net"] for wire in wires} == {net} and count > 0
+    with pytest.raises(place.RequestError, match="it cannot connect n0, n1 together$"):
+        join_nets(nets, gate)
 
 
 def test_a_stage_that_cannot_be_placed_is_named():
