@@ -13,14 +13,14 @@ except ImportError as error:
 NONE = -1
 KINDS = ("nmos", "pmos")
 STRAP, PIN, STRAP_PIN, LANDING, CONTACT, COLUMN_CONTACT = "strap", "pin", "strap pin", "landing", "contact", "column contact"
-# metal kept for the joining model, as wide as a pin: on a track, or on a station above a pin on its strap
-LEAD, STRAP_LEAD = "lead", "strap lead"
+# metal kept for the joining model on a track, as wide as a pin
+LEAD = "lead"
 # a lane holds two vertical positions, its station and its track, each with an owner on every row
 STATION, TRACK = "station", "track"
 BOTH = (STATION, TRACK)
 POSITION = {
     STRAP: STATION, STRAP_PIN: STATION, PIN: TRACK, LANDING: TRACK, CONTACT: TRACK, COLUMN_CONTACT: TRACK,
-    LEAD: TRACK, STRAP_LEAD: STATION,
+    LEAD: TRACK,
 }
 REQUEST_KEYS = (
     "cell", "seed", "rlimit", "rows", "gate_row", "band_rows", "supplies", "inputs", "output",
@@ -529,14 +529,13 @@ class Model:
             STRAP_PIN: lambda: g["stations"][anchor],
             PIN: lambda: g["tracks"][anchor],
             LEAD: lambda: g["tracks"][anchor],
-            STRAP_LEAD: lambda: g["stations"][anchor],
             LANDING: lambda: g["tracks"][anchor],
             CONTACT: lambda: g["tracks"][anchor],
             COLUMN_CONTACT: lambda: sum(g["gates"][anchor]) // 2,
         }[kind]()
         half = {
             STRAP: g["strap_half"], STRAP_PIN: g["pin_half"], PIN: g["pin_half"], LANDING: g["landing"][0],
-            LEAD: g["pin_half"], STRAP_LEAD: g["pin_half"],
+            LEAD: g["pin_half"],
             CONTACT: g["contact_half"], COLUMN_CONTACT: g["contact_half"],
         }[kind]
         return centre - half, centre + half
@@ -807,17 +806,16 @@ class Model:
                 low, high = zero, self.used
                 edges = [low, high]
             else:
-                lane, pin_row, on_strap = self.pins[net]
+                lane, pin_row, _ = self.pins[net]
                 low, high = (zero, lane) if side == "left" else (lane, self.used)
                 edges = [low if side == "left" else high]
             for l in range(self.lanes):
                 for r in range(self.rows):
                     if side != "through":
                         beyond = z3.Or(z3.And(row <= r, r < pin_row), z3.And(pin_row + 1 < r, r <= row))
-                        for kind, flag, position in ((LEAD, z3.Not(on_strap), TRACK), (STRAP_LEAD, on_strap, STATION)):
-                            here = z3.And(kept, lane == l, flag, beyond)
-                            self.occupy(here, (position,), l, r, net)
-                            self.show(here, kind, l, r)
+                        here = z3.And(kept, lane == l, beyond)
+                        self.occupy(here, (TRACK,), l, r, net)
+                        self.show(here, LEAD, l, r)
                     self.occupy(z3.And(kept, row == r, low <= l, l <= high), BOTH, l, r, net)
                     for edge in edges:
                         here = z3.And(kept, row == r, edge == l)
@@ -829,7 +827,7 @@ class Model:
     def features_at(self, lane, row):
         """Features whose metal stands on a lane and row: its own, and a contact on the column to its left."""
         flags = [flag for (kind, anchor, r), flag in self.present.items()
-                 if r == row and anchor == lane and kind not in (LEAD, STRAP_LEAD)]
+                 if r == row and anchor == lane and kind != LEAD]
         flags += [flag for (kind, anchor, r), flag in self.present.items()
                   if r == row and kind == COLUMN_CONTACT and anchor == lane - 1]
         return flags

@@ -313,7 +313,8 @@ Cells
        stand beside a gate on the stage's edge lanes. It shares VSS on station
        3 with the inverter, whose nMOS is split into two fingers in columns 3
        and 4 and whose pMOS stands in column 4. The joining model runs X_B on
-       row 3 from its terminal on track 1 to the inverter's on track 5
+       row 4 from its terminal on track 1 to the inverter's on track 5, with a
+       jog up from row 3 at each terminal
    * - ``gs_nand2rst_1``
      - 3
      - 2.40 um
@@ -388,9 +389,9 @@ The template test cells of several stages are ``gs_tmpbuf_1`` (two
 inverters), ``gs_tmpand2_1`` (a NAND2 and an inverter) and ``gs_tmplatr_1`` (a
 latch of a clock inverter, a NAND input stage, a clocked feedback stage with a
 transmission gate and a reset device, and a forward inverter). Built alone
-with ``geslice build`` on 2026-12-21, the AND2's NAND placed in 3.2 s
-(5,696,443 steps), its inverter in 1.6 s (2,069,344) and the joining in 0.1 s
-(52,500). ``signoff run signoff/template.toml --only
+with ``geslice build`` on 2026-12-21, the AND2's NAND placed in 2.5 s
+(3,613,797 steps), its inverter in 1.4 s (1,714,170) and the joining in 0.1 s
+(68,865). ``signoff run signoff/template.toml --only
 drc,lvs,lef,pex,abutment`` passes on it and the eight other test cells
 (2026-12-21). The buffer and the latch are not placed, because their sizes hold
 devices under the 300 nm that a finger needs for a contact, and they stand in
