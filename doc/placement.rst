@@ -201,13 +201,14 @@ whole sites, from the width of its last stage.
        each of them on its rows, the pin and landing rules to their pins and
        landings, and their owners on its first lane.
    * - Leads
-     - For a net shared with the neighbour on either side, a lead keeps one
-       row from the net's terminal to the edge lane on that side, both
-       positions of every lane between, and the terminal is extended on its
-       track to that row. A lead on the left side meets the lead of the
-       neighbour on the edge lane's track, with a jog between their rows. A
-       lead that does not fit is left out, and the joining model then has to
-       find its own way.
+     - For a net shared with stages on either side, a lead keeps one row from
+       the net's terminal to the edge lane on that side, both positions of
+       every lane between, and the terminal is extended on its track to that
+       row. A net of stages on both sides that the stage does not use gets a
+       lead across the whole stage. A lead meets the lead of the stage on the
+       left on the edge lane's track, with a jog between their rows. A lead
+       that does not fit is left out, and the joining model then has to find
+       its own way.
 
 A stage maximises the leads it keeps before it minimises its width, and then
 prefers a supply on its last station, so that the stage on its right can
