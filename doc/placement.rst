@@ -397,9 +397,9 @@ drc,lvs,lef,pex,abutment`` passes on it and the eight other test cells
 (2026-12-21). The buffer and the latch are not placed, because their sizes hold
 devices under the 300 nm that a finger needs for a contact, and they stand in
 ``signoff/pending`` with the times of their stages when every width is raised
-to 300 nm by hand. The latch's four stages then place in 1.7, 4.5, 94.9 and
-1.9 s, its feedback stage keeps two of its six leads, and the joining model
-cannot connect CLK_B, D_B, Q and Q_B, 108.3 s after the start.
+to 300 nm by hand. The latch's four stages then place in 1.4, 4.0, 63.6 and
+1.7 s, its feedback stage keeps two of its six leads, and the joining model
+cannot connect CLK_B, D_B, Q and Q_B, 76.1 s after the start.
 In ``make library template`` of 2026-12-21 (four placements at a time, run
 with nice on eight cores), the library cells and the one-stage test cells
 gave the same placements and GDS files as the sources before stages were
