@@ -237,7 +237,9 @@ bands, the pieces that reach or pass the gate row: signal straps with the rows
 they climb to their trunk, Metal2 runs from straps, pins, the joining's jogs
 and Metal2 runs, and the poly of a column that holds both an nMOS and a pMOS
 gate of the net. ``geslice place`` prints the stages, the joining and the
-crossings, and ``draw::check_metal1`` with the drawing's other checks runs on
+crossings, ``make bench`` records the time of each stage and of the joining
+of a test cell in ``runs/ci-times.csv`` (rows ``place-CELL-STAGE`` and
+``place-CELL-joining``), and ``draw::check_metal1`` with the drawing's other checks runs on
 the joined cell before the placement is written. A cell of one stage gives
 the same request, reply and drawing as before. The library cells rebuilt with
 ``make library`` on 2026-12-21 gave byte-identical placements and GDS files.
