@@ -386,7 +386,9 @@ result apart from the times, names n0 as the net that cannot be joined past a
 middle stage whose straps, pins and contacts fill every row of a lane, names
 a stage that is unsat, and refuses malformed stages. The tests of
 ``src/place.rs`` check the stages of the AND2's request and the stage that
-holds each gate contact of a joined placement.
+holds each gate contact of a joined placement. ``tests/test_stage_cells.py``
+sizes and places the three test cells of several stages with ``geslice``, and
+the buffer and the latch are expected failures there, as listed misses.
 
 The template test cells of several stages are ``gs_tmpbuf_1`` (two
 inverters), ``gs_tmpand2_1`` (a NAND2 and an inverter) and ``gs_tmplatr_1`` (a
