@@ -2,10 +2,10 @@ include flow/cells.mk
 CELLS := $(GESLICE_CELLS)
 TEMPLATE_CELLS := tests/cases/gs_tmplinv_1.toml tests/cases/gs_tmpnand3hs_1.toml tests/cases/gs_tmpnor2_1.toml \
   tests/cases/gs_tmpaoi21ls_1.toml tests/cases/gs_tmpnand3_1.toml tests/cases/gs_tmpnor3_1.toml \
-  tests/cases/gs_tmpnor3ls_1.toml tests/cases/gs_tmpoai21hs_1.toml tests/cases/gs_tmpand2_1.toml
+  tests/cases/gs_tmpnor3ls_1.toml tests/cases/gs_tmpoai21hs_1.toml tests/cases/gs_tmpand2_1.toml \
+  tests/cases/gs_tmpbuf_1.toml
 # test cells that do not place, listed in signoff/pending; make bench still times them
-TEMPLATE_MISSES := tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml tests/cases/gs_tmpbuf_1.toml \
-  tests/cases/gs_tmplatr_1.toml
+TEMPLATE_MISSES := tests/cases/gs_tmpaoi22_1.toml tests/cases/gs_tmpnand4_1.toml tests/cases/gs_tmplatr_1.toml
 VIEWS := lef spice verilog
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 

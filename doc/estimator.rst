@@ -299,14 +299,16 @@ capacitance is what the drive of its first stage comes to. The output stage of
 a cell driving four unit inverters is the unit gate.
 
 The stages are sized from the output back, each after every stage that reads
-its output, because its load holds their widths. A stage whose drive would
-put a device below Act.a is scaled up until its narrowest device is at Act.a,
-and keeps its proportions. A stage marked ``feedback = true`` has every device
-at Act.a and is not sized for a load. It breaks the loop of a latch, whose
-forward and feedback stages read each other's outputs, and a loop without a
-feedback stage is refused. Feedback stages, reset devices and transmission
-gates grow past Act.a only through a ``widen`` entry or a ``[[device]]``
-width, each with its reason.
+its output, because its load holds their widths. The least width of a stage
+device is the least finger that takes a contact (Cnt.a with Cnt.c on both
+sides, 0.30 um), because the drawing contacts the outer terminals of every
+device. A stage whose drive would put a device below it is scaled up until its
+narrowest device is at that width, and keeps its proportions. A stage marked
+``feedback = true`` has every device at the least width and is not sized for a
+load. It breaks the loop of a latch, whose forward and feedback stages read
+each other's outputs, and a loop without a feedback stage is refused. Feedback
+stages, reset devices and transmission gates grow past the least width only
+through a ``widen`` entry or a ``[[device]]`` width, each with its reason.
 
 ``geslice size`` printed these sizes of the test cells of several stages on
 2026-12-21, from the tt, 27 C fit of ``tech/devices.toml`` (m = 1.9571, unit
@@ -324,8 +326,8 @@ nMOS 0.634 um). Widths are in um, nMOS and pMOS.
    * - ``gs_tmpbuf_1``
      - ``first``
      - 2.96
-     - 0.250
-     - 0.16, 0.31
+     - 0.473, raised from 0.250
+     - 0.30, 0.59
    * -
      - ``second``
      - 11.83
@@ -343,27 +345,27 @@ nMOS 0.634 um). Widths are in um, nMOS and pMOS.
      - 0.63, 1.24
    * - ``gs_tmplatr_1``
      - ``clock``
-     - 0.74
-     - 0.237, raised from 0.063
-     - 0.15, 0.29
+     - 0.98
+     - 0.473, raised
+     - 0.30, 0.59
    * -
      - ``input``
-     - 3.08
-     - 0.260
-     - 0.33 each, 0.32 each
+     - 3.19
+     - 0.270
+     - 0.34 each, 0.33 each
    * -
      - ``feedback``
      - feedback
-     - Act.a
-     - 0.15 each
+     - least width
+     - 0.30 each
    * -
      - ``forward``
-     - 12.30
-     - 1.040
-     - 0.66, 1.29
+     - 12.78
+     - 1.080
+     - 0.68, 1.34
 
 The latch's forward stage drives the feedback stage's two devices on Q
-besides the four unit inverters, and its pMOS of 1.29 um is wider than one
+besides the four unit inverters, and its pMOS of 1.34 um is wider than one
 finger of the pMOS band. The input stage's load is the forward stage's input,
 reached through the transmission gate. The clock stage drives the
 transmission gate's nMOS (0.32 um) and the feedback stage's clock_bar pMOS.

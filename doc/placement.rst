@@ -388,7 +388,7 @@ a stage that is unsat, and refuses malformed stages. The tests of
 ``src/place.rs`` check the stages of the AND2's request and the stage that
 holds each gate contact of a joined placement. ``tests/test_stage_cells.py``
 sizes and places the three test cells of several stages with ``geslice``, and
-the buffer and the latch are expected failures there, as listed misses.
+the latch is an expected failure there, as a listed miss.
 
 The template test cells of several stages are ``gs_tmpbuf_1`` (two
 inverters), ``gs_tmpand2_1`` (a NAND2 and an inverter) and ``gs_tmplatr_1`` (a
@@ -398,12 +398,14 @@ with ``geslice build`` on 2026-12-21, the AND2's NAND placed in 2.5 s
 (3,613,797 steps), its inverter in 1.4 s (1,714,170) and the joining in 0.1 s
 (68,865). ``signoff run signoff/template.toml --only
 drc,lvs,lef,pex,abutment`` passes on it and the eight other test cells
-(2026-12-21). The buffer and the latch are not placed, because their sizes hold
-devices under the 300 nm that a finger needs for a contact, and they stand in
-``signoff/pending`` with the times of their stages when every width is raised
-to 300 nm by hand. The latch's four stages then place in 1.4, 4.0, 63.6 and
-1.7 s, its feedback stage keeps two of its six leads, and the joining model
-cannot connect CLK_B, D_B, Q and Q_B, 76.1 s after the start.
+(2026-12-21). The buffer was first refused, because the estimator sized its
+first stage under the 300 nm that a finger needs for a contact. The stages'
+least width is now that finger, and built alone on 2026-12-21 the buffer
+placed and joined in 7.0 s in five sites and passed the same five checks, as
+did the AND2 again. The latch is not placed. With the feedback stage at the
+least contacted finger and its reset device at 0.50 um, ``geslice build``
+ran for 141.1 s on 2026-12-21 and the joining model was unsat, with CLK_B,
+D_B, Q and Q_B not connected. It stands in ``signoff/pending``.
 In ``make library template`` of 2026-12-21 (four placements at a time, run
 with nice on eight cores), the library cells and the one-stage test cells
 gave the same placements and GDS files as the sources before stages were

@@ -255,6 +255,11 @@ sources before them, so their run of 2026-12-20 stands.
      - 7
      - 12.701
      - 2026-12-21
+   * - ``gs_tmpbuf_1``
+     - template
+     - 5
+     - 9.072
+     - 2026-12-21
    * - ``gs_invhs_1``
      - library
      - 3
@@ -276,7 +281,7 @@ sources before them, so their run of 2026-12-20 stands.
      - 10.886
      - 2026-12-20
 
-The AND2 test cell ``gs_tmpand2_1`` is placed in two stages and joined
-(Placement model). The AOI22 and NAND4 test cells, and the buffer and latch
-test cells of several stages, are not placed and stand in
-``signoff/pending``.
+The AND2 test cell ``gs_tmpand2_1`` and the buffer ``gs_tmpbuf_1`` are
+placed in two stages and joined (Placement model). The AOI22 and NAND4 test
+cells, and the latch test cell ``gs_tmplatr_1`` of four stages, are not placed
+and stand in ``signoff/pending``.

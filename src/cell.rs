@@ -698,14 +698,14 @@ impl Cell {
         Ok(order)
     }
 
-    /// Each stage's gate in unit nMOS widths. A feedback stage has every device at Act.a. Every
-    /// other stage, from the output back, is the unit gate scaled by its load over four unit
-    /// inverters, so that it bears a stage effort of 4, and scaled up no further than its
-    /// narrowest device at Act.a.
+    /// Each stage's gate in unit nMOS widths. A feedback stage has every device at the least
+    /// width. Every other stage, from the output back, is the unit gate scaled by its load over
+    /// four unit inverters, so that it bears a stage effort of 4, and scaled up no further than
+    /// its narrowest device at the least width.
     fn size_each_stage(&self, technology: &Technology, min_width: Nm) -> Result<Vec<SizedStage>> {
         let pn = technology.m();
         let unit_nm = technology.unit * int(1000);
-        let act_a = int(min_width as i128) / unit_nm;
+        let least = int(min_width as i128) / unit_nm;
         let inverters = int(4) * (int(1) + pn);
         let widening = self.stage_widening()?;
         let widen = |stage: &Stage, gate: &mut Gate| {
@@ -721,7 +721,7 @@ impl Cell {
             if stage.feedback {
                 let mut gate = stage_gate(stage, pn)?;
                 for transistor in &mut gate.transistors {
-                    transistor.width = act_a;
+                    transistor.width = least;
                 }
                 widen(stage, &mut gate);
                 *slot = Some(SizedStage { gate, load: None, drive: None, raised: false });
@@ -741,9 +741,9 @@ impl Cell {
             let mut gate = stage_gate(stage, pn)?;
             let narrowest = gate.transistors.iter().map(|t| t.width).min().context("a stage without devices")?;
             let mut drive = load / inverters;
-            let raised = drive * narrowest < act_a;
+            let raised = drive * narrowest < least;
             if raised {
-                drive = act_a / narrowest;
+                drive = least / narrowest;
             }
             for transistor in &mut gate.transistors {
                 transistor.width *= drive;
@@ -896,7 +896,9 @@ impl Cell {
     /// prefixed with the stage's name, such as forward_MN0 and input_n1, and its [[device]]
     /// entries follow them.
     fn size_stages(&self, technology: &Technology, template: &Template, rules: &Rules) -> Result<Sizes> {
-        let min_width = rules.nm("Act.a")?;
+        // The narrowest device that the drawing can contact, a contact with Cnt.c on both sides,
+        // because the outer terminals of every stage device are contacted.
+        let min_width = rules.nm("Cnt.a")? + 2 * rules.nm("Cnt.c")?;
         let sized = self.size_each_stage(technology, min_width)?;
 
         // widths on the 10 nm step, half up
@@ -924,7 +926,7 @@ impl Cell {
                 };
                 let width = on_step(transistor.width);
                 if width < min_width {
-                    bail!("{}: [[stage]] {} {kind_name} width {width} nm is below Act.a", self.name, stage.name);
+                    bail!("{}: [[stage]] {} {kind_name} width {width} nm is below the least contacted finger", self.name, stage.name);
                 }
                 // the pull-down's top is its drain, the pull-up's top its source
                 let (drain, source) = match transistor.kind {
@@ -957,10 +959,10 @@ impl Cell {
         for (stage, sized) in self.stages.iter().zip(&sized) {
             parts.push(match (sized.drive, sized.load) {
                 (Some(drive), Some(load)) if sized.raised => {
-                    format!("{} {} for {}, raised to Act.a", stage.name, decimal(&drive, 3), decimal(&load, 2))
+                    format!("{} {} for {}, raised to the least contacted finger", stage.name, decimal(&drive, 3), decimal(&load, 2))
                 }
                 (Some(drive), Some(load)) => format!("{} {} for {}", stage.name, decimal(&drive, 3), decimal(&load, 2)),
-                _ => format!("{} at Act.a as a feedback stage", stage.name),
+                _ => format!("{} at the least contacted finger as a feedback stage", stage.name),
             });
         }
         for entry in &self.widen {
@@ -1500,8 +1502,9 @@ reason = "test width"
         // m = 2: the unit inverter is 620 and 1240 nm, and the first stage drives one of them
         let sizes = size(BUFFER, &devices(2.0)).unwrap();
         let widths: Vec<(&str, Nm)> = sizes.devices.iter().map(|device| (device.name.as_str(), device.w)).collect();
-        assert_eq!(widths, [("first_MN0", 160), ("first_MP0", 310), ("second_MN0", 620), ("second_MP0", 1240)]);
-        assert!(sizes.rule.contains("first 0.250 for 3.00, second 1.000 for 12.00"), "{}", sizes.rule);
+        // the first stage's 160 nm nMOS is raised to the least contacted finger of 300 nm
+        assert_eq!(widths, [("first_MN0", 300), ("first_MP0", 600), ("second_MN0", 620), ("second_MP0", 1240)]);
+        assert!(sizes.rule.contains("first 0.484 for 3.00, raised to the least contacted finger, second 1.000 for 12.00"), "{}", sizes.rule);
         // the NAND2 of the AND2 is a quarter of the unit NAND2 of two 1240 nm nMOS in series
         let sizes = size(AND2, &devices(2.0)).unwrap();
         assert_eq!((device(&sizes, "nand_MN0").w, device(&sizes, "nand_MN1").w, device(&sizes, "nand_MP0").w), (310, 310, 310));
@@ -1527,11 +1530,12 @@ reason = "test width"
     }
 
     #[test]
-    fn a_stage_too_small_for_act_a_keeps_its_proportions() {
-        // the clock stage's load asks for 0.063 unit gates; its nMOS is raised to Act.a and its pMOS follows
+    fn a_stage_too_small_to_contact_keeps_its_proportions() {
+        // the clock stage's load asks for a fraction of a unit gate; its nMOS is raised to the least
+        // contacted finger of 300 nm and its pMOS follows
         let sizes = size(LATCH, &devices(2.0)).unwrap();
-        assert_eq!((device(&sizes, "clock_MN0").w, device(&sizes, "clock_MP0").w), (150, 300));
-        assert!(sizes.rule.contains("clock 0.242 for 0.76, raised to Act.a"), "{}", sizes.rule);
+        assert_eq!((device(&sizes, "clock_MN0").w, device(&sizes, "clock_MP0").w), (300, 600));
+        assert!(sizes.rule.contains(", raised to the least contacted finger"), "{}", sizes.rule);
     }
 
     #[test]
@@ -1651,10 +1655,10 @@ reason = "test width"
     fn stage_widening_names_a_stage_and_a_gate_net() {
         let widen = |body: &str| format!("{LATCH}\n[[widen]]\n{body}\nreason = \"test widening\"\n");
         let sizes = size(&widen("stage = \"feedback\"\ninput = \"Q\"\nkind = \"nmos\"\nfactor = \"2\""), &devices(2.0)).unwrap();
-        assert_eq!((device(&sizes, "feedback_MN1").w, device(&sizes, "feedback_MN0").w), (300, 150));
+        assert_eq!((device(&sizes, "feedback_MN1").w, device(&sizes, "feedback_MN0").w), (600, 300));
         assert!(sizes.rule.contains("feedback nMOS on Q widened 2 times"), "{}", sizes.rule);
         let sizes = size(&widen("stage = \"feedback\"\ninput = \"CLK_B\"\nkind = \"pmos\"\nfactor = \"3/2\""), &devices(2.0)).unwrap();
-        assert_eq!(device(&sizes, "feedback_MP1").w, 230);
+        assert_eq!(device(&sizes, "feedback_MP1").w, 450);
 
         for (body, says) in [
             ("input = \"Q\"\nkind = \"nmos\"\nfactor = \"2\"", "names no stage"),

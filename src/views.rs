@@ -508,7 +508,7 @@ mod tests {
         let at = |line: &str| lines.iter().position(|each| each.starts_with(line)).unwrap();
         assert!(at("* stage feedback") < at("Xfeedback_MN0") && at("XMR ") < at("* stage forward"), "{text}");
         assert_eq!(lines.iter().filter(|line| line.starts_with('X')).count(), sizes.devices.len());
-        assert!(lines.contains(&"Xfeedback_MN0 Q_B CLK feedback_n1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"), "{text}");
+        assert!(lines.contains(&"Xfeedback_MN0 Q_B CLK feedback_n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"), "{text}");
     }
 
     #[test]

@@ -30,7 +30,6 @@ def test_the_and2_places_in_two_stages_and_joins_x_b(tmp_path):
     assert [s["net"] for s in shared] == ["VSS"], "the NAND and the inverter share VSS on the joint"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:case:gs_tmpbuf_1 in signoff/pending")
 def test_the_buffer_places(tmp_path):
     place(tmp_path, "gs_tmpbuf_1")
 

@@ -57,5 +57,5 @@ kind = "pmos"
 gate = "RESET_B"
 drain = "Q_B"
 source = "VDD"
-width_um = 0.4
-reason = "ngspice runs of the schematic at typ_1p20V_27C on 2026-12-21, RESET_B falling while the latch holds Q at 1: Q is at 0.994, 0.705, 0.028 and 0.002 of the supply 0.25 ns later with this device at 0.15, 0.30, 0.40 and 0.50 um, and 0.40 um is the narrowest that takes Q below 10 %, because the feedback stage holds Q_B low until this device overcomes it"
+width_um = 0.5
+reason = "ngspice runs of the schematic at typ_1p20V_27C on 2026-12-21 with the feedback stage at the least contacted finger (0.30 um), RESET_B falling while the latch holds Q at 1: Q is at 0.468, 0.103 and 0.018 of the supply 0.25 ns later with this device at 0.40, 0.45 and 0.50 um, and 0.50 um is the narrowest on the 0.05 um steps tried that takes Q below 10 %, because the feedback stage holds Q_B low until this device overcomes it"
