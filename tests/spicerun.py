@@ -36,8 +36,9 @@ def run_folder(tmp_path, name):
 HANG_GUARD_S = 600
 
 
-def simulate(folder, deck, names, timeout=HANG_GUARD_S):
-    """Runs a deck in batch mode and returns the positive figures it prints as `name = value`."""
+def simulate(folder, deck, names, timeout=HANG_GUARD_S, signed=False):
+    """Runs a deck in batch mode and returns the figures it prints as `name = value`, which must be
+    positive unless signed."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -58,7 +59,7 @@ def simulate(folder, deck, names, timeout=HANG_GUARD_S):
         assert name not in figures, f"{name} was printed twice, see {folder / 'run.log'}"
         figures[name] = float(value)
     assert sorted(figures) == sorted(names), f"figures missing, see {folder / 'run.log'}"
-    assert all(math.isfinite(value) and value > 0 for value in figures.values()), figures
+    assert all(math.isfinite(value) and (signed or value > 0) for value in figures.values()), figures
     return figures
 
 
