@@ -17,8 +17,8 @@ to m while CLK is low. The master NAND drives mb = !(m & RESET_B), and the
 master feedback, a clocked inverter from mb to m, holds m while CLK is high.
 The slave transmission gate passes mb to s while CLK is high, the output
 inverter drives Q = !s, and the slave feedback, a clocked inverter from Q to
-s, holds s while CLK is low. Q follows D on the rising clock, through the
-clkb and clkp inverters, the slave gate and the output inverter.
+s, holds s while CLK is low. On the rising clock Q follows D through the CLK
+inverter, the clkb inverter, the slave gate and the output inverter.
 
 While RESET_B is low, Db is high and Dp low. The RESET_B pMOS of the master
 NAND (``MP_RM``) holds mb high, and its RESET_B nMOS opens the NAND's
