@@ -35,7 +35,7 @@ def misses(tmp_path, name, text):
     assert count == 1, f"{DECK.name} has no single line .include SCHEMATIC"
     deck = folder / "latch.sp"
     deck.write_text(deck_text)
-    figures = simulate(folder, deck, HIGH + LOW, levels=True)
+    figures = simulate(folder, deck, HIGH + LOW, signed=True)
     found = [f"{figure} = {figures[figure]:.3f}" for figure in HIGH if figures[figure] < 1 - LIMIT]
     return found + [f"{figure} = {figures[figure]:.3f}" for figure in LOW if figures[figure] > LIMIT]
 
