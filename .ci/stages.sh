@@ -39,6 +39,9 @@ for source in $(make -s print-template-cells); do
       echo "place-$name-$part,$seconds,$(( $(tail -n 1 build/bench-place-$name.rss) / 1024 )),$cores,$(date +%F)" >> "$partial"
     done
 done
+# the flip-flop is placed stage by stage, and its time is recorded while it does not place
+build/target/release/geslice size gs_dfrq_1 > /dev/null
+stage place-gs_dfrq_1 build/target/release/geslice place gs_dfrq_1 || true
 stage extract signoff extract signoff/geslice.toml
 for corner in $(make -s print-corners); do
   stage char-$corner build/target/release/geslice char $(make -s print-cells) --corner $corner

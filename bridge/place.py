@@ -166,7 +166,7 @@ def check_request(request, staged=False):
     check_integer(request["rlimit"], "rlimit", 1, 2**32 - 1)
     rows = check_integer(request["rows"], "rows", 3, 32)
     gate_row = check_integer(request["gate_row"], "gate_row", 1, rows - 2)
-    columns = check_integer(request["columns"], "columns", 1, 32)
+    columns = check_integer(request["columns"], "columns", 1, 64)
 
     bands = request["band_rows"]
     check_keys(bands, KINDS, "band_rows")

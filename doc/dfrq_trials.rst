@@ -620,6 +620,48 @@ the kit's 27. The count holds no room for routing, and 27 sites leave room for
 five more columns (23 columns give 26 sites). The placement model has not run
 on the cell.
 
+Cell source
+-----------
+
+``cells/gs_dfrq_1.toml`` writes the chosen circuit in the stage format
+(Cell sources), left to right: ``clock`` (CLK to CLK_B), ``phase`` (CLK_B to
+CLK_P), ``input`` (the NAND of D and RESET_B to D_B), ``data`` (D_B to D_P),
+``master_hold`` (the clocked inverter from M_B to M, with the master
+transmission gate), ``master`` (the NAND of M and RESET_B to M_B),
+``slave_hold`` (the clocked NAND of Q and RESET_B to S, with the slave
+transmission gate and the reset pMOS ``MP_RS``) and ``output`` (S to Q). It
+has 31 transistors, one more than trial C3, because the slave hold stage is a
+clocked NAND whose dual pull-up holds a RESET_B pMOS in parallel with that on
+Q. The estimator sizes the stages, and ``widen`` entries and the transmission
+gates' fixed widths give trial C3's widths, each with its reason. The output
+inverter keeps the estimator's 0.68 and 1.34 um (C3 has 0.63 and 1.24 um), and
+the master NAND's RESET_B pMOS is 0.86 um (C3 has 0.30 um), because at the
+estimator's 0.43 um the reset reached Q 1.10 times slower with CLK high than
+with CLK low.
+
+``tests/test_dfrq_source.py`` writes the schematic from the source with
+``geslice views --schematic`` and runs it in the trial decks at
+``typ_1p20V_27C`` (2026-12-21). Its clock-to-Q is 170.0 ps (Q rising) and
+152.6 ps (Q falling), a mean of 161.3 ps against the kit's 187.4 ps, and
+RESET_B reaches Q in 140.2 ps with CLK high and 155.5 ps with CLK low. The
+same test fails on a copy without the master NAND's RESET_B pMOS (284.1 ps
+with CLK high). Without ``MP_RS`` the copy still passes, because the slave hold
+stage's clocked RESET_B pMOS resets S while CLK is low, and only the reset with
+CLK low slows, to 312.2 ps. That case is a listed miss in ``signoff/pending``.
+
+Layout
+------
+
+The cell has not been placed. ``geslice build gs_dfrq_1`` of 2026-12-21 (seed
+1, the default resource limit, one placement at a time on eight cores) found
+the stage ``master_hold`` unsat after 83.1 s, with the master transmission
+gate in that stage as the plan pairs it. With both transmission gates moved
+into the stages that follow their hold stages, the stage ``master`` was unsat
+after 102.9 s. The request of eight stages holds 52 columns of room, past the
+32 that the bridge took before, and the bridge now takes 64. The width
+against the kit's 27 sites is therefore not known, and ``plan:cell:gs_dfrq_1``
+stays in ``signoff/pending`` with these figures.
+
 Targets
 -------
 

@@ -285,3 +285,9 @@ The AND2 test cell ``gs_tmpand2_1`` and the buffer ``gs_tmpbuf_1`` are
 placed in two stages and joined (Placement model). The AOI22 and NAND4 test
 cells, and the latch test cell ``gs_tmplatr_1`` of four stages, are not placed
 and stand in ``signoff/pending``.
+
+The flip-flop ``gs_dfrq_1`` (eight stages, 31 transistors) has not been
+placed, so its width in sites cannot yet be set beside the 27 sites of the
+kit's ``sg13g2_dfrbpq_1``. The schematic trials estimate 18 columns and 21
+sites before routing, and the placement model found one of its stages unsat
+(Flip-flop schematic trials, Layout).
