@@ -435,29 +435,42 @@ process corners.
        running, against 0.011 to 0.045 V for ``sg13g2_dfrbpq_1``.
      - The reset gates the data in the input stage (a NAND of D and RESET_B)
        and forces both latches through devices that no clock gates.
-     - Open until ``gs_dfrq_1`` is drawn (``plan:cell:gs_dfrq_1``).
+     - Covered on the schematic. The flip-flop's trials (Flip-flop schematic
+       trials) hold Q at 0.27 to 0.40 % of the swing during reset with the
+       clock running at the three corners, and ``tests/test_dfrq_schematic.py``
+       and ``tests/test_dfrq_source.py`` check it at typ on the trial netlist
+       and on the schematic of ``cells/gs_dfrq_1.toml``. The layout is open
+       (``plan:cell:gs_dfrq_1``).
    * - R30
      - blocker
      - Metal1 rows reserved across the cell for the clock phases and the
        reset cut every Metal1 path between the bands.
      - No row is reserved. The joining model routes the clock phases and the
        reset as ordinary nets.
-     - Open until the joining model lands with the latch test cell.
+     - Partly covered. The joining model reserves no row and routes every
+       shared net as an ordinary net. The AND2 and the buffer test cells are
+       joined and pass drc, lvs, lef, pex and abutment (2026-12-21). The
+       latch test cell's joining is unsat with CLK_B, D_B, Q and Q_B not
+       connected (``plan:case:gs_tmplatr_1``).
    * - R31
      - major
      - A column holding two gate nets leaves 0.04 um between a gate pad and
        the other net's poly, against Gat.b 0.18 um.
      - One gate net per column. A transmission gate's devices stand beside
        devices of the other kind on the same clock phase.
-     - One gate net per column holds in the placement model for every cell
-       placed today. The transmission gate's pairing is open until the latch
-       test cell places.
+     - One gate net per column holds in the stage model as in the one-stage
+       model, and ``bridge/tests/test_join.py`` keeps Gat.b across a joined
+       pair in both orders. The transmission gate's pairing is open, because
+       neither the latch nor the flip-flop places.
    * - R32
      - major
      - A stage placed alone may put a gate pad on the lane beside its edge
        gate, which comes 0.04 um from a neighbour's first gate after joining.
      - Each stage is placed as if the columns beyond its edges held gates.
-     - Open until stage placement lands.
+     - Covered by ``bridge/tests/test_join.py``: a pair of inverters joined
+       in both orders keeps every pad clear of the other stage's gates, where
+       the same inverter placed alone puts its pad 70 nm from a neighbour's
+       gate. The AND2 and the buffer test cells pass drc (2026-12-21).
    * - R33
      - major
      - The skew fault's build was ``make lib``, which with ``gs_dfrq_1`` in
