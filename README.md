@@ -10,6 +10,7 @@ The GDS of the cells is not committed. `make` builds it into `build/gds`, and `m
 | [`gs_invls_1`](doc/cells/gs_invls_1.rst) | LO-skew inverter delay stage, Y = !A | `sg13g2_inv_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 | [`gs_nand2rst_1`](doc/cells/gs_nand2rst_1.rst) | asymmetric NAND2 with a fast input A, Y = !(A & RESET_B) | `sg13g2_nand2_1` | drawn, characterised at three corners; drc, lvs, abutment, pex, liberty, arcs and spec rows pass |
 | [`gs_dcotrim_1`](doc/cells/gs_dcotrim_1.rst) | DCO trim stage, Y = !A, TRIM switches a MOS load onto Y | `sg13g2_inv_1` | drawn, characterised at three corners with one A arc for each TRIM state; drc, lvs, abutment, pex, liberty, arcs and trim_step pass |
+| `gs_dfrq_1` | D flip-flop, rising clock, asynchronous active-low reset | `sg13g2_dfrbpq_1` | schematic trials at three corners meet its targets ([trials](doc/dfrq_trials.rst)); not placed yet, so not in the library |
 
 Each cell name links its datasheet. The Liberty libraries are `lib/geslice_typ_1p20V_27C.lib`, `lib/geslice_slow_1p08V_125C.lib` and `lib/geslice_fast_1p32V_m40C.lib` (`doc/characterisation.rst`). The routed block that places the cells beside kit cells is described in `doc/block.rst`. The remaining cells of the library are listed in `signoff/pending`.
 
