@@ -564,6 +564,19 @@ def device_constants(process="tt", temp=27):
     raise ValueError(f"{DEVICES} has no fit for {process} at {temp} C")
 
 
+
+def unit_inverter():
+    """The fitted nMOS resistance, the pMOS to nMOS resistance ratio, gate and diffusion
+    capacitances per um, and the unit inverter's nMOS width and input capacitance, with its pMOS a
+    full finger."""
+    fit = device_constants()
+    r_n, r_p = fit["r_n_ohm_um"], fit["r_p_ohm_um"]
+    c_n, c_p = fit["c_g_n_ff_um"] * 1e-15, fit["c_g_p_ff_um"] * 1e-15
+    d_n, d_p = fit["c_d_n_ff_um"] * 1e-15, fit["c_d_p_ff_um"] * 1e-15
+    ratio = r_p / r_n
+    unit_n = BANDS["p"] / ratio
+    return r_n, ratio, c_n, c_p, d_n, d_p, unit_n, unit_n * c_n + BANDS["p"] * c_p
+
 def best_stage_effort(parasitic):
     """The stage effort rho of least path delay, rho (1 - ln rho) + p = 0."""
     low, high = 1.0, math.e * 4
@@ -585,13 +598,7 @@ def path_sizes(widths, load_f, clock_in=None):
     width, and stage 4 the output inverter. Stage 3 pulls s down for the rising Q edge,
     and its pMOS path (gate and NAND pMOS in series) takes 2/3 m times that width, so
     both edges of s see the same resistance."""
-    fit = device_constants()
-    r_n, r_p = fit["r_n_ohm_um"], fit["r_p_ohm_um"]
-    c_n, c_p = fit["c_g_n_ff_um"] * 1e-15, fit["c_g_p_ff_um"] * 1e-15
-    d_n, d_p = fit["c_d_n_ff_um"] * 1e-15, fit["c_d_p_ff_um"] * 1e-15
-    ratio = r_p / r_n
-    unit_n = BANDS["p"] / ratio
-    unit_c = unit_n * c_n + BANDS["p"] * c_p
+    r_n, ratio, c_n, c_p, d_n, d_p, unit_n, unit_c = unit_inverter()
     tau = r_n / unit_n * unit_c
     inverter_parasitic = (unit_n * d_n + BANDS["p"] * d_p) / unit_c
     effort_3 = 3 * r_n * c_n / tau
@@ -649,13 +656,7 @@ def data_path_sizes(widths, clock_in=D_BUDGET_F):
     resistance of a unit NAND2 and scaled to its D capacitance, then the input inverter driving m
     through the master gate, whose devices take the inverter's widths so that the pair has twice an
     inverter's resistance (g = 2)."""
-    fit = device_constants()
-    r_n, r_p = fit["r_n_ohm_um"], fit["r_p_ohm_um"]
-    c_n, c_p = fit["c_g_n_ff_um"] * 1e-15, fit["c_g_p_ff_um"] * 1e-15
-    d_n, d_p = fit["c_d_n_ff_um"] * 1e-15, fit["c_d_p_ff_um"] * 1e-15
-    ratio = r_p / r_n
-    unit_n = BANDS["p"] / ratio
-    unit_c = unit_n * c_n + BANDS["p"] * c_p
+    r_n, ratio, c_n, c_p, d_n, d_p, unit_n, unit_c = unit_inverter()
     nand_c = 2 * unit_n * c_n + BANDS["p"] * c_p
     nand_effort = nand_c / unit_c
     scale = clock_in / nand_c

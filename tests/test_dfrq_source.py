@@ -62,18 +62,19 @@ def test_source_follows_d_and_holds_reset(tmp_path, source_cell):
     assert failures(tmp_path, deck_with(tmp_path, source_schematic(tmp_path))) == []
 
 
-def test_source_without_the_master_reset_pmos_fails(tmp_path, source_cell):
-    without, count = MASTER_RESET.subn("", source_schematic(tmp_path))
-    assert count == 1, f"the schematic of {CELL} has no single Xmaster_MP1"
+def failures_without(tmp_path, device, name):
+    """What the source's schematic gets wrong once one device line is taken out."""
+    without, count = device.subn("", source_schematic(tmp_path))
+    assert count == 1, f"the schematic of {CELL} has no single {name}"
     run = tmp_path / "run"
     run.mkdir()
-    assert failures(run, deck_with(run, without)) != []
+    return failures(run, deck_with(run, without))
+
+
+def test_source_without_the_master_reset_pmos_fails(tmp_path, source_cell):
+    assert failures_without(tmp_path, MASTER_RESET, "Xmaster_MP1") != []
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:case:dfrq_slave_reset_device in signoff/pending")
 def test_source_without_the_slave_reset_device_fails(tmp_path, source_cell):
-    without, count = SLAVE_RESET.subn("", source_schematic(tmp_path))
-    assert count == 1, f"the schematic of {CELL} has no single XMP_RS"
-    run = tmp_path / "run"
-    run.mkdir()
-    assert failures(run, deck_with(run, without)) != []
+    assert failures_without(tmp_path, SLAVE_RESET, "XMP_RS") != []
