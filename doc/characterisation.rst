@@ -200,8 +200,8 @@ report a swapped edge. ``make lib-cells`` places, extracts and characterises
 only the cells it names and merges them with the last characterisation of the
 others, so a fault's build does not repeat the whole library. The faults check
 took 169 s of wall time on eight cores for all four faults (``signoff run
-signoff/geslice.toml --only faults``, 2026-12-21), and ``make bench`` records
-it as the stage ``signoff-faults``.
+signoff/geslice.toml --only faults``, 2026-12-21, beside other runs), and 90.5 s
+as the stage ``signoff-faults`` of ``make bench`` (2026-12-21, eight cores).
 
 Second figures
 --------------
