@@ -147,9 +147,9 @@ The figures are from the run of 2026-12-21, ``make all block`` on four cores
 (``BLOCK_CORES=4``), followed by ``make block-report``. The flow gave the same
 figures as in the run of 2026-12-20 (``make -o lib block BLOCK_CORES=4``), in
 which it took 123.3 s on four cores. ``runs/block.csv`` holds the figures, and
-``runs/block-timing.txt`` the timing. In ``make bench`` of 2026-12-21 the same
-stage took 107.9 s with a peak of 588 MB (``runs/ci-times.csv``), inside its
-budget of 6 minutes.
+``runs/block-timing.txt`` the timing. In the last ``make bench`` of 2026-12-21
+the same stage took 117.9 s with a peak of 591 MB (``runs/ci-times.csv``),
+inside its budget of 6 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ other jobs at a load of about 6 on 8 cores.
 ``make`` also extracts and characterises the cells at three corners and places
 the row template's test cells. It needs the kit in ``PDK_ROOT``, ngspice and
 ``signoff`` as well, and takes several minutes. In ``make bench`` of
-2026-12-21 on 8 cores, each corner's characterisation took 45 s to 49 s
+2026-12-21 on 8 cores, each corner's characterisation took 38 s to 49 s
 (``runs/ci-times.csv``). A design needs only the GDS from either command,
 and sign-off's ``rebuilt`` item holds the committed LEF and Liberty equal to
 a fresh build.

@@ -433,7 +433,10 @@ library cells hold fewer than eight columns and are unchanged, and so are their
 GDS files. Signoff's drc, lvs, lef, pex and abutment checks pass on the eight
 placed test cells (run of 2026-12-21).
 
-In ``make bench`` of 2026-12-21, which places one cell at a time after the
-build, the build of every library and test cell took 152.2 s. The trim stage
-``gs_dcotrim_1`` placed in 6.2 s, and the AOI22 and NAND4 stayed unsat after
-271.2 s and 281.7 s (``runs/ci-times.csv``).
+In the last ``make bench`` of 2026-12-21 on eight cores, which places one cell
+at a time after the build, the build of every library and test cell took
+208.5 s, inside the 8-minute line for placing, drawing and extracting (a run on
+four cores was not made). The trim stage ``gs_dcotrim_1`` placed in 3.9 s, the
+AOI22 and NAND4 stayed unsat after 162.3 s and 235.1 s, the latch's joining was
+unsat after 77.3 s and the flip-flop's stage ``master_hold`` after 71.8 s
+(``runs/ci-times.csv``).
