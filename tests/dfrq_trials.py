@@ -691,25 +691,26 @@ def path_widths(sizes):
             "wnq": out[0], "wpq": out[1]}
 
 
-def data_path_table(sizes):
+def stage_table(sizes):
+    """The rst table of a path's stages: logical effort, input and output capacitance, stage effort
+    and widths."""
     rows = []
     for name, effort, c_in, c_out, (width_n, width_p) in sizes["stages"]:
         rows.append([name, f"{effort:.3f}", f"{c_in * 1e15:.2f}", f"{c_out * 1e15:.2f}",
                      f"{effort * c_out / c_in:.2f}", f"{width_n:.2f} / {width_p:.2f}"])
     header = ["stage, output", "g", "Cin (fF)", "Cout (fF)", "stage effort", "nMOS / pMOS (um)"]
-    return rst_table(header, rows) + f"\nF {sizes['F']:.2f}, f {sizes['f']:.2f}"
+    return rst_table(header, rows)
+
+
+def data_path_table(sizes):
+    return stage_table(sizes) + f"\nF {sizes['F']:.2f}, f {sizes['f']:.2f}"
 
 
 def path_table(sizes):
-    rows = []
-    for name, effort, c_in, c_out, (width_n, width_p) in sizes["stages"]:
-        rows.append([name, f"{effort:.3f}", f"{c_in * 1e15:.2f}", f"{c_out * 1e15:.2f}",
-                     f"{effort * c_out / c_in:.2f}", f"{width_n:.2f} / {width_p:.2f}"])
-    header = ["stage, output", "g", "Cin (fF)", "Cout (fF)", "stage effort", "nMOS / pMOS (um)"]
     summary = (f"tau {sizes['tau_ps']:.2f} ps, p_inv {sizes['p_inv']:.3f}, best stage effort {sizes['rho']:.2f}, "
                f"f {sizes['f']:.2f}, G {sizes['G']:.3f}, B {sizes['B']:.2f}, H {sizes['H']:.2f}, "
                f"F {sizes['F']:.1f}")
-    return rst_table(header, rows) + "\n" + summary
+    return stage_table(sizes) + "\n" + summary
 
 
 def ps(value):
