@@ -34,13 +34,16 @@ on ``ref_clk``. Every flip-flop is reset by ``rst_n``.
      - Asynchronous reset of every flip-flop, active low.
    * - ``en``
      - input
-     - Runs the ring when high and holds it when low.
+     - Runs the ring when high and holds it when low. A fall is not retimed
+       to the ring and can cut its last pulse short, and the divider can then
+       miss that edge. Reset the divider with ``rst_n`` after a stop when its
+       count matters.
    * - ``trim[6:0]``
      - input
      - ``TRIM`` of each trim stage, bit 0 on the stage after the NAND.
    * - ``div_out``
      - output
-     - Ring output divided by 16.
+     - Ring output divided by 16 while ``en`` is high.
    * - ``taps[7:0]``
      - output
      - Line outputs captured on ``ref_clk``, bit 0 after the first stage.

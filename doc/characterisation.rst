@@ -161,10 +161,10 @@ In the libraries of this release, the tables of the inverters hold 9 to 12
 slews, because their delay passes near zero at the largest slews and the
 smallest load, where 2 % of the value is a small step. Those of
 ``gs_nand2rst_1`` hold 8. Every table keeps the load midpoint 0.0122 pF and no
-other. At ``slow_1p08V_125C`` the falling slews of the skew
-stages reach the limit inside the grid, and ``max_capacitance`` is 0.204 pF
-for ``gs_invhs_1`` and 0.222 pF for ``gs_invls_1``. Every other output holds
-0.3 pF.
+other. At ``slow_1p08V_125C`` the slower output slew of each skew stage
+(falling for ``gs_invhs_1``, rising for ``gs_invls_1``) reaches the limit
+inside the grid, and ``max_capacitance`` is 0.204 pF for ``gs_invhs_1`` and
+0.222 pF for ``gs_invls_1``. Every other output holds 0.3 pF.
 
 Verilog timing
 --------------
